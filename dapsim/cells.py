@@ -1,0 +1,130 @@
+"""Device-level description of every cell, shared by the netlist writer and the layout generator."""
+
+import json
+from dataclasses import asdict, dataclass, field
+from pathlib import Path
+
+from . import kit
+
+SIZES_FILE = kit.ROOT / "build" / "sizing" / "sizes.json"
+
+# FIRST-CUT SIZES (um)
+FIRST_CUT = {
+    "p1": {"w": 2.0, "l": 8.0},
+    "n2": {"w": 4.0, "l": 10.0},
+    "n2c": {"w": 4.0, "l": 4.0},
+    "p3": {"w": 2.0, "l": 4.0},
+    "load": {"w": 4.0, "l": 10.0},
+}
+
+RATIO = 4
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    kind: str          # nmos or pmos
+    d: str
+    g: str
+    s: str
+    b: str
+    w: float
+    l: float
+    role: str          # A diode, B output, D dummy
+    row: str = "main"
+
+    @property
+    def model(self):
+        return f"sg13_lv_{self.kind}"
+
+
+@dataclass(frozen=True)
+class Instance:
+    name: str
+    cell: str
+    nets: tuple
+
+
+@dataclass
+class Cell:
+    name: str
+    ports: tuple
+    devices: list = field(default_factory=list)
+    instances: list = field(default_factory=list)
+    kind: str = ""     # nmos or pmos for a single-well cell
+
+    def rows(self):
+        """Device rows in drawing order, each a list of devices left to right."""
+        order = {}
+        for device in self.devices:
+            order.setdefault(device.row, []).append(device)
+        return order
+
+
+def load_sizes(path=SIZES_FILE):
+    """The sizing step's sizes where it has run, else the first cut."""
+    sizes = {key: dict(value) for key, value in FIRST_CUT.items()}
+    path = Path(path)
+    if path.is_file():
+        written = json.loads(path.read_text())
+        for key, value in written.get("units", {}).items():
+            if key not in sizes:
+                raise ValueError(f"{path}: unknown unit {key!r}")
+            sizes[key] = {"w": float(value["w"]), "l": float(value["l"])}
+    return sizes
+
+
+def _mirror_row(prefix, kind, diode_nets, output_nets, rail, size, row="main", outputs=RATIO):
+    """D B B A B B D: the diode in the middle, outputs split evenly around it, a dummy at each end."""
+    dummy = dict(kind=kind, d=rail, g=rail, s=rail, b=rail, w=size["w"], l=size["l"], role="D", row=row)
+    diode = Device(f"{prefix}a", kind, *diode_nets, w=size["w"], l=size["l"], role="A", row=row)
+    units = [Device(f"{prefix}b{index}", kind, *output_nets, w=size["w"], l=size["l"], role="B", row=row)
+             for index in range(1, outputs + 1)]
+    left, right = units[:outputs // 2], units[outputs // 2:]
+    return [Device(f"{prefix}d1", **dummy), *left, diode, *right, Device(f"{prefix}d2", **dummy)]
+
+
+def mirror_p1(sizes):
+    size = sizes["p1"]
+    devices = _mirror_row("m1", "pmos", ("IN", "IN", "VDD", "VDD"), ("OUT", "IN", "VDD", "VDD"), "VDD", size)
+    return Cell("dap_mirror_p1", ("VDD", "IN", "OUT"), devices, kind="pmos")
+
+
+def mirror_n2(sizes):
+    main = _mirror_row("m3", "nmos", ("g3", "g3", "VSS", "VSS"), ("d4", "g3", "VSS", "VSS"), "VSS", sizes["n2"])
+    cascode = _mirror_row("m3c", "nmos", ("IN", "IN", "g3", "VSS"), ("OUT", "IN", "d4", "VSS"), "VSS",
+                          sizes["n2c"], row="cascode")
+    return Cell("dap_mirror_n2", ("VSS", "IN", "OUT"), main + cascode, kind="nmos")
+
+
+def mirror_p3(sizes):
+    size = sizes["p3"]
+    devices = _mirror_row("m5", "pmos", ("IN", "IN", "VDD", "VDD"), ("OUT", "IN", "VDD", "VDD"), "VDD", size)
+    return Cell("dap_mirror_p3", ("VDD", "IN", "OUT"), devices, kind="pmos")
+
+
+def load(sizes):
+    size = sizes["load"]
+    dummy = dict(kind="nmos", d="VSS", g="VSS", s="VSS", b="VSS", w=size["w"], l=size["l"], role="D")
+    devices = [Device("m7d1", **dummy), Device("m7a", "nmos", "A", "A", "VSS", "VSS", size["w"], size["l"], "A"),
+               Device("m7d2", **dummy)]
+    return Cell("dap_load", ("A", "VSS"), devices, kind="nmos")
+
+
+def amp(sizes):
+    instances = [Instance("x1", "dap_mirror_p1", ("VDD", "IN", "n1")),
+                 Instance("x2", "dap_mirror_n2", ("VSS", "n1", "n2")),
+                 Instance("x3", "dap_mirror_p3", ("VDD", "n2", "OUT"))]
+    return Cell("dap_amp", ("VDD", "VSS", "IN", "OUT"), instances=instances)
+
+
+BUILDERS = (mirror_p1, mirror_n2, mirror_p3, load, amp)
+
+
+def all_cells(sizes=None):
+    sizes = sizes or load_sizes()
+    return {cell.name: cell for cell in (build(sizes) for build in BUILDERS)}
+
+
+def as_json(cell):
+    return json.dumps(asdict(cell), indent=1)

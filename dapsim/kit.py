@@ -1,0 +1,103 @@
+"""The IHP SG13G2 kit as Dapsim uses it: model libraries and the locked corners."""
+
+import os
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+KIT = "ihp-sg13g2"
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "pixel.limits.toml"
+DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos")
+PROCESSES = ("tt", "ss", "ff")
+
+
+class KitError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+
+
+def pdk_root():
+    return Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+
+
+def kit_dir():
+    path = pdk_root() / KIT
+    if not path.is_dir():
+        raise KitError(f"kit {KIT} not found under {pdk_root()}")
+    return path
+
+
+def models_dir():
+    return kit_dir() / "libs.tech" / "ngspice" / "models"
+
+
+def spiceinit():
+    return kit_dir() / "libs.tech" / "ngspice" / ".spiceinit"
+
+
+def kit_version():
+    """A stamp of the model files: the kit has no version file, so sizes and times of the MOS libraries stand in."""
+    parts = []
+    for name in ("cornerMOSlv.lib", "sg13g2_moslv_mod.lib", "sg13g2_moslv_parm.lib"):
+        stat = (models_dir() / name).stat()
+        parts.append(f"{name}:{stat.st_size}:{int(stat.st_mtime)}")
+    return f"{KIT} " + " ".join(parts)
+
+
+def check_device(device):
+    if device not in DEVICES:
+        raise KitError(f"device {device!r} is not one of the kit's {', '.join(DEVICES)}")
+    return device
+
+
+def read_corners(limits=LIMITS):
+    """The corners of a limits file, checked to be this kit's."""
+    limits = Path(limits)
+    if not limits.is_file():
+        raise KitError(f"limits file {limits} does not exist")
+    try:
+        data = tomllib.loads(limits.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise KitError(f"limits file {limits} is not valid TOML: {error}") from error
+    if data.get("kit") != KIT:
+        raise KitError(f"limits file {limits} names kit {data.get('kit')!r}, not {KIT}")
+    rows = data.get("corner")
+    if not rows:
+        raise KitError(f"limits file {limits} holds no [[corner]]")
+    corners = []
+    for row in rows:
+        try:
+            corner = Corner(str(row["name"]), str(row["process"]), float(row["vdd"]), float(row["temp"]))
+        except (KeyError, TypeError, ValueError) as error:
+            raise KitError(f"limits file {limits} has a bad corner {row!r}: {error}") from error
+        if corner.process not in PROCESSES:
+            raise KitError(f"corner {corner.name} has process {corner.process!r}, not one of {PROCESSES}")
+        corners.append(corner)
+    return corners
+
+
+def corner(name, limits=LIMITS):
+    for candidate in read_corners(limits):
+        if candidate.name == name:
+            return candidate
+    raise KitError(f"corner {name!r} is not in {limits}")
+
+
+def model_lines(corner, mismatch=False):
+    """The .lib lines of a corner's MOS models, plain or with mismatch."""
+    section = f"mos_{corner.process}" + ("_mismatch" if mismatch else "")
+    return [f".lib {models_dir() / 'cornerMOSlv.lib'} {section}"]
+
+
+def header(corner, mismatch=False):
+    """Models, temperature and supply parameter of a corner, for the top of a deck."""
+    return "\n".join(model_lines(corner, mismatch)
+                     + [f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}"]) + "\n"

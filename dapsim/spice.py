@@ -1,0 +1,109 @@
+"""Batch ngspice runs, one folder and one thread each, shared over a process pool."""
+
+import math
+import os
+import re
+import shutil
+import subprocess
+from concurrent.futures import ProcessPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import kit
+
+RUNS = kit.ROOT / "build" / "runs"
+RESULT = re.compile(r"^\s*([A-Za-z_][\w.\[\]()]*)\s*=\s*(\S.*?)\s*$")
+ERRORS = re.compile(r"^\s*(error|fatal)\b|\berror:|could not find|no such vector|timestep too small|"
+                    r"simulation\(s\) aborted|singular matrix|failed!|unknown subckt|unknown model", re.I)
+# Lines ngspice prints on every run; anything else that is not a result is refused.
+CHATTER = re.compile(r"^\s*$|^\s*Note:|^\s*Circuit:|^\s*Doing analysis at|^\s*Using SPARSE|^\s*No\. of Data Rows|"
+                     r"^\s*Reference value|^\s*Warning: .*(temperature|Model issue|is not supported)|^\s*-+\s*$|"
+                     r"^\s*(binary raw file|Total analysis time|Total elapsed time|Simulation time)|"
+                     r"^\s*Initial Transient Solution|^\s*Node\s+Voltage\s*$|^\s*Source\s+Current\s*$|"
+                     r"^\s*ngspice.*done\s*$", re.I)
+
+
+class SpiceError(Exception):
+    pass
+
+
+@dataclass
+class Job:
+    name: str
+    deck: str
+    expect: tuple = ()
+    files: dict = field(default_factory=dict)
+    minutes: float = 10
+
+
+def spiceinit_text():
+    return kit.spiceinit().read_text() + "\nset num_threads=1\n"
+
+
+def parse(text, expect=(), where="ngspice"):
+    """Results of 'name = value' lines. Raises on an error line, an unknown line, a garbled or missing value."""
+    values = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        if ERRORS.search(line):
+            raise SpiceError(f"{where}: line {number}: {line.strip()}")
+        match = RESULT.match(line)
+        if match:
+            name, raw = match.groups()
+            try:
+                value = float(raw)
+            except ValueError:
+                raise SpiceError(f"{where}: line {number}: value of {name} is not a number: {raw!r}") from None
+            if math.isnan(value):
+                raise SpiceError(f"{where}: line {number}: {name} is nan")
+            values[name] = value
+        elif not CHATTER.match(line):
+            raise SpiceError(f"{where}: line {number}: unparsed line: {line.strip()!r}")
+    missing = [name for name in expect if name not in values]
+    if missing:
+        raise SpiceError(f"{where}: missing values {', '.join(missing)}")
+    return values
+
+
+def run_one(job, root=RUNS):
+    folder = Path(root) / job.name
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    (folder / ".spiceinit").write_text(spiceinit_text())
+    for name, text in job.files.items():
+        (folder / name).write_text(text)
+    (folder / "deck.sp").write_text(job.deck)
+    environment = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(kit.pdk_root()), OMP_NUM_THREADS="1")
+    try:
+        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment, capture_output=True,
+                              text=True, timeout=job.minutes * 60)
+    except FileNotFoundError:
+        raise SpiceError("ngspice is not on PATH") from None
+    except subprocess.TimeoutExpired:
+        raise SpiceError(f"{job.name}: ngspice ran past {job.minutes} minutes") from None
+    (folder / "stdout.txt").write_text(done.stdout)
+    (folder / "stderr.txt").write_text(done.stderr)
+    where = f"{job.name} ({folder})"
+    for line in done.stderr.splitlines():
+        if ERRORS.search(line):
+            raise SpiceError(f"{where}: {line.strip()}")
+    if done.returncode != 0:
+        raise SpiceError(f"{where}: ngspice exited with {done.returncode}")
+    return parse(done.stdout, job.expect, where)
+
+
+def workers():
+    return max(1, len(os.sched_getaffinity(0)))
+
+
+def run(jobs, root=RUNS, processes=None):
+    """Results of every job by name; the first failure raises after the pool has drained."""
+    jobs = list(jobs)
+    names = [job.name for job in jobs]
+    if len(set(names)) != len(names):
+        raise SpiceError("two jobs share a run folder name")
+    if len(jobs) == 1:
+        return {jobs[0].name: run_one(jobs[0], root)}
+    with ProcessPoolExecutor(max_workers=min(processes or workers(), len(jobs))) as pool:
+        futures = {job.name: pool.submit(run_one, job, root) for job in jobs}
+        return {name: future.result() for name, future in futures.items()}
