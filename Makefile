@@ -5,10 +5,11 @@ export PDK_ROOT ?= /opt/pdk
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all tables detector pelgrom size netlist views layout test signoff clean
+.PHONY: all tables detector pelgrom size prediction report netlist views layout test signoff clean
 
-all: netlist layout
-	@echo "schematics: cells/*.spice, benches: benches/*.sp, layouts: build/gds/*.gds"
+all: netlist layout report
+	@echo "schematics: build/netlist/cells/*.spice, benches: build/netlist/benches/*.sp"
+	@echo "layouts: build/gds/*.gds, sizing report: build/doc/sizing.md"
 
 tables:
 	$(PYTHON) -m dapsim tables
@@ -19,11 +20,21 @@ detector: tables
 pelgrom:
 	$(PYTHON) -m dapsim pelgrom
 
-netlist: detector
+size: tables pelgrom
+	$(PYTHON) -m dapsim size
+
+prediction: size detector
+	$(PYTHON) -m dapsim prediction
+
+report: prediction
+	$(PYTHON) -m dapsim report
+
+netlist: size detector
 	$(PYTHON) -m dapsim netlist
 
-views: netlist
+views: netlist report
 	$(PYTHON) -m dapsim netlist --commit
+	$(PYTHON) -m dapsim report --commit
 
 layout: netlist
 	$(PYTHON) -m dapsim layout

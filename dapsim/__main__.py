@@ -6,6 +6,8 @@ STEPS = {
     "pelgrom": "dapsim.pelgrom",
     "detector": "dapsim.detector",
     "size": "dapsim.sizing.pixel",
+    "prediction": "dapsim.prediction",
+    "report": "dapsim.report",
     "netlist": "dapsim.netlist",
     "layout": "dapsim.layout.cells",
 }

@@ -15,6 +15,9 @@ FIRST_CUT = {
     "n2c": {"w": 4.0, "l": 4.0},
     "p3": {"w": 2.0, "l": 4.0},
     "load": {"w": 4.0, "l": 10.0},
+    "comp_in": {"w": 4.0, "l": 10.0},
+    "comp_load": {"w": 8.0, "l": 10.0},
+    "bias": {"w": 2.0, "l": 10.0},
 }
 
 RATIO = 4
@@ -111,6 +114,23 @@ def load(sizes):
     return Cell("dap_load", ("A", "VSS"), devices, kind="nmos")
 
 
+def comparator(sizes):
+    """Two-stage comparator: PMOS pair into an NMOS mirror, then a common-source stage. OUT is high when
+    INP is above INN. The pair's well is tied to its own tail to hold VSB at zero."""
+    pair, mirror, bias = sizes["comp_in"], sizes["comp_load"], sizes["bias"]
+    devices = [
+        Device("mtail1", "pmos", "tail", "VBP", "VDD", "VDD", bias["w"], bias["l"], "C", row="tail"),
+        Device("mtail2", "pmos", "tail", "VBP", "VDD", "VDD", bias["w"], bias["l"], "C", row="tail"),
+        Device("minn", "pmos", "x", "INN", "tail", "tail", pair["w"], pair["l"], "A", row="pair"),
+        Device("minp", "pmos", "y", "INP", "tail", "tail", pair["w"], pair["l"], "B", row="pair"),
+        Device("mloadx", "nmos", "x", "x", "VSS", "VSS", mirror["w"], mirror["l"], "A", row="load"),
+        Device("mloady", "nmos", "y", "x", "VSS", "VSS", mirror["w"], mirror["l"], "B", row="load"),
+        Device("mout", "nmos", "OUT", "y", "VSS", "VSS", mirror["w"], mirror["l"], "C", row="output"),
+        Device("msource", "pmos", "OUT", "VBP", "VDD", "VDD", bias["w"], bias["l"], "C", row="output"),
+    ]
+    return Cell("dap_comp", ("VDD", "VSS", "INP", "INN", "VBP", "OUT"), devices)
+
+
 def amp(sizes):
     instances = [Instance("x1", "dap_mirror_p1", ("VDD", "IN", "n1")),
                  Instance("x2", "dap_mirror_n2", ("VSS", "n1", "n2")),
@@ -118,7 +138,7 @@ def amp(sizes):
     return Cell("dap_amp", ("VDD", "VSS", "IN", "OUT"), instances=instances)
 
 
-BUILDERS = (mirror_p1, mirror_n2, mirror_p3, load, amp)
+BUILDERS = (mirror_p1, mirror_n2, mirror_p3, load, amp, comparator)
 
 
 def all_cells(sizes=None):

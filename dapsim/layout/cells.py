@@ -1,0 +1,251 @@
+from pathlib import Path
+
+import klayout.db as db
+
+from .. import cells as definitions
+from .. import kit
+from . import devices, placement, rings
+from .devices import DBU, LayoutError
+from .router import route
+
+GDS_DIR = kit.ROOT / "build" / "gds"
+GENERATOR = "dapsim.layout.cells"
+GRID_UM = 0.5
+RAILS = {"pmos": "VDD", "nmos": "VSS"}
+# A signal pad is 0.38 um square (Mn.d) and centred on a routing node, so the router may still
+# use the neighbouring nodes half a pitch away.
+PAD = 380
+GAP = 2000               # between the cells that dap_amp places, nm
+
+
+# PORTS AND LABELS
+
+def label(cell, name, metal, shape):
+    """A port text on the metal's datatype 25, at the centre of shape (db.Box, nm)."""
+    layout = cell.layout()
+    text = db.Text(name, db.Trans(shape.center().x, shape.center().y))
+    cell.shapes(layout.layer(*devices.TEXT[metal])).insert(text)
+
+
+def port_shapes(cell):
+    """{port: (metal, db.Box)}: for each label in cell, the largest box of its metal under it, in cell's nm."""
+    layout = cell.layout()
+    found = {}
+    for metal, (number, datatype) in devices.TEXT.items():
+        index = layout.find_layer(number, datatype)
+        if index is None:
+            continue
+        drawn = layout.find_layer(*devices.LAYERS[metal])
+        for shape in cell.shapes(index).each():
+            if not shape.is_text():
+                continue
+            point = shape.text.trans.disp
+            under = []
+            if drawn is not None:
+                shapes = cell.begin_shapes_rec_touching(drawn, db.Box(point.x, point.y, point.x, point.y))
+                while not shapes.at_end():
+                    if shapes.shape().is_box():
+                        placed = shapes.shape().box.transformed(shapes.trans())
+                        if placed.contains(db.Point(point.x, point.y)):
+                            under.append(placed)
+                    shapes.next()
+            found[shape.text.string] = (metal, max(under, key=lambda item: item.area()) if under else None)
+    return found
+
+
+def on_grid(value):
+    pitch = round(GRID_UM / DBU)
+    return round(value / pitch) * pitch
+
+
+def on_grid_up(value):
+    pitch = round(GRID_UM / DBU)
+    return -(-value // pitch) * pitch
+
+
+def pad_positions(side, count):
+    """Centres along a ring side (db.Box) for count pads, evenly spread and on the routing grid."""
+    step = side.width() // (count + 1)
+    return [db.Point(on_grid(side.left + step * (index + 1)), on_grid(side.center().y)) for index in range(count)]
+
+
+def pad(cell, centre):
+    half = PAD // 2
+    return devices.box(cell.layout(), cell, "Metal2", centre.x - half, centre.y - half, centre.x + half, centre.y + half)
+
+
+def as_pin(metal, shape):
+    return (metal, devices.to_um(shape))
+
+
+# MIRRORS AND LOAD
+
+def _single_well(layout, definition):
+    """A row group of one kind in its guard ring, wired by the router, with its ports labelled."""
+    if definition.kind not in RAILS:
+        raise LayoutError(f"{definition.name}: kind {definition.kind!r} is neither nmos nor pmos")
+    rail = RAILS[definition.kind]
+    if rail not in definition.ports:
+        raise LayoutError(f"{definition.name}: rail {rail} is not among its ports {definition.ports}")
+    for device in definition.devices:
+        if device.kind != definition.kind or device.b != rail:
+            raise LayoutError(f"{definition.name}: {device.name} is {device.kind} with its body on {device.b}, "
+                              f"but the cell is {definition.kind} on {rail}")
+    cell = layout.create_cell(definition.name)
+    placed = placement.place_rows(layout, cell, definition.rows())
+    ring = rings.guard_ring(layout, cell, definition.kind, placement.extent(placed))
+
+    nets = placement.nets(placed)
+    nets.setdefault(rail, []).extend(ring.pins())
+    ports = {rail: ("Metal1", ring.sides["top"])}
+
+    # Signal pads sit over the ring on the side that faces the other well in dap_amp.
+    signals = [name for name in definition.ports if name != rail]
+    side = ring.sides["bottom" if definition.kind == "pmos" else "top"]
+    for name, centre in zip(signals, pad_positions(side, len(signals))):
+        shape = pad(cell, centre)
+        nets.setdefault(name, []).append(as_pin("Metal2", shape))
+        ports[name] = ("Metal2", shape)
+
+    _route(cell, nets)
+    for name, (metal, shape) in ports.items():
+        label(cell, name, metal, shape)
+    return cell
+
+
+def _route(cell, nets):
+    joined = {net: pins for net, pins in nets.items() if len(pins) > 1}
+    return route(cell, joined, grid_um=GRID_UM, layers=devices.METALS)
+
+
+def mirror_p1(sizes, layout):
+    return _single_well(layout, definitions.mirror_p1(sizes))
+
+
+def mirror_n2(sizes, layout):
+    return _single_well(layout, definitions.mirror_n2(sizes))
+
+
+def mirror_p3(sizes, layout):
+    return _single_well(layout, definitions.mirror_p3(sizes))
+
+
+def load(sizes, layout):
+    return _single_well(layout, definitions.load(sizes))
+
+
+# AMPLIFIER
+
+def amp(sizes, layout):
+    """The three mirrors by reference, PMOS ones side by side above the NMOS one, chained by the router."""
+    definition = definitions.amp(sizes)
+    known = definitions.all_cells(sizes)
+    cell = layout.create_cell(definition.name)
+    children = {instance.name: layout.cell(instance.cell) or BUILDERS[instance.cell](sizes, layout)
+                for instance in definition.instances}
+
+    # floorplan
+    upper = [instance for instance in definition.instances if known[instance.cell].kind == "pmos"]
+    lower = [instance for instance in definition.instances if known[instance.cell].kind != "pmos"]
+    lower_height = max((children[instance.name].bbox().height() for instance in lower), default=0)
+    shifts = {}
+    for row, bottom in ((lower, 0), (upper, lower_height + GAP if lower else 0)):
+        left = 0
+        for instance in row:
+            extent = children[instance.name].bbox()
+            # Whole pitches keep the children's pads on the routing grid.
+            shift = db.Vector(on_grid_up(left - extent.left), on_grid_up(bottom - extent.bottom))
+            cell.insert(db.CellInstArray(children[instance.name].cell_index(), db.Trans(shift)))
+            shifts[instance.name] = shift
+            left = shift.x + extent.right + GAP
+
+    # nets from the children's labelled ports
+    nets, ports = {}, {}
+    for instance in definition.instances:
+        child, child_ports = known[instance.cell], port_shapes(children[instance.name])
+        if len(instance.nets) != len(child.ports):
+            raise LayoutError(f"{definition.name}.{instance.name}: {len(instance.nets)} nets for "
+                              f"{len(child.ports)} ports of {child.name}")
+        for port, net in zip(child.ports, instance.nets):
+            metal, shape = child_ports.get(port, (None, None))
+            if shape is None:
+                raise LayoutError(f"{child.name} has no labelled shape for port {port}")
+            shape = shape.moved(shifts[instance.name])
+            nets.setdefault(net, []).append(as_pin(metal, shape))
+            ports.setdefault(net, (metal, shape))
+
+    _route(cell, nets)
+    for name in definition.ports:
+        if name not in ports:
+            raise LayoutError(f"{definition.name}: port {name} reaches no child")
+        label(cell, name, *ports[name])
+    return cell
+
+
+BUILDERS = {
+    "dap_mirror_p1": mirror_p1,
+    "dap_mirror_n2": mirror_n2,
+    "dap_mirror_p3": mirror_p3,
+    "dap_load": load,
+    "dap_amp": amp,
+}
+
+
+# GDS
+
+def write(cell, path):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    options = db.SaveLayoutOptions()
+    options.format = "GDS2"
+    options.gds2_libname = GENERATOR
+    options.gds2_write_timestamps = False
+    options.select_cell(cell.cell_index())
+    cell.layout().write(str(path), options)
+    return path
+
+
+def check_gds(path, definition):
+    """Raise unless the GDS holds exactly one top cell named as the cell, and a label on metal for every port."""
+    path = Path(path)
+    if not path.is_file():
+        raise LayoutError(f"{path}: no such file")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise LayoutError(f"{path}: unreadable GDS: {error}") from None
+    tops = [cell.name for cell in layout.top_cells()]
+    if tops != [definition.name]:
+        raise LayoutError(f"{path}: top cells {tops}, expected [{definition.name!r}]")
+    found = port_shapes(layout.cell(definition.name))
+    problems = [f"port {name} has no label" for name in definition.ports if name not in found]
+    problems += [f"label {name} on {metal} lies on no {metal} shape"
+                 for name, (metal, shape) in found.items() if name in definition.ports and shape is None]
+    if problems:
+        raise LayoutError(f"{path}: " + "; ".join(problems))
+    return found
+
+
+def build_all(sizes=None, folder=GDS_DIR):
+    sizes = sizes or definitions.load_sizes()
+    layout = devices.new_layout()
+    written = []
+    known = definitions.all_cells(sizes)
+    for name, build in BUILDERS.items():
+        if name not in known:
+            raise LayoutError(f"{name} has a layout builder but no description in dapsim.cells")
+        cell = layout.cell(name) or build(sizes, layout)
+        path = write(cell, Path(folder) / f"{name}.gds")
+        check_gds(path, known[name])
+        written.append(path)
+    return written
+
+
+def main(argv=None):
+    argv = argv or []
+    if argv:
+        raise SystemExit(f"layout: unknown argument {argv[0]!r}")
+    for path in build_all():
+        print(path.relative_to(kit.ROOT) if path.is_relative_to(kit.ROOT) else path)
+    return 0

@@ -1,0 +1,318 @@
+"""Pixel sizing from the gm/ID tables and the Pelgrom fit."""
+
+import argparse
+import json
+import math
+from dataclasses import dataclass
+from pathlib import Path
+
+from .. import cells, kit, lookup, pelgrom, tables
+
+OUTPUT = kit.ROOT / "build" / "sizing"
+NMOS, PMOS = "sg13_lv_nmos", "sg13_lv_pmos"
+BOLTZMANN_OVER_Q = 8.617333e-5
+
+# CURRENTS (A)
+INPUT = 10e-9
+STAGE = (INPUT, 4 * INPUT, 16 * INPUT, 64 * INPUT)
+PAIR = 100e-9          # each side of the comparator's first stage
+
+# TARGETS
+# The rows allow 8% of systematic gain error, a 5% gain sigma and a 6.67% threshold sigma. The sizing keeps
+# margin for extraction and for the crossings outside the locked corners.
+SYSTEMATIC_MAX = 0.03
+GAIN_SIGMA_MAX = 0.04
+THRESHOLD_SIGMA_MAX = 0.055
+CASCODE_DIODE_UT = 6.0        # stacked diode held in saturation at every corner
+OUTPUT_HEADROOM = 0.2         # V across every mirror output
+
+# CANDIDATES (W, L in um)
+CHOICES = {
+    "p1": [(w, l) for w in (1.0, 2.0, 3.0, 4.0) for l in (4.0, 6.0, 8.0, 10.0)],
+    "n2": [(w, l) for w in (2.0, 3.0, 4.0, 6.0) for l in (6.0, 8.0, 10.0)],
+    "p3": [(w, l) for w in (1.0, 2.0, 3.0, 4.0) for l in (2.0, 3.0, 4.0, 6.0, 8.0)],
+    "n2c": [(w, 10.0) for w in (4.0, 2.0, 1.0, 0.5)],
+    "load": [(w, l) for w in (2.0, 4.0, 6.0, 8.0) for l in (4.0, 6.0, 8.0, 10.0)],
+    "comp_in": [(w, 10.0) for w in (2.0, 4.0, 6.0)],
+    "comp_load": [(w, 10.0) for w in (2.0, 4.0, 8.0)],
+}
+
+
+class SizingError(Exception):
+    pass
+
+
+@dataclass
+class Mismatch:
+    a_vt: float        # mV um, one device
+    a_beta: float      # % um, one device, area term only
+    sigma_w: float     # um
+    sigma_l: float     # um
+
+    def unit(self, w, l, gm_id):
+        """Relative current sigma of one device at its gm/ID."""
+        area = w * l
+        vt = self.a_vt * 1e-3 / math.sqrt(area)
+        beta = math.sqrt((self.a_beta * 1e-2) ** 2 / area + (self.sigma_w / w) ** 2 + (self.sigma_l / l) ** 2)
+        return math.hypot(gm_id * vt, beta), vt, beta
+
+
+def mismatch_models(path=pelgrom.OUTPUT):
+    data = pelgrom.load(path)["devices"]
+    return {device: Mismatch(entry["A_VT"] / math.sqrt(2), entry["A_beta_area"] / math.sqrt(2),
+                             entry["sigma_w_um"], entry["sigma_l_um"]) for device, entry in data.items()}
+
+
+def thermal_voltage(corner):
+    return BOLTZMANN_OVER_Q * (corner.temp + 273.15)
+
+
+def worst(values):
+    """The corner of greatest magnitude, and its value, from {corner: value}."""
+    if not values:
+        raise SizingError("no corner values to pick the worst from")
+    for name, value in values.items():
+        if value is None or not math.isfinite(value):
+            raise SizingError(f"corner {name} has no finite value ({value!r})")
+    name = max(values, key=lambda key: abs(values[key]))
+    return name, values[name]
+
+
+# OPERATING POINT
+def current(table, w, l, vgs, vds, vsb=0.0):
+    return lookup.lookup(table, "ID/W", L=l, VGS=vgs, VDS=vds, VSB=vsb) * w
+
+
+def gm_id(table, l, vgs, vds, vsb=0.0):
+    return lookup.lookup(table, "GM/ID", L=l, VGS=vgs, VDS=vds, VSB=vsb)
+
+
+def inversion(table, l, vgs, vds, vsb=0.0):
+    """gm/ID as a share of the weak-inversion limit, the greatest gm/ID of the table at this L and bias.
+
+    The search stops 0.2 V below the device's gate voltage, because gm/ID from PSP is unreliable at the
+    picoamp currents near VGS = 0.
+    """
+    greatest, _ = lookup.extremes(table, l, vds, vsb, VGS=(max(0.0, vgs - 0.2), min(1.2, vgs + 0.2)))
+    share = gm_id(table, l, vgs, vds, vsb) / greatest["gm/id"]
+    if share > 1.0 + 1e-6:
+        raise SizingError(f"gm/ID at VGS = {vgs:.3f} V is above the weak-inversion limit "
+                          f"{greatest['gm/id']:.2f} of {table.device}, L = {l:g} um")
+    return share
+
+
+def simple_mirror(table, unit, current_in, output_drain):
+    """Stage ratio of a 1:4 mirror whose outputs sit at output_drain (V across them) and its diode's gm/ID."""
+    w, l = unit
+    gate = lookup.diode_vgs(table, current_in, w, l)
+    ratio = 4 * current(table, w, l, gate, output_drain) / current(table, w, l, gate, gate)
+    return {"gate": gate, "ratio": ratio, "gm_id": gm_id(table, l, gate, gate), "drain": output_drain}
+
+
+def cascode_mirror(table, unit, cascode, current_in, output_node):
+    """Stage ratio of mirror 2 with its stacked-diode cascode, every device at its own drain voltage."""
+    w, l = unit
+    wc, lc = cascode
+    gate = lookup.diode_vgs(table, current_in, w, l)
+    top = gate + lookup.diode_vgs(table, current_in, wc, lc, VSB=gate)
+
+    def balance(node):
+        below = current(table, w, l, gate, node)
+        above = current(table, wc, lc, top - node, output_node - node, node)
+        return math.log(below / above)
+
+    low, high = max(0.05, top - 1.2) + 1e-6, min(top - 0.05, output_node - 0.05)
+    if not low < high or balance(low) * balance(high) > 0:
+        raise SizingError(f"mirror 2 cascode has no operating point (top {top:.3f} V, output {output_node:.3f} V)")
+    from scipy.optimize import brentq
+    drain = brentq(balance, low, high, xtol=1e-7)
+    ratio = 4 * current(table, w, l, gate, drain) / current(table, w, l, gate, gate)
+    gds_id = lookup.lookup(table, "GDS/ID", L=l, VGS=gate, VDS=drain)
+    return {"gate": gate, "top": top, "ratio": ratio, "gm_id": gm_id(table, l, gate, gate), "drain": drain,
+            "cascode_gate_source": top - gate, "gds_id": gds_id}
+
+
+def corner_point(corner, tabs, sizes, models):
+    """Node voltages, stage ratios and mismatch of the chain and the threshold at one corner."""
+    vdd = corner.vdd
+    nmos, pmos = tabs[NMOS], tabs[PMOS]
+    unit = {key: (value["w"], value["l"]) for key, value in sizes.items()}
+
+    node_a = lookup.diode_vgs(nmos, STAGE[3], *unit["load"])
+    source3 = lookup.diode_vgs(pmos, STAGE[2], *unit["p3"])
+    node_n2 = vdd - source3
+    second = cascode_mirror(nmos, unit["n2"], unit["n2c"], STAGE[1], node_n2)
+    node_n1 = second["top"]
+    first = simple_mirror(pmos, unit["p1"], STAGE[0], vdd - node_n1)
+    third = simple_mirror(pmos, unit["p3"], STAGE[2], vdd - node_a)
+    gain = first["ratio"] * second["ratio"] * third["ratio"]
+    shares = {"p1": inversion(pmos, unit["p1"][1], first["gate"], first["gate"]),
+              "n2": inversion(nmos, unit["n2"][1], second["gate"], second["gate"]),
+              "p3": inversion(pmos, unit["p3"][1], third["gate"], third["gate"])}
+
+    stages = {}
+    for key, stage, device in (("p1", first, PMOS), ("n2", second, NMOS), ("p3", third, PMOS)):
+        w, l = unit[key]
+        total, vt, beta = models[device].unit(w, l, stage["gm_id"])
+        stages[key] = math.sqrt(1.25) * total
+    wc, lc = unit["n2c"]
+    cascode_vt = models[NMOS].unit(wc, lc, 0.0)[1]
+    stages["n2c"] = math.sqrt(1.25) * second["gds_id"] * cascode_vt
+    gain_sigma = math.sqrt(sum(value ** 2 for value in stages.values()))
+    systematic = gain / 64 - 1
+
+    # threshold: chain, load against the mismatch-free replica, comparator offset
+    load_gm_id = gm_id(nmos, unit["load"][1], node_a, node_a)
+    load_total, load_vt, load_beta = models[NMOS].unit(*unit["load"], load_gm_id)
+    pair_gate = lookup.lookup(pmos, "VGS", "ID/W", PAIR / unit["comp_in"][0], L=unit["comp_in"][1],
+                              VDS=vdd - node_a - 0.2)
+    pair_gm_id = gm_id(pmos, unit["comp_in"][1], pair_gate, vdd - node_a - 0.2)
+    mirror_gate = lookup.diode_vgs(nmos, PAIR, *unit["comp_load"])
+    mirror_gm_id = gm_id(nmos, unit["comp_load"][1], mirror_gate, mirror_gate)
+    _, pair_vt, pair_beta = models[PMOS].unit(*unit["comp_in"], pair_gm_id)
+    _, mirror_vt, mirror_beta = models[NMOS].unit(*unit["comp_load"], mirror_gm_id)
+    offset = math.sqrt(2 * (pair_vt ** 2 + (mirror_gm_id / pair_gm_id * mirror_vt) ** 2
+                            + (pair_beta ** 2 + mirror_beta ** 2) / pair_gm_id ** 2))
+    threshold_sigma = math.sqrt(gain_sigma ** 2 + load_beta ** 2 + (load_gm_id * load_vt) ** 2
+                                + (load_gm_id * offset) ** 2)
+
+    return {
+        "corner": corner.name, "gain": gain, "e": systematic, "sigma": gain_sigma,
+        "rms": math.hypot(systematic, gain_sigma), "stage_sigma": stages,
+        "ratios": {"p1": first["ratio"], "n2": second["ratio"], "p3": third["ratio"]},
+        "nodes": {"IN": vdd - first["gate"], "n1": node_n1, "g3": second["gate"], "d4": second["drain"],
+                  "n2": node_n2, "A": node_a},
+        "cascode_diode_ut": second["cascode_gate_source"] / thermal_voltage(corner),
+        "headroom": {"p1": vdd - node_n1, "n2": node_n2 - second["drain"], "p3": vdd - node_a},
+        "inversion": shares, "slope_mv": 1e3 / load_gm_id, "offset_mv": offset * 1e3, "threshold_sigma": threshold_sigma,
+        "gm_id": {"p1": first["gm_id"], "n2": second["gm_id"], "p3": third["gm_id"], "load": load_gm_id,
+                  "comp_in": pair_gm_id, "comp_load": mirror_gm_id},
+    }
+
+
+# SEARCH
+def load_tables(corners):
+    return {corner.name: {device: tables.load(device, corner.name) for device in kit.DEVICES}
+            for corner in corners}
+
+
+def feasible(points):
+    """Reasons that a sizing misses its targets at some corner, empty when it meets them all."""
+    reasons = []
+    for point in points.values():
+        name = point["corner"]
+        if abs(point["e"]) > SYSTEMATIC_MAX:
+            reasons.append(f"{name}: systematic gain error {point['e']:+.2%}")
+        if point["sigma"] > GAIN_SIGMA_MAX:
+            reasons.append(f"{name}: gain sigma {point['sigma']:.2%}")
+        if point["threshold_sigma"] > THRESHOLD_SIGMA_MAX:
+            reasons.append(f"{name}: threshold sigma {point['threshold_sigma']:.2%}")
+        if point["cascode_diode_ut"] < CASCODE_DIODE_UT:
+            reasons.append(f"{name}: cascode diode at {point['cascode_diode_ut']:.1f} UT")
+        for key, value in point["headroom"].items():
+            if value < OUTPUT_HEADROOM:
+                reasons.append(f"{name}: {key} output headroom {value:.3f} V")
+    return reasons
+
+
+def gate_area(sizes):
+    counts = {"p1": 5, "n2": 5, "n2c": 5, "p3": 5, "load": 1, "comp_in": 2, "comp_load": 2}
+    return sum(count * sizes[key]["w"] * sizes[key]["l"] for key, count in counts.items())
+
+
+def evaluate(corners, tabs, sizes, models):
+    return {corner.name: corner_point(corner, tabs[corner.name], sizes, models) for corner in corners}
+
+
+def choose(corners, tabs, models, start):
+    """Smallest gate area that meets every target, one unit at a time from the first cut.
+
+    The cascode goes first and takes the widest unit that keeps its diode saturated. Every other unit then
+    takes the smallest area that keeps the whole design within its targets, largest units first.
+    """
+    sizes = {key: dict(value) for key, value in start.items()}
+    log = []
+    for key in ("n2c", "n2", "p1", "p3", "load", "comp_load", "comp_in"):
+        best = None
+        for w, l in CHOICES[key]:
+            trial = dict(sizes)
+            trial[key] = {"w": w, "l": l}
+            try:
+                points = evaluate(corners, tabs, trial, models)
+            except (lookup.QueryError, SizingError):
+                continue
+            if feasible(points):
+                continue
+            rank = (-w,) if key == "n2c" else (w * l, l, w)
+            if best is None or rank < best[0]:
+                best = (rank, trial)
+        if best is None:
+            raise SizingError(f"no candidate of unit {key} meets the targets")
+        sizes = best[1]
+        log.append({key: sizes[key]})
+    return sizes, log
+
+
+# REPORT
+ROLES = {"p1": "mirror 1, PMOS", "n2": "mirror 2, NMOS", "n2c": "mirror 2 cascode, NMOS",
+         "p3": "mirror 3, PMOS", "load": "load M7, NMOS", "comp_in": "comparator input pair, PMOS",
+         "comp_load": "comparator mirror load, NMOS"}
+
+
+def report_text(sizes, points, models):
+    lines = ["## Sizes", "", "| Unit | Role | W (um) | L (um) |", "|---|---|---|---|"]
+    lines += [f"| {key} | {role} | {sizes[key]['w']:g} | {sizes[key]['l']:g} |" for key, role in ROLES.items()]
+    lines += ["", "## Gain chain", "",
+              "The systematic error e is the predicted gain over 64, less one, with every device read at its own "
+              "drain voltage. Sigma is the predicted relative mismatch sigma of the gain, and RMS is "
+              "sqrt(e^2 + sigma^2).", "",
+              "| Corner | Gain | e | Sigma | RMS | Stage ratios | Cascode diode (UT) |", "|---|---|---|---|---|---|---|"]
+    for name, point in points.items():
+        ratios = ", ".join(f"{value:.3f}" for value in point["ratios"].values())
+        lines.append(f"| {name} | {point['gain']:.2f} | {point['e']:+.2%} | {point['sigma']:.2%} | "
+                     f"{point['rms']:.2%} | {ratios} | {point['cascode_diode_ut']:.1f} |")
+    lines += ["", "## Threshold", "",
+              "The threshold sigma adds the chain's sigma, the load's mismatch against the mismatch-free replica, "
+              "and the comparator offset divided by the load's slope.", "",
+              "| Corner | Node A (V) | Slope (mV per e-fold) | Offset sigma (mV) | Threshold sigma |",
+              "|---|---|---|---|---|"]
+    for name, point in points.items():
+        lines.append(f"| {name} | {point['nodes']['A']:.3f} | {point['slope_mv']:.1f} | {point['offset_mv']:.2f} | "
+                     f"{point['threshold_sigma']:.2%} |")
+    fits = ", ".join(f"{device} {model.a_vt:.2f} mV um" for device, model in models.items())
+    lines += ["", f"Threshold mismatch of one device from the Pelgrom fit: {fits}.", ""]
+    return "\n".join(lines) + "\n"
+
+
+def size(limits=kit.LIMITS, output=OUTPUT):
+    corners = kit.read_corners(limits)
+    tabs = load_tables(corners)
+    models = mismatch_models()
+    sizes, log = choose(corners, tabs, models, cells.FIRST_CUT)
+    points = evaluate(corners, tabs, sizes, models)
+    misses = feasible(points)
+    output = Path(output)
+    output.mkdir(parents=True, exist_ok=True)
+    (output / "sizes.json").write_text(json.dumps({"generated_by": "dapsim.sizing.pixel", "units": sizes},
+                                                  indent=1) + "\n")
+    prediction = {name: {"e": point["e"], "sigma": point["sigma"], "rms": point["rms"]}
+                  for name, point in points.items()}
+    (output / "prediction.json").write_text(json.dumps({"sizes": sizes, "corners": prediction}, indent=1) + "\n")
+    (output / "points.json").write_text(json.dumps({"points": points, "search": log, "misses": misses},
+                                                   indent=1) + "\n")
+    (output / "sizing.md").write_text(report_text(sizes, points, models))
+    return sizes, points, misses
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m dapsim size")
+    parser.parse_args(argv)
+    sizes, points, misses = size()
+    for key, value in sizes.items():
+        print(f"{key:10s} W {value['w']:g} um  L {value['l']:g} um")
+    for name, point in points.items():
+        print(f"{name}: gain {point['gain']:.2f}  e {point['e']:+.2%}  sigma {point['sigma']:.2%}  "
+              f"threshold sigma {point['threshold_sigma']:.2%}")
+    for miss in misses:
+        print(f"miss: {miss}")
+    return 1 if misses else 0

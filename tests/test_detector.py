@@ -1,0 +1,146 @@
+import json
+
+import pytest
+
+from dapsim import detector, kit, netlist, spice
+
+
+@pytest.fixture(scope="session")
+def computed(tmp_path_factory):
+    root = tmp_path_factory.mktemp("detector")
+    return detector.results(path=root / "detector.json", runs=root / "runs")
+
+
+@pytest.fixture(scope="module")
+def window():
+    return detector.junctions(detector.diode_library(kit.corner("tt")))
+
+
+def ac_capacitance(corner, voltages, root):
+    """C of ddnwpsub (l = w = 60 um) from the imaginary part of its AC admittance at 1 kHz."""
+    models = kit.models_dir()
+    lines = [f"ddnwpsub AC capacitance at {corner.name}", f".lib {models / 'cornerDIO.lib'} dio_{corner.process}",
+             f".temp {corner.temp:g}", "", "Xwindow pd 0 ddnwpsub l=60u w=60u", "Vpd pd 0 dc 0 ac 1", "",
+             ".control"]
+    for index, voltage in enumerate(voltages):
+        lines += [f"alter Vpd dc = {voltage:.6f}", "ac lin 1 1k 1k",
+                  f"let c{index} = -imag(i(Vpd)) / (2 * 3.141592653589793 * 1e3)", f"print c{index}"]
+    lines += [".endc", ".end"]
+    job = spice.Job(f"detector_ac_{corner.name}", "\n".join(lines) + "\n",
+                    tuple(f"c{index}" for index in range(len(voltages))))
+    values = spice.run([job], root=root)[job.name]
+    return [values[f"c{index}"] for index in range(len(voltages))]
+
+
+# MODEL FILE
+def test_window_terms_are_read_from_the_kit(window):
+    terms = {junction.name: junction for junction in window}
+    area, corner = terms["doutcaparea"], terms["doutcapcorner"]
+    assert area.area == pytest.approx(3600) and area.perimeter == pytest.approx(240)
+    assert corner.perimeter == pytest.approx(14.4)
+    assert area.parameters["cj"] > 0 and area.parameters["cjsw"] > 0 and corner.parameters["cjsw"] > 0
+    assert detector.junction_capacitance(terms["douter"], 0.0, 27.0) == 0
+
+
+def test_hand_calculation_at_0v(window):
+    hand = 70.13e-18 * 3600 + 471.3008e-18 * 240 + 389.8354e-18 * 14.4
+    assert hand == pytest.approx(371e-15, abs=0.5e-15)
+    assert detector.capacitance(window, 0.0, 27.0) == pytest.approx(hand, rel=1e-6)
+
+
+def test_capacitance_falls_with_reverse_voltage(window):
+    values = [detector.capacitance(window, voltage, 27.0) for voltage in (0.0, 0.3, 0.6, 0.9)]
+    assert values == sorted(values, reverse=True)
+
+
+# SECOND COMPUTATION
+@pytest.mark.parametrize("name", ["tt", "ss", "ff"])
+def test_ac_run_agrees_at_0v_and_at_pd(computed, name, tmp_path):
+    corner = kit.corner(name)
+    row = computed["corners"][name]
+    at_zero, at_pd = ac_capacitance(corner, [0.0, row["pd"]], tmp_path)
+    assert row["cdet_0v"] == pytest.approx(at_zero, rel=0.02)
+    assert row["cdet"] == pytest.approx(at_pd, rel=0.02)
+
+
+def test_pd_sits_a_diode_drop_below_vdd(computed):
+    for name, row in computed["corners"].items():
+        assert row["pd"] == pytest.approx(kit.corner(name).vdd - row["vsg"], abs=1e-6)
+        assert 0.2 < row["vsg"] < 0.45
+
+
+def test_bench_takes_the_largest_corner(computed):
+    rows = computed["corners"]
+    assert computed["bench_capacitance"] == max(row["cdet"] for row in rows.values())
+    assert rows[computed["bench_corner"]]["cdet"] == computed["bench_capacitance"]
+
+
+@pytest.mark.parametrize("order", [("a", "b"), ("b", "a")])
+def test_largest_in_both_orders(order):
+    values = {"a": {"cdet": 2.6e-13}, "b": {"cdet": 2.7e-13}}
+    assert detector.largest({name: values[name] for name in order}) == "b"
+
+
+# CACHE
+def test_cache_is_reused_and_refreshed(computed, tmp_path, monkeypatch):
+    path = tmp_path / "detector.json"
+    detector.write(computed, path)
+    assert path.read_text().splitlines()[0].startswith('{"generated_by": "dapsim.detector')
+
+    def refuse(*arguments):
+        raise AssertionError("recomputed a valid cache")
+
+    monkeypatch.setattr(detector, "compute", refuse)
+    assert detector.results(path=path) == computed
+
+    monkeypatch.setattr(detector, "compute", lambda *arguments: {**computed, "bench_capacitance": 3e-13})
+    monkeypatch.setattr(detector, "INPUT_CURRENT", 20e-9)
+    assert detector.results(path=path)["bench_capacitance"] == 3e-13
+
+
+def test_bench_capacitance_is_repeatable():
+    first = detector.bench_capacitance()
+    assert detector.bench_capacitance() == first
+    assert 0.2e-12 < first < 0.3e-12
+    assert netlist.detector_cap() == first
+
+
+# BAD INPUT
+def test_garbled_cache_fails(tmp_path):
+    path = tmp_path / "detector.json"
+    path.write_text('{"generated_by": "dapsim.detector", "bench_capacitance": ')
+    with pytest.raises(detector.DetectorError, match="garbled"):
+        detector.results(path=path)
+
+
+def test_implausible_cache_fails(computed, tmp_path):
+    path = tmp_path / "detector.json"
+    path.write_text(json.dumps({**computed, "bench_capacitance": 0.0}))
+    with pytest.raises(detector.DetectorError, match="not plausible"):
+        detector.results(path=path)
+
+
+def test_missing_model_file_fails(tmp_path):
+    with pytest.raises(detector.DetectorError, match="cornerDIO.lib does not exist"):
+        detector.diode_library(kit.corner("tt"), models=tmp_path)
+
+
+def test_subcircuit_without_end_fails(tmp_path):
+    source = kit.models_dir() / "diodes.lib"
+    broken = tmp_path / "diodes.lib"
+    broken.write_text(source.read_text().replace(".ends ddnwpsub", ""))
+    with pytest.raises(detector.DetectorError, match="ddnwpsub is missing or has no .ends"):
+        detector.junctions(broken)
+
+
+def test_unknown_name_in_model_fails(tmp_path):
+    source = kit.models_dir() / "diodes.lib"
+    broken = tmp_path / "diodes.lib"
+    broken.write_text(source.read_text().replace("+cj=70.13e-18", "+cj='70.13e-18*nokit_scale'"))
+    with pytest.raises(detector.DetectorError, match="unknown name 'nokit_scale'"):
+        detector.junctions(broken)
+
+
+def test_forward_bias_fails(window):
+    with pytest.raises(detector.DetectorError, match="forward"):
+        detector.capacitance(window, -0.01, 27.0)
