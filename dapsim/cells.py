@@ -1,5 +1,3 @@
-"""Device-level description of every cell, shared by the netlist writer and the layout generator."""
-
 import json
 from dataclasses import asdict, dataclass, field
 from pathlib import Path

@@ -8,7 +8,7 @@ import sys
 from dataclasses import dataclass, replace
 from pathlib import Path
 
-from . import cells, kit, netlist, spice
+from . import cells, kit, netlist, records, spice
 
 DETECTOR_FILE = kit.ROOT / "build" / "detector" / "detector.json"
 GENERATOR = "dapsim.detector"
@@ -309,13 +309,7 @@ def compute(limits=kit.LIMITS, runs=spice.RUNS):
 
 
 def write(result, path=DETECTOR_FILE):
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    text = json.dumps(result, indent=1)
-    partial = path.with_suffix(".partial")
-    partial.write_text("{" + text[1:].lstrip() + "\n")
-    partial.replace(path)
-    return path
+    return records.write_json(result, path)
 
 
 def read(path=DETECTOR_FILE):

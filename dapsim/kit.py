@@ -1,5 +1,3 @@
-"""The IHP SG13G2 kit as Dapsim uses it: model libraries and the locked corners."""
-
 import os
 import tomllib
 from dataclasses import dataclass

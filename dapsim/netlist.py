@@ -1,5 +1,3 @@
-"""Writes the cells' SPICE schematics and the benches from the device descriptions."""
-
 from pathlib import Path
 
 from . import cells as cell_defs

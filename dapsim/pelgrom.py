@@ -1,5 +1,3 @@
-"""Pelgrom coefficients of the kit's lv devices from a fixed-seed mismatch Monte Carlo."""
-
 import argparse
 import json
 import math
@@ -11,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import kit, spice
+from . import kit, records, spice
 
 OUTPUT = kit.ROOT / "build" / "pelgrom" / "pelgrom.json"
 GENERATOR = "dapsim.pelgrom (python -m dapsim pelgrom)"
@@ -341,11 +339,7 @@ def area_results(entry):
 
 
 def write(data, path=OUTPUT):
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    text = json.dumps(data, indent=2)
-    # pull the first key onto the opening line, so the first line names the generator
-    path.write_text("{" + text[1:].lstrip() + "\n")
+    return records.write_json(data, path, indent=2)
 
 
 def load(path=OUTPUT):

@@ -1,5 +1,3 @@
-"""The sizing's predicted gain error and mismatch held to a fixed-seed Monte Carlo of the schematic chain."""
-
 import argparse
 import json
 import math
@@ -8,7 +6,7 @@ import time
 from pathlib import Path
 
 from . import cells as cell_defs
-from . import kit, netlist, spice
+from . import kit, netlist, records, spice
 
 PREDICTION_FILE = kit.ROOT / "build" / "sizing" / "prediction.json"
 RESULT_FILE = kit.ROOT / "build" / "prediction" / "prediction.json"
@@ -281,13 +279,7 @@ def table(result):
 
 
 def write(result, path=RESULT_FILE):
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    text = json.dumps(result, indent=1)
-    partial = path.with_suffix(".partial")
-    partial.write_text("{" + text[1:].lstrip() + "\n")
-    partial.replace(path)
-    return path
+    return records.write_json(result, path)
 
 
 def summary(result):

@@ -1,5 +1,3 @@
-"""Joins the sizing and the prediction check into the sizing report."""
-
 import json
 import sys
 from pathlib import Path

@@ -1,5 +1,3 @@
-"""Batch ngspice runs, one folder and one thread each, shared over a process pool."""
-
 import math
 import os
 import re

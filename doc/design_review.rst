@@ -1,10 +1,10 @@
 Design review
 =============
 
-The plan was reviewed in one round before design work, by reading it against the specification and by small
-ngspice runs on the kit models. A second round of cases was raised later by reading the plan alone. This table
-holds every finding, what we did about it, and the test or run that covers it. A run named here is one that the
-project makes in CI or one recorded in a report under ``doc/``.
+The first round of findings came from reading the plan against the specification and from small ngspice runs on
+the kit models, before any design work. A second round of cases came later from reading the plan alone. The
+tables hold every finding, what we did about it, and the test or run that covers it. A run named here is one that
+the project makes in CI or one recorded in a report under ``doc/``.
 
 First review
 ------------
@@ -26,8 +26,9 @@ First review
      - Mirror 2 is cascoded: a stacked diode (m3ca, 4/4) over the diode unit biases four cascode units over
        the outputs, so both sides of the mirror see the same drain voltage. No extra current.
      - The gain row after extraction at tt, ss and ff (``signoff run signoff/pixel.toml``). The crossing runs
-       in ``doc/crossings.rst``. The table-level stage-ratio test in ``tests/test_lookup.py``. The
-       dropped_finger fault is not entered yet and stays pending.
+       in ``doc/crossings.md``, where the first-cut 4/4 um cascode missed at ff, 0.95 V and 85 C and the sized
+       2/10 um cascode meets the row. The table-level stage-ratio test in ``tests/test_lookup.py`` (cascoded
+       form met, uncascoded form a listed miss). The dropped_finger fault is not entered yet and stays pending.
    * - 2
      - A 1 MHz LDO loop gives about 21 degrees of phase margin at ss, 5 uA to 11 uA and 50 pF, because the
        output pole falls to about 380 kHz.
@@ -42,7 +43,9 @@ First review
      - The prediction is held to the 40-sample sigma and RMS gain error, which scatter by about 11%. The
        systematic error is held to a mismatch-free run. The mean is printed with its standard error, and an
        undecided case is listed.
-     - Not built yet. The prediction check is on the pending list (``dapsim:prediction``).
+     - The prediction check (``make prediction``, ``tests/test_prediction.py``) and its table in
+       ``doc/sizing.md``. Sigma, RMS error and the mismatch-free systematic error pass at tt, ss and ff. The
+       sample mean is undecided at all three corners and is listed (``dapsim:prediction``).
    * - 4
      - A whole copy of the locked pending list fails ``signoff run``, because signoff refuses a row under which
        nothing fails.
@@ -55,13 +58,15 @@ First review
      - minor
      - The sizing takes the load's area and slope from the tables. A run on the first-cut 4/10 um load gives
        74 mV per e-fold at tt and 27 C (640 nA to 1.74 uA), so its slope is larger still.
-     - Not built yet. The threshold_error row and the sizing's slope check are on the pending list.
+     - The sizing's slope test against a simulation of the load at tt (``tests/test_sizing.py``). The
+       threshold_error row waits for the threshold bench and is on the pending list.
    * - 6
      - The kit draws an absolute width and length deviation (4 nm and 2 nm) on every instance, not scaled by
        area. A current-factor fit held to ``factuo`` alone reads 34% (NMOS) and 68% (PMOS) high.
      - minor
      - The Pelgrom fit is compared with the kit's full current-factor model.
-     - The Pelgrom test, once the fit lands (``dapsim:pelgrom`` until then).
+     - ``tests/test_pelgrom.py``: the fitted current-factor term lies within 5% of the full model at both
+       device types, and more than 15% above ``factuo`` alone.
    * - 7
      - At ff, 1.3 V and -40 C the pass device needs its gate near 0.8 V at 6 uA, above what a five-transistor
        amplifier with a PMOS pair can reach, so VOUT would rise toward 1.3 V.
@@ -80,8 +85,9 @@ First review
      - minor
      - The cascode of finding 1 holds the outputs at the diode's drain voltage. The pixel is characterised
        from 1 nA to 100 nA.
-     - The crossing run at ff, 0.95 V and 85 C in ``doc/crossings.rst``. The dark-pixel crossing waits for
-       the pixel and stays on the pending list (``dapsim:crossings``).
+     - The crossing run at ff, 0.95 V and 85 C in ``doc/crossings.md``, which also showed that the stacked
+       cascode diode itself must stay above 4 UT. The dark-pixel crossing waits for the pixel and stays on the
+       pending list (``dapsim:crossings``).
 
 Second review
 -------------

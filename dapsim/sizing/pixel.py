@@ -1,12 +1,9 @@
-"""Pixel sizing from the gm/ID tables and the Pelgrom fit."""
-
 import argparse
-import json
 import math
 from dataclasses import dataclass
 from pathlib import Path
 
-from .. import cells, kit, lookup, pelgrom, tables
+from .. import cells, kit, lookup, pelgrom, records, tables
 
 OUTPUT = kit.ROOT / "build" / "sizing"
 NMOS, PMOS = "sg13_lv_nmos", "sg13_lv_pmos"
@@ -293,13 +290,13 @@ def size(limits=kit.LIMITS, output=OUTPUT):
     misses = feasible(points)
     output = Path(output)
     output.mkdir(parents=True, exist_ok=True)
-    (output / "sizes.json").write_text(json.dumps({"generated_by": "dapsim.sizing.pixel", "units": sizes},
-                                                  indent=1) + "\n")
+    records.write_json({"generated_by": "dapsim.sizing.pixel", "units": sizes}, output / "sizes.json")
     prediction = {name: {"e": point["e"], "sigma": point["sigma"], "rms": point["rms"]}
                   for name, point in points.items()}
-    (output / "prediction.json").write_text(json.dumps({"sizes": sizes, "corners": prediction}, indent=1) + "\n")
-    (output / "points.json").write_text(json.dumps({"points": points, "search": log, "misses": misses},
-                                                   indent=1) + "\n")
+    records.write_json({"generated_by": "dapsim.sizing.pixel", "sizes": sizes, "corners": prediction},
+                       output / "prediction.json")
+    records.write_json({"generated_by": "dapsim.sizing.pixel", "points": points, "search": log, "misses": misses},
+                       output / "points.json")
     (output / "sizing.md").write_text(report_text(sizes, points, models))
     return sizes, points, misses
 
