@@ -211,9 +211,10 @@ def simulate_mirror(cell, corner, drain, root):
     return spice.run([job], root=root)[job.name]["ratio"]
 
 
-# Listed miss: the tables are drawn at W = 1 um, and the narrow-width effect puts the 4 um unit's diode about
-# 12 mV low at tt. The cascoded form hides it, the uncascoded form does not (1.7% to 2.3% off).
-UNCASCODED_MISS = pytest.mark.xfail(reason="1 um tables miss the uncascoded ratio by about 2% (narrow width)",
+# Listed miss: the tables are drawn at W = 1 um, and the narrow-width effect puts the 3 um unit's diode
+# voltage 8 mV high at tt (3 mV to 12 mV over the corners). The cascoded form hides it, the uncascoded form
+# does not (1.4% to 1.5% off).
+UNCASCODED_MISS = pytest.mark.xfail(reason="1 um tables miss the uncascoded ratio by about 1.5% (narrow width)",
                                     strict=True)
 
 
