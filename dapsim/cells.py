@@ -1,5 +1,5 @@
 import json
-from dataclasses import asdict, dataclass, field
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import kit
@@ -143,6 +143,3 @@ def all_cells(sizes=None):
     sizes = sizes or load_sizes()
     return {cell.name: cell for cell in (build(sizes) for build in BUILDERS)}
 
-
-def as_json(cell):
-    return json.dumps(asdict(cell), indent=1)

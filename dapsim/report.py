@@ -29,6 +29,9 @@ def text(sizing=SIZING, check=CHECK):
 
 def main(argv=None):
     argv = list(argv or [])
+    unknown = [arg for arg in argv if arg != "--commit"]
+    if unknown:
+        raise SystemExit(f"report: unknown argument {unknown[0]!r}")
     body = text()
     OUTPUT.parent.mkdir(parents=True, exist_ok=True)
     OUTPUT.write_text(body)

@@ -37,6 +37,13 @@ def test_worst_picks_the_greatest_magnitude_in_either_order(values, expected):
     assert pixel.worst(values) == expected
 
 
+def test_worst_corners_name_the_binding_corner_of_each_figure():
+    points = {"tt": {"e": 0.01, "sigma": 0.03, "threshold_sigma": 0.05},
+              "ff": {"e": -0.02, "sigma": 0.04, "threshold_sigma": 0.04}}
+    assert pixel.worst_corners(points) == {"e": ("ff", -0.02), "sigma": ("ff", 0.04),
+                                           "threshold_sigma": ("tt", 0.05)}
+
+
 @pytest.mark.parametrize("values", [{}, {"tt": float("nan")}, {"tt": 0.01, "ss": None}])
 def test_worst_refuses_missing_values(values):
     with pytest.raises(pixel.SizingError):
@@ -83,7 +90,7 @@ def test_mismatch_grows_as_the_area_shrinks(design):
 
 
 def test_missing_pelgrom_file_fails(tmp_path):
-    with pytest.raises(Exception):
+    with pytest.raises(pelgrom.PelgromError, match="does not exist"):
         pixel.mismatch_models(tmp_path / "absent.json")
 
 

@@ -3,6 +3,8 @@ import math
 from dataclasses import dataclass
 from pathlib import Path
 
+from scipy.optimize import brentq
+
 from .. import cells, kit, lookup, pelgrom, records, tables
 
 OUTPUT = kit.ROOT / "build" / "sizing"
@@ -75,6 +77,12 @@ def worst(values):
     return name, values[name]
 
 
+def worst_corners(points):
+    """The binding corner of each figure that the targets bound."""
+    return {figure: worst({name: point[figure] for name, point in points.items()})
+            for figure in ("e", "sigma", "threshold_sigma")}
+
+
 # OPERATING POINT
 def current(table, w, l, vgs, vds, vsb=0.0):
     return lookup.lookup(table, "ID/W", L=l, VGS=vgs, VDS=vds, VSB=vsb) * w
@@ -121,7 +129,6 @@ def cascode_mirror(table, unit, cascode, current_in, output_node):
     low, high = max(0.05, top - 1.2) + 1e-6, min(top - 0.05, output_node - 0.05)
     if not low < high or balance(low) * balance(high) > 0:
         raise SizingError(f"mirror 2 cascode has no operating point (top {top:.3f} V, output {output_node:.3f} V)")
-    from scipy.optimize import brentq
     drain = brentq(balance, low, high, xtol=1e-7)
     ratio = 4 * current(table, w, l, gate, drain) / current(table, w, l, gate, gate)
     gds_id = lookup.lookup(table, "GDS/ID", L=l, VGS=gate, VDS=drain)
@@ -150,8 +157,7 @@ def corner_point(corner, tabs, sizes, models):
     stages = {}
     for key, stage, device in (("p1", first, PMOS), ("n2", second, NMOS), ("p3", third, PMOS)):
         w, l = unit[key]
-        total, vt, beta = models[device].unit(w, l, stage["gm_id"])
-        stages[key] = math.sqrt(1.25) * total
+        stages[key] = math.sqrt(1.25) * models[device].unit(w, l, stage["gm_id"])[0]
     wc, lc = unit["n2c"]
     cascode_vt = models[NMOS].unit(wc, lc, 0.0)[1]
     stages["n2c"] = math.sqrt(1.25) * second["gds_id"] * cascode_vt
@@ -160,7 +166,7 @@ def corner_point(corner, tabs, sizes, models):
 
     # threshold: chain, load against the mismatch-free replica, comparator offset
     load_gm_id = gm_id(nmos, unit["load"][1], node_a, node_a)
-    load_total, load_vt, load_beta = models[NMOS].unit(*unit["load"], load_gm_id)
+    _, load_vt, load_beta = models[NMOS].unit(*unit["load"], load_gm_id)
     pair_gate = lookup.lookup(pmos, "VGS", "ID/W", PAIR / unit["comp_in"][0], L=unit["comp_in"][1],
                               VDS=vdd - node_a - 0.2)
     pair_gm_id = gm_id(pmos, unit["comp_in"][1], pair_gate, vdd - node_a - 0.2)
@@ -181,7 +187,8 @@ def corner_point(corner, tabs, sizes, models):
                   "n2": node_n2, "A": node_a},
         "cascode_diode_ut": second["cascode_gate_source"] / thermal_voltage(corner),
         "headroom": {"p1": vdd - node_n1, "n2": node_n2 - second["drain"], "p3": vdd - node_a},
-        "inversion": shares, "slope_mv": 1e3 / load_gm_id, "offset_mv": offset * 1e3, "threshold_sigma": threshold_sigma,
+        "inversion": shares, "slope_mv": 1e3 / load_gm_id, "offset_mv": offset * 1e3,
+        "threshold_sigma": threshold_sigma,
         "gm_id": {"p1": first["gm_id"], "n2": second["gm_id"], "p3": third["gm_id"], "load": load_gm_id,
                   "comp_in": pair_gm_id, "comp_load": mirror_gm_id},
     }
@@ -276,6 +283,8 @@ def report_text(sizes, points, models):
     for name, point in points.items():
         lines.append(f"| {name} | {point['nodes']['A']:.3f} | {point['slope_mv']:.1f} | {point['offset_mv']:.2f} | "
                      f"{point['threshold_sigma']:.2%} |")
+    lines += ["", "Worst corners: " + ", ".join(
+        f"{label} {value:+.2%} at {name}" for label, (name, value) in worst_corners(points).items()) + "."]
     fits = ", ".join(f"{device} {model.a_vt:.2f} mV um" for device, model in models.items())
     lines += ["", f"Threshold mismatch of one device from the Pelgrom fit: {fits}.", ""]
     return "\n".join(lines) + "\n"
@@ -310,6 +319,8 @@ def main(argv=None):
     for name, point in points.items():
         print(f"{name}: gain {point['gain']:.2f}  e {point['e']:+.2%}  sigma {point['sigma']:.2%}  "
               f"threshold sigma {point['threshold_sigma']:.2%}")
+    for figure, (name, value) in worst_corners(points).items():
+        print(f"worst {figure}: {value:+.2%} at {name}")
     for miss in misses:
         print(f"miss: {miss}")
     return 1 if misses else 0

@@ -36,6 +36,8 @@ The threshold sigma adds the chain's sigma, the load's mismatch against the mism
 | ss | 0.294 | 71.2 | 1.20 | 3.63% |
 | ff | 0.277 | 47.2 | 1.29 | 5.49% |
 
+Worst corners: e +1.71% at ff, sigma +3.80% at ff, threshold_sigma +5.49% at ff.
+
 Threshold mismatch of one device from the Pelgrom fit: sg13_lv_nmos 3.83 mV um, sg13_lv_pmos 2.16 mV um.
 
 ## Prediction against 40 Monte Carlo runs
