@@ -2,48 +2,86 @@ PYTHON ?= python3
 export PDK := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 
-CONFIGS := $(wildcard signoff/*.toml)
-CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+LIMITS := signoff/pixel.limits.toml
+NGSPICE := $(PDK_ROOT)/$(PDK)/libs.tech/ngspice
+MOS_MODELS := $(addprefix $(NGSPICE)/models/,cornerMOSlv.lib sg13g2_moslv_mod.lib sg13g2_moslv_parm.lib \
+	sg13g2_moslv_stat.lib sg13g2_moslv_mismatch.lib sg13g2_moslv_mod_mismatch.lib)
+DIODE_MODELS := $(addprefix $(NGSPICE)/models/,cornerDIO.lib diodes.lib)
+
+# OUTPUTS
+PACKAGES := build/.packages
+TABLES := $(foreach device,sg13_lv_nmos sg13_lv_pmos,$(foreach corner,tt ss ff,build/tables/$(device)_$(corner).npz))
+PELGROM := build/pelgrom/pelgrom.json
+SIZES := build/sizing/sizes.json build/sizing/prediction.json build/sizing/sizing.md
+DETECTOR := build/detector/detector.json
+PREDICTION := build/prediction/prediction.json
+REPORT := build/doc/sizing.md
+NETLISTS := $(addprefix build/netlist/,$(wildcard cells/*.spice benches/*.sp))
+GDS := $(foreach cell,dap_mirror_p1 dap_mirror_n2 dap_mirror_p3 dap_load dap_amp,build/gds/$(cell).gds)
+
+# SOURCES OF EACH STEP
+CORE := dapsim/__init__.py dapsim/__main__.py dapsim/kit.py
+SIMULATION := $(CORE) dapsim/spice.py $(NGSPICE)/.spiceinit $(LIMITS)
+CELLS := $(CORE) dapsim/cells.py
+NETLIST := $(CELLS) $(SIMULATION) dapsim/netlist.py dapsim/detector.py dapsim/records.py
 
 .PHONY: all tables detector pelgrom size prediction report netlist views layout test signoff clean
+.DELETE_ON_ERROR:
 
-all: netlist layout report
-	@echo "schematics: build/netlist/cells/*.spice, benches: build/netlist/benches/*.sp"
-	@echo "layouts: build/gds/*.gds, sizing report: build/doc/sizing.md"
+all: $(NETLISTS) $(GDS) $(REPORT)
 
-tables:
+# STEPS
+$(PACKAGES): pyproject.toml scripts/install_packages.py
+	$(PYTHON) scripts/install_packages.py --extra test --stamp $@
+
+$(TABLES) &: dapsim/tables.py $(SIMULATION) $(MOS_MODELS) | $(PACKAGES)
 	$(PYTHON) -m dapsim tables
 
-detector: tables
-	$(PYTHON) -m dapsim detector
-
-pelgrom:
+$(PELGROM): dapsim/pelgrom.py dapsim/records.py $(SIMULATION) $(MOS_MODELS) | $(PACKAGES)
 	$(PYTHON) -m dapsim pelgrom
 
-size: tables pelgrom
+$(SIZES) &: $(TABLES) $(PELGROM) $(wildcard dapsim/sizing/*.py) dapsim/lookup.py dapsim/tables.py \
+		dapsim/pelgrom.py dapsim/records.py $(CELLS) $(SIMULATION) | $(PACKAGES)
 	$(PYTHON) -m dapsim size
 
-prediction: size detector
+$(DETECTOR): build/sizing/sizes.json dapsim/detector.py dapsim/records.py $(CELLS) $(SIMULATION) $(MOS_MODELS) \
+		$(DIODE_MODELS) | $(PACKAGES)
+	$(PYTHON) -m dapsim detector
+
+$(PREDICTION): $(SIZES) $(DETECTOR) dapsim/prediction.py $(NETLIST) $(MOS_MODELS) | $(PACKAGES)
 	$(PYTHON) -m dapsim prediction
 
-report: prediction
+$(REPORT): build/sizing/sizing.md $(PREDICTION) dapsim/report.py dapsim/prediction.py $(NETLIST) | $(PACKAGES)
 	$(PYTHON) -m dapsim report
 
-netlist: size detector
+$(NETLISTS) &: build/sizing/sizes.json $(DETECTOR) $(NETLIST) | $(PACKAGES)
 	$(PYTHON) -m dapsim netlist
 
-views: netlist report
+$(GDS) &: build/sizing/sizes.json $(wildcard dapsim/layout/*.py) $(CELLS) | $(PACKAGES)
+	$(PYTHON) -m dapsim layout
+
+# ALIASES
+tables: $(TABLES)
+pelgrom: $(PELGROM)
+size: $(SIZES)
+detector: $(DETECTOR)
+prediction: $(PREDICTION)
+report: $(REPORT)
+netlist: $(NETLISTS)
+layout: $(GDS)
+
+views: $(NETLISTS) $(REPORT)
 	$(PYTHON) -m dapsim netlist --commit
 	$(PYTHON) -m dapsim report --commit
 
-layout: netlist
-	$(PYTHON) -m dapsim layout
-
+# CHECKS
 test: all
 	$(PYTHON) -m pytest -q
-	$(MAKE) signoff
+	$(MAKE) --no-print-directory signoff
 
-signoff:
+signoff: all
+	@test -n "$(CONFIGS)" || { echo "no signoff configuration in signoff/" >&2; exit 1; }
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 
 clean:

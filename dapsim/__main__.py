@@ -1,6 +1,8 @@
 import importlib
 import sys
 
+from . import kit
+
 STEPS = {
     "tables": "dapsim.tables",
     "pelgrom": "dapsim.pelgrom",
@@ -10,16 +12,26 @@ STEPS = {
     "report": "dapsim.report",
     "netlist": "dapsim.netlist",
     "layout": "dapsim.layout.cells",
+    "deck": "dapsim.deck",
 }
 
 
 def main(argv=None):
     argv = list(sys.argv[1:] if argv is None else argv)
     if not argv or argv[0] not in STEPS:
-        print(f"usage: python -m dapsim {{{','.join(STEPS)}}} [ARGS]", file=sys.stderr)
+        print(f"usage: python3 -m dapsim {{{','.join(STEPS)}}} [ARGS]", file=sys.stderr)
         return 2
+    try:
+        kit.check_pdk()
+    except kit.KitError as error:
+        print(f"dapsim {argv[0]}: {error}", file=sys.stderr)
+        return 1
     module = importlib.import_module(STEPS[argv[0]])
-    return module.main(argv[1:]) or 0
+    try:
+        return module.main(argv[1:]) or 0
+    except KeyboardInterrupt:
+        print(f"dapsim {argv[0]}: interrupted", file=sys.stderr)
+        return 130
 
 
 if __name__ == "__main__":

@@ -1,4 +1,5 @@
 import json
+import math
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -6,18 +7,7 @@ from . import kit
 
 SIZES_FILE = kit.ROOT / "build" / "sizing" / "sizes.json"
 
-# FIRST-CUT SIZES (um)
-FIRST_CUT = {
-    "p1": {"w": 2.0, "l": 8.0},
-    "n2": {"w": 4.0, "l": 10.0},
-    "n2c": {"w": 4.0, "l": 4.0},
-    "p3": {"w": 2.0, "l": 4.0},
-    "load": {"w": 4.0, "l": 10.0},
-    "comp_in": {"w": 4.0, "l": 10.0},
-    "comp_load": {"w": 8.0, "l": 10.0},
-    "bias": {"w": 2.0, "l": 10.0},
-}
-
+UNITS = ("p1", "n2", "n2c", "p3", "load", "comp_in", "comp_load", "bias")
 RATIO = 4
 
 
@@ -37,6 +27,11 @@ class Device:
     @property
     def model(self):
         return f"sg13_lv_{self.kind}"
+
+    def line(self):
+        """The device's SPICE instance line."""
+        return (f"X{self.name} {self.d} {self.g} {self.s} {self.b} {self.model} "
+                f"w={self.w:g}u l={self.l:g}u ng=1")
 
 
 @dataclass(frozen=True)
@@ -62,16 +57,37 @@ class Cell:
         return order
 
 
-def load_sizes(path=SIZES_FILE):
-    """The sizing step's sizes where it has run, else the first cut."""
-    sizes = {key: dict(value) for key, value in FIRST_CUT.items()}
-    path = Path(path)
-    if path.is_file():
-        written = json.loads(path.read_text())
-        for key, value in written.get("units", {}).items():
-            if key not in sizes:
-                raise ValueError(f"{path}: unknown unit {key!r}")
-            sizes[key] = {"w": float(value["w"]), "l": float(value["l"])}
+class SizesError(Exception):
+    pass
+
+
+def load_sizes(path=None):
+    """The unit sizes (W, L in um) that the sizing step wrote."""
+    path = Path(SIZES_FILE if path is None else path)
+    where = path.relative_to(kit.ROOT) if path.is_relative_to(kit.ROOT) else path
+    if not path.is_file():
+        raise SizesError(f"{where} does not exist; run 'python3 -m dapsim size' (make size) first")
+    again = "run 'python3 -m dapsim size' again"
+    try:
+        data = json.loads(path.read_text())
+    except (ValueError, UnicodeDecodeError) as error:
+        raise SizesError(f"{where} is not valid JSON ({error}); {again}") from None
+    units = data.get("units") if isinstance(data, dict) else None
+    if not isinstance(units, dict):
+        raise SizesError(f"{where} holds no table of units; {again}")
+    missing = [name for name in UNITS if name not in units]
+    unknown = sorted(set(units) - set(UNITS))
+    if missing or unknown:
+        raise SizesError(f"{where}: missing units {missing}, unknown units {unknown}; {again}")
+
+    sizes = {}
+    for name in UNITS:
+        size = units[name]
+        if not isinstance(size, dict) or set(size) != {"w", "l"} or not all(
+                isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+                and value > 0 for value in size.values()):
+            raise SizesError(f"{where}: size of {name} is not a positive W and L in um: {size!r}; {again}")
+        sizes[name] = {"w": float(size["w"]), "l": float(size["l"])}
     return sizes
 
 
@@ -139,7 +155,6 @@ def amp(sizes):
 BUILDERS = (mirror_p1, mirror_n2, mirror_p3, load, amp, comparator)
 
 
-def all_cells(sizes=None):
-    sizes = sizes or load_sizes()
+def all_cells(sizes):
     return {cell.name: cell for cell in (build(sizes) for build in BUILDERS)}
 

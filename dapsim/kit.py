@@ -8,6 +8,9 @@ ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "pixel.limits.toml"
 DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos")
 PROCESSES = ("tt", "ss", "ff")
+# The SG13G2 Process Specification (Rev. 1.2, Section 1.2) extracts the models' temperature coefficients
+# over -40 C to 125 C, so a corner outside that range would extrapolate the models.
+TEMPERATURES = (-40.0, 125.0)    # C
 
 
 class KitError(Exception):
@@ -26,7 +29,16 @@ def pdk_root():
     return Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 
 
+def check_pdk():
+    """The kit named by PDK, which must be this kit when it is set."""
+    name = os.environ.get("PDK")
+    if name is not None and name != KIT:
+        raise KitError(f"PDK is {name!r}, but dapsim runs only on the {KIT} kit; set PDK={KIT} or leave it unset")
+    return KIT
+
+
 def kit_dir():
+    check_pdk()
     path = pdk_root() / KIT
     if not path.is_dir():
         raise KitError(f"kit {KIT} not found under {pdk_root()}")
@@ -77,7 +89,13 @@ def read_corners(limits=LIMITS):
         except (KeyError, TypeError, ValueError) as error:
             raise KitError(f"limits file {limits} has a bad corner {row!r}: {error}") from error
         if corner.process not in PROCESSES:
-            raise KitError(f"corner {corner.name} has process {corner.process!r}, not one of {PROCESSES}")
+            raise KitError(f"limits file {limits}: corner {corner.name} has process {corner.process!r}, "
+                           f"not one of {PROCESSES}")
+        low, high = TEMPERATURES
+        if not low <= corner.temp <= high:
+            raise KitError(f"limits file {limits}: corner {corner.name} is at {corner.temp:g} C, outside the "
+                           f"{low:g} C to {high:g} C over which the SG13G2 Process Specification (Rev. 1.2, "
+                           f"Section 1.2) extracts the models' temperature behaviour")
         corners.append(corner)
     return corners
 

@@ -16,44 +16,61 @@ def weights(axis, value):
     first = np.clip(np.searchsorted(axis, value) - count // 2, 0, len(axis) - count)
     indices = first[:, None] + np.arange(count)[None, :]
     nodes = axis[indices]
-    result = np.ones_like(nodes)
-    for j in range(count):
-        for k in range(count):
-            if j != k:
-                result[:, j] *= (value - nodes[:, k]) / (nodes[:, j] - nodes[:, k])
-    return indices, result
+    same = np.eye(count, dtype=bool)
+    above = np.where(same, 1.0, value[:, None, None] - nodes[:, None, :])
+    below = np.where(same, 1.0, nodes[:, :, None] - nodes[:, None, :])
+    return indices, np.prod(above / below, axis=2)
 
 
 def fields(table):
     """The interpolated fields of a table, built once per table.
 
-    ID is held as log ID and the conductances as their ratio to ID, which are smooth through weak
-    inversion. Lengths are interpolated on log L, where log ID is close to linear.
+    ID and the capacitances are held per um of width, ID as log ID/W and the conductances as their ratio
+    to ID, which are smooth through weak inversion. Widths and lengths are interpolated on their logs,
+    where log ID/W is close to linear.
     """
     cached = table.__dict__.get("_fields")
     if cached is None:
         data = table.data
-        cached = {"ln_id": np.log(data["id"]), "gm_id": data["gm"] / data["id"],
+        width = table.widths[:, None, None, None, None]
+        cached = {"ln_id_w": np.log(data["id"] / width), "gm_id": data["gm"] / data["id"],
                   "gds_id": data["gds"] / data["id"], "gmb_id": data["gmb"] / data["id"],
-                  "cgg": data["cgg"], "cgs": data["cgs"], "cgd": data["cgd"], "vth": data["vth"]}
+                  "cgg_w": data["cgg"] / width, "cgs_w": data["cgs"] / width, "cgd_w": data["cgd"] / width,
+                  "vth": data["vth"]}
         table.__dict__["_fields"] = cached
     return cached
 
 
-def interpolate(table, L, VSB, VDS, VGS):
-    axes = (np.log(table.lengths), table.vsb, table.vds, table.vgs)
-    picks = [weights(axis, value) for axis, value in zip(axes, (np.log(L), VSB, VDS, VGS))]
-    (il, wl), (ib, wb), (id_, wd), (ig, wg) = picks
-    index = (il[:, :, None, None, None], ib[:, None, :, None, None], id_[:, None, None, :, None],
-             ig[:, None, None, None, :])
-    weight = (wl[:, :, None, None, None] * wb[:, None, :, None, None] * wd[:, None, None, :, None]
-              * wg[:, None, None, None, :])
-    return {name: np.sum(array[index] * weight, axis=(1, 2, 3, 4)) for name, array in fields(table).items()}
+def stacked(table):
+    """Every field in one array of (field, flat grid index), so one gather serves them all."""
+    cached = table.__dict__.get("_stacked")
+    if cached is None:
+        names = list(fields(table))
+        cached = (names, np.stack([fields(table)[name].ravel() for name in names]))
+        table.__dict__["_stacked"] = cached
+    return cached
 
 
-def check_range(table, L, VGS, VDS, VSB):
-    for name, value, axis in (("L", L, table.lengths), ("VGS", VGS, table.vgs), ("VDS", VDS, table.vds),
-                              ("VSB", VSB, table.vsb)):
+def interpolate(table, W, L, VSB, VDS, VGS):
+    axes = (np.log(table.widths), np.log(table.lengths), table.vsb, table.vds, table.vgs)
+    picks = [weights(axis, value) for axis, value in zip(axes, (np.log(W), np.log(L), VSB, VDS, VGS))]
+    count = len(picks)
+    flat, weight = 0, 1.0
+    for axis, (indices, factors) in enumerate(picks):
+        shape = [indices.shape[0]] + [1] * count
+        shape[axis + 1] = indices.shape[1]
+        flat = flat * len(axes[axis]) + indices.reshape(shape)
+        weight = weight * factors.reshape(shape)
+    points = flat.shape[0]
+    flat, weight = flat.reshape(points, -1), weight.reshape(points, -1)
+    names, stack = stacked(table)
+    values = np.einsum("fpk,pk->fp", stack[:, flat], weight)
+    return dict(zip(names, values))
+
+
+def check_range(table, W, L, VGS, VDS, VSB):
+    for name, value, axis in (("W", W, table.widths), ("L", L, table.lengths), ("VGS", VGS, table.vgs),
+                              ("VDS", VDS, table.vds), ("VSB", VSB, table.vsb)):
         value = np.asarray(value, dtype=float)
         if not np.all(np.isfinite(value)):
             raise QueryError(f"{name} is not a finite number: {value}")
@@ -64,26 +81,28 @@ def check_range(table, L, VGS, VDS, VSB):
                              f"{table.corner.name} ({low:g} to {high:g})")
 
 
-def point(table, L, VGS, VDS, VSB):
-    """Every quantity at the given bias, broadcast over array arguments."""
-    check_range(table, L, VGS, VDS, VSB)
-    L, VGS, VDS, VSB = np.broadcast_arrays(*(np.asarray(value, dtype=float) for value in (L, VGS, VDS, VSB)))
+def point(table, W, L, VGS, VDS, VSB):
+    """Every quantity at the given bias and size of one finger, broadcast over array arguments."""
+    check_range(table, W, L, VGS, VDS, VSB)
+    arrays = np.broadcast_arrays(*(np.asarray(value, dtype=float) for value in (W, L, VGS, VDS, VSB)))
+    W, L, VGS, VDS, VSB = arrays
     shape = L.shape
     flat = [np.clip(value.ravel(), axis[0], axis[-1]) for value, axis in
-            ((L, table.lengths), (VSB, table.vsb), (VDS, table.vds), (VGS, table.vgs))]
+            ((W, table.widths), (L, table.lengths), (VSB, table.vsb), (VDS, table.vds), (VGS, table.vgs))]
     interpolated = {name: value.reshape(shape) for name, value in interpolate(table, *flat).items()}
-    current = np.exp(interpolated["ln_id"])
+    density = np.exp(interpolated["ln_id_w"])
+    current = density * W
     return {"id": current, "gm": interpolated["gm_id"] * current, "gds": interpolated["gds_id"] * current,
-            "gmb": interpolated["gmb_id"] * current, "cgg": interpolated["cgg"], "cgs": interpolated["cgs"],
-            "cgd": interpolated["cgd"], "vth": interpolated["vth"],
+            "gmb": interpolated["gmb_id"] * current, "cgg": interpolated["cgg_w"] * W,
+            "cgs": interpolated["cgs_w"] * W, "cgd": interpolated["cgd_w"] * W, "vth": interpolated["vth"],
             "gm/id": interpolated["gm_id"], "gds/id": interpolated["gds_id"], "gmb/id": interpolated["gmb_id"],
-            "vgs": VGS}
+            "id/w": density, "vgs": VGS, "w": W}
 
 
 def evaluate(table, expression, values):
     """A quantity (ID) or a ratio of two (GM/ID, ID/W, GM/CGG) from a point() result."""
     expression = expression.upper().replace(" ", "")
-    if expression in ("GM/ID", "GDS/ID", "GMB/ID"):
+    if expression in ("GM/ID", "GDS/ID", "GMB/ID", "ID/W"):
         return values[expression.lower()]
     parts = expression.split("/")
     if len(parts) > 2:
@@ -91,7 +110,7 @@ def evaluate(table, expression, values):
     result = []
     for part in parts:
         if part == "W":
-            result.append(table.width)
+            result.append(values["w"])
         elif part == "VGS":
             result.append(values["vgs"])
         elif part in NAMES:
@@ -111,45 +130,45 @@ def scalar(result, *arguments):
 
 
 # ENTRY POINT
-def lookup(table, out, over=None, values=None, *, L, VDS, VSB=0.0, VGS=None):
-    """gm/ID lookup in one table (lengths and W in um, ID/W in A/um).
+def lookup(table, out, over=None, values=None, *, W, L, VDS, VSB=0.0, VGS=None):
+    """gm/ID lookup in one table, for one finger of width W (W and L in um, ID/W in A/um).
 
-    lookup(t, "ID", L=, VGS=, VDS=, VSB=)            a quantity at a bias point
-    lookup(t, "GM/ID", L=, VGS=, VDS=, VSB=)         a ratio at a bias point
-    lookup(t, "ID/W", "GM/ID", 20, L=, VDS=, VSB=)   one ratio against another, VGS solved for
+    lookup(t, "ID", W=, L=, VGS=, VDS=, VSB=)            a quantity at a bias point
+    lookup(t, "GM/ID", W=, L=, VGS=, VDS=, VSB=)         a ratio at a bias point
+    lookup(t, "ID/W", "GM/ID", 20, W=, L=, VDS=, VSB=)   one ratio against another, VGS solved for
     """
     if over is None:
         if VGS is None:
             raise QueryError("a bias point needs VGS")
         if values is not None:
             raise QueryError("values are given only with a quantity to solve over")
-        return scalar(evaluate(table, out, point(table, L, VGS, VDS, VSB)), L, VGS, VDS, VSB)
+        return scalar(evaluate(table, out, point(table, W, L, VGS, VDS, VSB)), W, L, VGS, VDS, VSB)
 
     if VGS is not None:
         raise QueryError(f"VGS is solved for from {over}, so it cannot be given as well")
     if values is None:
         raise QueryError(f"no values of {over} to solve for")
     targets = np.atleast_1d(np.asarray(values, dtype=float))
-    gate = np.array([solve(table, over, target, L, VDS, VSB) for target in targets])
-    result = evaluate(table, out, point(table, L, gate, VDS, VSB))
+    gate = np.array([solve(table, over, target, W, L, VDS, VSB) for target in targets])
+    result = evaluate(table, out, point(table, W, L, gate, VDS, VSB))
     return scalar(result, values) if np.ndim(values) == 0 else np.asarray(result)
 
 
-def curve(table, expression, L, VDS, VSB):
+def curve(table, expression, W, L, VDS, VSB):
     grid = table.vgs
-    return grid, evaluate(table, expression, point(table, L, grid, VDS, VSB))
+    return grid, evaluate(table, expression, point(table, W, L, grid, VDS, VSB))
 
 
-def solve(table, over, target, L, VDS, VSB):
+def solve(table, over, target, W, L, VDS, VSB):
     """The VGS at which a quantity or ratio equals the target.
 
     For gm/ID only the strong-inversion side of its maximum is searched. A target with no crossing or
     with more than one is refused.
     """
-    check_range(table, L, table.vgs[0], VDS, VSB)
-    grid, values = curve(table, over, L, VDS, VSB)
-    label = f"{over} = {target:g} at L = {L:g} um, VDS = {VDS:g} V, VSB = {VSB:g} V ({table.device}, " \
-            f"{table.corner.name})"
+    check_range(table, W, L, table.vgs[0], VDS, VSB)
+    grid, values = curve(table, over, W, L, VDS, VSB)
+    label = f"{over} = {target:g} at W = {W:g} um, L = {L:g} um, VDS = {VDS:g} V, VSB = {VSB:g} V " \
+            f"({table.device}, {table.corner.name})"
     if over.upper().replace(" ", "") == "GM/ID":
         peak = int(np.argmax(values))
         if target > values[peak]:
@@ -168,24 +187,24 @@ def solve(table, over, target, L, VDS, VSB):
     index = crossings[0]
     if difference[index] == 0:
         return float(grid[index])
-    return float(brentq(lambda gate: evaluate(table, over, point(table, L, gate, VDS, VSB)) - target,
+    return float(brentq(lambda gate: evaluate(table, over, point(table, W, L, gate, VDS, VSB)) - target,
                         grid[index], grid[index + 1], xtol=1e-9))
 
 
 # EXTREMES AND DIODES
-def extremes(table, L, VDS, VSB=0.0, VGS=None):
+def extremes(table, W, L, VDS, VSB=0.0, VGS=None):
     """The table rows of greatest and of least gm/ID over a VGS range (the whole sweep by default).
 
-    Each row is a dict of every quantity at that VGS, at the given L, VDS and VSB.
+    Each row is a dict of every quantity at that VGS, at the given W, L, VDS and VSB.
     """
     low, high = (float(table.vgs[0]), float(table.vgs[-1])) if VGS is None else map(float, VGS)
     if low > high:
         raise QueryError(f"VGS range {low:g} to {high:g} is empty")
-    check_range(table, L, [low, high], VDS, VSB)
+    check_range(table, W, L, [low, high], VDS, VSB)
     grid = table.vgs[(table.vgs >= low - 1e-12) & (table.vgs <= high + 1e-12)]
     if grid.size == 0:
         raise QueryError(f"VGS range {low:g} to {high:g} holds no row of the table")
-    values = point(table, L, grid, VDS, VSB)
+    values = point(table, W, L, grid, VDS, VSB)
     ratio = values["gm/id"]
 
     def row(index):
@@ -198,10 +217,10 @@ def diode_vgs(table, current, width, L, VSB=0.0):
     """The VGS of a diode-connected device (VDS = VGS) of the given width carrying the given current."""
     low = max(float(table.vgs[0]), float(table.vds[0]))
     high = min(float(table.vgs[-1]), float(table.vds[-1]))
-    check_range(table, L, low, low, VSB)
+    check_range(table, width, L, low, low, VSB)
 
     def error(gate):
-        return np.log(lookup(table, "ID/W", L=L, VGS=gate, VDS=gate, VSB=VSB) * width / current)
+        return np.log(lookup(table, "ID", W=width, L=L, VGS=gate, VDS=gate, VSB=VSB) / current)
 
     if error(low) > 0 or error(high) < 0:
         raise QueryError(f"a diode of {table.device} (W = {width:g} um, L = {L:g} um) cannot carry {current:g} A "

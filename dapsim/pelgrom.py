@@ -12,7 +12,7 @@ import numpy as np
 from . import kit, records, spice
 
 OUTPUT = kit.ROOT / "build" / "pelgrom" / "pelgrom.json"
-GENERATOR = "dapsim.pelgrom (python -m dapsim pelgrom)"
+GENERATOR = "dapsim.pelgrom (python3 -m dapsim pelgrom)"
 CORNER = "tt"
 AREAS = (0.5, 1.0, 2.0, 5.0, 10.0, 20.0, 50.0)   # um2
 PAIRS = 200
@@ -345,7 +345,7 @@ def write(data, path=OUTPUT):
 def load(path=OUTPUT):
     path = Path(path)
     if not path.is_file():
-        raise PelgromError(f"{path} does not exist, run python -m dapsim pelgrom")
+        raise PelgromError(f"{path} does not exist; run 'python3 -m dapsim pelgrom' first")
     try:
         data = json.loads(path.read_text())
         for device in kit.DEVICES:

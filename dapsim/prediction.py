@@ -6,7 +6,7 @@ import time
 from pathlib import Path
 
 from . import cells as cell_defs
-from . import kit, netlist, records, spice
+from . import detector, kit, netlist, records, spice
 
 PREDICTION_FILE = kit.ROOT / "build" / "sizing" / "prediction.json"
 RESULT_FILE = kit.ROOT / "build" / "prediction" / "prediction.json"
@@ -65,8 +65,8 @@ def check_prediction(corners, names=CORNERS):
 def check_sizes(sizes):
     if not isinstance(sizes, dict):
         raise PredictionError(f"sizes are not a table: {sizes!r}")
-    unknown = sorted(set(sizes) - set(cell_defs.FIRST_CUT))
-    missing = sorted(set(cell_defs.FIRST_CUT) - set(sizes))
+    unknown = sorted(set(sizes) - set(cell_defs.UNITS))
+    missing = sorted(set(cell_defs.UNITS) - set(sizes))
     if unknown or missing:
         raise PredictionError(f"sizes: unknown units {unknown}, missing units {missing}")
     checked = {}
@@ -83,7 +83,7 @@ def read_input(path=PREDICTION_FILE):
     """Sizes and per-corner prediction from the sizing step."""
     path = Path(path)
     if not path.is_file():
-        raise PredictionError(f"prediction file {path} does not exist; run 'python -m dapsim size'")
+        raise PredictionError(f"prediction file {path} does not exist; run 'python3 -m dapsim size'")
     try:
         data = json.loads(path.read_text())
     except (ValueError, UnicodeDecodeError) as error:
@@ -109,7 +109,7 @@ def free_of_mismatch(text, count):
     return "\n".join(lines) + "\n"
 
 
-def deck(corner, cells, seed=None, cdet=netlist.DETECTOR_CAP):
+def deck(corner, cells, cdet, seed=None):
     """The gain bench on the mismatch models, drawn from seed, or with mismatch off where seed is None."""
     _, _, bench = netlist.gain_bench(cdet).partition("\n")
     subckts = "".join(netlist.subckt(cell) for cell in cells.values())
@@ -154,17 +154,16 @@ def statistics(gains, gain_free, target=TARGET):
             "gains": gains}
 
 
-def measure(sizes, names=CORNERS, samples=SAMPLES, first=SEED, root=RUNS, processes=None, cdet=None):
+def measure(sizes, cdet, names=CORNERS, samples=SAMPLES, first=SEED, root=RUNS, processes=None):
     """One ngspice job for each sample and one mismatch-free job for each corner, all in one pool."""
     cells = cell_defs.all_cells(check_sizes(sizes))
-    cdet = netlist.detector_cap() if cdet is None else cdet
     # Every corner runs the same seeds, so the same sampled pixels are seen at each corner.
     sample_seeds = seeds(samples, first)
     jobs = []
     for name in names:
         corner = kit.corner(name)
         for seed in [None] + sample_seeds:
-            jobs.append(spice.Job(job_name(name, seed), deck(corner, cells, seed, cdet), expect=("gain",)))
+            jobs.append(spice.Job(job_name(name, seed), deck(corner, cells, cdet, seed), expect=("gain",)))
     results = spice.run(jobs, root=root, processes=processes)
 
     measured = {}
@@ -222,10 +221,10 @@ def judge(prediction, measurement):
     return corners
 
 
-def check(sizes, prediction, samples=SAMPLES, first=SEED, root=RUNS, processes=None):
+def check(sizes, prediction, samples=SAMPLES, first=SEED, root=RUNS, processes=None, detector_file=None):
     prediction = check_prediction(prediction)
-    cdet = netlist.detector_cap()
-    measurement = measure(sizes, tuple(prediction), samples, first, root, processes, cdet)
+    cdet = netlist.detector_cap(check_sizes(sizes), detector_file)
+    measurement = measure(sizes, cdet, tuple(prediction), samples, first, root, processes)
     return {"generated_by": f"{GENERATOR}; do not edit",
             "kit": kit.kit_version(),
             "sizes": check_sizes(sizes),
@@ -296,6 +295,7 @@ def main(argv=None):
                                      description="Sizing prediction against a 40-sample Monte Carlo.")
     parser.add_argument("--input", type=Path, default=PREDICTION_FILE)
     parser.add_argument("--output", type=Path, default=RESULT_FILE)
+    parser.add_argument("--detector", type=Path, default=detector.DETECTOR_FILE, help="the detector step's results")
     parser.add_argument("--seed", type=int, default=SEED, help="first seed of the samples")
     parser.add_argument("--processes", type=int, default=None)
     parser.add_argument("--runs", type=Path, default=RUNS, help="folder of the ngspice run folders")
@@ -304,8 +304,9 @@ def main(argv=None):
     start = time.monotonic()
     try:
         sizes, prediction = read_input(args.input)
-        result = check(sizes, prediction, first=args.seed, root=args.runs, processes=args.processes)
-    except (PredictionError, spice.SpiceError, kit.KitError) as error:
+        result = check(sizes, prediction, first=args.seed, root=args.runs, processes=args.processes,
+                       detector_file=args.detector)
+    except (PredictionError, detector.DetectorError, spice.SpiceError, kit.KitError) as error:
         print(f"prediction: {error}", file=sys.stderr)
         return 1
     path = write(result, args.output)

@@ -1,15 +1,23 @@
+import ctypes
+import functools
 import math
+import multiprocessing
 import os
 import re
 import shutil
+import signal
 import subprocess
+import threading
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import kit
 
-RUNS = kit.ROOT / "build" / "runs"
+RUNS = Path(os.environ.get("DAPSIM_RUNS") or kit.ROOT / "build" / "runs")
+PR_SET_PDEATHSIG = 1
+# Loaded here because a forked child must not dlopen before it execs.
+LIBC = ctypes.CDLL(None, use_errno=True)
 RESULT = re.compile(r"^\s*([A-Za-z_][\w.\[\]()]*)\s*=\s*(\S.*?)\s*$")
 ERRORS = re.compile(r"^\s*(error|fatal)\b|\berror:|could not find|no such vector|timestep too small|"
                     r"simulation\(s\) aborted|singular matrix|failed!|unknown subckt|unknown model", re.I)
@@ -32,6 +40,34 @@ class Job:
     expect: tuple = ()
     files: dict = field(default_factory=dict)
     minutes: float = 10
+
+
+# PROCESS LIFETIME
+def die_with_parent(signum, parent):
+    """Has the kernel send signum to this process when its parent ends, and ends now if the parent already has."""
+    if LIBC.prctl(PR_SET_PDEATHSIG, int(signum), 0, 0, 0) != 0:
+        raise OSError(ctypes.get_errno(), "prctl(PR_SET_PDEATHSIG) failed")
+    if os.getppid() != parent:
+        os._exit(1)
+
+
+def start_worker(parent):
+    # The parent handles Ctrl-C and ends its workers. A worker that took SIGINT itself would report the
+    # interrupt as a job failure and go on to the next job.
+    signal.signal(signal.SIGINT, signal.SIG_IGN)
+    signal.signal(signal.SIGTERM, signal.SIG_DFL)
+    die_with_parent(signal.SIGTERM, parent)
+
+
+def stop_workers(pool):
+    # ProcessPoolExecutor before Python 3.14 has no public call that ends busy workers.
+    for process in list((pool._processes or {}).values()):
+        process.terminate()
+    pool.shutdown(wait=True, cancel_futures=True)
+
+
+def raise_exit(signum, frame):
+    raise SystemExit(128 + signum)
 
 
 def spiceinit_text():
@@ -71,10 +107,11 @@ def run_one(job, root=RUNS):
     for name, text in job.files.items():
         (folder / name).write_text(text)
     (folder / "deck.sp").write_text(job.deck)
-    environment = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(kit.pdk_root()), OMP_NUM_THREADS="1")
+    environment = dict(os.environ, PDK=kit.KIT, PDK_ROOT=str(kit.pdk_root()), OMP_NUM_THREADS="1")
     try:
         done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment, capture_output=True,
-                              text=True, timeout=job.minutes * 60)
+                              text=True, timeout=job.minutes * 60,
+                              preexec_fn=functools.partial(die_with_parent, signal.SIGKILL, os.getpid()))
     except FileNotFoundError:
         raise SpiceError("ngspice is not on PATH") from None
     except subprocess.TimeoutExpired:
@@ -102,6 +139,21 @@ def run(jobs, root=RUNS, processes=None):
         raise SpiceError("two jobs share a run folder name")
     if len(jobs) == 1:
         return {jobs[0].name: run_one(jobs[0], root)}
-    with ProcessPoolExecutor(max_workers=min(processes or workers(), len(jobs))) as pool:
+
+    # SIGTERM and Ctrl-C end the workers at once, and their ngspice runs with them
+    on_main_thread = threading.current_thread() is threading.main_thread()
+    previous = signal.signal(signal.SIGTERM, raise_exit) if on_main_thread else None
+    pool = ProcessPoolExecutor(max_workers=min(processes or workers(), len(jobs)),
+                               mp_context=multiprocessing.get_context("fork"), initializer=start_worker,
+                               initargs=(os.getpid(),))
+    try:
         futures = {job.name: pool.submit(run_one, job, root) for job in jobs}
-        return {name: future.result() for name, future in futures.items()}
+        results = {name: future.result() for name, future in futures.items()}
+    except (KeyboardInterrupt, SystemExit):
+        stop_workers(pool)
+        raise
+    finally:
+        pool.shutdown(wait=True)
+        if previous is not None:
+            signal.signal(signal.SIGTERM, previous)
+    return results

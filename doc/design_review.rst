@@ -27,8 +27,9 @@ First review
        the outputs, so both sides of the mirror see the same drain voltage. No extra current.
      - The gain row after extraction at tt, ss and ff (``signoff run signoff/pixel.toml``). The crossing runs
        in ``doc/crossings.md``, where the first-cut 4/4 um cascode missed at ff, 0.95 V and 85 C and the sized
-       2/10 um cascode meets the row. The table-level stage-ratio test in ``tests/test_lookup.py`` (cascoded
-       form met, uncascoded form a listed miss). The dropped_finger fault is not entered yet and stays pending.
+       cascode meets the row. The stage-ratio test in ``tests/test_lookup.py``, which holds the tables'
+       prediction to a simulation in both the cascoded and the uncascoded form. The dropped_finger fault is not
+       entered yet and stays pending.
    * - 2
      - A 1 MHz LDO loop gives about 21 degrees of phase margin at ss, 5 uA to 11 uA and 50 pF, because the
        output pole falls to about 380 kHz.
@@ -122,3 +123,75 @@ Both cases were raised by reading the plan. We ran the shortest simulation that 
      - A shared VREF cell in the array: four parallel copies of the load device fed by an external 2.56 uA
        reference, used with mismatch in the threshold and page_read benches. The array is the later release.
      - Not built yet. The rule is in the reason of the ``dapsim:array`` row on the pending list.
+
+Review of the landed gain chain
+-------------------------------
+
+These cases came from reading the changed plan and the landed sizing, layout and tests against simulations on the
+kit models. Cases R1 to R5 and R7 wait for parts that are not built yet and are on the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 26 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R1
+     - With every part mismatched (chain, load, reference cell and comparator), 40 samples at ff, 1.05 V and
+       -40 C gave a threshold sigma of 7.48% of the mean against the row's 6.67%. The sizing's 5.49% left the
+       reference cell out, and a 40-sample sigma itself scatters by about 11%.
+     - serious
+     - The threshold prediction must hold the reference cell's share, and the sizing must predict 5.1% or less
+       at the worst corner. Larger load and reference units at the same W/L and a larger comparator pair are
+       the levers.
+     - Not built yet. The threshold bench and the reference cell are on the pending list
+       (``pixel:spec:threshold_error``).
+   * - R2
+     - The LDO output node is loaded by the pass device's own output conductance and the divider, not by its
+       gm. At 6 uA and 50 pF its pole is near 20 kHz to 25 kHz, so a gate-dominant loop at 150 kHz keeps only
+       about 8 degrees.
+     - serious
+     - Miller compensation from the pass gate to the output with a nulling resistor, both kit passives, sized
+       from the split poles at every load current and rail capacitance.
+     - Not built yet (``dapsim:ldo_sizing``, ``dapsim:ldo_benches``).
+   * - R3
+     - A pixel at 100 nA draws about 8.4 uA at tt, so a brightly lit 5 x 5 array draws about 210 uA, twice the
+       LDO's rated load. The planned pass device reaches that current only with its output near 0.69 V.
+     - serious
+     - The array datasheet states an input range of 40 nA or less per pixel under uniform light. The page-read
+       bench stays at 20 nA.
+     - Not built yet (``dapsim:datasheet``, ``dapsim:array``).
+   * - R4
+     - The gain leaves its window at the ends of the input range. At ss and 100 nA mirror 2's outputs keep
+       0.10 V and the gain is 53.6. At 1 nA the stacked cascode diode sits at 2.7 UT and the gain rises to
+       68.5 at ss and 96 at ff, 85 C and 0.95 V.
+     - serious
+     - The sizing checks headroom and the cascode diode at 1 nA and 100 nA, and the configuration holds the
+       gain at 3 nA and 30 nA at every corner as rows of its own.
+     - Not built yet (``pixel:spec:gain_3n`` and ``pixel:spec:gain_30n`` are allowed on the pending list).
+   * - R5
+     - The centroid test reads which unit is the diode from the cell description, and the ring test only checks
+       that the Activ ring closes. A router that wired an end unit as the diode would pass both, and so would a
+       ring on the wrong implant.
+     - serious
+     - The layout check extracts the drawn connectivity with KLayout's LayoutToNetlist, computes each net's
+       centroid, and checks each ring's implant, well and net.
+     - Not built yet (``dapsim:layout_check``, ``dapsim:fault:ring_removed``).
+   * - R6
+     - The tables were swept at W = 1 um. The kit's lv devices carry more current per um as they widen (about
+       twice as much at 8 um as at 1 um in weak inversion at L = 10 um), so node voltages in the sizing were 10
+       mV to 20 mV off and the uncascoded mirror 2 stage ratio was 1.4% to 1.5% off.
+     - minor
+     - The tables hold a width axis (1, 2, 4 and 8 um, one finger), interpolated on log W, and every lookup
+       names the width of its unit.
+     - ``tests/test_lookup.py``: ID and gm/ID at unit widths of 2 um and 6 um agree with direct ngspice operating
+       points within 1% at tt and ff for both devices (worst 0.17% on ID), and mirror 2's stage ratio agrees
+       with a simulation within 1% in both the cascoded and the uncascoded form at tt, ss and ff (worst 0.03%).
+   * - R7
+     - The routing inside the mirrors is not symmetric, and dap_amp leaves about 12 x 27 um unused.
+     - minor
+     - The pixel floorplan packs its cells, and the router runs matched nets symmetrically where it can.
+     - Not built yet (``pixel:spec:width``, ``pixel:spec:height``).

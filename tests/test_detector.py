@@ -2,13 +2,13 @@ import json
 
 import pytest
 
+import first_cut
 from dapsim import detector, kit, netlist, spice
 
 
 @pytest.fixture(scope="session")
 def computed(tmp_path_factory):
-    root = tmp_path_factory.mktemp("detector")
-    return detector.results(path=root / "detector.json", runs=root / "runs")
+    return detector.compute(first_cut.sizes(), runs=tmp_path_factory.mktemp("detector"))
 
 
 @pytest.fixture(scope="module")
@@ -81,43 +81,53 @@ def test_largest_in_both_orders(order):
     assert detector.largest({name: values[name] for name in order}) == "b"
 
 
-# CACHE
-def test_cache_is_reused_and_refreshed(computed, tmp_path, monkeypatch):
-    path = tmp_path / "detector.json"
-    detector.write(computed, path)
+# WRITTEN RESULTS
+def test_written_results_are_read_back(computed, tmp_path):
+    path = detector.write(computed, tmp_path / "detector.json")
     assert path.read_text().splitlines()[0].startswith('{"generated_by": "dapsim.detector')
+    assert detector.read(path, first_cut.sizes()) == computed
+    assert netlist.detector_cap(first_cut.sizes(), path) == computed["bench_capacitance"]
+    assert 0.2e-12 < computed["bench_capacitance"] < 0.3e-12
 
-    def refuse(*arguments):
-        raise AssertionError("recomputed a valid cache")
 
-    monkeypatch.setattr(detector, "compute", refuse)
-    assert detector.results(path=path) == computed
+def test_results_for_another_diode_unit_are_refused(computed, tmp_path):
+    path = detector.write(computed, tmp_path / "detector.json")
+    sizes = first_cut.sizes()
+    sizes["p1"]["w"] = 3.0
+    assert detector.read(path) == computed
+    with pytest.raises(detector.DetectorError, match=r"other inputs \(unit\).*python3 -m dapsim detector"):
+        netlist.detector_cap(sizes, path)
 
-    monkeypatch.setattr(detector, "compute", lambda *arguments: {**computed, "bench_capacitance": 3e-13})
+
+def test_results_for_another_input_current_are_refused(computed, tmp_path, monkeypatch):
+    path = detector.write(computed, tmp_path / "detector.json")
     monkeypatch.setattr(detector, "INPUT_CURRENT", 20e-9)
-    assert detector.results(path=path)["bench_capacitance"] == 3e-13
-
-
-def test_bench_capacitance_is_repeatable():
-    first = detector.bench_capacitance()
-    assert detector.bench_capacitance() == first
-    assert 0.2e-12 < first < 0.3e-12
-    assert netlist.detector_cap() == first
+    with pytest.raises(detector.DetectorError, match=r"other inputs \(input_current\)"):
+        detector.read(path, first_cut.sizes())
 
 
 # BAD INPUT
-def test_garbled_cache_fails(tmp_path):
+def test_missing_results_name_the_step(tmp_path):
+    with pytest.raises(detector.DetectorError, match="does not exist; run 'python3 -m dapsim detector'"):
+        detector.read(tmp_path / "detector.json")
+
+
+def test_garbled_results_fail(tmp_path):
     path = tmp_path / "detector.json"
     path.write_text('{"generated_by": "dapsim.detector", "bench_capacitance": ')
     with pytest.raises(detector.DetectorError, match="garbled"):
-        detector.results(path=path)
+        detector.read(path)
 
 
-def test_implausible_cache_fails(computed, tmp_path):
+@pytest.mark.parametrize("value, plausible", [(0.9e-15, False), (1.1e-15, True), (0.9e-9, True), (1.1e-9, False)])
+def test_implausible_results_fail(computed, tmp_path, value, plausible):
     path = tmp_path / "detector.json"
-    path.write_text(json.dumps({**computed, "bench_capacitance": 0.0}))
-    with pytest.raises(detector.DetectorError, match="not plausible"):
-        detector.results(path=path)
+    path.write_text(json.dumps({**computed, "bench_capacitance": value}))
+    if plausible:
+        assert detector.read(path)["bench_capacitance"] == value
+    else:
+        with pytest.raises(detector.DetectorError, match="not plausible"):
+            detector.read(path)
 
 
 def test_missing_model_file_fails(tmp_path):

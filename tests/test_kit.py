@@ -1,3 +1,7 @@
+import os
+import subprocess
+import sys
+
 import pytest
 
 from dapsim import kit
@@ -43,3 +47,56 @@ def test_unknown_corner_fails():
 def test_unknown_device_fails():
     with pytest.raises(kit.KitError, match="nokit_nmos"):
         kit.check_device("nokit_nmos")
+
+
+# KIT NAME
+@pytest.mark.parametrize("name", ["nokit", ""])
+def test_other_kit_name_fails(monkeypatch, name):
+    monkeypatch.setenv("PDK", name)
+    with pytest.raises(kit.KitError, match=f"PDK is '{name}'.*ihp-sg13g2"):
+        kit.kit_dir()
+
+
+def test_unset_kit_name_means_sg13g2(monkeypatch):
+    monkeypatch.delenv("PDK", raising=False)
+    assert kit.check_pdk() == "ihp-sg13g2"
+    assert kit.kit_dir() == kit.pdk_root() / "ihp-sg13g2"
+
+
+def test_step_names_the_wrong_kit(tmp_path):
+    environment = dict(os.environ, PDK="nokit", DAPSIM_RUNS=str(tmp_path / "runs"))
+    done = subprocess.run([sys.executable, "-m", "dapsim", "tables", "--corner", "tt", "--directory",
+                           str(tmp_path / "tables")], cwd=kit.ROOT, env=environment, capture_output=True, text=True,
+                          timeout=300)
+    assert done.returncode == 1, done.stderr
+    assert "PDK is 'nokit'" in done.stderr and "ihp-sg13g2" in done.stderr
+    assert not (tmp_path / "tables").exists() and not (tmp_path / "runs").exists()
+
+
+@pytest.mark.parametrize("step", ["netlist", "layout", "report", "deck"])
+def test_every_step_names_the_wrong_kit_before_it_reads_anything(tmp_path, step):
+    environment = dict(os.environ, PDK="nokit", PYTHONPATH=str(kit.ROOT))
+    done = subprocess.run([sys.executable, "-m", "dapsim", step], cwd=tmp_path, env=environment,
+                          capture_output=True, text=True, timeout=60)
+    assert done.returncode == 1, done.stderr
+    assert done.stderr.splitlines() == [f"dapsim {step}: PDK is 'nokit', but dapsim runs only on the ihp-sg13g2 "
+                                        "kit; set PDK=ihp-sg13g2 or leave it unset"]
+
+
+# CORNER TEMPERATURE
+def one_corner(tmp_path, temp):
+    limits = tmp_path / "edge.limits.toml"
+    limits.write_text(f'kit = "ihp-sg13g2"\n\n[[corner]]\nname = "edge"\nprocess = "ss"\nvdd = 0.95\ntemp = {temp}\n')
+    return limits
+
+
+@pytest.mark.parametrize("temp", [-40, 125])
+def test_temperature_at_the_model_range_ends_passes(tmp_path, temp):
+    assert kit.read_corners(one_corner(tmp_path, temp))[0].temp == temp
+
+
+@pytest.mark.parametrize("temp", [-40.1, 125.1, "nan"])
+def test_temperature_past_the_model_range_fails(tmp_path, temp):
+    limits = one_corner(tmp_path, temp)
+    with pytest.raises(kit.KitError, match=rf"{limits}: corner edge .*-40 C to 125 C .*Process Specification"):
+        kit.read_corners(limits)

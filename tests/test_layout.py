@@ -1,11 +1,12 @@
 import klayout.db as db
 import pytest
 
+import first_cut
 from dapsim import cells as definitions
 from dapsim.layout import cells, devices, placement, rings
 from dapsim.layout.devices import LayoutError
 
-SIZES = {key: dict(value) for key, value in definitions.FIRST_CUT.items()}
+SIZES = first_cut.sizes()
 DEFINITIONS = definitions.all_cells(SIZES)
 
 

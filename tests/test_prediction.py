@@ -3,8 +3,11 @@ import math
 
 import pytest
 
-from dapsim import cells, kit, netlist, prediction, spice
+import first_cut
+from dapsim import cells, detector, kit, netlist, prediction, spice
 from dapsim.prediction import MISS, PASS, UNDECIDED, PredictionError
+
+CDET = 0.27e-12    # F, for decks whose DC gain does not depend on it
 
 
 def predicted(e=0.02, sigma=0.03):
@@ -134,20 +137,20 @@ def test_bad_prediction_raises(change):
     lambda sizes: sizes.update(n2={"w": "4", "l": 10.0}),
 ])
 def test_bad_sizes_raise(change):
-    sizes = {key: dict(value) for key, value in cells.FIRST_CUT.items()}
+    sizes = first_cut.sizes()
     change(sizes)
     with pytest.raises(PredictionError):
         prediction.check_sizes(sizes)
 
 
 def write_input(path, corners=None, sizes=None):
-    path.write_text(json.dumps({"sizes": sizes or cells.FIRST_CUT, "corners": corners or hand_prediction()}))
+    path.write_text(json.dumps({"sizes": sizes or first_cut.sizes(), "corners": corners or hand_prediction()}))
     return path
 
 
 def test_input_file_is_read(tmp_path):
     sizes, corners = prediction.read_input(write_input(tmp_path / "prediction.json"))
-    assert sizes == cells.FIRST_CUT and corners == hand_prediction()
+    assert sizes == first_cut.sizes() and corners == hand_prediction()
 
 
 @pytest.mark.parametrize("text", ["", "{", '{"sizes": {}}', "[1, 2]", '{"sizes": {}, "corners": {}}'])
@@ -168,12 +171,12 @@ def test_missing_input_file_fails(tmp_path):
 # DECKS
 
 def first_cut_cells():
-    return cells.all_cells(cells.FIRST_CUT)
+    return cells.all_cells(first_cut.sizes())
 
 
 def test_free_deck_turns_off_every_device():
     chain = first_cut_cells()
-    text = prediction.deck(kit.corner("tt"), chain)
+    text = prediction.deck(kit.corner("tt"), chain, CDET)
     devices = sum(len(cell.devices) for cell in chain.values())
     assert text.count(" mm_ok=0") == devices
     assert "mos_tt_mismatch" in text and ".options seed" not in text
@@ -181,7 +184,7 @@ def test_free_deck_turns_off_every_device():
 
 
 def test_sample_deck_sets_its_seed():
-    text = prediction.deck(kit.corner("ss"), first_cut_cells(), seed=1005)
+    text = prediction.deck(kit.corner("ss"), first_cut_cells(), CDET, seed=1005)
     assert ".options seed=1005" in text.splitlines() and "mm_ok" not in text
     assert "mos_ss_mismatch" in text
 
@@ -197,9 +200,10 @@ def test_unmarked_device_line_fails():
 # SIMULATION
 
 def test_runs_repeat_for_the_same_seeds(tmp_path):
-    first = prediction.measure(cells.FIRST_CUT, ("tt",), samples=3, root=tmp_path / "a", processes=2)["tt"]
-    second = prediction.measure(cells.FIRST_CUT, ("tt",), samples=3, root=tmp_path / "b", processes=2)["tt"]
-    other = prediction.measure(cells.FIRST_CUT, ("tt",), samples=3, first=2001, root=tmp_path / "c",
+    sizes = first_cut.sizes()
+    first = prediction.measure(sizes, CDET, ("tt",), samples=3, root=tmp_path / "a", processes=2)["tt"]
+    second = prediction.measure(sizes, CDET, ("tt",), samples=3, root=tmp_path / "b", processes=2)["tt"]
+    other = prediction.measure(sizes, CDET, ("tt",), samples=3, first=2001, root=tmp_path / "c",
                                processes=2)["tt"]
     assert first["gains"] == second["gains"]
     assert first["gain_free"] == second["gain_free"] == other["gain_free"]
@@ -208,8 +212,9 @@ def test_runs_repeat_for_the_same_seeds(tmp_path):
 
 def test_free_run_matches_plain_models(tmp_path):
     corner = kit.corner("tt")
-    plain = netlist.flat_deck(netlist.gain_bench(netlist.DETECTOR_CAP), corner, first_cut_cells())
-    free = prediction.deck(corner, first_cut_cells())
+    subckts = "".join(netlist.subckt(cell) for cell in first_cut_cells().values())
+    plain = netlist.flat_deck(netlist.gain_bench(CDET), corner, subckts)
+    free = prediction.deck(corner, first_cut_cells(), CDET)
     results = spice.run([spice.Job("plain", plain, ("gain",)), spice.Job("free", free, ("gain",))],
                         root=tmp_path, processes=2)
     assert results["free"]["gain"] == results["plain"]["gain"]
@@ -220,11 +225,13 @@ def test_forty_samples_end_to_end(tmp_path, capsys):
     corners["ss"] = predicted(0.02, 0.1)   # a sigma the chain cannot reach, so it must be listed as a miss
     source = write_input(tmp_path / "prediction.json", corners)
     output = tmp_path / "out" / "prediction.json"
-    assert prediction.main(["--input", str(source), "--output", str(output), "--runs", str(tmp_path / "runs"),
-                            "--processes", "2"]) == 0
+    window = detector.write(detector.compute(first_cut.sizes(), runs=tmp_path / "detector"), tmp_path / "detector.json")
+    assert prediction.main(["--input", str(source), "--output", str(output), "--detector", str(window),
+                            "--runs", str(tmp_path / "runs"), "--processes", "2"]) == 0
     assert output.read_text().startswith('{"generated_by": "dapsim.prediction')
 
     result = json.loads(output.read_text())
+    assert result["cdet"] == detector.read(window)["bench_capacitance"]
     assert set(result["corners"]) == {"tt", "ss", "ff"}
     for corner in result["corners"].values():
         assert len(corner["measurement"]["gains"]) == 40

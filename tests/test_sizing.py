@@ -82,7 +82,8 @@ def test_sized_design_meets_its_targets(design):
 def test_mismatch_grows_as_the_area_shrinks(design):
     corners, tabs, models, sizes, points = design
     smaller = copy.deepcopy(sizes)
-    smaller["n2"] = {"w": sizes["n2"]["w"] / 2, "l": sizes["n2"]["l"]}
+    # A shorter unit, because a narrower one lifts mirror 2's gate past the tables' 0.4 V of VSB at ff
+    smaller["n2"] = {"w": sizes["n2"]["w"], "l": sizes["n2"]["l"] / 2}
     shrunk = pixel.evaluate(corners, tabs, smaller, models)
     for name in points:
         assert shrunk[name]["stage_sigma"]["n2"] == pytest.approx(

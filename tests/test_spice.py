@@ -1,3 +1,10 @@
+import os
+import signal
+import subprocess
+import sys
+import time
+from pathlib import Path
+
 import pytest
 
 from dapsim import kit, spice
@@ -60,3 +67,91 @@ def test_garbled_output_raises(line, message):
 
 def test_clean_output_parses():
     assert spice.parse("\nNote: No compatibility mode selected!\nvgs = 1.5e-01\n", ("vgs",)) == {"vgs": 0.15}
+
+
+# INTERRUPTED RUNS
+POLLS = 400
+POLL = 0.05      # s
+# The step's six sweeps take about 25 s on two cores, so ending within 100 polls is the signal's doing.
+POLLS_TO_END = 100
+
+
+def stat_fields(pid):
+    """Fields 3 onward of /proc/PID/stat, or None once the process is gone."""
+    try:
+        return Path(f"/proc/{pid}/stat").read_text().rsplit(")", 1)[1].split()
+    except (FileNotFoundError, ProcessLookupError):
+        return None
+
+
+def descendants(pid):
+    children = {}
+    for entry in Path("/proc").iterdir():
+        fields = stat_fields(entry.name) if entry.name.isdigit() else None
+        if fields:
+            children.setdefault(int(fields[1]), []).append(int(entry.name))
+    found, queue = [], [pid]
+    while queue:
+        for child in children.get(queue.pop(), []):
+            found.append(child)
+            queue.append(child)
+    return found
+
+
+def command_name(pid):
+    try:
+        return Path(f"/proc/{pid}/comm").read_text().strip()
+    except (FileNotFoundError, ProcessLookupError):
+        return None
+
+
+def alive(pid, started):
+    # The start time tells a reused process id from the recorded process, and a zombie has already ended.
+    fields = stat_fields(pid)
+    return fields is not None and fields[19] == started and fields[0] not in "ZX"
+
+
+@pytest.mark.parametrize("signum", [signal.SIGTERM, signal.SIGINT], ids=["SIGTERM", "SIGINT"])
+def test_interrupted_step_leaves_no_process(tmp_path, signum):
+    directory = tmp_path / "tables"
+    environment = dict(os.environ, PDK=kit.KIT, DAPSIM_RUNS=str(tmp_path / "runs"))
+    cores = sorted(os.sched_getaffinity(0))[:2]
+    step = subprocess.Popen([sys.executable, "-m", "dapsim", "tables", "--directory", str(directory)],
+                            cwd=kit.ROOT, env=environment, stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL,
+                            preexec_fn=lambda: os.sched_setaffinity(0, cores))
+    recorded = {}
+    try:
+        # wait for every worker's ngspice
+        runs = len(cores)
+        for _ in range(POLLS):
+            assert step.poll() is None, "the step ended before its ngspice runs started"
+            tree = descendants(step.pid)
+            if sum(command_name(pid) == "ngspice" for pid in tree) >= runs:
+                break
+            time.sleep(POLL)
+        else:
+            pytest.fail(f"no {runs} ngspice runs under the step after {POLLS} polls")
+        for pid in [step.pid, *tree]:
+            fields = stat_fields(pid)
+            if fields:
+                recorded[pid] = fields[19]
+        assert len(recorded) >= 1 + 2 * runs, {pid: command_name(pid) for pid in recorded}
+
+        step.send_signal(signum)
+        for _ in range(POLLS_TO_END):
+            left = [pid for pid, started in recorded.items() if alive(pid, started)]
+            if step.poll() is not None and not left:
+                break
+            time.sleep(POLL)
+        else:
+            pytest.fail(f"still running {POLLS_TO_END} polls after the signal: "
+                        f"{[(pid, command_name(pid)) for pid in left]}")
+        assert step.returncode != 0
+    finally:
+        if step.poll() is None:
+            step.kill()
+            step.wait()
+        for pid, started in recorded.items():
+            if alive(pid, started):
+                os.kill(pid, signal.SIGKILL)
+    assert [path.name for path in directory.glob("*") if path.suffix != ".partial"] == []

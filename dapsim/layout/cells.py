@@ -1,3 +1,4 @@
+import sys
 from pathlib import Path
 
 import klayout.db as db
@@ -227,8 +228,7 @@ def check_gds(path, definition):
     return found
 
 
-def build_all(sizes=None, folder=GDS_DIR):
-    sizes = sizes or definitions.load_sizes()
+def build_all(sizes, folder):
     layout = devices.new_layout()
     written = []
     known = definitions.all_cells(sizes)
@@ -246,6 +246,11 @@ def main(argv=None):
     argv = argv or []
     if argv:
         raise SystemExit(f"layout: unknown argument {argv[0]!r}")
-    for path in build_all():
+    try:
+        sizes = definitions.load_sizes()
+    except definitions.SizesError as error:
+        print(f"dapsim layout: {error}", file=sys.stderr)
+        return 1
+    for path in build_all(sizes, GDS_DIR):
         print(path.relative_to(kit.ROOT) if path.is_relative_to(kit.ROOT) else path)
     return 0

@@ -1,11 +1,12 @@
 import argparse
 import math
+import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 from scipy.optimize import brentq
 
-from .. import cells, kit, lookup, pelgrom, records, tables
+from .. import kit, lookup, pelgrom, records, tables
 
 OUTPUT = kit.ROOT / "build" / "sizing"
 NMOS, PMOS = "sg13_lv_nmos", "sg13_lv_pmos"
@@ -25,12 +26,24 @@ THRESHOLD_SIGMA_MAX = 0.055
 CASCODE_DIODE_UT = 6.0        # stacked diode held in saturation at every corner
 OUTPUT_HEADROOM = 0.2         # V across every mirror output
 
+# SEARCH START (W, L in um)
+START = {
+    "p1": {"w": 2.0, "l": 8.0},
+    "n2": {"w": 4.0, "l": 10.0},
+    "n2c": {"w": 4.0, "l": 10.0},
+    "p3": {"w": 2.0, "l": 4.0},
+    "load": {"w": 4.0, "l": 10.0},
+    "comp_in": {"w": 4.0, "l": 10.0},
+    "comp_load": {"w": 8.0, "l": 10.0},
+    "bias": {"w": 2.0, "l": 10.0},
+}
+
 # CANDIDATES (W, L in um)
 CHOICES = {
     "p1": [(w, l) for w in (1.0, 2.0, 3.0, 4.0) for l in (4.0, 6.0, 8.0, 10.0)],
     "n2": [(w, l) for w in (2.0, 3.0, 4.0, 6.0) for l in (6.0, 8.0, 10.0)],
     "p3": [(w, l) for w in (1.0, 2.0, 3.0, 4.0) for l in (2.0, 3.0, 4.0, 6.0, 8.0)],
-    "n2c": [(w, 10.0) for w in (4.0, 2.0, 1.0, 0.5)],
+    "n2c": [(w, 10.0) for w in (4.0, 2.0, 1.0)],
     "load": [(w, l) for w in (2.0, 4.0, 6.0, 8.0) for l in (4.0, 6.0, 8.0, 10.0)],
     "comp_in": [(w, 10.0) for w in (2.0, 4.0, 6.0)],
     "comp_load": [(w, 10.0) for w in (2.0, 4.0, 8.0)],
@@ -85,24 +98,25 @@ def worst_corners(points):
 
 # OPERATING POINT
 def current(table, w, l, vgs, vds, vsb=0.0):
-    return lookup.lookup(table, "ID/W", L=l, VGS=vgs, VDS=vds, VSB=vsb) * w
+    return lookup.lookup(table, "ID", W=w, L=l, VGS=vgs, VDS=vds, VSB=vsb)
 
 
-def gm_id(table, l, vgs, vds, vsb=0.0):
-    return lookup.lookup(table, "GM/ID", L=l, VGS=vgs, VDS=vds, VSB=vsb)
+def gm_id(table, w, l, vgs, vds, vsb=0.0):
+    return lookup.lookup(table, "GM/ID", W=w, L=l, VGS=vgs, VDS=vds, VSB=vsb)
 
 
-def inversion(table, l, vgs, vds, vsb=0.0):
+def inversion(table, w, l, vgs, vds, vsb=0.0):
     """gm/ID as a share of the weak-inversion limit, the greatest gm/ID of the table at this L and bias.
 
     The search stops 0.2 V below the device's gate voltage, because gm/ID from PSP is unreliable at the
     picoamp currents near VGS = 0.
     """
-    greatest, _ = lookup.extremes(table, l, vds, vsb, VGS=(max(0.0, vgs - 0.2), min(1.2, vgs + 0.2)))
-    share = gm_id(table, l, vgs, vds, vsb) / greatest["gm/id"]
+    top = float(table.vgs[-1])
+    greatest, _ = lookup.extremes(table, w, l, vds, vsb, VGS=(max(0.0, vgs - 0.2), min(top, vgs + 0.2)))
+    share = gm_id(table, w, l, vgs, vds, vsb) / greatest["gm/id"]
     if share > 1.0 + 1e-6:
         raise SizingError(f"gm/ID at VGS = {vgs:.3f} V is above the weak-inversion limit "
-                          f"{greatest['gm/id']:.2f} of {table.device}, L = {l:g} um")
+                          f"{greatest['gm/id']:.2f} of {table.device}, W = {w:g} um, L = {l:g} um")
     return share
 
 
@@ -111,7 +125,7 @@ def simple_mirror(table, unit, current_in, output_drain):
     w, l = unit
     gate = lookup.diode_vgs(table, current_in, w, l)
     ratio = 4 * current(table, w, l, gate, output_drain) / current(table, w, l, gate, gate)
-    return {"gate": gate, "ratio": ratio, "gm_id": gm_id(table, l, gate, gate), "drain": output_drain}
+    return {"gate": gate, "ratio": ratio, "gm_id": gm_id(table, w, l, gate, gate), "drain": output_drain}
 
 
 def cascode_mirror(table, unit, cascode, current_in, output_node):
@@ -131,8 +145,8 @@ def cascode_mirror(table, unit, cascode, current_in, output_node):
         raise SizingError(f"mirror 2 cascode has no operating point (top {top:.3f} V, output {output_node:.3f} V)")
     drain = brentq(balance, low, high, xtol=1e-7)
     ratio = 4 * current(table, w, l, gate, drain) / current(table, w, l, gate, gate)
-    gds_id = lookup.lookup(table, "GDS/ID", L=l, VGS=gate, VDS=drain)
-    return {"gate": gate, "top": top, "ratio": ratio, "gm_id": gm_id(table, l, gate, gate), "drain": drain,
+    gds_id = lookup.lookup(table, "GDS/ID", W=w, L=l, VGS=gate, VDS=drain)
+    return {"gate": gate, "top": top, "ratio": ratio, "gm_id": gm_id(table, w, l, gate, gate), "drain": drain,
             "cascode_gate_source": top - gate, "gds_id": gds_id}
 
 
@@ -150,9 +164,9 @@ def corner_point(corner, tabs, sizes, models):
     first = simple_mirror(pmos, unit["p1"], STAGE[0], vdd - node_n1)
     third = simple_mirror(pmos, unit["p3"], STAGE[2], vdd - node_a)
     gain = first["ratio"] * second["ratio"] * third["ratio"]
-    shares = {"p1": inversion(pmos, unit["p1"][1], first["gate"], first["gate"]),
-              "n2": inversion(nmos, unit["n2"][1], second["gate"], second["gate"]),
-              "p3": inversion(pmos, unit["p3"][1], third["gate"], third["gate"])}
+    shares = {"p1": inversion(pmos, *unit["p1"], first["gate"], first["gate"]),
+              "n2": inversion(nmos, *unit["n2"], second["gate"], second["gate"]),
+              "p3": inversion(pmos, *unit["p3"], third["gate"], third["gate"])}
 
     stages = {}
     for key, stage, device in (("p1", first, PMOS), ("n2", second, NMOS), ("p3", third, PMOS)):
@@ -165,13 +179,13 @@ def corner_point(corner, tabs, sizes, models):
     systematic = gain / 64 - 1
 
     # threshold: chain, load against the mismatch-free replica, comparator offset
-    load_gm_id = gm_id(nmos, unit["load"][1], node_a, node_a)
+    load_gm_id = gm_id(nmos, *unit["load"], node_a, node_a)
     _, load_vt, load_beta = models[NMOS].unit(*unit["load"], load_gm_id)
-    pair_gate = lookup.lookup(pmos, "VGS", "ID/W", PAIR / unit["comp_in"][0], L=unit["comp_in"][1],
+    pair_gate = lookup.lookup(pmos, "VGS", "ID", PAIR, W=unit["comp_in"][0], L=unit["comp_in"][1],
                               VDS=vdd - node_a - 0.2)
-    pair_gm_id = gm_id(pmos, unit["comp_in"][1], pair_gate, vdd - node_a - 0.2)
+    pair_gm_id = gm_id(pmos, *unit["comp_in"], pair_gate, vdd - node_a - 0.2)
     mirror_gate = lookup.diode_vgs(nmos, PAIR, *unit["comp_load"])
-    mirror_gm_id = gm_id(nmos, unit["comp_load"][1], mirror_gate, mirror_gate)
+    mirror_gm_id = gm_id(nmos, *unit["comp_load"], mirror_gate, mirror_gate)
     _, pair_vt, pair_beta = models[PMOS].unit(*unit["comp_in"], pair_gm_id)
     _, mirror_vt, mirror_beta = models[NMOS].unit(*unit["comp_load"], mirror_gm_id)
     offset = math.sqrt(2 * (pair_vt ** 2 + (mirror_gm_id / pair_gm_id * mirror_vt) ** 2
@@ -294,7 +308,7 @@ def size(limits=kit.LIMITS, output=OUTPUT):
     corners = kit.read_corners(limits)
     tabs = load_tables(corners)
     models = mismatch_models()
-    sizes, log = choose(corners, tabs, models, cells.FIRST_CUT)
+    sizes, log = choose(corners, tabs, models, START)
     points = evaluate(corners, tabs, sizes, models)
     misses = feasible(points)
     output = Path(output)
@@ -311,9 +325,13 @@ def size(limits=kit.LIMITS, output=OUTPUT):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m dapsim size")
+    parser = argparse.ArgumentParser(prog="python3 -m dapsim size")
     parser.parse_args(argv)
-    sizes, points, misses = size()
+    try:
+        sizes, points, misses = size()
+    except (kit.KitError, tables.TableError, pelgrom.PelgromError, lookup.QueryError, SizingError) as error:
+        print(f"dapsim size: {error}", file=sys.stderr)
+        return 1
     for key, value in sizes.items():
         print(f"{key:10s} W {value['w']:g} um  L {value['l']:g} um")
     for name, point in points.items():

@@ -9,16 +9,43 @@ VREF. Only `sg13_lv_nmos` and `sg13_lv_pmos` are used.
 
 | Command | What it does |
 |---|---|
-| `make` | Builds the tables, the detector capacitance, the netlists (`build/netlist/`) and the layouts (`build/gds/*.gds`), and says where they are. |
+| `make` | Installs the Python packages that are missing, then builds the tables, the Pelgrom fit, the sizes, the detector capacitance, the netlists (`build/netlist/`), the layouts (`build/gds/*.gds`) and the sizing report (`build/doc/sizing.md`). Each step prints the files it writes. |
 | `make test` | Runs `make`, then the pytest suite, then `signoff run` on every configuration in `signoff/`, whole. |
+
+These are the only two commands a new user needs. Every step is a file target under `build/` with its real inputs
+(its own modules, the limits file, the kit's model files and the outputs of earlier steps), so a second `make`
+does nothing and `make -q all` exits 0. A change to a limits file or to a module rebuilds only what depends on it.
+The step names (`make tables`, `size`, `netlist`, `layout`, `report`) remain as aliases.
 
 `make views` copies the freshly built netlists and benches over the committed ones in `cells/` and `benches/`.
 CI holds the committed copies to the rebuilt ones.
 
+## Benches by hand
+
+A built bench can be run in ngspice without signoff. `python3 -m dapsim deck BENCH --corner CORNER` writes
+`build/decks/BENCH_CORNER/deck.sp` from `build/netlist/` (so `make netlist` comes first), with the corner's models,
+temperature and supply and the cell subcircuits, and puts the kit's `.spiceinit` beside it. `--mismatch` switches
+to the mismatch models with a fixed `--seed`. The `.spiceinit` loads the kit's OSDI models from
+`$PDK_ROOT/$PDK`, so `PDK_ROOT` must be set in the shell as well.
+
+```
+python3 -m dapsim deck gain --corner tt
+cd build/decks/gain_tt
+PDK=ihp-sg13g2 ngspice -b deck.sp
+```
+
 ## Tools
 
-The machine's tools are used where they lie: ngspice, KLayout, Magic and Netgen, and the IHP SG13G2 kit under
-`$PDK_ROOT/ihp-sg13g2`. Python 3.11 with the packages in `pyproject.toml` is installed by `.ci/run`.
+The machine's tools are used where they lie: Python 3.11, ngspice, KLayout, Magic and Netgen, and the IHP SG13G2
+kit under `$PDK_ROOT/ihp-sg13g2`. The first prerequisite of every step is `build/.packages`. Its recipe
+(`scripts/install_packages.py`) installs with pip the dependencies and the test extra of `pyproject.toml` that
+cannot be imported, then touches the stamp. Dapsim itself is never installed. A bare `pytest` puts the clone it
+runs in first on the path, so it tests that clone's code.
+
+Every step refuses a `PDK` other than `ihp-sg13g2` and names it. An unset `PDK` means `ihp-sg13g2`, and the
+Makefile sets it for its own steps. The ngspice run folders go to `build/runs`, or to `$DAPSIM_RUNS` when it is set.
+A step that is stopped by SIGTERM or Ctrl-C ends its pool workers and their ngspice runs with it, and leaves no
+output that a later step would read.
 
 The project needs the machine's sign-off command, `signoff`. It judges every cell for DRC, LVS and extraction and
 runs the benches on the extracted netlists over the locked corners. Only a last line of `SIGNOFF PASS` is signed
@@ -28,7 +55,7 @@ off. `SIGNOFF OPEN` means that everything that failed is on the list in `signoff
 
 | Path | Holds |
 |---|---|
-| `dapsim/` | the package (`python -m dapsim STEP`) |
+| `dapsim/` | the package (`python3 -m dapsim STEP`) |
 | `cells/`, `benches/` | generated schematics and testbenches, each naming its generator in its first line |
 | `signoff/` | the signoff configuration, a copy of the locked limits, and `pending` |
 | `tests/` | pytest tests, `tests/cases/`, `tests/fixtures/` and planted faults in `tests/faults/` |

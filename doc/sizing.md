@@ -10,11 +10,11 @@ These figures come from `make size` (dapsim.sizing.pixel) on the gm/ID tables an
 |---|---|---|---|
 | p1 | mirror 1, PMOS | 2 | 8 |
 | n2 | mirror 2, NMOS | 3 | 10 |
-| n2c | mirror 2 cascode, NMOS | 2 | 10 |
+| n2c | mirror 2 cascode, NMOS | 1 | 10 |
 | p3 | mirror 3, PMOS | 1 | 6 |
 | load | load M7, NMOS | 2 | 4 |
 | comp_in | comparator input pair, PMOS | 4 | 10 |
-| comp_load | comparator mirror load, NMOS | 4 | 10 |
+| comp_load | comparator mirror load, NMOS | 8 | 10 |
 
 ## Gain chain
 
@@ -22,9 +22,9 @@ The systematic error e is the predicted gain over 64, less one, with every devic
 
 | Corner | Gain | e | Sigma | RMS | Stage ratios | Cascode diode (UT) |
 |---|---|---|---|---|---|---|
-| tt | 64.74 | +1.15% | 3.04% | 3.25% | 4.018, 4.006, 4.022 | 7.9 |
-| ss | 64.52 | +0.81% | 2.58% | 2.70% | 4.014, 4.006, 4.012 | 6.3 |
-| ff | 65.10 | +1.71% | 3.80% | 4.16% | 4.026, 4.007, 4.035 | 11.0 |
+| tt | 64.73 | +1.14% | 3.04% | 3.25% | 4.018, 4.006, 4.022 | 9.0 |
+| ss | 64.51 | +0.80% | 2.58% | 2.70% | 4.014, 4.005, 4.013 | 7.3 |
+| ff | 65.10 | +1.71% | 3.79% | 4.16% | 4.026, 4.007, 4.036 | 12.0 |
 
 ## Threshold
 
@@ -32,11 +32,11 @@ The threshold sigma adds the chain's sigma, the load's mismatch against the mism
 
 | Corner | Node A (V) | Slope (mV per e-fold) | Offset sigma (mV) | Threshold sigma |
 |---|---|---|---|---|
-| tt | 0.284 | 59.2 | 1.24 | 4.35% |
-| ss | 0.294 | 71.2 | 1.20 | 3.63% |
-| ff | 0.277 | 47.2 | 1.29 | 5.49% |
+| tt | 0.281 | 59.0 | 1.04 | 4.20% |
+| ss | 0.288 | 71.2 | 1.01 | 3.51% |
+| ff | 0.276 | 46.8 | 1.09 | 5.31% |
 
-Worst corners: e +1.71% at ff, sigma +3.80% at ff, threshold_sigma +5.49% at ff.
+Worst corners: e +1.71% at ff, sigma +3.79% at ff, threshold_sigma +5.31% at ff.
 
 Threshold mismatch of one device from the Pelgrom fit: sg13_lv_nmos 3.83 mV um, sg13_lv_pmos 2.16 mV um.
 
@@ -45,16 +45,16 @@ Threshold mismatch of one device from the Pelgrom fit: sg13_lv_nmos 3.83 mV um, 
 | Corner | Figure | Predicted | Measured | Verdict |
 |---|---|---|---|---|
 | tt | sigma/mean | 3.04% | 2.89% | pass |
-| tt | RMS error about 64 | 3.25% | 2.94% | pass |
-| tt | systematic error, mismatch-free | +1.15% | +1.15% | pass |
-| tt | error of the sample mean | +0.77% to +1.72% | +0.63% ± 0.46% | undecided |
+| tt | RMS error about 64 | 3.25% | 2.92% | pass |
+| tt | systematic error, mismatch-free | +1.14% | +1.07% | pass |
+| tt | error of the sample mean | +0.76% to +1.72% | +0.55% ± 0.46% | undecided |
 | ss | sigma/mean | 2.58% | 2.45% | pass |
-| ss | RMS error about 64 | 2.70% | 2.47% | pass |
-| ss | systematic error, mismatch-free | +0.81% | +0.91% | pass |
-| ss | error of the sample mean | +0.54% to +1.21% | +0.46% ± 0.39% | undecided |
-| ff | sigma/mean | 3.80% | 3.61% | pass |
-| ff | RMS error about 64 | 4.16% | 3.75% | pass |
-| ff | systematic error, mismatch-free | +1.71% | +1.67% | pass |
-| ff | error of the sample mean | +1.14% to +2.57% | +1.03% ± 0.58% | undecided |
+| ss | RMS error about 64 | 2.70% | 2.45% | pass |
+| ss | systematic error, mismatch-free | +0.80% | +0.80% | pass |
+| ss | error of the sample mean | +0.54% to +1.21% | +0.34% ± 0.39% | undecided |
+| ff | sigma/mean | 3.79% | 3.61% | pass |
+| ff | RMS error about 64 | 4.16% | 3.73% | pass |
+| ff | systematic error, mismatch-free | +1.71% | +1.61% | pass |
+| ff | error of the sample mean | +1.14% to +2.57% | +0.96% ± 0.58% | undecided |
 
 Open cases: tt error of the sample mean (undecided), ss error of the sample mean (undecided), ff error of the sample mean (undecided).
