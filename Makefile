@@ -18,7 +18,8 @@ DETECTOR := build/detector/detector.json
 PREDICTION := build/prediction/prediction.json
 REPORT := build/doc/sizing.md
 NETLISTS := $(addprefix build/netlist/,$(wildcard cells/*.spice benches/*.sp))
-GDS := $(foreach cell,dap_mirror_p1 dap_mirror_n2 dap_mirror_p3 dap_load dap_amp,build/gds/$(cell).gds)
+GDS := $(foreach cell,dap_mirror_p1 dap_mirror_n2 dap_mirror_p3 dap_load dap_amp dap_comp_bias dap_comp_pair \
+	dap_comp_load dap_comp dap_vref dap_bias,build/gds/$(cell).gds)
 
 # SOURCES OF EACH STEP
 CORE := dapsim/__init__.py dapsim/__main__.py dapsim/kit.py
@@ -42,7 +43,7 @@ $(PELGROM): dapsim/pelgrom.py dapsim/records.py $(SIMULATION) $(MOS_MODELS) | $(
 	$(PYTHON) -m dapsim pelgrom
 
 $(SIZES) &: $(TABLES) $(PELGROM) $(wildcard dapsim/sizing/*.py) dapsim/lookup.py dapsim/tables.py \
-		dapsim/pelgrom.py dapsim/records.py $(CELLS) $(SIMULATION) | $(PACKAGES)
+		dapsim/pelgrom.py dapsim/records.py $(SIMULATION) | $(PACKAGES)
 	$(PYTHON) -m dapsim size
 
 $(DETECTOR): build/sizing/sizes.json dapsim/detector.py dapsim/records.py $(CELLS) $(SIMULATION) $(MOS_MODELS) \

@@ -48,6 +48,7 @@ class Cell:
     devices: list = field(default_factory=list)
     instances: list = field(default_factory=list)
     kind: str = ""     # nmos or pmos for a single-well cell
+    rail: str = ""     # body net of a single-well cell, when it is not VDD or VSS
 
     def rows(self):
         """Device rows in drawing order, each a list of devices left to right."""
@@ -128,21 +129,76 @@ def load(sizes):
     return Cell("dap_load", ("A", "VSS"), devices, kind="nmos")
 
 
+def _units(prefix, kind, nets, size, role, row, count):
+    return [Device(f"{prefix}{index}", kind, *nets, w=size["w"], l=size["l"], role=role, row=row)
+            for index in range(1, count + 1)]
+
+
+def _dummy(name, kind, rail, size, row="main"):
+    return Device(name, kind, rail, rail, rail, rail, size["w"], size["l"], "D", row)
+
+
+def comparator_bias(sizes):
+    """The comparator's PMOS current sources on VBP: two tail units around the second stage's source."""
+    size = sizes["bias"]
+    tail1, tail2 = _units("mtail", "pmos", ("TAIL", "VBP", "VDD", "VDD"), size, "A", "main", 2)
+    source = Device("msource", "pmos", "OUT", "VBP", "VDD", "VDD", size["w"], size["l"], "B")
+    devices = [_dummy("mbd1", "pmos", "VDD", size), tail1, source, tail2, _dummy("mbd2", "pmos", "VDD", size)]
+    return Cell("dap_comp_bias", ("VDD", "VBP", "TAIL", "OUT"), devices, kind="pmos")
+
+
+def comparator_pair(sizes):
+    """The PMOS input pair as A B B A in a well of its own, tied to the tail so that VSB stays zero."""
+    size = sizes["comp_in"]
+    inn = _units("minn", "pmos", ("X", "INN", "TAIL", "TAIL"), size, "A", "main", 2)
+    inp = _units("minp", "pmos", ("Y", "INP", "TAIL", "TAIL"), size, "B", "main", 2)
+    devices = [_dummy("mpd1", "pmos", "TAIL", size), inn[0], *inp, inn[1], _dummy("mpd2", "pmos", "TAIL", size)]
+    return Cell("dap_comp_pair", ("TAIL", "INP", "INN", "X", "Y"), devices, kind="pmos", rail="TAIL")
+
+
+def comparator_load(sizes):
+    """The NMOS mirror load as A B B A, and the second stage's two units in a row above it."""
+    size = sizes["comp_load"]
+    diode = _units("mloadx", "nmos", ("X", "X", "VSS", "VSS"), size, "A", "load", 2)
+    output = _units("mloady", "nmos", ("Y", "X", "VSS", "VSS"), size, "B", "load", 2)
+    stage = _units("mout", "nmos", ("OUT", "Y", "VSS", "VSS"), size, "A", "output", 2)
+    devices = [_dummy("mld1", "nmos", "VSS", size, "load"), diode[0], *output, diode[1],
+               _dummy("mld2", "nmos", "VSS", size, "load"),
+               _dummy("mod1", "nmos", "VSS", size, "output"), *stage, _dummy("mod2", "nmos", "VSS", size, "output")]
+    return Cell("dap_comp_load", ("VSS", "X", "Y", "OUT"), devices, kind="nmos")
+
+
 def comparator(sizes):
-    """Two-stage comparator: PMOS pair into an NMOS mirror, then a common-source stage. OUT is high when
-    INP is above INN. The pair's well is tied to its own tail to hold VSB at zero."""
-    pair, mirror, bias = sizes["comp_in"], sizes["comp_load"], sizes["bias"]
-    devices = [
-        Device("mtail1", "pmos", "tail", "VBP", "VDD", "VDD", bias["w"], bias["l"], "C", row="tail"),
-        Device("mtail2", "pmos", "tail", "VBP", "VDD", "VDD", bias["w"], bias["l"], "C", row="tail"),
-        Device("minn", "pmos", "x", "INN", "tail", "tail", pair["w"], pair["l"], "A", row="pair"),
-        Device("minp", "pmos", "y", "INP", "tail", "tail", pair["w"], pair["l"], "B", row="pair"),
-        Device("mloadx", "nmos", "x", "x", "VSS", "VSS", mirror["w"], mirror["l"], "A", row="load"),
-        Device("mloady", "nmos", "y", "x", "VSS", "VSS", mirror["w"], mirror["l"], "B", row="load"),
-        Device("mout", "nmos", "OUT", "y", "VSS", "VSS", mirror["w"], mirror["l"], "C", row="output"),
-        Device("msource", "pmos", "OUT", "VBP", "VDD", "VDD", bias["w"], bias["l"], "C", row="output"),
-    ]
-    return Cell("dap_comp", ("VDD", "VSS", "INP", "INN", "VBP", "OUT"), devices)
+    """Two-stage comparator: PMOS pair into an NMOS mirror, then a common-source stage on a VBP source.
+    OUT is high when INP is above INN."""
+    instances = [Instance("xbias", "dap_comp_bias", ("VDD", "VBP", "tail", "OUT")),
+                 Instance("xpair", "dap_comp_pair", ("tail", "INP", "INN", "x", "y")),
+                 Instance("xload", "dap_comp_load", ("VSS", "x", "y", "OUT"))]
+    return Cell("dap_comp", ("VDD", "VSS", "INP", "INN", "VBP", "OUT"), instances=instances)
+
+
+def reference(sizes):
+    """Four load units in parallel, diode-connected. IREF into VREF puts VREF at node A of a perfect pixel
+    at the threshold."""
+    size = sizes["load"]
+    units = _units("m9a", "nmos", ("VREF", "VREF", "VSS", "VSS"), size, "A", "main", 4)
+    devices = [_dummy("m9d1", "nmos", "VSS", size), *units, _dummy("m9d2", "nmos", "VSS", size)]
+    return Cell("dap_vref", ("VSS", "VREF"), devices, kind="nmos")
+
+
+def bias(sizes):
+    """One PMOS diode of the comparator's tail unit. IBIAS drawn out of VBP sets each tail unit's current."""
+    size = sizes["bias"]
+    diode = Device("m10a", "pmos", "VBP", "VBP", "VDD", "VDD", size["w"], size["l"], "A")
+    devices = [_dummy("m10d1", "pmos", "VDD", size), diode, _dummy("m10d2", "pmos", "VDD", size)]
+    return Cell("dap_bias", ("VDD", "VBP"), devices, kind="pmos")
+
+
+def pixel(sizes):
+    instances = [Instance("xamp", "dap_amp", ("VDD", "VSS", "PD", "A")),
+                 Instance("xload", "dap_load", ("A", "VSS")),
+                 Instance("xcomp", "dap_comp", ("VDD", "VSS", "A", "VREF", "VBP", "OUT"))]
+    return Cell("dap_pixel", ("VDD", "VSS", "PD", "VREF", "VBP", "OUT"), instances=instances)
 
 
 def amp(sizes):
@@ -152,7 +208,12 @@ def amp(sizes):
     return Cell("dap_amp", ("VDD", "VSS", "IN", "OUT"), instances=instances)
 
 
-BUILDERS = (mirror_p1, mirror_n2, mirror_p3, load, amp, comparator)
+BUILDERS = (mirror_p1, mirror_n2, mirror_p3, load, amp, comparator_bias, comparator_pair, comparator_load,
+            comparator, reference, bias, pixel)
+
+# CURRENTS (A) of the comparator and its bias cell at the threshold
+IBIAS = 100e-9        # drawn out of VBP, so each tail and source unit carries about 100 nA
+IREF = 2.56e-6        # into VREF, so each of the four reference units carries 640 nA
 
 
 def all_cells(sizes):

@@ -128,7 +128,7 @@ Review of the landed gain chain
 -------------------------------
 
 These cases came from reading the changed plan and the landed sizing, layout and tests against simulations on the
-kit models. Cases R1 to R5 and R7 wait for parts that are not built yet and are on the pending list.
+kit models. Cases R2, R3, R5 and R7 wait for parts that are not built yet and are on the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -144,11 +144,13 @@ kit models. Cases R1 to R5 and R7 wait for parts that are not built yet and are 
        -40 C gave a threshold sigma of 7.48% of the mean against the row's 6.67%. The sizing's 5.49% left the
        reference cell out, and a 40-sample sigma itself scatters by about 11%.
      - serious
-     - The threshold prediction must hold the reference cell's share, and the sizing must predict 5.1% or less
-       at the worst corner. Larger load and reference units at the same W/L and a larger comparator pair are
-       the levers.
-     - Not built yet. The threshold bench and the reference cell are on the pending list
-       (``pixel:spec:threshold_error``).
+     - The threshold prediction holds the reference cell's share (half the load's, from its four units), and
+       the sizing must predict 5.1% or less at the worst corner. Each side of the comparator's pair and mirror
+       load is two units, in A B B A. The sizing landed at 5.01% at ff.
+     - The threshold_error row after extraction at tt, ss and ff (``signoff run signoff/pixel.toml``), where
+       signoff's 40 samples gave 3.07% to 4.57% of the mean, worst at ff. The prediction check (``make prediction``) holds the predicted threshold sigma to 40 samples of the
+       schematic with every part mismatched within a factor of 1.5: 3.97%, 3.33% and 5.01% predicted against
+       4.11%, 3.45% and 5.18% measured at tt, ss and ff (``doc/sizing.md``).
    * - R2
      - The LDO output node is loaded by the pass device's own output conductance and the divider, not by its
        gm. At 6 uA and 50 pF its pole is near 20 kHz to 25 kHz, so a gate-dominant loop at 150 kHz keeps only
@@ -169,9 +171,14 @@ kit models. Cases R1 to R5 and R7 wait for parts that are not built yet and are 
        0.10 V and the gain is 53.6. At 1 nA the stacked cascode diode sits at 2.7 UT and the gain rises to
        68.5 at ss and 96 at ff, 85 C and 0.95 V.
      - serious
-     - The sizing checks headroom and the cascode diode at 1 nA and 100 nA, and the configuration holds the
-       gain at 3 nA and 30 nA at every corner as rows of its own.
-     - Not built yet (``pixel:spec:gain_3n`` and ``pixel:spec:gain_30n`` are allowed on the pending list).
+     - The sizing holds every mirror output's headroom at 1 nA and 100 nA as well as at 10 nA, which widened
+       mirror 3's unit to 8/3 um. The configuration holds the gain at 3 nA and 30 nA at every corner as rows of
+       its own (gain_3n, gain_30n). The stacked cascode diode cannot reach 6 UT at 1 nA with the narrowest and
+       longest unit of the tables (1/10 um): it sits at 3.7 UT at ss and 5.4 UT at tt, where the predicted gain
+       is 67.8 and 65.5. That case is a listed miss.
+     - The gain_3n and gain_30n rows after extraction (65.07 to 65.68 at 3 nA and 64.46 to 65.45 at 30 nA over
+       tt, ss and ff). The sizing's ends table in ``doc/sizing.md``. The strict-xfail case for 6 UT at 1 nA in
+       ``tests/test_sizing.py``.
    * - R5
      - The centroid test reads which unit is the diode from the cell description, and the ring test only checks
        that the Activ ring closes. A router that wired an end unit as the diode would pass both, and so would a

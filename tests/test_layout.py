@@ -1,3 +1,6 @@
+import copy
+import dataclasses
+
 import klayout.db as db
 import pytest
 
@@ -5,9 +8,11 @@ import first_cut
 from dapsim import cells as definitions
 from dapsim.layout import cells, devices, placement, rings
 from dapsim.layout.devices import LayoutError
+from dapsim.layout.router import RouteError
 
 SIZES = first_cut.sizes()
 DEFINITIONS = definitions.all_cells(SIZES)
+NEW = ["dap_comp_bias", "dap_comp_pair", "dap_comp_load", "dap_comp", "dap_vref", "dap_bias"]
 
 
 @pytest.fixture(scope="module")
@@ -38,7 +43,25 @@ def test_every_port_is_labelled_on_its_metal(built, name):
         assert metal in devices.METALS and shape is not None
 
 
-@pytest.mark.parametrize("name", ["dap_mirror_p1", "dap_mirror_n2", "dap_mirror_p3", "dap_load"])
+@pytest.mark.parametrize("name", NEW)
+def test_new_cell_has_one_top_cell_and_every_port_on_metal(built, name):
+    layout = db.Layout()
+    layout.read(str(built[name]))
+    assert [cell.name for cell in layout.top_cells()] == [name]
+    found = cells.port_shapes(layout.cell(name))
+    assert set(DEFINITIONS[name].ports) <= set(found)
+    for port in DEFINITIONS[name].ports:
+        metal, shape = found[port]
+        assert metal in devices.METALS and shape is not None, port
+
+
+def test_every_cell_with_a_builder_is_written(built):
+    assert set(built) == set(cells.BUILDERS)
+    assert set(DEFINITIONS) == set(cells.BUILDERS) | cells.SCHEMATIC_ONLY
+
+
+@pytest.mark.parametrize("name", ["dap_mirror_p1", "dap_mirror_n2", "dap_mirror_p3", "dap_load", "dap_comp_bias",
+                                  "dap_comp_pair", "dap_comp_load", "dap_vref", "dap_bias"])
 def test_guard_ring_is_closed(built, name):
     layout = db.Layout()
     layout.read(str(built[name]))
@@ -51,6 +74,64 @@ def test_open_ring_is_not_closed():
     assert not rings.is_closed(sides[:3])
     assert not rings.is_closed(sides[:3] + [db.Box(900, 100, 1000, 880)])
     assert rings.is_closed(sides[:3] + [db.Box(900, 100, 1000, 900)])
+
+
+# RING NETS
+
+def ring_ports(path, name):
+    """The port labels that share a net with the cell's own guard ring, traced through diffusion, contacts,
+    metals and vias of the flattened cell."""
+    layout = db.Layout()
+    layout.read(str(path))
+    top = layout.cell(name)
+    ring = next(top.shapes(layout.layer(*devices.LAYERS["Activ"])).each()).box
+    texts = []
+    for metal, (number, datatype) in devices.TEXT.items():
+        index = layout.find_layer(number, datatype)
+        if index is not None:
+            texts += [(metal, shape.text) for shape in top.shapes(index).each() if shape.is_text()]
+    top.flatten(True)
+
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+    layers = {name: l2n.make_layer(layout.layer(*devices.LAYERS[name]), name)
+              for name in ("Activ", "GatPoly", "Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3")}
+    diffusion = layers["Activ"] - layers["GatPoly"]
+    l2n.register(diffusion, "diffusion")
+    stack = [diffusion, layers["Cont"], layers["Metal1"], layers["Via1"], layers["Metal2"], layers["Via2"],
+             layers["Metal3"]]
+    for layer in stack + [layers["GatPoly"]]:
+        l2n.connect(layer)
+    for lower, upper in zip(stack, stack[1:]):
+        l2n.connect(lower, upper)
+    l2n.connect(layers["GatPoly"], layers["Cont"])
+    l2n.extract_netlist()
+
+    ring_net = l2n.probe_net(diffusion, ring.center().to_dtype(layout.dbu))
+    assert ring_net is not None
+    found = set()
+    for metal, text in texts:
+        net = l2n.probe_net(layers[metal], text.trans.disp.to_dtype(layout.dbu))
+        if net is not None and net.cluster_id == ring_net.cluster_id:
+            found.add(text.string)
+    return found
+
+
+@pytest.mark.parametrize("name, rail", [("dap_comp_pair", "TAIL"), ("dap_comp_bias", "VDD"),
+                                        ("dap_comp_load", "VSS"), ("dap_vref", "VSS"), ("dap_bias", "VDD")])
+def test_ring_is_on_the_rail_and_on_no_other_port(built, name, rail):
+    assert ring_ports(built[name], name) == {rail}
+
+
+def test_pair_ring_is_an_ntap_ring_in_its_own_well(built):
+    layout = db.Layout()
+    layout.read(str(built["dap_comp_pair"]))
+    top = layout.cell("dap_comp_pair")
+    ring = db.Region(top.shapes(layout.layer(*devices.LAYERS["Activ"])))
+    well = db.Region(top.begin_shapes_rec(layout.layer(*devices.LAYERS["NWell"])))
+    implant = db.Region(top.shapes(layout.layer(*devices.LAYERS["pSD"])))
+    assert (ring - well).is_empty()
+    assert (ring & implant).is_empty()
+    assert well.merged().count() == 1
 
 
 # LABEL CHECK
@@ -142,6 +223,125 @@ def test_untied_dummy_raises():
     layout = devices.new_layout()
     with pytest.raises(LayoutError, match="m1d1.*d=OUT"):
         placement.place_rows(layout, layout.create_cell("x"), {"main": row})
+
+
+@pytest.mark.parametrize("name, row, roles", [("dap_comp_bias", "main", "DABAD"), ("dap_comp_pair", "main", "DABBAD"),
+                                              ("dap_comp_load", "load", "DABBAD")])
+def test_centroids_of_comparator_rows_coincide(name, row, roles):
+    layout = devices.new_layout()
+    placed = placement.place_rows(layout, layout.create_cell(name), {row: DEFINITIONS[name].rows()[row]})
+    assert placement.centroid(placed, "A").distance(placement.centroid(placed, "B")) < 1e-3
+    assert "".join(item.device.role for item in placed) == roles
+
+
+def test_rows_move_by_their_offset():
+    rows = DEFINITIONS["dap_comp_load"].rows()
+    layout = devices.new_layout()
+    plain = placement.place_rows(layout, layout.create_cell("plain"), rows)
+    moved = placement.place_rows(layout, layout.create_cell("moved"), rows, (250, 100))
+    assert [item.origin - other.origin for item, other in zip(moved, plain)] == [db.Vector(250, 100)] * len(plain)
+
+
+# SINGLE-WELL AND COMPOSITE CELLS
+
+def resized(unit, w, l):
+    sizes = copy.deepcopy(SIZES)
+    sizes[unit] = {"w": w, "l": l}
+    return sizes
+
+
+@pytest.mark.parametrize("describe, change, words", [
+    (definitions.comparator_pair, dict(kind="nokit"), "kind 'nokit'"),
+    (definitions.comparator_pair, dict(rail="WELL"), "rail WELL is not among"),
+    (definitions.comparator_pair, dict(rail=""), "rail VDD is not among"),
+    (definitions.comparator_bias, dict(rail="TAIL"), "mbd1 is pmos with its body on VDD, but the cell is pmos on TAIL"),
+])
+def test_bad_single_well_cell_raises_with_its_value(describe, change, words):
+    definition = dataclasses.replace(describe(SIZES), **change)
+    with pytest.raises(LayoutError, match=words):
+        cells._single_well(devices.new_layout(), definition)
+
+
+@pytest.mark.parametrize("name, unit, w, l, words", [
+    ("dap_comp_pair", "comp_in", 0.295, 10.0, "w=0.295"),
+    ("dap_vref", "load", 4.0, 0.125, "l=0.125"),
+    ("dap_bias", "bias", 2.001, 10.0, "2.001"),
+])
+def test_bad_size_raises_with_its_value(name, unit, w, l, words):
+    with pytest.raises(LayoutError, match=words):
+        cells.BUILDERS[name](resized(unit, w, l), devices.new_layout())
+
+
+@pytest.mark.parametrize("name, unit, w, l", [("dap_comp_pair", "comp_in", 0.3, 10.0), ("dap_vref", "load", 4.0, 0.13)])
+def test_size_at_its_limit_draws(tmp_path, name, unit, w, l):
+    sizes, layout = resized(unit, w, l), devices.new_layout()
+    path = cells.write(cells.BUILDERS[name](sizes, layout), tmp_path / f"{name}.gds")
+    cells.check_gds(path, definitions.all_cells(sizes)[name])
+
+
+def test_comparator_draws_at_other_sizes(tmp_path):
+    sizes, layout = copy.deepcopy(SIZES), devices.new_layout()
+    sizes.update(comp_in={"w": 1.0, "l": 2.0}, comp_load={"w": 0.5, "l": 0.5}, bias={"w": 6.0, "l": 1.0})
+    path = cells.write(cells.comparator(sizes, layout), tmp_path / "dap_comp.gds")
+    cells.check_gds(path, definitions.all_cells(sizes)["dap_comp"])
+
+
+def test_composite_with_too_few_nets_raises():
+    definition = definitions.Cell("dap_comp", ("VDD", "VBP"),
+                                  instances=[definitions.Instance("xbias", "dap_comp_bias", ("VDD", "VBP", "tail"))])
+    with pytest.raises(LayoutError, match="xbias: 3 nets for 4 ports of dap_comp_bias"):
+        cells._composite(SIZES, devices.new_layout(), definition)
+
+
+def test_composite_of_an_undrawn_cell_raises():
+    instances = [definitions.Instance("xpixel", "dap_pixel", ("VDD",))]
+    definition = definitions.Cell("dap_top", ("VDD",), instances=instances)
+    with pytest.raises(LayoutError, match="xpixel: dap_pixel has no layout builder"):
+        cells._composite(SIZES, devices.new_layout(), definition)
+
+
+def failing_route(failures):
+    """cells.route, made to fail the given number of times first; the cells' bottom left corners are kept."""
+    real, corners = cells.route, []
+
+    def route(cell, nets, **options):
+        corners.append(cell.bbox().p1)
+        if len(corners) <= failures:
+            raise RouteError("VBP", "walled in by the test")
+        return real(cell, nets, **options)
+    return route, corners
+
+
+def test_cell_that_fails_to_route_is_drawn_again_at_the_next_offset(monkeypatch):
+    route, corners = failing_route(1)
+    monkeypatch.setattr(cells, "route", route)
+    layout = devices.new_layout()
+    cell = cells.bias(SIZES, layout)
+    assert cell.name == "dap_bias" and len(corners) == 2
+    assert corners[1] - corners[0] == db.Vector(*cells.OFFSETS[1])
+    assert [item.name for item in layout.each_cell() if item.name.startswith("dap_bias")] == ["dap_bias"]
+
+
+def test_cell_that_routes_at_no_offset_raises(monkeypatch):
+    route, corners = failing_route(len(cells.OFFSETS))
+    monkeypatch.setattr(cells, "route", route)
+    layout = devices.new_layout()
+    with pytest.raises(LayoutError, match="dap_bias does not route at any offset") as raised:
+        cells.bias(SIZES, layout)
+    assert str(raised.value).count("walled in by the test") == len(cells.OFFSETS) == len(corners)
+    assert layout.cell("dap_bias") is None
+
+
+@pytest.mark.parametrize("listed, words", [
+    (frozenset(), "no layout builder for dap_pixel"),
+    (frozenset({"dap_pixel", "dap_comp"}), "dap_comp has a layout builder but is listed as schematic-only"),
+    (frozenset({"dap_pixel", "dap_ghost"}), "schematic-only dap_ghost is not described"),
+])
+def test_build_all_refuses_an_undrawn_cell_it_was_not_told_of(monkeypatch, tmp_path, listed, words):
+    monkeypatch.setattr(cells, "SCHEMATIC_ONLY", listed)
+    with pytest.raises(LayoutError, match=words):
+        cells.build_all(SIZES, tmp_path)
+    assert not list(tmp_path.iterdir())
 
 
 # CONTACTS, VIAS AND TIES

@@ -124,7 +124,7 @@ def test_second_make_does_nothing(built, goal):
     ("dapsim/pelgrom.py", {"pelgrom"} | AFTER_SIZING),
     ("dapsim/sizing/pixel.py", AFTER_SIZING),
     ("dapsim/lookup.py", AFTER_SIZING),
-    ("dapsim/cells.py", AFTER_SIZING),
+    ("dapsim/cells.py", AFTER_SIZING - {"size"}),
     ("dapsim/detector.py", AFTER_DETECTOR),
     ("dapsim/netlist.py", AFTER_DETECTOR - {"detector"}),
     ("dapsim/prediction.py", {"prediction", "report"}),

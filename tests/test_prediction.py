@@ -10,22 +10,24 @@ from dapsim.prediction import MISS, PASS, UNDECIDED, PredictionError
 CDET = 0.27e-12    # F, for decks whose DC gain does not depend on it
 
 
-def predicted(e=0.02, sigma=0.03):
-    return {"e": e, "sigma": sigma, "rms": math.hypot(e, sigma)}
+def predicted(e=0.02, sigma=0.03, threshold_sigma=0.045):
+    return {"e": e, "sigma": sigma, "rms": math.hypot(e, sigma), "threshold_sigma": threshold_sigma}
 
 
 def hand_prediction():
     return {"tt": predicted(0.02, 0.03), "ss": predicted(0.02, 0.025), "ff": predicted(0.026, 0.038)}
 
 
-def measured(e0=0.02, sigma=0.03, rms=0.036, e_mean=0.02, standard_error=0.005):
-    return {"e0": e0, "sigma": sigma, "rms": rms, "e_mean": e_mean, "standard_error": standard_error}
+def measured(e0=0.02, sigma=0.03, rms=0.036, e_mean=0.02, standard_error=0.005, threshold_sigma=0.045):
+    return {"e0": e0, "sigma": sigma, "rms": rms, "e_mean": e_mean, "standard_error": standard_error,
+            "threshold_sigma": threshold_sigma}
 
 
 # FACTOR OF 1.5
 
 @pytest.mark.parametrize("scale, verdict", [(1.49, PASS), (1.51, MISS), (1 / 1.49, PASS), (1 / 1.51, MISS)])
-@pytest.mark.parametrize("figure, key", [("sigma", "sigma"), ("rms", "rms"), ("e", "e0")])
+@pytest.mark.parametrize("figure, key", [("sigma", "sigma"), ("rms", "rms"), ("e", "e0"),
+                                         ("threshold_sigma", "threshold_sigma")])
 def test_factor_limit_both_orders(figure, key, scale, verdict):
     measurement = measured()
     guess = predicted()
@@ -104,6 +106,19 @@ def test_bad_gains_raise(gains, free):
         prediction.statistics(gains, free)
 
 
+@pytest.mark.parametrize("ratios, free", [([1.0], 1.0), ([1.0, math.nan], 1.0), ([1.0, 1.1], math.inf),
+                                          ([1.0, -0.1], 1.0), ([1.0, "1.1"], 1.0), ([1.0, 1.1], 0.0)])
+def test_bad_threshold_ratios_raise(ratios, free):
+    with pytest.raises(PredictionError):
+        prediction.threshold_statistics(ratios, free)
+
+
+def test_threshold_sigma_is_relative_to_the_mean():
+    result = prediction.threshold_statistics([0.9, 1.1], 1.0)
+    assert result["threshold_mean"] == pytest.approx(1.0)
+    assert result["threshold_sigma"] == pytest.approx(math.sqrt(0.02))
+
+
 # INPUTS
 
 def test_good_prediction_is_kept():
@@ -117,6 +132,9 @@ def test_good_prediction_is_kept():
     lambda corners: corners["ff"].update(e=math.inf),
     lambda corners: corners["tt"].update(sigma=0.0, rms=0.02),
     lambda corners: corners["tt"].update(sigma=-0.03),
+    lambda corners: corners["ss"].pop("threshold_sigma"),
+    lambda corners: corners["ss"].update(threshold_sigma=0.0),
+    lambda corners: corners["ff"].update(threshold_sigma=math.nan),
     lambda corners: corners["tt"].update(e="0.02"),
     lambda corners: corners["tt"].update(e=True),
     lambda corners: corners["tt"].update(rms=0.05),
@@ -235,6 +253,8 @@ def test_forty_samples_end_to_end(tmp_path, capsys):
     assert set(result["corners"]) == {"tt", "ss", "ff"}
     for corner in result["corners"].values():
         assert len(corner["measurement"]["gains"]) == 40
+        assert len(corner["measurement"]["threshold_ratios"]) == 40
+        assert corner["measurement"]["threshold_free"] == pytest.approx(1.0, abs=0.1)
         assert corner["seeds"] == list(range(prediction.SEED, prediction.SEED + 40))
     tt = result["corners"]["tt"]["measurement"]
     assert tt["gain_free"] == pytest.approx(65, abs=1)

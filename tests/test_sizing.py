@@ -64,6 +64,21 @@ def test_a_point_just_past_each_target_is_refused(changes, reason):
     assert len(reasons) == 1 and reason in reasons[0]
 
 
+@pytest.mark.parametrize("end, reason", [
+    ({"gain": 64.0, "cascode_diode_ut": 7.0, "headroom": {"p1": 0.3, "n2": pixel.OUTPUT_HEADROOM - 1e-3,
+                                                          "p3": 0.5}}, "tt at 100nA: n2 output headroom"),
+    ({"failure": "mirror 2 cascode has no operating point"}, "tt at 100nA: mirror 2 cascode"),
+])
+def test_an_end_of_the_range_just_past_its_headroom_is_refused(end, reason):
+    reasons = pixel.feasible(base_point(ends={"100n": end}))
+    assert len(reasons) == 1 and reason in reasons[0]
+
+
+def test_an_end_of_the_range_at_its_headroom_passes_whatever_its_cascode_diode():
+    end = {"gain": 64.0, "cascode_diode_ut": 2.0, "headroom": {"p1": pixel.OUTPUT_HEADROOM, "n2": 0.3, "p3": 0.5}}
+    assert pixel.feasible(base_point(ends={"1n": end})) == []
+
+
 def test_a_point_just_inside_every_target_passes():
     point = base_point(e=pixel.SYSTEMATIC_MAX - 1e-4, sigma=pixel.GAIN_SIGMA_MAX - 1e-4,
                        threshold_sigma=pixel.THRESHOLD_SIGMA_MAX - 1e-4, cascode_diode_ut=pixel.CASCODE_DIODE_UT,
@@ -118,3 +133,22 @@ print high
     result = spice.run([spice.Job("slope", deck, ("low", "high"))], root=tmp_path)["slope"]
     simulated = (result["high"] - result["low"]) / (2 * step) * 1e3
     assert points["tt"]["slope_mv"] == pytest.approx(simulated, rel=0.10)
+
+
+# ENDS OF THE INPUT RANGE
+def test_sized_design_keeps_its_headroom_at_the_ends(design):
+    *_, points = design
+    for point in points.values():
+        assert set(point["ends"]) == {"1n", "100n"}
+        for end in point["ends"].values():
+            assert "failure" not in end and min(end["headroom"].values()) >= pixel.OUTPUT_HEADROOM
+
+
+# Listed miss: at 1 nA mirror 2 carries 4 nA, and the stacked cascode diode, already the narrowest and longest
+# unit of the tables (1/10 um), sits at 3.7 UT at ss and 5.4 UT at tt. Reaching 6 UT there would need a diode of
+# about 1/57 um. The chain's gain at 1 nA stays inside the window (67.8 at ss).
+@pytest.mark.xfail(strict=True, reason="cascode diode under 6 UT at 1 nA (3.7 UT at ss, 5.4 UT at tt)")
+def test_cascode_diode_holds_six_thermal_voltages_at_one_nanoampere(design):
+    *_, points = design
+    for point in points.values():
+        assert point["ends"]["1n"]["cascode_diode_ut"] >= pixel.CASCODE_DIODE_UT

@@ -181,7 +181,8 @@ def test_prediction_without_its_input_refuses(build, capsys):
 
 def test_prediction_without_detector_refuses(build, capsys):
     sizes = first_cut.sizes()
-    corners = {name: {"e": 0.02, "sigma": 0.03, "rms": math.hypot(0.02, 0.03)} for name in prediction.CORNERS}
+    corners = {name: {"e": 0.02, "sigma": 0.03, "rms": math.hypot(0.02, 0.03), "threshold_sigma": 0.045}
+               for name in prediction.CORNERS}
     source = build / "sizing" / "prediction.json"
     source.parent.mkdir(parents=True)
     source.write_text(json.dumps({"sizes": sizes, "corners": corners}))

@@ -7,7 +7,7 @@ from .. import cells as definitions
 from .. import kit
 from . import devices, placement, rings
 from .devices import DBU, LayoutError
-from .router import route
+from .router import RouteError, route
 
 GDS_DIR = kit.ROOT / "build" / "gds"
 GENERATOR = "dapsim.layout.cells"
@@ -16,7 +16,8 @@ RAILS = {"pmos": "VDD", "nmos": "VSS"}
 # A signal pad is 0.38 um square (Mn.d) and centred on a routing node, so the router may still
 # use the neighbouring nodes half a pitch away.
 PAD = 380
-GAP = 2000               # between the cells that dap_amp places, nm
+GAP = 2000               # between the cells that dap_amp and dap_comp place, nm
+OFFSETS = ((0, 0), (250, 0), (0, 250), (250, 250), (100, 0), (0, 100), (100, 100), (350, 150))   # rows to grid, nm
 
 
 # PORTS AND LABELS
@@ -79,29 +80,45 @@ def as_pin(metal, shape):
     return (metal, devices.to_um(shape))
 
 
-# MIRRORS AND LOAD
+# SINGLE-WELL CELLS
 
 def _single_well(layout, definition):
     """A row group of one kind in its guard ring, wired by the router, with its ports labelled."""
     if definition.kind not in RAILS:
         raise LayoutError(f"{definition.name}: kind {definition.kind!r} is neither nmos nor pmos")
-    rail = RAILS[definition.kind]
+    supply = RAILS[definition.kind]
+    rail = definition.rail or supply
     if rail not in definition.ports:
         raise LayoutError(f"{definition.name}: rail {rail} is not among its ports {definition.ports}")
     for device in definition.devices:
         if device.kind != definition.kind or device.b != rail:
             raise LayoutError(f"{definition.name}: {device.name} is {device.kind} with its body on {device.b}, "
                               f"but the cell is {definition.kind} on {rail}")
-    cell = layout.create_cell(definition.name)
-    placed = placement.place_rows(layout, cell, definition.rows())
+
+    # Where a unit's pin edge falls just off a grid line, the router can be left with a Metal1 neck or
+    # notch that it refuses. A cell that fails is drawn again with its rows moved against the grid.
+    failures = []
+    for offset in OFFSETS:
+        cell = layout.create_cell(definition.name)
+        try:
+            return _draw_single_well(layout, cell, definition, supply, rail, offset)
+        except RouteError as error:
+            layout.delete_cell(cell.cell_index())
+            failures.append(f"offset {offset[0]},{offset[1]} nm: {error}")
+    raise LayoutError(f"{definition.name} does not route at any offset of its rows: " + "; ".join(failures))
+
+
+def _draw_single_well(layout, cell, definition, supply, rail, offset):
+    placed = placement.place_rows(layout, cell, definition.rows(), offset)
     ring = rings.guard_ring(layout, cell, definition.kind, placement.extent(placed))
 
     nets = placement.nets(placed)
     nets.setdefault(rail, []).extend(ring.pins())
-    ports = {rail: ("Metal1", ring.sides["top"])}
+    ports = {rail: ("Metal1", ring.sides["top"])} if rail == supply else {}
 
-    # Signal pads sit over the ring on the side that faces the other well in dap_amp.
-    signals = [name for name in definition.ports if name != rail]
+    # Signal pads sit over the ring on the side that faces the other well in the parent. A rail that
+    # is not a supply (the pair's TAIL) is a signal of the parent, so it gets a pad of its own.
+    signals = [name for name in definition.ports if name not in ports]
     side = ring.sides["bottom" if definition.kind == "pmos" else "top"]
     for name, centre in zip(signals, pad_positions(side, len(signals))):
         shape = pad(cell, centre)
@@ -135,12 +152,42 @@ def load(sizes, layout):
     return _single_well(layout, definitions.load(sizes))
 
 
-# AMPLIFIER
+def comparator_bias(sizes, layout):
+    return _single_well(layout, definitions.comparator_bias(sizes))
+
+
+def comparator_pair(sizes, layout):
+    return _single_well(layout, definitions.comparator_pair(sizes))
+
+
+def comparator_load(sizes, layout):
+    return _single_well(layout, definitions.comparator_load(sizes))
+
+
+def reference(sizes, layout):
+    return _single_well(layout, definitions.reference(sizes))
+
+
+def bias(sizes, layout):
+    return _single_well(layout, definitions.bias(sizes))
+
+
+# AMPLIFIER AND COMPARATOR
 
 def amp(sizes, layout):
-    """The three mirrors by reference, PMOS ones side by side above the NMOS one, chained by the router."""
-    definition = definitions.amp(sizes)
+    return _composite(sizes, layout, definitions.amp(sizes))
+
+
+def comparator(sizes, layout):
+    return _composite(sizes, layout, definitions.comparator(sizes))
+
+
+def _composite(sizes, layout, definition):
+    """The children by reference, PMOS ones side by side above the others, joined by the router."""
     known = definitions.all_cells(sizes)
+    for instance in definition.instances:
+        if instance.cell not in BUILDERS:
+            raise LayoutError(f"{definition.name}.{instance.name}: {instance.cell} has no layout builder")
     cell = layout.create_cell(definition.name)
     children = {instance.name: layout.cell(instance.cell) or BUILDERS[instance.cell](sizes, layout)
                 for instance in definition.instances}
@@ -189,7 +236,14 @@ BUILDERS = {
     "dap_mirror_p3": mirror_p3,
     "dap_load": load,
     "dap_amp": amp,
+    "dap_comp_bias": comparator_bias,
+    "dap_comp_pair": comparator_pair,
+    "dap_comp_load": comparator_load,
+    "dap_comp": comparator,
+    "dap_vref": reference,
+    "dap_bias": bias,
 }
+SCHEMATIC_ONLY = frozenset({"dap_pixel"})   # described in dapsim.cells, not drawn yet
 
 
 # GDS
@@ -229,13 +283,26 @@ def check_gds(path, definition):
 
 
 def build_all(sizes, folder):
+    """Every described cell that has a builder, written to folder/CELL.gds. A cell without one must be
+    named in SCHEMATIC_ONLY."""
     layout = devices.new_layout()
     written = []
     known = definitions.all_cells(sizes)
-    for name, build in BUILDERS.items():
+    for name in BUILDERS:
         if name not in known:
             raise LayoutError(f"{name} has a layout builder but no description in dapsim.cells")
-        cell = layout.cell(name) or build(sizes, layout)
+        if name in SCHEMATIC_ONLY:
+            raise LayoutError(f"{name} has a layout builder but is listed as schematic-only")
+    undrawn = sorted(name for name in known if name not in BUILDERS and name not in SCHEMATIC_ONLY)
+    if undrawn:
+        raise LayoutError(f"no layout builder for {', '.join(undrawn)}, and not listed as schematic-only")
+    stale = sorted(SCHEMATIC_ONLY - set(known))
+    if stale:
+        raise LayoutError(f"schematic-only {', '.join(stale)} is not described in dapsim.cells")
+    for name in known:
+        if name not in BUILDERS:
+            continue
+        cell = layout.cell(name) or BUILDERS[name](sizes, layout)
         path = write(cell, Path(folder) / f"{name}.gds")
         check_gds(path, known[name])
         written.append(path)

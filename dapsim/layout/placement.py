@@ -40,16 +40,17 @@ def check_row(name, row):
                               f"d={device.d} g={device.g} s={device.s} b={device.b}")
 
 
-def place_rows(layout, cell, rows):
-    """Place rows ({name: [devices]}) bottom to top, each centred on the first, frames abutting."""
-    placed, bottom, centre = [], 0, None
+def place_rows(layout, cell, rows, offset=(0, 0)):
+    """Place rows ({name: [devices]}) bottom to top from offset (x, y in nm), each centred on the first,
+    frames abutting."""
+    placed, bottom, centre = [], offset[1], None
     for name, row in rows.items():
         check_row(name, row)
         unit = devices.mos_unit(layout, row[0].kind, row[0].w, row[0].l)
         pitch = unit.frame.width()
         width = pitch * len(row)
         if centre is None:
-            centre = width // 2
+            centre = offset[0] + width // 2
         left = devices.snap(centre - width // 2)
         y = bottom - unit.frame.bottom
         for index, device in enumerate(row):

@@ -15,18 +15,20 @@ BOLTZMANN_OVER_Q = 8.617333e-5
 # CURRENTS (A)
 INPUT = 10e-9
 STAGE = (INPUT, 4 * INPUT, 16 * INPUT, 64 * INPUT)
-PAIR = 100e-9          # each side of the comparator's first stage
+RANGE = (1e-9, 100e-9)   # ends of the input range, where headroom and the cascode diode are held too
+PAIR = 100e-9            # each side of the comparator's first stage
 
 # TARGETS
 # The rows allow 8% of systematic gain error, a 5% gain sigma and a 6.67% threshold sigma. The sizing keeps
 # margin for extraction and for the crossings outside the locked corners.
 SYSTEMATIC_MAX = 0.03
 GAIN_SIGMA_MAX = 0.04
-THRESHOLD_SIGMA_MAX = 0.055
+# A 40-sample sigma scatters by about 11%, so the threshold is sized for the row's 6.67% over 1.3.
+THRESHOLD_SIGMA_MAX = 0.051
 CASCODE_DIODE_UT = 6.0        # stacked diode held in saturation at every corner
 OUTPUT_HEADROOM = 0.2         # V across every mirror output
 
-# SEARCH START (W, L in um)
+# FIRST SIZES OF THE SEARCH (W, L in um)
 START = {
     "p1": {"w": 2.0, "l": 8.0},
     "n2": {"w": 4.0, "l": 10.0},
@@ -42,10 +44,10 @@ START = {
 CHOICES = {
     "p1": [(w, l) for w in (1.0, 2.0, 3.0, 4.0) for l in (4.0, 6.0, 8.0, 10.0)],
     "n2": [(w, l) for w in (2.0, 3.0, 4.0, 6.0) for l in (6.0, 8.0, 10.0)],
-    "p3": [(w, l) for w in (1.0, 2.0, 3.0, 4.0) for l in (2.0, 3.0, 4.0, 6.0, 8.0)],
+    "p3": [(w, l) for w in (1.0, 2.0, 3.0, 4.0, 6.0, 8.0) for l in (2.0, 3.0, 4.0, 6.0, 8.0)],
     "n2c": [(w, 10.0) for w in (4.0, 2.0, 1.0)],
     "load": [(w, l) for w in (2.0, 4.0, 6.0, 8.0) for l in (4.0, 6.0, 8.0, 10.0)],
-    "comp_in": [(w, 10.0) for w in (2.0, 4.0, 6.0)],
+    "comp_in": [(w, 10.0) for w in (2.0, 4.0, 6.0, 8.0)],
     "comp_load": [(w, 10.0) for w in (2.0, 4.0, 8.0)],
 }
 
@@ -140,7 +142,9 @@ def cascode_mirror(table, unit, cascode, current_in, output_node):
         above = current(table, wc, lc, top - node, output_node - node, node)
         return math.log(below / above)
 
-    low, high = max(0.05, top - 1.2) + 1e-6, min(top - 0.05, output_node - 0.05)
+    # The cascodes' source is their VSB, so the search stays inside the table's VSB axis.
+    low = max(float(table.vds[0]), top - float(table.vgs[-1])) + 1e-6
+    high = min(top - 0.05, output_node - 0.05, float(table.vsb[-1]))
     if not low < high or balance(low) * balance(high) > 0:
         raise SizingError(f"mirror 2 cascode has no operating point (top {top:.3f} V, output {output_node:.3f} V)")
     drain = brentq(balance, low, high, xtol=1e-7)
@@ -150,20 +154,78 @@ def cascode_mirror(table, unit, cascode, current_in, output_node):
             "cascode_gate_source": top - gate, "gds_id": gds_id}
 
 
-def corner_point(corner, tabs, sizes, models):
-    """Node voltages, stage ratios and mismatch of the chain and the threshold at one corner."""
+CHAIN_UNITS = ("p1", "n2", "n2c", "p3", "load")
+# Chain points by corner, tables, chain units and current. The search revisits the same chain for every
+# comparator candidate and in every pass. Each entry holds its tables, so that their ids stay unique.
+_chains = {}
+
+
+def chain_point(corner, tabs, unit, current):
+    """Node voltages and stage ratios of the gain chain at one input current."""
+    key = (corner, id(tabs[NMOS]), id(tabs[PMOS]), tuple(unit[name] for name in CHAIN_UNITS), current)
+    if key not in _chains:
+        try:
+            result = _chain_point(corner, tabs, unit, current)
+        except (SizingError, lookup.QueryError) as error:
+            result = error
+        _chains[key] = (tabs[NMOS], tabs[PMOS], result)
+    result = _chains[key][2]
+    if isinstance(result, Exception):
+        raise result
+    return result
+
+
+def _chain_point(corner, tabs, unit, current):
     vdd = corner.vdd
     nmos, pmos = tabs[NMOS], tabs[PMOS]
-    unit = {key: (value["w"], value["l"]) for key, value in sizes.items()}
-
-    node_a = lookup.diode_vgs(nmos, STAGE[3], *unit["load"])
-    source3 = lookup.diode_vgs(pmos, STAGE[2], *unit["p3"])
+    stage = [current * 4 ** index for index in range(4)]
+    node_a = lookup.diode_vgs(nmos, stage[3], *unit["load"])
+    source3 = lookup.diode_vgs(pmos, stage[2], *unit["p3"])
     node_n2 = vdd - source3
-    second = cascode_mirror(nmos, unit["n2"], unit["n2c"], STAGE[1], node_n2)
+    second = cascode_mirror(nmos, unit["n2"], unit["n2c"], stage[1], node_n2)
     node_n1 = second["top"]
-    first = simple_mirror(pmos, unit["p1"], STAGE[0], vdd - node_n1)
-    third = simple_mirror(pmos, unit["p3"], STAGE[2], vdd - node_a)
-    gain = first["ratio"] * second["ratio"] * third["ratio"]
+    first = simple_mirror(pmos, unit["p1"], stage[0], vdd - node_n1)
+    third = simple_mirror(pmos, unit["p3"], stage[2], vdd - node_a)
+    return {
+        "current": current, "first": first, "second": second, "third": third,
+        "gain": first["ratio"] * second["ratio"] * third["ratio"],
+        "nodes": {"IN": vdd - first["gate"], "n1": node_n1, "g3": second["gate"], "d4": second["drain"],
+                  "n2": node_n2, "A": node_a},
+        "cascode_diode_ut": second["cascode_gate_source"] / thermal_voltage(corner),
+        "headroom": {"p1": vdd - node_n1, "n2": node_n2 - second["drain"], "p3": vdd - node_a},
+    }
+
+
+def comparator_offset(corner, tabs, unit, models, node_a):
+    """Input offset sigma (V) of the comparator, its pair's tail headroom (V) and the gm/ID of its units.
+
+    Each side of the pair and of the mirror load is two units in parallel, each at half the side's current.
+    """
+    nmos, pmos = tabs[NMOS], tabs[PMOS]
+    half = PAIR / 2
+    mirror_gate = lookup.diode_vgs(nmos, half, *unit["comp_load"])
+    drain = 0.3
+    for _ in range(3):
+        pair_gate = lookup.lookup(pmos, "VGS", "ID", half, W=unit["comp_in"][0], L=unit["comp_in"][1], VDS=drain)
+        drain = node_a + pair_gate - mirror_gate
+    pair_gm_id = gm_id(pmos, *unit["comp_in"], pair_gate, drain)
+    mirror_gm_id = gm_id(nmos, *unit["comp_load"], mirror_gate, mirror_gate)
+    _, pair_vt, pair_beta = models[PMOS].unit(*unit["comp_in"], pair_gm_id)
+    _, mirror_vt, mirror_beta = models[NMOS].unit(*unit["comp_load"], mirror_gm_id)
+    side = (pair_vt ** 2 + (mirror_gm_id / pair_gm_id * mirror_vt) ** 2
+            + (pair_beta ** 2 + mirror_beta ** 2) / pair_gm_id ** 2) / 2
+    return {"offset": math.sqrt(2 * side), "tail_headroom": corner.vdd - node_a - pair_gate,
+            "pair_gm_id": pair_gm_id, "mirror_gm_id": mirror_gm_id}
+
+
+def corner_point(corner, tabs, sizes, models):
+    """Node voltages, stage ratios and mismatch of the chain and the threshold at one corner, and the
+    chain's headroom and cascode diode at the ends of the input range."""
+    nmos, pmos = tabs[NMOS], tabs[PMOS]
+    unit = {key: (value["w"], value["l"]) for key, value in sizes.items()}
+    chain = chain_point(corner, tabs, unit, INPUT)
+    first, second, third = chain["first"], chain["second"], chain["third"]
+    node_a = chain["nodes"]["A"]
     shares = {"p1": inversion(pmos, *unit["p1"], first["gate"], first["gate"]),
               "n2": inversion(nmos, *unit["n2"], second["gate"], second["gate"]),
               "p3": inversion(pmos, *unit["p3"], third["gate"], third["gate"])}
@@ -176,35 +238,36 @@ def corner_point(corner, tabs, sizes, models):
     cascode_vt = models[NMOS].unit(wc, lc, 0.0)[1]
     stages["n2c"] = math.sqrt(1.25) * second["gds_id"] * cascode_vt
     gain_sigma = math.sqrt(sum(value ** 2 for value in stages.values()))
-    systematic = gain / 64 - 1
+    systematic = chain["gain"] / 64 - 1
 
-    # threshold: chain, load against the mismatch-free replica, comparator offset
+    # threshold: chain, load, the reference cell's four load units, and the comparator offset at node A
     load_gm_id = gm_id(nmos, *unit["load"], node_a, node_a)
-    _, load_vt, load_beta = models[NMOS].unit(*unit["load"], load_gm_id)
-    pair_gate = lookup.lookup(pmos, "VGS", "ID", PAIR, W=unit["comp_in"][0], L=unit["comp_in"][1],
-                              VDS=vdd - node_a - 0.2)
-    pair_gm_id = gm_id(pmos, *unit["comp_in"], pair_gate, vdd - node_a - 0.2)
-    mirror_gate = lookup.diode_vgs(nmos, PAIR, *unit["comp_load"])
-    mirror_gm_id = gm_id(nmos, *unit["comp_load"], mirror_gate, mirror_gate)
-    _, pair_vt, pair_beta = models[PMOS].unit(*unit["comp_in"], pair_gm_id)
-    _, mirror_vt, mirror_beta = models[NMOS].unit(*unit["comp_load"], mirror_gm_id)
-    offset = math.sqrt(2 * (pair_vt ** 2 + (mirror_gm_id / pair_gm_id * mirror_vt) ** 2
-                            + (pair_beta ** 2 + mirror_beta ** 2) / pair_gm_id ** 2))
-    threshold_sigma = math.sqrt(gain_sigma ** 2 + load_beta ** 2 + (load_gm_id * load_vt) ** 2
-                                + (load_gm_id * offset) ** 2)
+    load_share = models[NMOS].unit(*unit["load"], load_gm_id)[0]
+    comparator = comparator_offset(corner, tabs, unit, models, node_a)
+    threshold_shares = {"chain": gain_sigma, "load": load_share, "reference": load_share / 2,
+                        "comparator": load_gm_id * comparator["offset"]}
+    threshold_sigma = math.sqrt(sum(value ** 2 for value in threshold_shares.values()))
+
+    ends = {}
+    for current in RANGE:
+        try:
+            point = chain_point(corner, tabs, unit, current)
+        except (SizingError, lookup.QueryError) as error:
+            ends[f"{current * 1e9:g}n"] = {"failure": str(error)}
+            continue
+        ends[f"{current * 1e9:g}n"] = {"gain": point["gain"], "cascode_diode_ut": point["cascode_diode_ut"],
+                                       "headroom": point["headroom"]}
 
     return {
-        "corner": corner.name, "gain": gain, "e": systematic, "sigma": gain_sigma,
+        "corner": corner.name, "gain": chain["gain"], "e": systematic, "sigma": gain_sigma,
         "rms": math.hypot(systematic, gain_sigma), "stage_sigma": stages,
         "ratios": {"p1": first["ratio"], "n2": second["ratio"], "p3": third["ratio"]},
-        "nodes": {"IN": vdd - first["gate"], "n1": node_n1, "g3": second["gate"], "d4": second["drain"],
-                  "n2": node_n2, "A": node_a},
-        "cascode_diode_ut": second["cascode_gate_source"] / thermal_voltage(corner),
-        "headroom": {"p1": vdd - node_n1, "n2": node_n2 - second["drain"], "p3": vdd - node_a},
-        "inversion": shares, "slope_mv": 1e3 / load_gm_id, "offset_mv": offset * 1e3,
-        "threshold_sigma": threshold_sigma,
+        "nodes": chain["nodes"], "cascode_diode_ut": chain["cascode_diode_ut"],
+        "headroom": {**chain["headroom"], "tail": comparator["tail_headroom"]},
+        "inversion": shares, "slope_mv": 1e3 / load_gm_id, "offset_mv": comparator["offset"] * 1e3,
+        "threshold_sigma": threshold_sigma, "threshold_shares": threshold_shares, "ends": ends,
         "gm_id": {"p1": first["gm_id"], "n2": second["gm_id"], "p3": third["gm_id"], "load": load_gm_id,
-                  "comp_in": pair_gm_id, "comp_load": mirror_gm_id},
+                  "comp_in": comparator["pair_gm_id"], "comp_load": comparator["mirror_gm_id"]},
     }
 
 
@@ -230,6 +293,14 @@ def feasible(points):
         for key, value in point["headroom"].items():
             if value < OUTPUT_HEADROOM:
                 reasons.append(f"{name}: {key} output headroom {value:.3f} V")
+        # At the ends of the input range only headroom is a target. The cascode diode there is reported.
+        for label, end in point.get("ends", {}).items():
+            if "failure" in end:
+                reasons.append(f"{name} at {label}A: {end['failure']}")
+                continue
+            for key, value in end["headroom"].items():
+                if value < OUTPUT_HEADROOM:
+                    reasons.append(f"{name} at {label}A: {key} output headroom {value:.3f} V")
     return reasons
 
 
@@ -242,32 +313,38 @@ def evaluate(corners, tabs, sizes, models):
     return {corner.name: corner_point(corner, tabs[corner.name], sizes, models) for corner in corners}
 
 
-def choose(corners, tabs, models, start):
-    """Smallest gate area that meets every target, one unit at a time from the first cut.
+PASSES = 3
 
-    The cascode goes first and takes the widest unit that keeps its diode saturated. Every other unit then
-    takes the smallest area that keeps the whole design within its targets, largest units first.
+
+def choose(corners, tabs, models, start):
+    """Smallest gate area that meets every target, one unit at a time, in up to PASSES passes.
+
+    The cascode takes the widest unit that keeps its diode saturated, and every other unit the smallest area
+    that keeps the whole design within its targets, largest units first. While no candidate of a unit meets
+    every target, the unit takes the one with the fewest misses, and a later pass revisits it.
     """
     sizes = {key: dict(value) for key, value in start.items()}
     log = []
-    for key in ("n2c", "n2", "p1", "p3", "load", "comp_load", "comp_in"):
-        best = None
-        for w, l in CHOICES[key]:
-            trial = dict(sizes)
-            trial[key] = {"w": w, "l": l}
-            try:
-                points = evaluate(corners, tabs, trial, models)
-            except (lookup.QueryError, SizingError):
-                continue
-            if feasible(points):
-                continue
-            rank = (-w,) if key == "n2c" else (w * l, l, w)
-            if best is None or rank < best[0]:
-                best = (rank, trial)
-        if best is None:
-            raise SizingError(f"no candidate of unit {key} meets the targets")
-        sizes = best[1]
-        log.append({key: sizes[key]})
+    for number in range(1, PASSES + 1):
+        before = {key: dict(value) for key, value in sizes.items()}
+        for key in ("n2c", "n2", "p1", "p3", "load", "comp_load", "comp_in"):
+            best = None
+            for w, l in CHOICES[key]:
+                trial = dict(sizes)
+                trial[key] = {"w": w, "l": l}
+                try:
+                    misses = len(feasible(evaluate(corners, tabs, trial, models)))
+                except (lookup.QueryError, SizingError):
+                    continue
+                rank = (misses, -w) if key == "n2c" else (misses, w * l, l, w)
+                if best is None or rank < best[0]:
+                    best = (rank, trial)
+            if best is None:
+                raise SizingError(f"no candidate of unit {key} has an operating point at every corner")
+            sizes = best[1]
+            log.append({"pass": number, key: sizes[key], "misses": best[0][0]})
+        if sizes == before:
+            break
     return sizes, log
 
 
@@ -290,13 +367,29 @@ def report_text(sizes, points, models):
         lines.append(f"| {name} | {point['gain']:.2f} | {point['e']:+.2%} | {point['sigma']:.2%} | "
                      f"{point['rms']:.2%} | {ratios} | {point['cascode_diode_ut']:.1f} |")
     lines += ["", "## Threshold", "",
-              "The threshold sigma adds the chain's sigma, the load's mismatch against the mismatch-free replica, "
-              "and the comparator offset divided by the load's slope.", "",
-              "| Corner | Node A (V) | Slope (mV per e-fold) | Offset sigma (mV) | Threshold sigma |",
-              "|---|---|---|---|---|"]
+              "The threshold sigma adds four shares: the chain's sigma, the load's own mismatch, the reference "
+              "cell's (half the load's, from its four units), and the comparator offset divided by the load's "
+              "slope. Each side of the comparator's pair and mirror load is two units.", "",
+              "| Corner | Node A (V) | Slope (mV per e-fold) | Offset sigma (mV) | Chain | Load | Reference | "
+              "Comparator | Threshold sigma |", "|---|---|---|---|---|---|---|---|---|"]
     for name, point in points.items():
+        shares = " | ".join(f"{point['threshold_shares'][key]:.2%}"
+                            for key in ("chain", "load", "reference", "comparator"))
         lines.append(f"| {name} | {point['nodes']['A']:.3f} | {point['slope_mv']:.1f} | {point['offset_mv']:.2f} | "
-                     f"{point['threshold_sigma']:.2%} |")
+                     f"{shares} | {point['threshold_sigma']:.2%} |")
+    lines += ["", "## Ends of the input range", "",
+              f"Headroom is a target at the ends of the input range as at 10 nA (at least {OUTPUT_HEADROOM:g} V "
+              f"across every mirror output). The stacked cascode diode is held at {CASCODE_DIODE_UT:g} UT at 10 nA "
+              "only, and its figure at the ends is reported.", "",
+              "| Corner | Input | Gain | Cascode diode (UT) | Least headroom (V) |", "|---|---|---|---|---|"]
+    for name, point in points.items():
+        for label, end in point["ends"].items():
+            if "failure" in end:
+                lines.append(f"| {name} | {label}A | no operating point: {end['failure']} | | |")
+                continue
+            least = min(end["headroom"], key=end["headroom"].get)
+            lines.append(f"| {name} | {label}A | {end['gain']:.2f} | {end['cascode_diode_ut']:.1f} | "
+                         f"{end['headroom'][least]:.3f} ({least}) |")
     lines += ["", "Worst corners: " + ", ".join(
         f"{label} {value:+.2%} at {name}" for label, (name, value) in worst_corners(points).items()) + "."]
     fits = ", ".join(f"{device} {model.a_vt:.2f} mV um" for device, model in models.items())
@@ -314,8 +407,8 @@ def size(limits=kit.LIMITS, output=OUTPUT):
     output = Path(output)
     output.mkdir(parents=True, exist_ok=True)
     records.write_json({"generated_by": "dapsim.sizing.pixel", "units": sizes}, output / "sizes.json")
-    prediction = {name: {"e": point["e"], "sigma": point["sigma"], "rms": point["rms"]}
-                  for name, point in points.items()}
+    prediction = {name: {"e": point["e"], "sigma": point["sigma"], "rms": point["rms"],
+                         "threshold_sigma": point["threshold_sigma"]} for name, point in points.items()}
     records.write_json({"generated_by": "dapsim.sizing.pixel", "sizes": sizes, "corners": prediction},
                        output / "prediction.json")
     records.write_json({"generated_by": "dapsim.sizing.pixel", "points": points, "search": log, "misses": misses},

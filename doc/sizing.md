@@ -8,13 +8,13 @@ These figures come from `make size` (dapsim.sizing.pixel) on the gm/ID tables an
 
 | Unit | Role | W (um) | L (um) |
 |---|---|---|---|
-| p1 | mirror 1, PMOS | 2 | 8 |
+| p1 | mirror 1, PMOS | 1 | 10 |
 | n2 | mirror 2, NMOS | 3 | 10 |
 | n2c | mirror 2 cascode, NMOS | 1 | 10 |
-| p3 | mirror 3, PMOS | 1 | 6 |
-| load | load M7, NMOS | 2 | 4 |
+| p3 | mirror 3, PMOS | 8 | 3 |
+| load | load M7, NMOS | 2 | 6 |
 | comp_in | comparator input pair, PMOS | 4 | 10 |
-| comp_load | comparator mirror load, NMOS | 8 | 10 |
+| comp_load | comparator mirror load, NMOS | 2 | 10 |
 
 ## Gain chain
 
@@ -22,21 +22,34 @@ The systematic error e is the predicted gain over 64, less one, with every devic
 
 | Corner | Gain | e | Sigma | RMS | Stage ratios | Cascode diode (UT) |
 |---|---|---|---|---|---|---|
-| tt | 64.73 | +1.14% | 3.04% | 3.25% | 4.018, 4.006, 4.022 | 9.0 |
-| ss | 64.51 | +0.80% | 2.58% | 2.70% | 4.014, 4.005, 4.013 | 7.3 |
-| ff | 65.10 | +1.71% | 3.79% | 4.16% | 4.026, 4.007, 4.036 | 12.0 |
+| tt | 65.18 | +1.85% | 3.16% | 3.66% | 4.018, 4.011, 4.045 | 9.0 |
+| ss | 64.94 | +1.47% | 2.67% | 3.05% | 4.013, 4.014, 4.032 | 7.3 |
+| ff | 65.71 | +2.67% | 3.95% | 4.77% | 4.026, 4.011, 4.069 | 12.0 |
 
 ## Threshold
 
-The threshold sigma adds the chain's sigma, the load's mismatch against the mismatch-free replica, and the comparator offset divided by the load's slope.
+The threshold sigma adds four shares: the chain's sigma, the load's own mismatch, the reference cell's (half the load's, from its four units), and the comparator offset divided by the load's slope. Each side of the comparator's pair and mirror load is two units.
 
-| Corner | Node A (V) | Slope (mV per e-fold) | Offset sigma (mV) | Threshold sigma |
+| Corner | Node A (V) | Slope (mV per e-fold) | Offset sigma (mV) | Chain | Load | Reference | Comparator | Threshold sigma |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.298 | 67.2 | 1.03 | 3.16% | 1.66% | 0.83% | 1.54% | 3.97% |
+| ss | 0.308 | 81.2 | 1.01 | 2.67% | 1.38% | 0.69% | 1.24% | 3.33% |
+| ff | 0.290 | 53.3 | 1.07 | 3.95% | 2.09% | 1.04% | 2.00% | 5.01% |
+
+## Ends of the input range
+
+Headroom is a target at the ends of the input range as at 10 nA (at least 0.2 V across every mirror output). The stacked cascode diode is held at 6 UT at 10 nA only, and its figure at the ends is reported.
+
+| Corner | Input | Gain | Cascode diode (UT) | Least headroom (V) |
 |---|---|---|---|---|
-| tt | 0.281 | 59.0 | 1.04 | 4.20% |
-| ss | 0.288 | 71.2 | 1.01 | 3.51% |
-| ff | 0.276 | 46.8 | 1.09 | 5.31% |
+| tt | 1nA | 65.52 | 5.4 | 0.655 (n2) |
+| tt | 100nA | 63.81 | 14.7 | 0.291 (n2) |
+| ss | 1nA | 67.80 | 3.7 | 0.647 (n2) |
+| ss | 100nA | 63.14 | 13.1 | 0.222 (n2) |
+| ff | 1nA | 65.03 | 8.5 | 0.658 (n2) |
+| ff | 100nA | 64.50 | 17.9 | 0.365 (n2) |
 
-Worst corners: e +1.71% at ff, sigma +3.79% at ff, threshold_sigma +5.31% at ff.
+Worst corners: e +2.67% at ff, sigma +3.95% at ff, threshold_sigma +5.01% at ff.
 
 Threshold mismatch of one device from the Pelgrom fit: sg13_lv_nmos 3.83 mV um, sg13_lv_pmos 2.16 mV um.
 
@@ -44,17 +57,20 @@ Threshold mismatch of one device from the Pelgrom fit: sg13_lv_nmos 3.83 mV um, 
 
 | Corner | Figure | Predicted | Measured | Verdict |
 |---|---|---|---|---|
-| tt | sigma/mean | 3.04% | 2.89% | pass |
-| tt | RMS error about 64 | 3.25% | 2.92% | pass |
-| tt | systematic error, mismatch-free | +1.14% | +1.07% | pass |
-| tt | error of the sample mean | +0.76% to +1.72% | +0.55% ± 0.46% | undecided |
-| ss | sigma/mean | 2.58% | 2.45% | pass |
-| ss | RMS error about 64 | 2.70% | 2.45% | pass |
-| ss | systematic error, mismatch-free | +0.80% | +0.80% | pass |
-| ss | error of the sample mean | +0.54% to +1.21% | +0.34% ± 0.39% | undecided |
-| ff | sigma/mean | 3.79% | 3.61% | pass |
-| ff | RMS error about 64 | 4.16% | 3.73% | pass |
-| ff | systematic error, mismatch-free | +1.71% | +1.61% | pass |
-| ff | error of the sample mean | +1.14% to +2.57% | +0.96% ± 0.58% | undecided |
+| tt | sigma/mean | 3.16% | 3.07% | pass |
+| tt | RMS error about 64 | 3.66% | 3.32% | pass |
+| tt | threshold sigma/mean | 3.97% | 4.11% | pass |
+| tt | systematic error, mismatch-free | +1.85% | +1.78% | pass |
+| tt | error of the sample mean | +1.23% to +2.77% | +1.27% ± 0.49% | pass |
+| ss | sigma/mean | 2.67% | 2.58% | pass |
+| ss | RMS error about 64 | 3.05% | 2.78% | pass |
+| ss | threshold sigma/mean | 3.33% | 3.45% | pass |
+| ss | systematic error, mismatch-free | +1.47% | +1.47% | pass |
+| ss | error of the sample mean | +0.98% to +2.21% | +1.04% ± 0.41% | pass |
+| ff | sigma/mean | 3.95% | 3.86% | pass |
+| ff | RMS error about 64 | 4.77% | 4.34% | pass |
+| ff | threshold sigma/mean | 5.01% | 5.18% | pass |
+| ff | systematic error, mismatch-free | +2.67% | +2.56% | pass |
+| ff | error of the sample mean | +1.78% to +4.00% | +1.92% ± 0.62% | pass |
 
-Open cases: tt error of the sample mean (undecided), ss error of the sample mean (undecided), ff error of the sample mean (undecided).
+Every comparison passed.
