@@ -41,4 +41,49 @@ um cascode unit, and mirror 2's stage ratio at ff, 0.95 V and 85 C fell to 4.08 
 width-axis tables it picks 1/10 um, whose diode sits at 7.3 UT to 12.0 UT over the locked corners, and the extracted
 gain at the crossing is the 65.98 in the table above.
 
-The dark pixel at ff and 85 C waits for the pixel layout and is still on the pending list.
+# Pixel parts at the crossings
+
+The gain and threshold benches (dap_amp, dap_load and dap_comp with dap_vref and dap_bias, extracted with "rc")
+were run once outside CI at the crossings below. `signoff/crossings/pixel.toml` includes the pixel configuration
+and adds the sf and fs corners at 1.0 V and 27 C. CI does not run it. The commands were:
+
+```
+signoff sim signoff/crossings/pixel.toml gain threshold --corner ss --at temp=-40
+signoff sim signoff/crossings/pixel.toml gain threshold --corner ff --at vdd=0.95 --at temp=85
+signoff sim signoff/crossings/pixel.toml gain threshold --corner sf,fs
+signoff sim signoff/crossings/pixel.toml dark --corner ff --at vdd=0.95 --at temp=85
+```
+
+The threshold sigma is signoff's own 40-sample run with every device mismatched. The gain rows allow 58.88 to
+69.12, the threshold_error row 6.67% of the mean, and the dark_out row 0.1 V.
+
+| Case | Process | VDD (V) | Temp (C) | Gain at 3 nA | Gain at 10 nA | Gain at 30 nA | Threshold sigma | Result |
+|---|---|---|---|---|---|---|---|---|
+| ss cold | ss | 0.95 | -40 | 64.48 | 64.33 | 63.76 | 4.52% | met |
+| ff hot at low supply | ff | 0.95 | 85 | 71.21 | 66.72 | 65.42 | 3.09% | gain at 3 nA missed |
+| sf | sf | 1.00 | 27 | 65.08 | 65.18 | 64.86 | 3.58% | met |
+| fs | fs | 1.00 | 27 | 65.16 | 65.11 | 64.80 | 3.66% | met |
+
+The dark pixel at ff, 0.95 V and 85 C holds OUT at 2.5 mV, with node A 159 mV below VREF (a schematic run of
+`python3 -m dapsim deck dark --corner ff` with the temperature and supply edited gave the margin). CI holds the same
+case at every process through the dark_out row.
+
+## The gain at 3 nA misses at ff, 0.95 V and 85 C
+
+A schematic run of the gain deck at that crossing, with probes on the first unit of each mirror, gave these stage
+ratios and mirror 2 nodes:
+
+| Input | Gain | Mirror 1 | Mirror 2 | Mirror 3 | Diode g3 (mV) | Outputs d4 (mV) | Cascode diode (mV) |
+|---|---|---|---|---|---|---|---|
+| 1 nA | 87.3 | 4.04 | 5.32 | 4.06 | 20 | 30 | 47 |
+| 3 nA | 71.3 | 4.02 | 4.38 | 4.05 | 43 | 52 | 87 |
+| 10 nA | 66.7 | 4.02 | 4.09 | 4.05 | 83 | 90 | 145 |
+| 30 nA | 65.4 | 4.02 | 4.02 | 4.05 | 130 | 136 | 213 |
+
+The NMOS threshold is so low at ff and 85 C that mirror 2's diode sits at 43 mV (1.4 UT) at 3 nA, out of
+saturation, and the stacked cascode diode at 87 mV (2.8 UT) no longer holds the outputs at the diode's drain
+voltage. The outputs sit 9 mV higher, and in this region that is 8% more current. Mirror 2's unit (3/10 um) and
+its cascode unit (1/10 um, already the narrowest and longest unit of the tables) would both have to be longer
+than 10 um to raise these voltages, and a narrower mirror 2 unit would raise its mismatch above the gain sigma
+target. The case is listed on the pending list under dapsim:crossings with its figure.
+
