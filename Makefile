@@ -19,7 +19,9 @@ PREDICTION := build/prediction/prediction.json
 REPORT := build/doc/sizing.md
 NETLISTS := $(addprefix build/netlist/,$(wildcard cells/*.spice benches/*.sp))
 GDS := $(foreach cell,dap_mirror_p1 dap_mirror_n2 dap_mirror_p3 dap_load dap_amp dap_comp_bias dap_comp_pair \
-	dap_comp_load dap_comp dap_vref dap_bias,build/gds/$(cell).gds)
+	dap_comp_load dap_comp dap_vref dap_bias dap_pixel,build/gds/$(cell).gds)
+RULES := build/rules/report.txt
+LAYOUT_CHECK := build/check/report.txt
 
 # SOURCES OF EACH STEP
 CORE := dapsim/__init__.py dapsim/__main__.py dapsim/kit.py
@@ -59,8 +61,14 @@ $(REPORT): build/sizing/sizing.md $(PREDICTION) dapsim/report.py dapsim/predicti
 $(NETLISTS) &: build/sizing/sizes.json $(DETECTOR) $(NETLIST) | $(PACKAGES)
 	$(PYTHON) -m dapsim netlist
 
-$(GDS) &: build/sizing/sizes.json $(wildcard dapsim/layout/*.py) $(CELLS) | $(PACKAGES)
+$(GDS) &: build/sizing/sizes.json $(filter-out dapsim/layout/check.py,$(wildcard dapsim/layout/*.py)) $(CELLS) | $(PACKAGES)
 	$(PYTHON) -m dapsim layout
+
+$(RULES): $(GDS) dapsim/rules.py $(CORE) | $(PACKAGES)
+	$(PYTHON) -m dapsim rules --report $@ $(GDS)
+
+$(LAYOUT_CHECK): $(GDS) dapsim/layout/check.py $(CORE) | $(PACKAGES)
+	$(PYTHON) -m dapsim check --report $@ $(GDS)
 
 # ALIASES
 tables: $(TABLES)
@@ -77,7 +85,7 @@ views: $(NETLISTS) $(REPORT)
 	$(PYTHON) -m dapsim report --commit
 
 # CHECKS
-test: all
+test: all $(RULES) $(LAYOUT_CHECK)
 	$(PYTHON) -m pytest -q
 	$(MAKE) --no-print-directory signoff
 

@@ -12,6 +12,8 @@ STEPS = {
     "report": "dapsim.report",
     "netlist": "dapsim.netlist",
     "layout": "dapsim.layout.cells",
+    "check": "dapsim.layout.check",
+    "rules": "dapsim.rules",
     "deck": "dapsim.deck",
 }
 

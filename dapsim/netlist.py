@@ -34,6 +34,7 @@ def detector_cap(sizes, path=None):
 def gain_bench(cdet, current=INPUT_CURRENT):
     return f"""gain bench, {STAMP}
 * dap_amp into dap_load through a 0 V sense source, detector as 10 nA with its window capacitance
+* dap_pixel joins them inside, so the chain's current reaches no port of the pixel and is measured here
 * and again at the ends of the input range, 3 nA and 30 nA
 
 VDD VDD 0 {{vdd}}
@@ -60,13 +61,11 @@ def range_ends():
 
 
 def pixel_circuit(cdet, source):
-    """The pixel's parts on its own nets, with the detector source given as its value text. The shared reference
-    and bias cells and IREF hang on a supply of their own, so that VDD carries the pixel's current alone."""
+    """dap_pixel with the detector source given as its value text. The shared reference and bias cells and IREF
+    hang on a supply of their own, so that VDD carries the pixel's current alone."""
     return f"""VDD VDD 0 {{vdd}}
 Vshared SHARED 0 {{vdd}}
-Xamp VDD 0 PD A dap_amp
-Xload A 0 dap_load
-Xcomp VDD 0 A VREF VBP OUT dap_comp
+Xpix VDD 0 PD VREF VBP OUT dap_pixel
 Xvref 0 VREF dap_vref
 Xbias SHARED VBP dap_bias
 Iref SHARED VREF {cell_defs.IREF:g}
@@ -95,13 +94,13 @@ print ratio
 
 def bandwidth_bench(cdet):
     return f"""bandwidth bench, {STAMP}
-* small-signal response from the detector current to node A at 10 nA
+* small-signal response from the detector current to the pixel's node A at 10 nA
 
 {pixel_circuit(cdet, f"dc {INPUT_CURRENT:g} ac 1")}
 .control
 ac dec 100 1 100meg
-let level = vdb(A)[0] - 3
-meas ac f3db when vdb(A)=$&level fall=1
+let level = vdb(xpix.A)[0] - 3
+meas ac f3db when vdb(xpix.A)=$&level fall=1
 let f3db_khz = f3db / 1000
 print f3db_khz
 .endc
@@ -131,7 +130,7 @@ def dark_bench(cdet):
 .control
 op
 let out_v = v(OUT)
-let margin_mv = (v(VREF) - v(A)) * 1000
+let margin_mv = (v(VREF) - v(xpix.A)) * 1000
 print out_v
 print margin_mv
 .endc

@@ -128,7 +128,7 @@ Review of the landed gain chain
 -------------------------------
 
 These cases came from reading the changed plan and the landed sizing, layout and tests against simulations on the
-kit models. Cases R2, R3, R5 and R7 wait for parts that are not built yet and are on the pending list.
+kit models. Cases R2 and R3 wait for parts that are not built yet and are on the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -184,9 +184,14 @@ kit models. Cases R2, R3, R5 and R7 wait for parts that are not built yet and ar
        that the Activ ring closes. A router that wired an end unit as the diode would pass both, and so would a
        ring on the wrong implant.
      - serious
-     - The layout check extracts the drawn connectivity with KLayout's LayoutToNetlist, computes each net's
-       centroid, and checks each ring's implant, well and net.
-     - Not built yet (``dapsim:layout_check``, ``dapsim:fault:ring_removed``).
+     - The layout check (``python3 -m dapsim check``) extracts the drawn connectivity with KLayout's
+       LayoutToNetlist and takes every role from the drawing: a diode unit is one whose gate is on its own drain,
+       a dummy one whose terminals share a net. It holds the centroids of the diode and output units of every
+       mirror, of the comparator pair and of dap_vref's units to 0.05 um in both axes, and each ring to one
+       closed Activ loop on its implant and well, tied to the body net of the devices inside.
+     - ``tests/test_layout_check.py``, with an end unit wired as the diode, rings open, missing, on the wrong
+       implant or net, and a centroid just past the tolerance in both axes. The check runs on every built layout
+       in CI (``make test``), and the ring_removed fault fails it.
    * - R6
      - The tables were swept at W = 1 um. The kit's lv devices carry more current per um as they widen (about
        twice as much at 8 um as at 1 um in weak inversion at L = 10 um), so node voltages in the sizing were 10
@@ -200,5 +205,9 @@ kit models. Cases R2, R3, R5 and R7 wait for parts that are not built yet and ar
    * - R7
      - The routing inside the mirrors is not symmetric, and dap_amp leaves about 12 x 27 um unused.
      - minor
-     - The pixel floorplan packs its cells, and the router runs matched nets symmetrically where it can.
-     - Not built yet (``pixel:spec:width``, ``pixel:spec:height``).
+     - The pixel floorplan places the seven single-well cells afresh around the window, and the router takes
+       the comparator's matched nets x and y first, as straight drops between pads on the same vertical lines.
+       The comparator inputs (node A and VREF) are not matched in length, and the routing inside the mirrors is
+       unchanged.
+     - The width and height rows after extraction (99.5 x 95.0 um against 128 x 113 um). The cell less the
+       window and its cells' bounding boxes leaves 3413 um2 (36%) unused, of which 697 um2 is the rail channel.

@@ -8,8 +8,8 @@ from dapsim import cells, deck, kit, lookup, netlist, spice, tables
 CONFIG = kit.ROOT / "signoff" / "pixel.toml"
 POLE_TOLERANCE = 0.3       # relative, simulated bandwidth against the hand-calculated PD pole
 RESOLUTION = 1e-3          # relative, threshold of the bench's sweep against a 1 pA sweep
-PIXEL = ["VDD VDD 0 {vdd}", "Vshared SHARED 0 {vdd}", "Xamp VDD 0 PD A dap_amp", "Xload A 0 dap_load",
-         "Xcomp VDD 0 A VREF VBP OUT dap_comp", "Xvref 0 VREF dap_vref", "Xbias SHARED VBP dap_bias",
+PIXEL = ["VDD VDD 0 {vdd}", "Vshared SHARED 0 {vdd}", "Xpix VDD 0 PD VREF VBP OUT dap_pixel",
+         "Xvref 0 VREF dap_vref", "Xbias SHARED VBP dap_bias",
          "Iref SHARED VREF 2.56e-06", "Ibias VBP 0 1e-07"]
 SOURCES = {
     "gain": ["VDD VDD 0 {vdd}", "Idet IN 0 1e-08", "alter Idet dc = 3e-09", "alter Idet dc = 3e-08"],
@@ -66,7 +66,7 @@ def test_bench_holds_its_sources(bench, design):
 def test_only_the_pixel_hangs_on_vdd(design):
     lines = netlist.supply_bench(design[1]).splitlines()
     on_vdd = [line.split()[0] for line in lines if not line.startswith("*") and "VDD" in line.split()[1:-1]]
-    assert on_vdd == ["VDD", "Xamp", "Xcomp"]
+    assert on_vdd == ["VDD", "Xpix"]
     assert "let idd_ua = -i(VDD) * 1e6" in lines
 
 

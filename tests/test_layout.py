@@ -293,10 +293,11 @@ def test_composite_with_too_few_nets_raises():
         cells._composite(SIZES, devices.new_layout(), definition)
 
 
-def test_composite_of_an_undrawn_cell_raises():
-    instances = [definitions.Instance("xpixel", "dap_pixel", ("VDD",))]
+def test_composite_of_an_undrawn_cell_raises(monkeypatch):
+    monkeypatch.setattr(cells, "BUILDERS", {name: build for name, build in cells.BUILDERS.items() if name != "dap_bias"})
+    instances = [definitions.Instance("xbias", "dap_bias", ("VDD", "VBP"))]
     definition = definitions.Cell("dap_top", ("VDD",), instances=instances)
-    with pytest.raises(LayoutError, match="xpixel: dap_pixel has no layout builder"):
+    with pytest.raises(LayoutError, match="xbias: dap_bias has no layout builder"):
         cells._composite(SIZES, devices.new_layout(), definition)
 
 
@@ -338,6 +339,7 @@ def test_cell_that_routes_at_no_offset_raises(monkeypatch):
     (frozenset({"dap_pixel", "dap_ghost"}), "schematic-only dap_ghost is not described"),
 ])
 def test_build_all_refuses_an_undrawn_cell_it_was_not_told_of(monkeypatch, tmp_path, listed, words):
+    monkeypatch.setattr(cells, "BUILDERS", {name: build for name, build in cells.BUILDERS.items() if name != "dap_pixel"})
     monkeypatch.setattr(cells, "SCHEMATIC_ONLY", listed)
     with pytest.raises(LayoutError, match=words):
         cells.build_all(SIZES, tmp_path)

@@ -5,7 +5,7 @@ import klayout.db as db
 
 from .. import cells as definitions
 from .. import kit
-from . import devices, placement, rings
+from . import devices, pixel as pixel_plan, placement, rings
 from .devices import DBU, LayoutError
 from .router import RouteError, route
 
@@ -230,6 +230,85 @@ def _composite(sizes, layout, definition):
     return cell
 
 
+# PIXEL
+
+def leaves(definition, known, nets=None, path=""):
+    """(instance path, cell, {port: net}) for every single-well cell under definition. Nets inside a
+    composite take its instance path, as xamp/n1."""
+    nets = nets if nets is not None else {port: port for port in definition.ports}
+    found = []
+    for instance in definition.instances:
+        child = known.get(instance.cell)
+        if child is None:
+            raise LayoutError(f"{definition.name}.{instance.name}: {instance.cell} is not described in dapsim.cells")
+        if len(instance.nets) != len(child.ports):
+            raise LayoutError(f"{definition.name}.{instance.name}: {len(instance.nets)} nets for "
+                              f"{len(child.ports)} ports of {child.name}")
+        mapped = {port: nets.get(net, f"{path}{net}") for port, net in zip(child.ports, instance.nets)}
+        if child.instances:
+            found += leaves(child, known, mapped, f"{path}{instance.name}/")
+        else:
+            found.append((f"{path}{instance.name}", child.name, mapped))
+    return found
+
+
+def pixel(sizes, layout):
+    """The detector window with the single-well cells of dap_amp, dap_load and dap_comp placed afresh
+    around it, rails at two edges, and every net joined by the router."""
+    definition = definitions.pixel(sizes)
+    known = definitions.all_cells(sizes)
+    children = {}
+    for path, name, nets in leaves(definition, known):
+        if name in children:
+            raise LayoutError(f"dap_pixel holds {name} twice ({children[name][0]} and {path}); "
+                              "its floorplan places each cell once")
+        if name not in BUILDERS:
+            raise LayoutError(f"dap_pixel.{path}: {name} has no layout builder")
+        built = layout.cell(name) or BUILDERS[name](sizes, layout)
+        children[name] = (path, built, nets, port_shapes(built))
+    plan = pixel_plan.floorplan({name: (built.bbox(), ports) for name, (_, built, _, ports) in children.items()})
+
+    cell = layout.create_cell(definition.name)
+    nets = {}
+    for name, (_, built, wiring, ports) in children.items():
+        shift = plan.shifts[name]
+        cell.insert(db.CellInstArray(built.cell_index(), db.Trans(shift)))
+        for port, net in wiring.items():
+            metal, shape = ports.get(port, (None, None))
+            if shape is None:
+                raise LayoutError(f"{name} has no labelled shape for port {port}")
+            nets.setdefault(net, []).append(as_pin(metal, shape.moved(shift)))
+
+    # window, rails and edge pin
+    well = plan.window
+    reached = [round(box.center().x / DBU) for _, box in nets.get("PD", [])]
+    if not reached:
+        raise LayoutError("dap_pixel: no cell is wired to PD")
+    nearest = min(reached, key=lambda x: abs(x - well.center().x))
+    window = pixel_plan.window(layout, cell, well, pixel_plan.tab_position(well, nearest))
+    ports = {"PD": ("Metal1", window.pin)}
+    for net, rail in pixel_plan.rails(layout, cell, plan.width, plan.height).items():
+        ports[net] = ("Metal3", rail)
+    ports["OUT"] = ("Metal2", pixel_plan.edge_pin(layout, cell, plan.width, on_grid(sum(plan.channel) // 2)))
+    if set(ports) != set(definition.ports):
+        raise LayoutError(f"dap_pixel: the floorplan draws pins {', '.join(sorted(ports))}, "
+                          f"but the cell's ports are {', '.join(definition.ports)}")
+    for net, (metal, shape) in ports.items():
+        nets.setdefault(net, []).append(as_pin(metal, shape))
+
+    # The matched nets go first, while the straight drops between their pads are still free.
+    upper, _, matched = pixel_plan.MATCHED
+    first = [children[upper][2][port] for port in matched]
+    order = first + [net for net in nets if net not in first]
+    keepout = {metal: [devices.to_um(box) for box in (well, *pixel_plan.outside(plan.width, plan.height))]
+               for metal in devices.METALS}
+    route(cell, {net: nets[net] for net in order if len(nets[net]) > 1}, grid_um=GRID_UM,
+          layers=devices.METALS, keepout=keepout)
+    for name, (metal, shape) in ports.items():
+        label(cell, name, metal, shape)
+    return cell
+
+
 BUILDERS = {
     "dap_mirror_p1": mirror_p1,
     "dap_mirror_n2": mirror_n2,
@@ -242,8 +321,9 @@ BUILDERS = {
     "dap_comp": comparator,
     "dap_vref": reference,
     "dap_bias": bias,
+    "dap_pixel": pixel,
 }
-SCHEMATIC_ONLY = frozenset({"dap_pixel"})   # described in dapsim.cells, not drawn yet
+SCHEMATIC_ONLY = frozenset()   # described in dapsim.cells, not drawn yet
 
 
 # GDS

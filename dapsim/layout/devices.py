@@ -17,9 +17,11 @@ LAYERS = {
     "Via2": (29, 0),
     "Metal3": (30, 0),
     "NWell": (31, 0),
+    "Via3": (49, 0),
+    "Metal4": (50, 0),
 }
-TEXT = {"Metal1": (8, 25), "Metal2": (10, 25), "Metal3": (30, 25)}
-METALS = ("Metal1", "Metal2", "Metal3")
+TEXT = {"Metal1": (8, 25), "Metal2": (10, 25), "Metal3": (30, 25), "Metal4": (50, 25)}
+METALS = ("Metal1", "Metal2", "Metal3")   # routing metals; Metal4 carries only the pixel's rails
 VIAS = {("Metal1", "Metal2"): "Via1", ("Metal2", "Metal3"): "Via2"}
 
 # RULES (nm)

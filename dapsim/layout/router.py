@@ -275,7 +275,7 @@ def _drawn(cell):
 # ONE NET
 
 class NetRouter:
-    def __init__(self, grid, rules, net, pins, metal, cuts, foreign):
+    def __init__(self, grid, rules, net, pins, metal, cuts, foreign, keepout=None):
         self.grid, self.rules, self.net, self.pins, self.cuts = grid, rules, net, pins, cuts
         self.layers = grid.layers
 
@@ -286,7 +286,11 @@ class NetRouter:
         for name in METALS:
             merged = (metal[name] + own_pins[name]).merged()
             self.own[name] = merged.interacting(own_pins[name])
-            others = (merged.not_interacting(own_pins[name]) + foreign[name].not_interacting(own_pins[name])).merged()
+            others = merged.not_interacting(own_pins[name]) + foreign[name].not_interacting(own_pins[name])
+            # A keepout blocks every net, even one whose own pins lie in it.
+            if keepout is not None:
+                others += keepout[name]
+            others = others.merged()
             self.other_tiers[name] = rules.tiers(name, others)
             self.own_tiers[name] = rules.tiers(name, self.own[name])
 
@@ -753,7 +757,19 @@ def _shorts(pins, drawn, dbu):
                     raise RouteError(net, f"its pins share drawn {name} with {pin.describe(dbu)} of net {other}")
 
 
-def _route_all(pins, order, grid, rules, drawn):
+def _keepout(keepout, dbu):
+    found = {name: db.Region() for name in METALS}
+    for metal, boxes in (keepout or {}).items():
+        if metal not in METALS:
+            raise ValueError(f"keepout on {metal!r}: expected a layer among {', '.join(METALS)}")
+        for box in boxes:
+            if not isinstance(box, db.DBox) or box.empty() or box.area() <= 0:
+                raise ValueError(f"keepout on {metal}: {box!r} is not a non-empty DBox")
+            found[metal].insert(box.to_itype(dbu))
+    return found
+
+
+def _route_all(pins, order, grid, rules, drawn, keepout=None):
     metal = {name: drawn[name].dup() for name in METALS}
     cuts = {name: drawn[name].dup() for name in CUTS}
     routed = {}
@@ -763,7 +779,7 @@ def _route_all(pins, order, grid, rules, drawn):
             if other != net:
                 for pin in pins[other]:
                     foreign[pin.metal].insert(pin.box)
-        router = NetRouter(grid, rules, net, pins[net], metal, cuts, foreign)
+        router = NetRouter(grid, rules, net, pins[net], metal, cuts, foreign, keepout)
         shapes, length = router.route()
         shapes += router.check(shapes)
         routed[net] = (shapes, length)
@@ -772,11 +788,12 @@ def _route_all(pins, order, grid, rules, drawn):
     return routed
 
 
-def route(cell, nets, grid_um=GRID_UM, layers=METALS):
+def route(cell, nets, grid_um=GRID_UM, layers=METALS, keepout=None):
     """Join the pins of every net with wires and vias drawn into cell: {net: wire length in um}.
 
     Nets are routed in the order given. When a net fails, it is moved to the front and all nets are
-    routed again, at most REORDERS times. Nothing is drawn unless every net is joined.
+    routed again, at most REORDERS times. Nothing is drawn unless every net is joined. keepout
+    ({metal: [DBox]}) holds areas that no route may enter or come nearer to than the metal's space.
     """
     layers = _routing_layers(layers)
     layout = cell.layout()
@@ -784,6 +801,7 @@ def route(cell, nets, grid_um=GRID_UM, layers=METALS):
     rules = Rules(dbu)
     pitch = _pitch(grid_um, dbu)
     pins = _pins(nets, dbu)
+    blocked = _keepout(keepout, dbu)
     for net, found in pins.items():
         for pin in found:
             index = METALS.index(pin.metal)
@@ -798,12 +816,14 @@ def route(cell, nets, grid_um=GRID_UM, layers=METALS):
     for found in pins.values():
         for pin in found:
             extent += pin.box
+    for region in blocked.values():
+        extent += region.bbox()
     grid = Grid(extent, pitch, layers)
 
     order = list(nets)
     for attempt in range(REORDERS + 1):
         try:
-            routed = _route_all(pins, order, grid, rules, drawn)
+            routed = _route_all(pins, order, grid, rules, drawn, blocked)
             break
         except RouteError as error:
             if attempt == REORDERS or order[0] == error.net:

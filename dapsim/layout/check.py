@@ -1,0 +1,529 @@
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import klayout.db as db
+
+from .. import kit
+
+GDS_DIR = kit.ROOT / "build" / "gds"
+TOLERANCE = 0.05         # um, centroid offset allowed in each axis
+WINDOW = 60.0            # um, least side of a detector window
+# Metal1 may cover the window's own tie strip and cross the well's edge to it (NW.e is 0.24 um).
+TIE_REACH = 0.3          # um
+
+# The check keeps its own table of the kit's layers (sg13g2.lyp), so that a wrong number in the drawing
+# code is not shared with the code that checks it.
+LAYERS = {
+    "Activ": (1, 0),
+    "GatPoly": (5, 0),
+    "Cont": (6, 0),
+    "nSD": (7, 0),
+    "Metal1": (8, 0),
+    "Metal2": (10, 0),
+    "pSD": (14, 0),
+    "Via1": (19, 0),
+    "Via2": (29, 0),
+    "Metal3": (30, 0),
+    "NWell": (31, 0),
+    "Via3": (49, 0),
+    "Metal4": (50, 0),
+    "Via4": (66, 0),
+    "Metal5": (67, 0),
+    "TopVia1": (125, 0),
+    "TopMetal1": (126, 0),
+    "TopVia2": (133, 0),
+    "TopMetal2": (134, 0),
+}
+TEXTS = {"Metal1": (8, 25), "Metal2": (10, 25), "Metal3": (30, 25), "Metal4": (50, 25), "Metal5": (67, 25),
+         "TopMetal1": (126, 25), "TopMetal2": (134, 25)}
+STACK = ("Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5", "TopVia1",
+         "TopMetal1", "TopVia2", "TopMetal2")
+METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")
+RAILS = {"nmos": "VSS", "pmos": "VDD"}
+
+
+@dataclass(frozen=True)
+class Expected:
+    """What a cell must hold: its mirrors as diode:output counts, its pairs, diode rows and windows."""
+    mirrors: tuple = ()
+    pairs: int = 0
+    rows: int = 0
+    windows: int = 0
+
+
+EXPECTED = {
+    "dap_mirror_p1": Expected(mirrors=("1:4",)),
+    "dap_mirror_n2": Expected(mirrors=("1:4", "1:4")),
+    "dap_mirror_p3": Expected(mirrors=("1:4",)),
+    "dap_load": Expected(rows=1),
+    "dap_amp": Expected(mirrors=("1:4",) * 4),
+    "dap_comp_bias": Expected(),
+    "dap_comp_pair": Expected(pairs=1),
+    "dap_comp_load": Expected(mirrors=("2:2",)),
+    "dap_comp": Expected(mirrors=("2:2",), pairs=1),
+    "dap_vref": Expected(rows=1),
+    "dap_bias": Expected(rows=1),
+    "dap_pixel": Expected(mirrors=("1:4",) * 4 + ("2:2",), pairs=1, rows=1, windows=1),
+}
+
+
+class CheckError(Exception):
+    pass
+
+
+@dataclass
+class Mos:
+    kind: str
+    s: object                # db.Net
+    g: object
+    d: object
+    b: object
+    w: float                 # um
+    l: float
+    x: float                 # gate centre, um
+    y: float
+
+    def is_dummy(self):
+        # The body is left out, so that a dummy on a wrong body is reported once, by its ring.
+        return len({net.cluster_id for net in (self.s, self.g, self.d)}) == 1
+
+    def is_diode(self):
+        return self.g.cluster_id in (self.s.cluster_id, self.d.cluster_id)
+
+    def channel(self):
+        return frozenset((self.s.cluster_id, self.d.cluster_id))
+
+
+@dataclass
+class Result:
+    cell: str
+    problems: list
+    notes: list
+
+    @property
+    def passed(self):
+        return not self.problems
+
+    def line(self):
+        if self.problems:
+            return f"{self.cell} FAIL {'; '.join(self.problems)}"
+        return f"{self.cell} PASS {', '.join(self.notes)}"
+
+
+def um(value):
+    return f"{value:.3f}"
+
+
+def counted(count, word):
+    return f"{count} {word}" + ("" if count == 1 else "s")
+
+
+def centroid(devices):
+    return (sum(item.x for item in devices) / len(devices), sum(item.y for item in devices) / len(devices))
+
+
+def offset(first, second):
+    (x1, y1), (x2, y2) = centroid(first), centroid(second)
+    return x1 - x2, y1 - y2
+
+
+# READING
+
+def read(path):
+    """The layout and its single top cell, flattened, with only the top cell's own labels kept."""
+    path = Path(path)
+    if not path.is_file():
+        raise CheckError(f"{path}: no such file")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise CheckError(f"{path}: unreadable GDS: {str(error).splitlines()[0]}") from None
+    tops = layout.top_cells()
+    if len(tops) != 1:
+        raise CheckError(f"{path}: {len(tops)} top cells {[cell.name for cell in tops]}, expected one")
+    top = tops[0]
+
+    # Labels of the children would name the top cell's nets after the children's ports, so they are
+    # dropped when the cell is flattened.
+    texts = {}
+    for name, (number, datatype) in TEXTS.items():
+        index = layout.find_layer(number, datatype)
+        if index is not None:
+            texts[index] = [shape.text for shape in top.shapes(index).each() if shape.is_text()]
+    top.flatten(True)
+    for index, kept in texts.items():
+        top.shapes(index).clear()
+        for text in kept:
+            top.shapes(index).insert(text)
+    return layout, top
+
+
+# EXTRACTION
+
+class Extraction:
+    """Devices, nets and drawn regions of a flat cell."""
+
+    def __init__(self, layout, top):
+        self.layout, self.top, self.dbu = layout, top, layout.dbu
+        self.l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+        self.regions = {name: self._layer(name) for name in LAYERS}
+        texts = {name: self.l2n.make_text_layer(layout.layer(*TEXTS[name]), f"{name}.text") for name in TEXTS}
+        bulk = self.l2n.make_layer("bulk")
+
+        activ, poly = self.regions["Activ"], self.regions["GatPoly"]
+        well, implant = self.regions["NWell"], self.regions["pSD"]
+        gate = activ & poly
+        diffusion = activ - poly
+        self.gates = {"nmos": gate - well - implant, "pmos": gate & well & implant}
+        self.stray_gates = gate - self.gates["nmos"] - self.gates["pmos"]
+        self.diffusions = {
+            "nsd": diffusion - well - implant,
+            "ptap": (diffusion - well) & implant,
+            "ntap": (diffusion & well) - implant,
+            "psd": diffusion & well & implant,
+        }
+        for name, region in {**self.diffusions, **{f"{kind}.gate": gate for kind, gate in self.gates.items()}}.items():
+            self.l2n.register(region, name)
+
+        # devices
+        nmos, pmos = db.DeviceExtractorMOS4Transistor("nmos"), db.DeviceExtractorMOS4Transistor("pmos")
+        self.l2n.extract_devices(nmos, {"SD": self.diffusions["nsd"], "G": self.gates["nmos"], "P": poly, "W": bulk})
+        self.l2n.extract_devices(pmos, {"SD": self.diffusions["psd"], "G": self.gates["pmos"], "P": poly, "W": well})
+
+        # connectivity
+        stack = [self.regions[name] for name in STACK]
+        for region in [*self.diffusions.values(), poly, well, *stack]:
+            self.l2n.connect(region)
+        for region in [*self.diffusions.values(), poly]:
+            self.l2n.connect(region, self.regions["Cont"])
+        for lower, upper in zip(stack, stack[1:]):
+            self.l2n.connect(lower, upper)
+        for name, text in texts.items():
+            self.l2n.connect(self.regions[name], text)
+        self.l2n.connect(self.diffusions["ntap"], well)
+        self.l2n.connect_global(self.diffusions["ptap"], "SUBSTRATE")
+        self.l2n.connect_global(bulk, "SUBSTRATE")
+        self.l2n.extract_netlist()
+
+        circuit = self.l2n.netlist().circuit_by_name(top.name)
+        if circuit is None:
+            raise CheckError(f"extraction of {top.name} gives no circuit")
+        self.devices = [self._device(device) for device in circuit.each_device()]
+        self.labels = self._labels()
+
+    def _layer(self, name):
+        return self.l2n.make_polygon_layer(self.layout.layer(*LAYERS[name]), name)
+
+    def _device(self, device):
+        kind, where = device.device_class().name, device.trans.disp
+        terminals = {}
+        for terminal in device.device_class().terminal_definitions():
+            net = device.net_for_terminal(terminal.id())
+            if net is None:
+                raise CheckError(f"{kind} at {um(where.x)}, {um(where.y)} um has no net on {terminal.name}")
+            terminals[terminal.name] = net
+        return Mos(kind, terminals["S"], terminals["G"], terminals["D"], terminals["B"],
+                   round(device.parameter("W"), 4), round(device.parameter("L"), 4), where.x, where.y)
+
+    def _labels(self):
+        """{net cluster id: {label}} for the top cell's labels that land on a net."""
+        found = {}
+        for name in TEXTS:
+            for text in self.top.shapes(self.layout.layer(*TEXTS[name])).each():
+                if not text.is_text():
+                    continue
+                point = text.text.trans.disp.to_dtype(self.dbu)
+                net = self.l2n.probe_net(self.regions[name], point)
+                if net is not None:
+                    found.setdefault(net.cluster_id, set()).add(text.text.string)
+        return found
+
+    def name(self, net):
+        if net is None:
+            return "no net"
+        labels = sorted(self.labels.get(net.cluster_id, ()))
+        return "/".join(labels) if labels else net.expanded_name()
+
+    def labelled(self, label):
+        return {cluster for cluster, labels in self.labels.items() if label in labels}
+
+    def net_at(self, polygon):
+        """The net of a diffusion polygon, probed inside its first convex piece."""
+        pieces = polygon.decompose_convex()
+        if not pieces:
+            return None
+        point = pieces[0].bbox().center().to_dtype(self.dbu)
+        for region in self.diffusions.values():
+            net = self.l2n.probe_net(region, point)
+            if net is not None:
+                return net
+        return None
+
+
+# MIRRORS, PAIRS AND ROWS
+
+def groups(devices):
+    """Units that share kind, gate net, W and L, dummies left out."""
+    found = {}
+    for item in devices:
+        if not item.is_dummy():
+            found.setdefault((item.kind, item.g.cluster_id, item.w, item.l), []).append(item)
+    return found
+
+
+def compare(what, first, second, problems):
+    dx, dy = offset(first, second)
+    limit = TOLERANCE + 1e-9     # rounding of the um coordinates
+    if abs(dx) > limit or abs(dy) > limit:
+        problems.append(f"{what}: centroids {um(dx)}, {um(dy)} um apart, more than {TOLERANCE} um")
+    return max(abs(dx), abs(dy))
+
+
+def matching(extraction, rings, problems):
+    """Offsets of every mirror, pair and diode row, and what was found: {'mirrors': [...], 'pairs': n, 'rows': n}."""
+    name = extraction.name
+    found, offsets = {"mirrors": [], "pairs": 0, "rows": 0}, []
+    plain = {}
+    for (kind, _, w, l), units in groups(extraction.devices).items():
+        gate = name(units[0].g)
+        diodes = [item for item in units if item.is_diode()]
+        outputs = {}
+        for item in units:
+            if not item.is_diode():
+                outputs.setdefault(item.channel(), []).append(item)
+
+        # mirror: diode units against each set of output units
+        if diodes and outputs:
+            for channel, members in outputs.items():
+                found["mirrors"].append(f"{len(diodes)}:{len(members)}")
+                nets = "/".join(sorted(name(item) for item in (members[0].s, members[0].d)))
+                offsets.append(compare(f"{kind} mirror on gate {gate}, {len(diodes)} diode and {len(members)} "
+                                       f"output units on {nets}", diodes, members, problems))
+
+        # diode row: the diode units against the dummies of their row in their ring
+        elif diodes:
+            found["rows"] += 1
+            ring = rings.around(diodes[0])
+            frame = [item for item in (ring.devices if ring else []) if item.is_dummy() and item.kind == kind
+                     and (item.w, item.l) == (w, l) and abs(item.y - centroid(diodes)[1]) <= l / 2]
+            if not frame:
+                problems.append(f"{kind} diode row on {gate}: no dummies frame it")
+            else:
+                offsets.append(compare(f"{kind} diode row on {gate}, {len(diodes)} units", diodes, frame, problems))
+
+        # candidates for a pair: units whose source is their body
+        else:
+            for item in units:
+                if item.b.cluster_id in item.channel():
+                    plain.setdefault((kind, w, l, item.b.cluster_id), {}).setdefault(item.g.cluster_id, []).append(item)
+
+    for (kind, w, l, body), halves in plain.items():
+        if len(halves) == 2:
+            first, second = sorted(halves.values(), key=lambda units: name(units[0].g))
+            found["pairs"] += 1
+            rings.tails.add(body)
+            offsets.append(compare(f"{kind} pair on gates {name(first[0].g)} and {name(second[0].g)}, tail "
+                                   f"{name(first[0].b)}", first, second, problems))
+        elif len(halves) > 2:
+            gates = ", ".join(sorted(name(units[0].g) for units in halves.values()))
+            source = name(next(iter(halves.values()))[0].b)
+            problems.append(f"{kind} units on gates {gates} share the source {source}, so no pair can be told")
+    return found, offsets
+
+
+# GUARD RINGS
+
+@dataclass
+class Ring:
+    polygon: db.Polygon      # dbu
+    holes: list              # db.Polygon, dbu
+    devices: list
+
+
+class Rings:
+    def __init__(self, extraction):
+        self.extraction = extraction
+        self.tails = set()
+        ties = extraction.regions["Activ"].merged().not_interacting(extraction.regions["GatPoly"])
+        self.rings, self.loose = [], []
+        for polygon in ties.each():
+            if polygon.holes() == 0:
+                continue
+            holes = [db.Polygon(list(polygon.each_point_hole(index))) for index in range(polygon.holes())]
+            self.rings.append(Ring(polygon, holes, []))
+        for item in extraction.devices:
+            ring = self._enclosing(item)
+            if ring is None:
+                self.loose.append(item)
+            else:
+                ring.devices.append(item)
+
+    def _enclosing(self, item):
+        point = db.DPoint(item.x, item.y).to_itype(self.extraction.dbu)
+        return next((ring for ring in self.rings if any(hole.inside(point) for hole in ring.holes)), None)
+
+    def around(self, item):
+        return next((ring for ring in self.rings if item in ring.devices), None)
+
+    def check(self, problems):
+        extraction = self.extraction
+        name = extraction.name
+        if self.loose:
+            first = self.loose[0]
+            problems.append(f"{len(self.loose)} MOS devices lie in no closed guard ring "
+                            f"(first at {um(first.x)}, {um(first.y)} um)")
+        guarding = [ring for ring in self.rings if ring.devices]
+        for ring in guarding:
+            box = ring.polygon.bbox().to_dtype(extraction.dbu)
+            where = f"ring at {um(box.left)}, {um(box.bottom)} um"
+            kinds = {item.kind for item in ring.devices}
+            if ring.polygon.holes() != 1:
+                problems.append(f"{where} has {ring.polygon.holes()} holes, not one")
+            if len(kinds) != 1:
+                problems.append(f"{where} holds both NMOS and PMOS devices")
+                continue
+            kind = kinds.pop()
+            area = db.Region(ring.polygon)
+            regions = extraction.regions
+            if kind == "nmos":
+                if not (area - regions["pSD"]).is_empty():
+                    problems.append(f"{where} around NMOS devices is not covered by pSD")
+                if not (area & regions["nSD"]).is_empty():
+                    problems.append(f"{where} around NMOS devices carries nSD")
+                if not (area & regions["NWell"]).is_empty():
+                    problems.append(f"{where} around NMOS devices lies in NWell")
+            else:
+                if not (area - regions["NWell"]).is_empty():
+                    problems.append(f"{where} around PMOS devices is not inside NWell")
+                if not (area & regions["pSD"]).is_empty():
+                    problems.append(f"{where} around PMOS devices carries pSD")
+
+            # net: the pair's tail, or the rail of the ring's kind
+            net = extraction.net_at(ring.polygon)
+            tails = [item.b for item in ring.devices if item.b.cluster_id in self.tails]
+            if tails:
+                wanted, wanted_name = {body.cluster_id for body in tails}, f"the pair's tail {name(tails[0])}"
+            else:
+                wanted, wanted_name = extraction.labelled(RAILS[kind]), RAILS[kind]
+            if net is None:
+                problems.append(f"{where} is on no net")
+            elif net.cluster_id not in wanted:
+                problems.append(f"{where} is on {name(net)}, not on {wanted_name}")
+            if net is not None:
+                strays = [item for item in ring.devices if item.b.cluster_id != net.cluster_id]
+                if strays:
+                    problems.append(f"{len(strays)} devices in the {where} have their body on "
+                                    f"{name(strays[0].b)}, not on the ring's {name(net)}")
+        return len(guarding)
+
+
+# WINDOW
+
+def windows(extraction, problems):
+    """NWell areas of at least WINDOW square that hold no device, each free of every metal but the Metal1 of
+    its own tie."""
+    found = 0
+    side, reach = round(WINDOW / extraction.dbu), round(TIE_REACH / extraction.dbu)
+    regions = extraction.regions
+    points = db.Region()
+    for item in extraction.devices:
+        point = db.DPoint(item.x, item.y).to_itype(extraction.dbu)
+        points.insert(db.Box(point, point).enlarged(1, 1))
+    for polygon in regions["NWell"].merged().each():
+        box = polygon.bbox()
+        if box.width() < side or box.height() < side:
+            continue
+        window = db.Region(polygon)
+        if not window.interacting(points).is_empty():
+            continue
+        found += 1
+        where = box.to_dtype(extraction.dbu)
+        tie = (extraction.diffusions["ntap"] & window).sized(reach)
+        for metal in METALS:
+            over = regions[metal] & window
+            if metal == "Metal1":
+                over -= tie
+            if not over.is_empty():
+                corner = over.bbox().to_dtype(extraction.dbu)
+                problems.append(f"{metal} at {um(corner.left)}, {um(corner.bottom)} um lies over the "
+                                f"{um(where.width())} x {um(where.height())} um window at {um(where.left)}, "
+                                f"{um(where.bottom)} um")
+    return found
+
+
+# CELL
+
+def check(path, expected=None):
+    """The result of every part of the check on one GDS."""
+    path = Path(path)
+    try:
+        layout, top = read(path)
+    except CheckError as error:
+        return Result(path.stem, [str(error)], [])
+    problems = []
+    if expected is None:
+        expected = EXPECTED.get(top.name)
+        if expected is None:
+            problems.append(f"no expected mirrors, pairs, rows or windows are known for {top.name}")
+            expected = Expected()
+
+    try:
+        extraction = Extraction(layout, top)
+    except (CheckError, RuntimeError) as error:
+        return Result(top.name, [f"extraction failed: {error}"], [])
+    if not extraction.devices:
+        problems.append("no MOS device is found")
+    if not extraction.stray_gates.is_empty():
+        corner = extraction.stray_gates.bbox().to_dtype(extraction.dbu)
+        problems.append(f"GatPoly over Activ at {um(corner.left)}, {um(corner.bottom)} um is neither an NMOS "
+                        "nor a PMOS gate")
+
+    rings = Rings(extraction)
+    found, offsets = matching(extraction, rings, problems)
+    ring_count = rings.check(problems)
+    window_count = windows(extraction, problems)
+
+    if sorted(found["mirrors"]) != sorted(expected.mirrors):
+        problems.append(f"mirrors {' '.join(sorted(found['mirrors'])) or 'none'}, expected "
+                        f"{' '.join(sorted(expected.mirrors)) or 'none'}")
+    for what, count, wanted in (("pair", found["pairs"], expected.pairs), ("diode row", found["rows"], expected.rows),
+                                ("window", window_count, expected.windows)):
+        if count != wanted:
+            problems.append(f"{counted(count, what)}, expected {wanted}")
+
+    notes = [counted(len(found["mirrors"]), "mirror"), counted(found["pairs"], "pair"),
+             counted(found["rows"], "diode row"), counted(ring_count, "ring"), counted(window_count, "window")]
+    if offsets:
+        notes.append(f"worst centroid offset {um(max(offsets))} um (limit {TOLERANCE} um)")
+    return Result(top.name, problems, notes)
+
+
+def main(argv=None):
+    argv, report, paths = list(argv or []), None, []
+    while argv:
+        item = argv.pop(0)
+        if item == "--report":
+            if not argv:
+                print("dapsim check: --report needs a file", file=sys.stderr)
+                return 2
+            report = Path(argv.pop(0))
+        elif item.startswith("-"):
+            print(f"dapsim check: unknown option {item!r}", file=sys.stderr)
+            return 2
+        else:
+            paths.append(Path(item))
+    paths = paths or sorted(GDS_DIR.glob("*.gds"))
+    if not paths:
+        print(f"dapsim check: no GDS in {GDS_DIR}; run 'python3 -m dapsim layout' (make layout) first",
+              file=sys.stderr)
+        return 1
+
+    results = [check(path) for path in paths]
+    lines = [result.line() for result in results]
+    print("\n".join(lines))
+    if report is not None:
+        report.parent.mkdir(parents=True, exist_ok=True)
+        report.write_text("\n".join(lines) + "\n")
+    return 0 if all(result.passed for result in results) else 1
