@@ -87,3 +87,24 @@ its cascode unit (1/10 um, already the narrowest and longest unit of the tables)
 than 10 um to raise these voltages, and a narrower mirror 2 unit would raise its mismatch above the gain sigma
 target. The case is listed on the pending list under dapsim:crossings with its figure.
 
+# Whole pixel at the crossings
+
+Once dap_pixel was laid out, the threshold and dark benches hold the extracted pixel whole, and the gain bench
+still holds dap_amp into dap_load, because the chain's current reaches no port of the pixel. The same commands as
+above were run once more on the extracted dap_pixel, without the sf and fs corners:
+
+```
+signoff sim signoff/crossings/pixel.toml gain threshold --corner ss --at temp=-40
+signoff sim signoff/crossings/pixel.toml gain threshold --corner ff --at vdd=0.95 --at temp=85
+signoff sim signoff/crossings/pixel.toml dark --corner ff --at vdd=0.95 --at temp=85
+```
+
+| Case | Process | VDD (V) | Temp (C) | Threshold sigma (whole pixel) | Threshold range of 40 samples | Dark OUT | Result |
+|---|---|---|---|---|---|---|---|
+| ss cold | ss | 0.95 | -40 | 4.57% | 0.898 to 1.111 | | met |
+| ff hot at low supply | ff | 0.95 | 85 | 3.16% | 0.910 to 1.050 | 2.5 mV | met |
+
+The gain figures are those of the table above. The gain bench holds the laid-out dap_amp, whose three mirror cells
+are the ones that dap_pixel places, with other wiring between them. The gain at 3 nA still misses at ff, 0.95 V
+and 85 C.
+
