@@ -75,67 +75,51 @@ Cdet PD 0 {cdet:.4g}
 """
 
 
+def pixel_bench(name, comment, cdet, source, control):
+    """A bench of dap_pixel: title, one comment line, the circuit and its control lines."""
+    return f"""{name} bench, {STAMP}
+* {comment}
+
+{pixel_circuit(cdet, source)}
+.control
+{control}
+.endc
+.end
+"""
+
+
 def threshold_bench(cdet):
     low, high, step = THRESHOLD_SWEEP
-    return f"""threshold bench, {STAMP}
-* detector current swept until OUT crosses half the supply, as a ratio to IREF / 256
-
-{pixel_circuit(cdet, f"{INPUT_CURRENT:g}")}
-.control
-dc Idet {low:g} {high:g} {step:g}
+    comment = "detector current swept until OUT crosses half the supply, as a ratio to IREF / 256"
+    return pixel_bench("threshold", comment, cdet, f"{INPUT_CURRENT:g}", f"""dc Idet {low:g} {high:g} {step:g}
 let half = v(VDD)[0] / 2
 meas dc crossing when v(OUT)=$&half rise=1
 let ratio = crossing / {cell_defs.IREF / 256:g}
-print ratio
-.endc
-.end
-"""
+print ratio""")
 
 
 def bandwidth_bench(cdet):
-    return f"""bandwidth bench, {STAMP}
-* small-signal response from the detector current to the pixel's node A at 10 nA
-
-{pixel_circuit(cdet, f"dc {INPUT_CURRENT:g} ac 1")}
-.control
-ac dec 100 1 100meg
+    return pixel_bench("bandwidth", "small-signal response from the detector current to the pixel's node A at 10 nA",
+                       cdet, f"dc {INPUT_CURRENT:g} ac 1", """ac dec 100 1 100meg
 let level = vdb(xpix.A)[0] - 3
 meas ac f3db when vdb(xpix.A)=$&level fall=1
 let f3db_khz = f3db / 1000
-print f3db_khz
-.endc
-.end
-"""
+print f3db_khz""")
 
 
 def supply_bench(cdet):
-    return f"""supply bench, {STAMP}
-* current of the pixel's own VDD at 10 nA
-
-{pixel_circuit(cdet, f"{INPUT_CURRENT:g}")}
-.control
-op
+    return pixel_bench("supply", "current of the pixel's own VDD at 10 nA", cdet, f"{INPUT_CURRENT:g}", """op
 let idd_ua = -i(VDD) * 1e6
-print idd_ua
-.endc
-.end
-"""
+print idd_ua""")
 
 
 def dark_bench(cdet):
-    return f"""dark bench, {STAMP}
-* no detector current: OUT must stay low, with node A below VREF by the margin printed
-
-{pixel_circuit(cdet, "0")}
-.control
-op
+    return pixel_bench("dark", "no detector current: OUT must stay low, with node A below VREF by the margin printed",
+                       cdet, "0", """op
 let out_v = v(OUT)
 let margin_mv = (v(VREF) - v(xpix.A)) * 1000
 print out_v
-print margin_mv
-.endc
-.end
-"""
+print margin_mv""")
 
 
 BENCHES = {"gain": gain_bench, "threshold": threshold_bench, "bandwidth": bandwidth_bench, "supply": supply_bench,

@@ -137,17 +137,23 @@ def seeds(samples=SAMPLES, first=SEED):
 
 # MEASUREMENT
 
+def moments(values, free, what):
+    """Checked values and mismatch-free value of one corner, with their mean and sample deviation."""
+    if len(values) < 2:
+        raise PredictionError(f"{len(values)} {what}s are too few for a sigma")
+    values = [number(value, what) for value in values]
+    free = number(free, f"mismatch-free {what}")
+    if min(values + [free]) <= 0:
+        raise PredictionError(f"a {what} is not positive")
+    mean = sum(values) / len(values)
+    deviation = math.sqrt(sum((value - mean) ** 2 for value in values) / (len(values) - 1))
+    return values, free, mean, deviation
+
+
 def statistics(gains, gain_free, target=TARGET):
     """Mean, relative sigma, RMS error about the target, and the systematic errors of one corner."""
-    if len(gains) < 2:
-        raise PredictionError(f"{len(gains)} gains are too few for a sigma")
-    gains = [number(gain, "gain") for gain in gains]
-    gain_free = number(gain_free, "mismatch-free gain")
-    if min(gains + [gain_free]) <= 0:
-        raise PredictionError("a gain is not positive")
+    gains, gain_free, mean, deviation = moments(gains, gain_free, "gain")
     count = len(gains)
-    mean = sum(gains) / count
-    deviation = math.sqrt(sum((gain - mean) ** 2 for gain in gains) / (count - 1))
     return {"samples": count,
             "gain_free": gain_free,
             "mean": mean,
@@ -161,15 +167,7 @@ def statistics(gains, gain_free, target=TARGET):
 
 def threshold_statistics(ratios, ratio_free):
     """Mean and relative sigma of the threshold ratios of one corner, and the mismatch-free ratio."""
-    if len(ratios) < 2:
-        raise PredictionError(f"{len(ratios)} threshold ratios are too few for a sigma")
-    ratios = [number(ratio, "threshold ratio") for ratio in ratios]
-    ratio_free = number(ratio_free, "mismatch-free threshold ratio")
-    if min(ratios + [ratio_free]) <= 0:
-        raise PredictionError("a threshold ratio is not positive")
-    count = len(ratios)
-    mean = sum(ratios) / count
-    deviation = math.sqrt(sum((ratio - mean) ** 2 for ratio in ratios) / (count - 1))
+    ratios, ratio_free, mean, deviation = moments(ratios, ratio_free, "threshold ratio")
     return {"threshold_mean": mean, "threshold_sigma": deviation / mean, "threshold_free": ratio_free,
             "threshold_ratios": ratios}
 
