@@ -10,7 +10,7 @@ VREF. Only `sg13_lv_nmos` and `sg13_lv_pmos` are used.
 | Command | What it does |
 |---|---|
 | `make` | Installs the Python packages that are missing, then builds the tables, the Pelgrom fit, the sizes, the detector capacitance, the netlists (`build/netlist/`), the layouts (`build/gds/*.gds`) and the sizing report (`build/doc/sizing.md`). Each step prints the files it writes. |
-| `make test` | Runs `make`, then the pytest suite, then `signoff run` on every configuration in `signoff/`, whole. |
+| `make test` | Runs `make`, the project's layout check (`python3 -m dapsim check`) and its own LU.b and wide-metal rule scripts (`python3 -m dapsim rules`) on every built layout, then the pytest suite, then `signoff run` on every configuration in `signoff/`, whole. |
 
 These are the only two commands a new user needs. Every step is a file target under `build/` with its real inputs
 (its own modules, the limits file, the kit's model files and the outputs of earlier steps), so a second `make`
