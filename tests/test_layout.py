@@ -317,7 +317,7 @@ def test_cell_that_fails_to_route_is_drawn_again_at_the_next_offset(monkeypatch)
     route, corners = failing_route(1)
     monkeypatch.setattr(cells, "route", route)
     layout = devices.new_layout()
-    cell = cells.bias(SIZES, layout)
+    cell = cells.BUILDERS["dap_bias"](SIZES, layout)
     assert cell.name == "dap_bias" and len(corners) == 2
     assert corners[1] - corners[0] == db.Vector(*cells.OFFSETS[1])
     assert [item.name for item in layout.each_cell() if item.name.startswith("dap_bias")] == ["dap_bias"]
@@ -328,7 +328,7 @@ def test_cell_that_routes_at_no_offset_raises(monkeypatch):
     monkeypatch.setattr(cells, "route", route)
     layout = devices.new_layout()
     with pytest.raises(LayoutError, match="dap_bias does not route at any offset") as raised:
-        cells.bias(SIZES, layout)
+        cells.BUILDERS["dap_bias"](SIZES, layout)
     assert str(raised.value).count("walled in by the test") == len(cells.OFFSETS) == len(corners)
     assert layout.cell("dap_bias") is None
 

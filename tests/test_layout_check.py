@@ -162,7 +162,7 @@ def test_diode_row_against_its_dummies(tmp_path, shift, passes):
                                             ((100, 0), True), ((-110, 0), False)])
 def test_pair_unit_moved_against_the_tolerance(tmp_path, shift, passes):
     layout = devices.new_layout()
-    cell = cells.comparator_pair(SIZES, layout)
+    cell = cells.BUILDERS["dap_comp_pair"](SIZES, layout)
     units = sorted(cell.each_inst(), key=lambda instance: instance.trans.disp.x)
     units[1].transform(db.Trans(db.Vector(*shift)))    # one of two INN units, so the centroid moves by half
     found = check.check(cells.write(cell, tmp_path / "dap_comp_pair.gds"))

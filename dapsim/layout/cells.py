@@ -136,40 +136,11 @@ def _route(cell, nets):
     return route(cell, joined, grid_um=GRID_UM, layers=devices.METALS)
 
 
-def mirror_p1(sizes, layout):
-    return _single_well(layout, definitions.mirror_p1(sizes))
-
-
-def mirror_n2(sizes, layout):
-    return _single_well(layout, definitions.mirror_n2(sizes))
-
-
-def mirror_p3(sizes, layout):
-    return _single_well(layout, definitions.mirror_p3(sizes))
-
-
-def load(sizes, layout):
-    return _single_well(layout, definitions.load(sizes))
-
-
-def comparator_bias(sizes, layout):
-    return _single_well(layout, definitions.comparator_bias(sizes))
-
-
-def comparator_pair(sizes, layout):
-    return _single_well(layout, definitions.comparator_pair(sizes))
-
-
-def comparator_load(sizes, layout):
-    return _single_well(layout, definitions.comparator_load(sizes))
-
-
-def reference(sizes, layout):
-    return _single_well(layout, definitions.reference(sizes))
-
-
-def bias(sizes, layout):
-    return _single_well(layout, definitions.bias(sizes))
+def _drawn_alone(describe):
+    """A builder that draws the single-well cell that describe(sizes) returns."""
+    def build(sizes, layout):
+        return _single_well(layout, describe(sizes))
+    return build
 
 
 # AMPLIFIER AND COMPARATOR
@@ -310,17 +281,17 @@ def pixel(sizes, layout):
 
 
 BUILDERS = {
-    "dap_mirror_p1": mirror_p1,
-    "dap_mirror_n2": mirror_n2,
-    "dap_mirror_p3": mirror_p3,
-    "dap_load": load,
+    "dap_mirror_p1": _drawn_alone(definitions.mirror_p1),
+    "dap_mirror_n2": _drawn_alone(definitions.mirror_n2),
+    "dap_mirror_p3": _drawn_alone(definitions.mirror_p3),
+    "dap_load": _drawn_alone(definitions.load),
     "dap_amp": amp,
-    "dap_comp_bias": comparator_bias,
-    "dap_comp_pair": comparator_pair,
-    "dap_comp_load": comparator_load,
+    "dap_comp_bias": _drawn_alone(definitions.comparator_bias),
+    "dap_comp_pair": _drawn_alone(definitions.comparator_pair),
+    "dap_comp_load": _drawn_alone(definitions.comparator_load),
     "dap_comp": comparator,
-    "dap_vref": reference,
-    "dap_bias": bias,
+    "dap_vref": _drawn_alone(definitions.reference),
+    "dap_bias": _drawn_alone(definitions.bias),
     "dap_pixel": pixel,
 }
 SCHEMATIC_ONLY = frozenset()   # described in dapsim.cells, not drawn yet
