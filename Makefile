@@ -4,20 +4,28 @@ export PDK_ROOT ?= /opt/pdk
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LIMITS := signoff/pixel.limits.toml
+LDO_LIMITS := signoff/ldo.limits.toml
 NGSPICE := $(PDK_ROOT)/$(PDK)/libs.tech/ngspice
 MOS_MODELS := $(addprefix $(NGSPICE)/models/,cornerMOSlv.lib sg13g2_moslv_mod.lib sg13g2_moslv_parm.lib \
 	sg13g2_moslv_stat.lib sg13g2_moslv_mismatch.lib sg13g2_moslv_mod_mismatch.lib)
 DIODE_MODELS := $(addprefix $(NGSPICE)/models/,cornerDIO.lib diodes.lib)
+PASSIVE_MODELS := $(addprefix $(NGSPICE)/models/,cornerRES.lib cornerCAP.lib)
 
 # OUTPUTS
 PACKAGES := build/.packages
-TABLES := $(foreach device,sg13_lv_nmos sg13_lv_pmos,$(foreach corner,tt ss ff,build/tables/$(device)_$(corner).npz))
+TABLES := $(foreach device,sg13_lv_nmos sg13_lv_pmos,$(foreach corner,tt ss ff ff_hot,\
+	build/tables/$(device)_$(corner).npz))
 PELGROM := build/pelgrom/pelgrom.json
 SIZES := build/sizing/sizes.json build/sizing/prediction.json build/sizing/sizing.md
 DETECTOR := build/detector/detector.json
 PREDICTION := build/prediction/prediction.json
 REPORT := build/doc/sizing.md
-NETLISTS := $(addprefix build/netlist/,$(wildcard cells/*.spice benches/*.sp))
+# The LDO's views come from its own step.
+NETLISTS := $(addprefix build/netlist/,$(filter-out cells/dap_ldo%.spice benches/ldo_%.sp,\
+	$(wildcard cells/*.spice benches/*.sp)))
+LDO := build/sizing/ldo.json build/sizing/ldo_sizing.md \
+	$(foreach cell,dap_ldo_core dap_ldo_divider dap_ldo,build/netlist/cells/$(cell).spice) \
+	$(foreach bench,dc loop psrr dropout load_step line_step quiescent step,build/netlist/benches/ldo_$(bench).sp)
 GDS := $(foreach cell,dap_mirror_p1 dap_mirror_n2 dap_mirror_p3 dap_load dap_amp dap_comp_bias dap_comp_pair \
 	dap_comp_load dap_comp dap_vref dap_bias dap_pixel,build/gds/$(cell).gds)
 RULES := build/rules/report.txt
@@ -29,10 +37,10 @@ SIMULATION := $(CORE) dapsim/spice.py $(NGSPICE)/.spiceinit $(LIMITS)
 CELLS := $(CORE) dapsim/cells.py
 NETLIST := $(CELLS) $(SIMULATION) dapsim/netlist.py dapsim/detector.py dapsim/records.py
 
-.PHONY: all tables detector pelgrom size prediction report netlist views layout test signoff clean
+.PHONY: all tables detector pelgrom size prediction report netlist ldo views layout test signoff clean
 .DELETE_ON_ERROR:
 
-all: $(NETLISTS) $(GDS) $(REPORT)
+all: $(NETLISTS) $(GDS) $(REPORT) $(LDO)
 
 # STEPS
 $(PACKAGES): pyproject.toml scripts/install_packages.py
@@ -44,8 +52,8 @@ $(TABLES) &: dapsim/tables.py $(SIMULATION) $(MOS_MODELS) | $(PACKAGES)
 $(PELGROM): dapsim/pelgrom.py dapsim/records.py $(SIMULATION) $(MOS_MODELS) | $(PACKAGES)
 	$(PYTHON) -m dapsim pelgrom
 
-$(SIZES) &: $(TABLES) $(PELGROM) $(wildcard dapsim/sizing/*.py) dapsim/lookup.py dapsim/tables.py \
-		dapsim/pelgrom.py dapsim/records.py $(SIMULATION) | $(PACKAGES)
+$(SIZES) &: $(TABLES) $(PELGROM) $(filter-out dapsim/sizing/ldo.py,$(wildcard dapsim/sizing/*.py)) \
+		dapsim/lookup.py dapsim/tables.py dapsim/pelgrom.py dapsim/records.py $(SIMULATION) | $(PACKAGES)
 	$(PYTHON) -m dapsim size
 
 $(DETECTOR): build/sizing/sizes.json dapsim/detector.py dapsim/records.py $(CELLS) $(SIMULATION) $(MOS_MODELS) \
@@ -60,6 +68,10 @@ $(REPORT): build/sizing/sizing.md $(PREDICTION) dapsim/report.py dapsim/predicti
 
 $(NETLISTS) &: build/sizing/sizes.json $(DETECTOR) $(NETLIST) | $(PACKAGES)
 	$(PYTHON) -m dapsim netlist
+
+$(LDO) &: $(TABLES) dapsim/sizing/ldo.py dapsim/ldo.py dapsim/ldo_benches.py dapsim/lookup.py dapsim/tables.py \
+		dapsim/records.py $(SIMULATION) $(LDO_LIMITS) $(PASSIVE_MODELS) | $(PACKAGES)
+	$(PYTHON) -m dapsim size-ldo
 
 $(GDS) &: build/sizing/sizes.json $(filter-out dapsim/layout/check.py,$(wildcard dapsim/layout/*.py)) $(CELLS) | $(PACKAGES)
 	$(PYTHON) -m dapsim layout
@@ -79,10 +91,12 @@ prediction: $(PREDICTION)
 report: $(REPORT)
 netlist: $(NETLISTS)
 layout: $(GDS)
+ldo: $(LDO)
 
-views: $(NETLISTS) $(REPORT)
+views: $(NETLISTS) $(REPORT) $(LDO)
 	$(PYTHON) -m dapsim netlist --commit
 	$(PYTHON) -m dapsim report --commit
+	$(PYTHON) -m dapsim size-ldo --commit
 
 # CHECKS
 test: all $(RULES) $(LAYOUT_CHECK)

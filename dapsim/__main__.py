@@ -8,6 +8,7 @@ STEPS = {
     "pelgrom": "dapsim.pelgrom",
     "detector": "dapsim.detector",
     "size": "dapsim.sizing.pixel",
+    "size-ldo": "dapsim.sizing.ldo",
     "prediction": "dapsim.prediction",
     "report": "dapsim.report",
     "netlist": "dapsim.netlist",

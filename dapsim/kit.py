@@ -25,6 +25,11 @@ class Corner:
     temp: float
 
 
+# EXTRA TABLE CORNERS
+# No limits file holds ff at 85 C, but the LDO's own hot-light rows sit there, so its tables are built by name.
+EXTRA_CORNERS = (Corner("ff_hot", "ff", 1.3, 85.0),)
+
+
 def pdk_root():
     return Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 
@@ -88,16 +93,19 @@ def read_corners(limits=LIMITS):
             corner = Corner(str(row["name"]), str(row["process"]), float(row["vdd"]), float(row["temp"]))
         except (KeyError, TypeError, ValueError) as error:
             raise KitError(f"limits file {limits} has a bad corner {row!r}: {error}") from error
-        if corner.process not in PROCESSES:
-            raise KitError(f"limits file {limits}: corner {corner.name} has process {corner.process!r}, "
-                           f"not one of {PROCESSES}")
-        low, high = TEMPERATURES
-        if not low <= corner.temp <= high:
-            raise KitError(f"limits file {limits}: corner {corner.name} is at {corner.temp:g} C, outside the "
-                           f"{low:g} C to {high:g} C over which the SG13G2 Process Specification (Rev. 1.2, "
-                           f"Section 1.2) extracts the models' temperature behaviour")
-        corners.append(corner)
+        corners.append(check_corner(corner, f"limits file {limits}"))
     return corners
+
+
+def check_corner(corner, where):
+    if corner.process not in PROCESSES:
+        raise KitError(f"{where}: corner {corner.name} has process {corner.process!r}, not one of {PROCESSES}")
+    low, high = TEMPERATURES
+    if not low <= corner.temp <= high:
+        raise KitError(f"{where}: corner {corner.name} is at {corner.temp:g} C, outside the {low:g} C to "
+                       f"{high:g} C over which the SG13G2 Process Specification (Rev. 1.2, Section 1.2) extracts "
+                       "the models' temperature behaviour")
+    return corner
 
 
 def corner(name, limits=LIMITS):
@@ -105,6 +113,24 @@ def corner(name, limits=LIMITS):
         if candidate.name == name:
             return candidate
     raise KitError(f"corner {name!r} is not in {limits}")
+
+
+def table_corners(limits=LIMITS, extra=None):
+    """The corners of a limits file, then the extra corners (EXTRA_CORNERS unless given), each name once."""
+    corners = read_corners(limits)
+    for corner in EXTRA_CORNERS if extra is None else extra:
+        check_corner(corner, "extra table corners")
+        if corner.name in [known.name for known in corners]:
+            raise KitError(f"extra table corner {corner.name} is already a corner of {limits}")
+        corners.append(corner)
+    return corners
+
+
+def table_corner(name, limits=LIMITS, extra=None):
+    for candidate in table_corners(limits, extra):
+        if candidate.name == name:
+            return candidate
+    raise KitError(f"corner {name!r} is neither in {limits} nor an extra table corner")
 
 
 def model_lines(corner, mismatch=False):

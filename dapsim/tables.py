@@ -76,7 +76,7 @@ def table_path(device, corner_name, directory=TABLES):
 
 def check_request(device, corner_name, limits=kit.LIMITS):
     kit.check_device(device)
-    return kit.corner(corner_name, limits)
+    return kit.table_corner(corner_name, limits)
 
 
 # SWEEP DECK
@@ -275,7 +275,7 @@ def build(corner_names=None, devices=kit.DEVICES, directory=TABLES, runs=spice.R
           processes=None):
     """Runs one ngspice sweep per device and corner and writes their tables."""
     if corner_names is None:
-        corner_names = [corner.name for corner in kit.read_corners(limits)]
+        corner_names = [corner.name for corner in kit.table_corners(limits)]
     requests = [(device, check_request(device, name, limits)) for name in corner_names for device in devices]
     return run_sweeps(requests, directory, runs, processes)
 
@@ -283,7 +283,7 @@ def build(corner_names=None, devices=kit.DEVICES, directory=TABLES, runs=spice.R
 def ensure(corner_names=None, devices=kit.DEVICES, directory=TABLES, runs=spice.RUNS, limits=kit.LIMITS):
     """Tables by (device, corner), reusing valid files and rebuilding missing or stale ones."""
     if corner_names is None:
-        corner_names = [corner.name for corner in kit.read_corners(limits)]
+        corner_names = [corner.name for corner in kit.table_corners(limits)]
     requests = [(device, check_request(device, name, limits)) for name in corner_names for device in devices]
     found = {}
     for device, corner in requests:
@@ -301,7 +301,7 @@ def ensure(corner_names=None, devices=kit.DEVICES, directory=TABLES, runs=spice.
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="dapsim tables", description="Build the gm/ID tables.")
-    parser.add_argument("--corner", action="append", help="corner name (default: every corner of the limits)")
+    parser.add_argument("--corner", action="append", help="corner name (default: every corner of the limits and the extra table corners)")
     parser.add_argument("--device", action="append", help="device (default: both)")
     parser.add_argument("--directory", type=Path, default=TABLES)
     args = parser.parse_args(argv)

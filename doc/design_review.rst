@@ -28,15 +28,18 @@ First review
      - The gain row after extraction at tt, ss and ff (``signoff run signoff/pixel.toml``). The crossing runs
        in ``doc/crossings.md``, where the first-cut 4/4 um cascode missed at ff, 0.95 V and 85 C and the sized
        cascode meets the row. The stage-ratio test in ``tests/test_lookup.py``, which holds the tables'
-       prediction to a simulation in both the cascoded and the uncascoded form. The dropped_finger fault is not
-       entered yet and stays pending.
+       prediction to a simulation in both the cascoded and the uncascoded form. The dropped_finger fault, which
+       cuts one output unit of mirror 2 off in the netlist and the layout alike, reads about 49 at ss and fails
+       the gain row.
    * - 2
      - A 1 MHz LDO loop gives about 21 degrees of phase margin at ss, 5 uA to 11 uA and 50 pF, because the
        output pole falls to about 380 kHz.
      - serious
      - The loop is set from the phase-margin row, with the unity-gain frequency near half of the lowest
        output pole (150 kHz to 200 kHz). The binding rows cover 5 uA as well as 100 uA.
-     - Not built yet. The LDO loop bench at 5 uA and 100 uA with 1 pF and 50 pF is on the pending list.
+     - The phase_margin row on the LDO's schematic (``signoff run signoff/ldo.toml``) at 5 uA and 100 uA with
+       1 pF and 50 pF at every corner, 89 to 122 degrees, with unity-gain frequencies of 115 kHz to 269 kHz.
+       The row stays pending until the LDO has a layout.
    * - 3
      - The mean of 40 Monte Carlo samples scatters by about 0.6%, so judging a 1% to 2% systematic error from
        it within a factor of 1.5 is decided by the seed.
@@ -59,8 +62,8 @@ First review
      - minor
      - The sizing takes the load's area and slope from the tables. A run on the first-cut 4/10 um load gives
        74 mV per e-fold at tt and 27 C (640 nA to 1.74 uA), so its slope is larger still.
-     - The sizing's slope test against a simulation of the load at tt (``tests/test_sizing.py``). The
-       threshold_error row waits for the threshold bench and is on the pending list.
+     - The sizing's slope test against a simulation of the load at tt (``tests/test_sizing.py``), and the
+       threshold_error row after extraction with the prediction check beside it (see R1).
    * - 6
      - The kit draws an absolute width and length deviation (4 nm and 2 nm) on every instance, not scaled by
        area. A current-factor fit held to ``factuo`` alone reads 34% (NMOS) and 68% (PMOS) high.
@@ -73,7 +76,8 @@ First review
        amplifier with a PMOS pair can reach, so VOUT would rise toward 1.3 V.
      - minor
      - Bounds on the pair's Vsg, or a second stage that drives the gate. See also case 1 of the second review.
-     - Not built yet (``dapsim:ldo_sizing``). The vout row at ff will cover it.
+     - The LDO's amplifier is a current-mirror OTA, and the vout row holds 0.991 V to 1.001 V on the schematic
+       at every corner and load (see S1).
    * - 8
      - Node A is not logarithmic at 640 nA. Its slope grows from 35 mV to 68 mV per e-fold between 0.1 uA and
        2.2 uA, so a logarithmic model fitted at 10 nA is 34% off across the range.
@@ -87,8 +91,9 @@ First review
      - The cascode of finding 1 holds the outputs at the diode's drain voltage. The pixel is characterised
        from 1 nA to 100 nA.
      - The crossing run at ff, 0.95 V and 85 C in ``doc/crossings.md``, which also showed that the stacked
-       cascode diode itself must stay above 4 UT. The dark-pixel crossing waits for the pixel and stays on the
-       pending list (``dapsim:crossings``).
+       cascode diode itself must stay above 4 UT. The dark_out row holds OUT low with no input at 85 C and
+       0.95 V at every process (2.5 mV at ff). At 3 nA and ff, 0.95 V and 85 C mirror 2 leaves saturation and the
+       gain reads 71.2, a listed miss (``dapsim:crossings``).
 
 Second review
 -------------
@@ -111,10 +116,10 @@ Both cases were raised by reading the plan. We ran the shortest simulation that 
        stops near 0.82 V at 85 C, so the case holds for the plan.
      - serious
      - The LDO amplifier must reach the pass gate at ff, 85 C, 1.3 V and 5 uA as well as at the locked ff
-       corner. A current-mirror OTA, whose output swings to within about 0.1 V of the input rail, is the
-       planned first choice. The LDO is not built yet.
-     - Not built yet. The rule is in the reason of the ``dapsim:ldo_sizing`` row on the pending list, and the
-       LDO configuration will carry the case as a row of its own.
+       corner. The amplifier is a current-mirror OTA, whose output swings to within about 0.1 V of the input
+       rail, and the sizing reads the pass device at that point.
+     - The vout_hot_light and phase_margin_hot_light rows of the LDO configuration, on the schematic: 1.0025 V
+       with the pass gate at 1.006 V, and 87.8 degrees at 50 pF. They stay pending until the LDO has a layout.
    * - S2
      - Nothing in the array makes the VREF that the threshold bench assumes. With VREF fixed at the value
        for a 10 nA threshold at tt and 27 C, the first-cut 4/10 um load moves node A by 30 mV at -40 C and by
@@ -128,7 +133,7 @@ Review of the landed gain chain
 -------------------------------
 
 These cases came from reading the changed plan and the landed sizing, layout and tests against simulations on the
-kit models. Cases R2 and R3 wait for parts that are not built yet and are on the pending list.
+kit models. Case R3 waits for parts that are not built yet and is on the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -158,7 +163,11 @@ kit models. Cases R2 and R3 wait for parts that are not built yet and are on the
      - serious
      - Miller compensation from the pass gate to the output with a nulling resistor, both kit passives, sized
        from the split poles at every load current and rail capacitance.
-     - Not built yet (``dapsim:ldo_sizing``, ``dapsim:ldo_benches``).
+     - The phase_margin row by the Tian loop-gain probe on the schematic (89.0 degrees worst over the locked
+       corners, at ss, 5 uA and 50 pF). ``tests/test_ldo.py`` holds the sizing's predicted unity-gain frequency
+       and phase margin to the probe at tt, 5 uA and 50 pF (168 kHz and 93.0 degrees predicted, 160 kHz and
+       90.5 degrees simulated), and the step-response estimate to the probe within 10 degrees. The crossings
+       with the resistor and capacitor corners are in ``doc/crossings.md``.
    * - R3
      - A pixel at 100 nA draws about 8.4 uA at tt, so a brightly lit 5 x 5 array draws about 210 uA, twice the
        LDO's rated load. The planned pass device reaches that current only with its output near 0.69 V.

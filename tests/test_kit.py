@@ -100,3 +100,42 @@ def test_temperature_past_the_model_range_fails(tmp_path, temp):
     limits = one_corner(tmp_path, temp)
     with pytest.raises(kit.KitError, match=rf"{limits}: corner edge .*-40 C to 125 C .*Process Specification"):
         kit.read_corners(limits)
+
+
+# EXTRA TABLE CORNERS
+def test_table_corners_are_the_limits_and_then_the_extra_ones():
+    corners = kit.table_corners()
+    assert [corner.name for corner in corners] == ["tt", "ss", "ff", "ff_hot"]
+    assert kit.table_corner("ff_hot") == kit.Corner("ff_hot", "ff", 1.3, 85.0)
+    assert kit.table_corner("ss") == kit.corner("ss")
+
+
+def test_extra_corner_is_no_corner_of_the_limits():
+    with pytest.raises(kit.KitError, match="ff_hot"):
+        kit.corner("ff_hot")
+
+
+def test_unknown_table_corner_fails():
+    with pytest.raises(kit.KitError, match="slow_cold"):
+        kit.table_corner("slow_cold")
+
+
+def test_extra_corner_with_a_limits_name_fails():
+    with pytest.raises(kit.KitError, match="extra table corner ss is already a corner"):
+        kit.table_corners(extra=(kit.Corner("ss", "ss", 1.2, 85.0),))
+
+
+@pytest.mark.parametrize("temp", [-40.1, 125.1])
+def test_extra_corner_past_the_model_range_fails(temp):
+    with pytest.raises(kit.KitError, match="extra table corners: corner edge .*-40 C to 125 C"):
+        kit.table_corners(extra=(kit.Corner("edge", "ff", 1.3, temp),))
+
+
+@pytest.mark.parametrize("temp", [-40.0, 125.0])
+def test_extra_corner_at_the_model_range_ends_passes(temp):
+    assert kit.table_corners(extra=(kit.Corner("edge", "ff", 1.3, temp),))[-1].temp == temp
+
+
+def test_extra_corner_of_an_unknown_process_fails():
+    with pytest.raises(kit.KitError, match="process 'sf'"):
+        kit.table_corners(extra=(kit.Corner("skewed", "sf", 1.3, 27.0),))

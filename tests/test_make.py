@@ -123,6 +123,9 @@ def test_second_make_does_nothing(built, goal):
     ("dapsim/tables.py", {"tables"} | AFTER_SIZING),
     ("dapsim/pelgrom.py", {"pelgrom"} | AFTER_SIZING),
     ("dapsim/sizing/pixel.py", AFTER_SIZING),
+    ("dapsim/sizing/ldo.py", {"size", "netlist"}),
+    ("dapsim/ldo_benches.py", {"size", "netlist"}),
+    ("signoff/ldo.limits.toml", {"size", "netlist"}),
     ("dapsim/lookup.py", AFTER_SIZING),
     ("dapsim/cells.py", AFTER_SIZING - {"size"}),
     ("dapsim/detector.py", AFTER_DETECTOR),
@@ -211,7 +214,9 @@ def test_signoff_fails_on_a_failing_configuration(built, tmp_path, failing, stat
 
 def test_signoff_without_configurations_fails(built, tmp_path):
     copy, kit = built
-    (copy / "signoff" / "pixel.toml").unlink()
+    for config in (copy / "signoff").glob("*.toml"):
+        if not config.name.endswith(".limits.toml"):
+            config.unlink()
     done = make(copy, "signoff", kit=kit, path=fake_signoff(tmp_path / "bin"))
     assert done.returncode == 2
     assert "no signoff configuration" in done.stderr

@@ -32,9 +32,9 @@ def edit_meta(change):
 
 # GRID AND CONTENTS
 def test_every_device_and_corner_is_built(built):
-    assert sorted(built) == sorted((device, corner.name) for device in kit.DEVICES for corner in kit.read_corners())
+    assert sorted(built) == sorted((device, corner.name) for device in kit.DEVICES for corner in kit.table_corners())
     for (device, name), table in built.items():
-        corner = kit.corner(name)
+        corner = kit.table_corner(name)
         assert (table.device, table.corner, table.kit_version) == (device, corner, kit.kit_version())
         assert list(table.widths) == [1.0, 2.0, 4.0, 8.0]
         assert table.vgs[0] == 0 and table.vgs[-1] == 1.3 and np.allclose(np.diff(table.vgs), 0.02)
@@ -76,6 +76,22 @@ def test_sweep_uses_the_mismatch_free_section(name):
     assert f"cornerMOSlv.lib mos_{name}\n" in deck
     assert "mismatch" not in deck
     assert f".temp {corner.temp:g}\n" in deck
+
+
+def test_extra_corner_is_swept_at_its_own_process_and_temperature(built):
+    deck = tables.deck("sg13_lv_pmos", kit.table_corner("ff_hot"))
+    assert "cornerMOSlv.lib mos_ff\n" in deck and ".temp 85\n" in deck
+    hot, cold = built[("sg13_lv_pmos", "ff_hot")], built[("sg13_lv_pmos", "ff")]
+    assert (hot.corner.process, hot.corner.temp) == ("ff", 85)
+    # the threshold falls as the temperature rises
+    assert np.all(hot.data["vth"][:, :, 0, -1, 30] < cold.data["vth"][:, :, 0, -1, 30])
+
+
+def test_extra_corner_table_is_refused_for_another_temperature(built, tmp_path, monkeypatch):
+    shutil.copy(built[("sg13_lv_nmos", "ff_hot")].path, tables.table_path("sg13_lv_nmos", "ff_hot", tmp_path))
+    monkeypatch.setattr(kit, "EXTRA_CORNERS", (kit.Corner("ff_hot", "ff", 1.3, 84.0),))
+    with pytest.raises(tables.TableError, match="temp is 85.0, expected 84.0"):
+        tables.load("sg13_lv_nmos", "ff_hot", directory=tmp_path)
 
 
 def test_body_effect_raises_the_threshold(built):

@@ -354,8 +354,17 @@ ROLES = {"p1": "mirror 1, PMOS", "n2": "mirror 2, NMOS", "n2c": "mirror 2 cascod
          "comp_load": "comparator mirror load, NMOS"}
 
 
+def grid_text():
+    widths = ", ".join(f"{value:g}" for value in tables.WIDTHS)
+    return (f"The gm/ID tables hold single fingers of W = {widths} um and {len(tables.LENGTHS)} lengths from "
+            f"{tables.LENGTHS[0]:g} um to {tables.LENGTHS[-1]:g} um, swept over VGS in "
+            f"{(tables.VGS[1] - tables.VGS[0]) * 1e3:.0f} mV steps to {tables.VGS[-1]:g} V and over "
+            f"{len(tables.VDS)} VDS points to {tables.VDS[-1]:g} V, at VSB of "
+            + ", ".join(f"{value:g}" for value in tables.VSB) + " V. The lookup interpolates on log W and log L.")
+
+
 def report_text(sizes, points, models):
-    lines = ["## Sizes", "", "| Unit | Role | W (um) | L (um) |", "|---|---|---|---|"]
+    lines = [grid_text(), "", "## Sizes", "", "| Unit | Role | W (um) | L (um) |", "|---|---|---|---|"]
     lines += [f"| {key} | {role} | {sizes[key]['w']:g} | {sizes[key]['l']:g} |" for key, role in ROLES.items()]
     lines += ["", "## Gain chain", "",
               "The systematic error e is the predicted gain over 64, less one, with every device read at its own "

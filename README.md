@@ -3,13 +3,14 @@
 Dapsim (Detector Array Photoreceiver SIzing Model) sizes analog blocks on IHP SG13G2 from its own gm/ID tables,
 writes their SPICE netlists and testbenches, and draws their layouts with klayout.db. Its first block is the
 current-mode photoreceiver pixel: three cascaded 1:4 current mirrors, an active load and a comparator against
-VREF. Only `sg13_lv_nmos` and `sg13_lv_pmos` are used.
+VREF. The second is the capless LDO that feeds the pixel array's 1.0 V rail, held on its schematic until its
+layout exists. Only `sg13_lv_nmos` and `sg13_lv_pmos` are used.
 
 ## Commands
 
 | Command | What it does |
 |---|---|
-| `make` | Installs the Python packages that are missing, then builds the tables, the Pelgrom fit, the sizes, the detector capacitance, the netlists (`build/netlist/`), the layouts (`build/gds/*.gds`) and the sizing report (`build/doc/sizing.md`). Each step prints the files it writes. |
+| `make` | Installs the Python packages that are missing, then builds the tables, the Pelgrom fit, the pixel's sizes, the detector capacitance, the netlists (`build/netlist/`), the layouts (`build/gds/*.gds`), the sizing report (`build/doc/sizing.md`) and the LDO's sizes, netlists and report (`python3 -m dapsim size-ldo`, `build/sizing/ldo_sizing.md`). Each step prints the files it writes. |
 | `make test` | Runs `make`, the project's layout check (`python3 -m dapsim check`) and its own LU.b and wide-metal rule scripts (`python3 -m dapsim rules`) on every built layout, then the pytest suite, then `signoff run` on every configuration in `signoff/`, whole. |
 
 These are the only two commands a new user needs. Every step is a file target under `build/` with its real inputs

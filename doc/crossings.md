@@ -108,3 +108,23 @@ The gain figures are those of the table above. The gain bench holds the laid-out
 are the ones that dap_pixel places, with other wiring between them. The gain at 3 nA still misses at ff, 0.95 V
 and 85 C.
 
+# LDO at the crossings
+
+The dc and loop benches of dap_ldo were run once outside CI, on the schematic (the LDO has no layout yet), with the
+resistor and capacitor corners against the opposite transistor corner and at ss cold. `signoff/crossings/ldo.toml`
+includes the LDO configuration and adds the three corners. The command was:
+
+```
+signoff sim signoff/crossings/ldo.toml dc loop --corner ff_slow_passives,ss_fast_passives,ss_cold --schematic
+```
+
+| Case | Process | Res, cap | VIN (V) | Temp (C) | vout, 5 uA and 100 uA (V) | Least phase margin (deg) | Result |
+|---|---|---|---|---|---|---|---|
+| ff, slow passives | ff | wcs, wcs | 1.3 | -40 | 1.0006 and 0.9958 | 98.2 (5 uA, 50 pF) | met |
+| ss, fast passives | ss | bcs, bcs | 1.2 | 85 | 1.0006 and 0.9914 | 85.4 (5 uA, 50 pF) | met |
+| ss cold | ss | typical | 1.2 | -40 | 0.9991 and 0.9928 | 94.8 (5 uA, 50 pF) | met |
+
+The vout row holds from 0.9914 V to 1.0006 V over the six points, and the phase_margin row from 85.4 to 126.2
+degrees over the twelve. The hot-light rows, which the crossing configuration runs at all three corners at 1.3 V
+and 85 C, gave vout of 1.0008 V to 1.0025 V and phase margins of 85.4 to 113.3 degrees.
+
