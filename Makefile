@@ -21,7 +21,7 @@ DETECTOR := build/detector/detector.json
 PREDICTION := build/prediction/prediction.json
 REPORT := build/doc/sizing.md
 # The LDO's views come from its own step.
-NETLISTS := $(addprefix build/netlist/,$(filter-out cells/dap_ldo%.spice benches/ldo_%.sp,\
+NETLISTS := $(addprefix build/netlist/,$(filter-out cells/dap_ldo%.spice benches/ldo_%.sp benches/model.sp,\
 	$(wildcard cells/*.spice benches/*.sp)))
 LDO := build/sizing/ldo.json build/sizing/ldo_sizing.md \
 	$(foreach cell,dap_ldo_core dap_ldo_divider dap_ldo,build/netlist/cells/$(cell).spice) \
@@ -30,6 +30,12 @@ GDS := $(foreach cell,dap_mirror_p1 dap_mirror_n2 dap_mirror_p3 dap_load dap_amp
 	dap_comp_load dap_comp dap_vref dap_bias dap_pixel,build/gds/$(cell).gds)
 RULES := build/rules/report.txt
 LAYOUT_CHECK := build/check/report.txt
+SPEC_TABLE := build/signoff/pixel/spec/table.md
+DATASHEET := build/doc/pixel_datasheet.md $(addprefix build/doc/pixel_datasheet/,transfer.png threshold.png)
+VIEWS := build/views/dap_pixel.sym build/views/dap_pixel.lef
+EXTRACTED := $(foreach cell,dap_pixel dap_vref dap_bias,build/extracted/$(cell).spice)
+MODEL := build/model/parameters.json build/netlist/benches/model.sp
+OSDI := build/va/dap_pixel.osdi
 
 # SOURCES OF EACH STEP
 CORE := dapsim/__init__.py dapsim/__main__.py dapsim/kit.py
@@ -37,10 +43,10 @@ SIMULATION := $(CORE) dapsim/spice.py $(NGSPICE)/.spiceinit $(LIMITS)
 CELLS := $(CORE) dapsim/cells.py
 NETLIST := $(CELLS) $(SIMULATION) dapsim/netlist.py dapsim/detector.py dapsim/records.py
 
-.PHONY: all tables detector pelgrom size prediction report netlist ldo views layout test signoff clean
+.PHONY: datasheet-check all tables detector pelgrom size prediction report netlist ldo model views layout test signoff clean
 .DELETE_ON_ERROR:
 
-all: $(NETLISTS) $(GDS) $(REPORT) $(LDO)
+all: $(NETLISTS) $(GDS) $(REPORT) $(LDO) $(VIEWS) $(MODEL) $(OSDI)
 
 # STEPS
 $(PACKAGES): pyproject.toml scripts/install_packages.py
@@ -76,6 +82,30 @@ $(LDO) &: $(TABLES) dapsim/sizing/ldo.py dapsim/ldo.py dapsim/ldo_benches.py dap
 $(GDS) &: build/sizing/sizes.json $(filter-out dapsim/layout/check.py,$(wildcard dapsim/layout/*.py)) $(CELLS) | $(PACKAGES)
 	$(PYTHON) -m dapsim layout
 
+$(VIEWS) &: build/gds/dap_pixel.gds build/netlist/cells/dap_pixel.spice $(wildcard dapsim/views/*.py) $(CORE) \
+		| $(PACKAGES)
+	$(PYTHON) -m dapsim views
+
+# make does not run signoff, so the datasheet waits for a pixel signoff run.
+$(SPEC_TABLE):
+	@echo "$@ is missing; run signoff run signoff/pixel.toml first" >&2; exit 1
+
+$(DATASHEET) &: $(SPEC_TABLE) build/sizing/sizes.json $(DETECTOR) $(NETLISTS) dapsim/datasheet.py $(NETLIST) \
+		| $(PACKAGES)
+	$(PYTHON) -m dapsim datasheet
+
+# The model is fitted to signoff's own extraction, because that is the netlist its benches simulate.
+$(EXTRACTED) &: $(GDS) $(wildcard cells/*.spice) signoff/pixel.toml
+	signoff extract signoff/pixel.toml $(basename $(notdir $(EXTRACTED)))
+
+$(MODEL) &: $(EXTRACTED) build/sizing/sizes.json $(DETECTOR) $(NETLISTS) dapsim/model.py $(NETLIST) $(MOS_MODELS) \
+		| $(PACKAGES)
+	$(PYTHON) -m dapsim model
+
+$(OSDI): views/dap_pixel.va
+	mkdir -p $(@D)
+	openvaf -o $@ $<
+
 $(RULES): $(GDS) dapsim/rules.py $(CORE) | $(PACKAGES)
 	$(PYTHON) -m dapsim rules --report $@ $(GDS)
 
@@ -92,19 +122,32 @@ report: $(REPORT)
 netlist: $(NETLISTS)
 layout: $(GDS)
 ldo: $(LDO)
+model: $(MODEL) $(OSDI)
 
-views: $(NETLISTS) $(REPORT) $(LDO)
+views: $(NETLISTS) $(REPORT) $(LDO) $(VIEWS) $(MODEL)
 	$(PYTHON) -m dapsim netlist --commit
 	$(PYTHON) -m dapsim report --commit
 	$(PYTHON) -m dapsim size-ldo --commit
+	$(PYTHON) -m dapsim datasheet --commit
+	$(PYTHON) -m dapsim views --commit
+	$(PYTHON) -m dapsim model --commit
 
 # CHECKS
+# The datasheet quotes the pixel's signoff table, and every signoff run empties that folder first, so signoff's
+# own rebuilt check cannot hold the datasheet. It is rebuilt after the run and compared here instead.
 test: all $(RULES) $(LAYOUT_CHECK)
 	$(PYTHON) -m pytest -q
 	$(MAKE) --no-print-directory signoff
+	$(MAKE) --no-print-directory datasheet-check
 
-signoff: all
+datasheet-check: $(DATASHEET)
+	@for built in $(DATASHEET); do committed=doc/$${built#build/doc/}; \
+		cmp -s $$built $$committed || { echo "$$committed differs from $$built; run make views" >&2; exit 1; }; \
+	done; echo "datasheet: doc/pixel_datasheet.md and its plots equal the rebuilt ones"
+
+signoff:
 	@test -n "$(CONFIGS)" || { echo "no signoff configuration in signoff/" >&2; exit 1; }
+	@$(MAKE) --no-print-directory all
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 
 clean:

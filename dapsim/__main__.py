@@ -16,6 +16,9 @@ STEPS = {
     "check": "dapsim.layout.check",
     "rules": "dapsim.rules",
     "deck": "dapsim.deck",
+    "model": "dapsim.model",
+    "datasheet": "dapsim.datasheet",
+    "views": "dapsim.views",
 }
 
 

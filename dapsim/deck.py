@@ -51,12 +51,27 @@ def read_inputs(bench, netlist_dir):
     lines = [line.strip().lower() for line in text.splitlines() if line.strip()]
     if len(lines) < 2 or lines[-1] != ".end":
         raise DeckError(f"{shown(path)} does not end in .end; run 'python3 -m dapsim netlist' again")
-    subckts = "".join(cell.read_text() for cell in cell_files)
-    defined, used = subcircuit_names(subckts + text)
-    missing = sorted(used - defined - set(kit.DEVICES))
+    # Only the cells that the bench reaches go in, because other blocks' cells may use kit passives whose models
+    # the deck does not load.
+    texts = {}
+    for cell in cell_files:
+        defined, _ = subcircuit_names(cell.read_text())
+        texts.update({name: cell.read_text() for name in defined})
+    _, wanted = subcircuit_names(text)
+    chosen, missing = {}, set()
+    while wanted:
+        name = wanted.pop()
+        if name in chosen or name in kit.DEVICES:
+            continue
+        if name not in texts:
+            missing.add(name)
+            continue
+        chosen[name] = texts[name]
+        wanted |= subcircuit_names(texts[name])[1]
     if missing:
-        raise DeckError(f"bench {bench} uses {', '.join(missing)}, which no cell in {shown(cells_dir)} defines; "
-                        "run 'python3 -m dapsim netlist' again")
+        raise DeckError(f"bench {bench} uses {', '.join(sorted(missing))}, which no cell in {shown(cells_dir)} "
+                        "defines; run 'python3 -m dapsim netlist' again")
+    subckts = "".join(dict.fromkeys(chosen.values()))
     return text, subckts
 
 

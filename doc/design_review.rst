@@ -83,7 +83,8 @@ First review
        2.2 uA, so a logarithmic model fitted at 10 nA is 34% off across the range.
      - minor
      - The Verilog-A load uses an EKV form and is held at 3 nA, 10 nA and 30 nA.
-     - Not built yet. The model rows are on the pending list.
+     - The model_gain and model_threshold rows at tt (``benches/model.sp``, the Verilog-A model beside the
+       extracted pixel), with worst errors of 1.66% and 1.64% against 10% in ``signoff run signoff/pixel.toml``.
    * - 9
      - At 1 nA of input the diode unit of mirror 2 sits at 74 mV, under 4 UT, and an uncascoded output set a
        floor of up to 179 nA at node A at ff and 85 C.
@@ -133,7 +134,7 @@ Review of the landed gain chain
 -------------------------------
 
 These cases came from reading the changed plan and the landed sizing, layout and tests against simulations on the
-kit models. Case R3 waits for parts that are not built yet and is on the pending list.
+kit models.
 
 .. list-table::
    :header-rows: 1
@@ -172,9 +173,10 @@ kit models. Case R3 waits for parts that are not built yet and is on the pending
      - A pixel at 100 nA draws about 8.4 uA at tt, so a brightly lit 5 x 5 array draws about 210 uA, twice the
        LDO's rated load. The planned pass device reaches that current only with its output near 0.69 V.
      - serious
-     - The array datasheet states an input range of 40 nA or less per pixel under uniform light. The page-read
-       bench stays at 20 nA.
-     - Not built yet (``dapsim:datasheet``, ``dapsim:array``).
+     - The datasheet states the array's input range under uniform light. The page-read bench stays at 20 nA.
+     - ``doc/pixel_datasheet.md``: supply runs of the pixel schematic at 10, 20 and 40 nA at tt, ss and ff,
+       fitted by a line, keep 25 pixels within the LDO's 100 uA up to 44 nA per pixel (44.1 nA at ff, the least).
+       The array itself is not built yet (``dapsim:array``).
    * - R4
      - The gain leaves its window at the ends of the input range. At ss and 100 nA mirror 2's outputs keep
        0.10 V and the gain is 53.6. At 1 nA the stacked cascode diode sits at 2.7 UT and the gain rises to

@@ -79,9 +79,10 @@ def test_every_figure_is_printed(design):
 
 
 def test_configuration_runs_every_bench():
+    # The model bench is written by dapsim.model, because it holds the fitted parameters.
     entries = tomllib.loads(CONFIG.read_text())["bench"]
     assert {entry["name"]: entry["deck"] for entry in entries} == {
-        name: f"benches/{name}.sp" for name in netlist.BENCHES}
+        **{name: f"benches/{name}.sp" for name in netlist.BENCHES}, "model": "benches/model.sp"}
 
 
 # SIMULATION

@@ -109,6 +109,14 @@ def test_missing_cells_are_refused(folders, capsys):
     refused(["gain", "--corner", "tt"], capsys, "holds no cell", "python3 -m dapsim netlist")
 
 
+def test_cells_that_the_bench_does_not_reach_stay_out(folders):
+    (folders[0] / "cells" / "dap_other.spice").write_text(
+        "* another block\n.subckt dap_other A B\nXc A B cap_cmim w=10u l=10u\n.ends dap_other\n")
+    text = deck.write("gain", "tt").read_text()
+    assert "dap_other" not in text and "cap_cmim" not in text
+    assert ".subckt dap_amp" in text and ".subckt dap_mirror_n2" in text and ".subckt dap_comp" not in text
+
+
 def test_missing_cell_is_refused(folders, capsys):
     (folders[0] / "cells" / "dap_load.spice").unlink()
     refused(["gain", "--corner", "tt"], capsys, "uses dap_load", "python3 -m dapsim netlist")

@@ -14,7 +14,7 @@ import dapsim
 ROOT = Path(__file__).resolve().parent.parent
 KIT_FILES = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
 OUTPUT_DIRECTORIES = ("tables", "pelgrom", "sizing", "detector", "prediction", "doc", "netlist/cells",
-                      "netlist/benches", "gds")
+                      "netlist/benches", "gds", "views", "extracted", "model", "va")
 
 
 # PACKAGE UNDER TEST
@@ -42,10 +42,15 @@ def test_bare_pytest_in_a_copy_tests_the_copy(tmp_path):
 # MAKE GRAPH
 OUTPUT_STEPS = {"build/.packages": "packages", "build/tables/": "tables", "build/pelgrom/": "pelgrom",
                 "build/sizing/": "size", "build/detector/": "detector", "build/prediction/": "prediction",
-                "build/doc/": "report", "build/netlist/": "netlist", "build/gds/": "layout"}
+                "build/doc/": "report", "build/netlist/": "netlist", "build/gds/": "layout",
+                "build/views/": "views", "build/extracted/": "extract", "build/model/": "model",
+                "build/netlist/benches/model.sp": "model", "build/va/": "osdi"}
 STEPS = set(OUTPUT_STEPS.values()) - {"packages"}
-AFTER_SIZING = {"size", "detector", "prediction", "report", "netlist", "layout"}
-AFTER_DETECTOR = {"detector", "prediction", "report", "netlist"}
+AFTER_LAYOUT = {"layout", "views", "extract", "model"}
+AFTER_SIZING = {"size", "detector", "prediction", "report", "netlist"} | AFTER_LAYOUT
+AFTER_DETECTOR = {"detector", "prediction", "report", "netlist", "views", "model"}
+# The model is compiled from its committed Verilog-A source alone.
+BUT_OSDI = STEPS - {"osdi"}
 
 
 def make(folder, *arguments, kit=None, path=None):
@@ -74,7 +79,9 @@ def remade(folder, kit):
     found = set()
     for line in done.stdout.splitlines():
         touched = line.removeprefix("touch ")
-        found |= {step for prefix, step in OUTPUT_STEPS.items() if touched.startswith(prefix)}
+        prefixes = [prefix for prefix in OUTPUT_STEPS if touched.startswith(prefix)]
+        if prefixes:
+            found.add(OUTPUT_STEPS[max(prefixes, key=len)])
     return found
 
 
@@ -117,9 +124,9 @@ def test_second_make_does_nothing(built, goal):
 
 
 @pytest.mark.parametrize("changed, expected", [
-    ("signoff/pixel.limits.toml", STEPS),
-    ("dapsim/kit.py", STEPS),
-    ("dapsim/spice.py", STEPS),
+    ("signoff/pixel.limits.toml", BUT_OSDI),
+    ("dapsim/kit.py", BUT_OSDI),
+    ("dapsim/spice.py", BUT_OSDI),
     ("dapsim/tables.py", {"tables"} | AFTER_SIZING),
     ("dapsim/pelgrom.py", {"pelgrom"} | AFTER_SIZING),
     ("dapsim/sizing/pixel.py", AFTER_SIZING),
@@ -132,7 +139,10 @@ def test_second_make_does_nothing(built, goal):
     ("dapsim/netlist.py", AFTER_DETECTOR - {"detector"}),
     ("dapsim/prediction.py", {"prediction", "report"}),
     ("dapsim/report.py", {"report"}),
-    ("dapsim/layout/router.py", {"layout"}),
+    ("dapsim/layout/router.py", AFTER_LAYOUT),
+    ("dapsim/model.py", {"model"}),
+    ("views/dap_pixel.va", {"osdi"}),
+    ("dapsim/views/lef.py", {"views"}),
     ("build/tables/sg13_lv_pmos_ff.npz", AFTER_SIZING),
     ("build/sizing/sizes.json", AFTER_SIZING - {"size"}),
     ("pyproject.toml", {"packages"}),
@@ -149,7 +159,7 @@ def test_change_rebuilds_what_depends_on_it(built, changed, expected):
     ("models/cornerMOSlv.lib", {"tables", "pelgrom"} | AFTER_SIZING),
     ("models/sg13g2_moslv_mismatch.lib", {"tables", "pelgrom"} | AFTER_SIZING),
     ("models/cornerDIO.lib", AFTER_DETECTOR),
-    (".spiceinit", STEPS),
+    (".spiceinit", BUT_OSDI),
 ])
 def test_kit_change_rebuilds_what_depends_on_it(built, changed, expected):
     copy, kit = built

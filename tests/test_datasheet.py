@@ -1,0 +1,190 @@
+import json
+
+import pytest
+
+from dapsim import __main__ as command
+from dapsim import cells, datasheet, detector, kit, netlist, spice
+
+NODE_A_TOLERANCE = 0.01      # relative, plotted node A against a direct deck run
+PORTS = ("VDD", "VSS", "PD", "VREF", "VBP", "OUT")
+
+
+def table_lines(**changed):
+    """A spec table in signoff's form holding every row of the pixel configuration."""
+    figures = {"gain": (64.9, 65.6), "gain_3n": (65.1, 65.7), "gain_30n": (64.5, 65.4), "width": (99.5, 99.5),
+               "height": (95, 95)}
+    lines = ["| " + " | ".join(datasheet.TABLE_HEADER) + " |", "|---|---|---|---|---|---|---|---|"]
+    for about, name in datasheet.spec_rows().items():
+        least, greatest = changed.get(name, figures.get(name, (1, 2)))
+        lines.append(f"| {about} | at most 3 | {greatest} | A/A | ff | {least} | {greatest} | met |")
+    return lines
+
+
+def write_table(path, lines):
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+# SPEC TABLE
+def test_spec_table_is_read_by_row_name(tmp_path):
+    rows, lines = datasheet.read_spec_table(write_table(tmp_path / "table.md", table_lines()))
+    assert set(rows) == set(datasheet.spec_rows().values())
+    assert rows["gain_3n"]["Least"] == "65.1" and rows["width"]["Worst"] == "99.5"
+    assert len(lines) == len(rows) + 2
+
+
+def test_missing_spec_table_names_the_run(tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match="signoff run signoff/pixel.toml"):
+        datasheet.read_spec_table(tmp_path / "table.md")
+
+
+def test_step_fails_without_the_spec_table(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(datasheet, "SPEC_TABLE", tmp_path / "table.md")
+    monkeypatch.setattr(datasheet, "OUTPUT", tmp_path / "doc" / "pixel_datasheet.md")
+    assert command.main(["datasheet"]) == 1
+    error = capsys.readouterr().err
+    assert "table.md does not exist" in error and "signoff run signoff/pixel.toml" in error
+    assert not (tmp_path / "doc").exists()
+
+
+def garbled(kind):
+    lines = table_lines()
+    if kind == "empty":
+        return []
+    if kind == "header":
+        return [lines[0].replace("Worst", "Best")] + lines[1:]
+    if kind == "short_row":
+        return lines[:3] + [lines[3].rsplit("|", 2)[0] + "|"] + lines[4:]
+    if kind == "unknown_row":
+        return lines + ["| Speed of light | at most 1 | 2 | m/s | tt | 1 | 2 | met |"]
+    if kind == "dropped_row":
+        return [line for line in lines if "30 nA input" not in line]
+    if kind == "not_a_number":
+        return table_lines(gain_3n=("n/a", 65.7))
+    raise ValueError(kind)
+
+
+@pytest.mark.parametrize("kind", ["empty", "header", "short_row", "unknown_row", "dropped_row", "not_a_number"])
+def test_garbled_spec_table_is_refused(tmp_path, kind):
+    path = write_table(tmp_path / "table.md", garbled(kind))
+    with pytest.raises(datasheet.DatasheetError, match="signoff run signoff/pixel.toml"):
+        datasheet.read_spec_table(path)
+
+
+# INPUT RANGE
+def ends(low=65.0, high=64.0):
+    return {name: {"ends": {"1n": {"gain": low}, "100n": {"gain": high}}} for name in datasheet.CORNER_NAMES}
+
+
+def rows_of(**changed):
+    rows = {"gain_3n": (65.1, 65.7), "gain": (64.9, 65.6), "gain_30n": (64.5, 65.4)}
+    rows.update(changed)
+    return {name: {"Least": str(least), "Greatest": str(greatest)} for name, (least, greatest) in rows.items()}
+
+
+def test_whole_range_inside_the_window():
+    _, span = datasheet.gain_range(ends(), rows_of())
+    assert span == (1e-9, 100e-9)
+
+
+def test_gain_on_the_limits_is_inside():
+    _, span = datasheet.gain_range(ends(69.12, 58.88), rows_of())
+    assert span == (1e-9, 100e-9)
+
+
+@pytest.mark.parametrize("gains, span", [
+    ({"gain_3n": (65.1, 69.13)}, (10e-9, 100e-9)),
+    ({"gain_3n": (69.13, 65.1)}, (10e-9, 100e-9)),
+    ({"gain_30n": (58.87, 65.4)}, (1e-9, 10e-9)),
+    ({"gain_30n": (65.4, 58.87)}, (1e-9, 10e-9)),
+])
+def test_gain_just_past_the_window_narrows_the_range(gains, span):
+    assert datasheet.gain_range(ends(), rows_of(**gains))[1] == span
+
+
+def test_end_just_past_the_window_narrows_the_range():
+    assert datasheet.gain_range(ends(low=69.13), rows_of())[1] == (3e-9, 100e-9)
+    assert datasheet.gain_range(ends(high=58.87), rows_of())[1] == (1e-9, 30e-9)
+
+
+def test_gain_outside_at_10na_gives_no_range():
+    assert datasheet.gain_range(ends(), rows_of(gain=(58.87, 65.0)))[1] is None
+
+
+# ARRAY LIMIT
+def test_array_limit_from_the_supply_line():
+    assert datasheet.array_limit(0.3e-6, 85) == pytest.approx(43.53e-9, rel=1e-3)
+
+
+def test_array_limit_refuses_a_line_that_never_meets_the_rating():
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.array_limit(4.1e-6, 85)
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.array_limit(0.3e-6, -1)
+
+
+# SIMULATED DATASHEET
+@pytest.fixture(scope="module")
+def runs(tmp_path_factory):
+    return datasheet.simulate(tmp_path_factory.mktemp("runs"))
+
+
+def direct_node_a(tmp_path, corner_name="tt"):
+    """Node A at 10 nA from an operating point of the committed supply bench and cells."""
+    bench = (kit.ROOT / "benches" / "supply.sp").read_text()
+    bench = bench.replace("print idd_ua", "let node_a = v(xpix.A)\nprint node_a")
+    subckts = "".join(path.read_text() for path in sorted((kit.ROOT / "cells").glob("dap_*.spice"))
+                      if not path.stem.startswith("dap_ldo"))
+    deck = netlist.flat_deck(bench, kit.corner(corner_name), subckts)
+    return spice.run_one(spice.Job("node_a", deck, ("node_a",)), tmp_path)["node_a"]
+
+
+@pytest.mark.slow
+def test_plotted_node_a_at_10na_agrees_with_a_deck_run(runs, tmp_path):
+    curve = runs["transfer"]["tt"]
+    plotted = datasheet.value_at(curve, "node_a", 10e-9)
+    assert 10e-9 in [pytest.approx(current, rel=1e-9) for current in curve["current"]]
+    assert plotted == pytest.approx(direct_node_a(tmp_path), rel=NODE_A_TOLERANCE)
+
+
+@pytest.mark.slow
+def test_text_holds_every_port_and_spec_row(runs, tmp_path):
+    rows, lines = datasheet.read_spec_table(write_table(tmp_path / "table.md", table_lines()))
+    detector_result = detector.read(None, cells.load_sizes())
+    points = json.loads(datasheet.POINTS.read_text())["points"]
+    body = datasheet.text(rows, lines, detector_result, points, runs)
+    assert body.splitlines()[0].startswith("<!-- generated by dapsim.datasheet")
+    for port in PORTS:
+        assert f"\n| {port} | " in body
+    for line in lines[2:]:
+        assert f"\n{line}\n" in body
+    assert "from 1 nA to 100 nA" in body and "ff, 0.95 V and 85 C" in body
+    for name in ("transfer", "threshold"):
+        assert f"({datasheet.PLOTS}/{name}.png)" in body and f"{datasheet.RUN_PREFIX}_{name}_tt" in body
+
+
+@pytest.mark.slow
+def test_plots_are_equal_bytes_on_a_second_run(runs, tmp_path):
+    first = datasheet.plot(runs, tmp_path / "first")
+    second = datasheet.plot(runs, tmp_path / "second")
+    assert [path.name for path in first] == ["transfer.png", "threshold.png"]
+    for one, other in zip(first, second):
+        assert one.read_bytes() == other.read_bytes()
+
+
+@pytest.mark.slow
+def test_threshold_follows_iref(runs):
+    for point in runs["threshold"]:
+        assert point["threshold"] == pytest.approx(point["iref"] / 256, rel=0.05)
+    assert [point["iref"] for point in runs["threshold"]] == sorted(datasheet.IREF_VALUES)
+
+
+def test_garbled_sweep_is_refused(tmp_path):
+    (tmp_path / "sweep.txt").write_text("i(idet) v(xpix.a) v(out)\n1e-9 0.2 0.0\n")
+    with pytest.raises(datasheet.DatasheetError, match="not the whole sweep"):
+        datasheet.read_sweep(tmp_path)
+    (tmp_path / "sweep.txt").write_text("i(idet) v(xpix.a) v(out)\n1e-9 nope 0.0\n")
+    with pytest.raises(datasheet.DatasheetError, match="garbled"):
+        datasheet.read_sweep(tmp_path)
+    with pytest.raises(datasheet.DatasheetError, match="was not written"):
+        datasheet.read_sweep(tmp_path / "missing")

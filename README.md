@@ -18,8 +18,11 @@ These are the only two commands a new user needs. Every step is a file target un
 does nothing and `make -q all` exits 0. A change to a limits file or to a module rebuilds only what depends on it.
 The step names (`make tables`, `size`, `netlist`, `layout`, `report`) remain as aliases.
 
-`make views` copies the freshly built netlists and benches over the committed ones in `cells/` and `benches/`.
-CI holds the committed copies to the rebuilt ones.
+`make views` copies the freshly built netlists, benches, reports and views over the committed ones in `cells/`,
+`benches/`, `doc/` and `views/` (the xschem symbol, the LEF abstract and the Verilog-A model's fitted bench).
+The pixel datasheet (`python3 -m dapsim datasheet`, `doc/pixel_datasheet.md`) quotes the pixel's signoff table,
+so it needs a `signoff run signoff/pixel.toml` first. CI holds the committed copies to the rebuilt ones, and
+`make test` rebuilds the datasheet after the signoff run and compares it.
 
 ## Benches by hand
 
