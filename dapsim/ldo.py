@@ -4,6 +4,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import kit
+from .cells import Instance
 
 CELL = "dap_ldo"
 PORTS = ("VIN", "VOUT", "VREF", "IBIAS", "VSS")
@@ -135,13 +136,6 @@ class Capacitor:
 
     def line(self):
         return f"X{self.name} {self.plus} {self.minus} cap_cmim w={self.w:g}u l={self.l:g}u m=1"
-
-
-@dataclass(frozen=True)
-class Instance:
-    name: str
-    cell: str
-    nets: tuple
 
 
 @dataclass
