@@ -1,3 +1,4 @@
+import functools
 import os
 import signal
 import subprocess
@@ -111,6 +112,13 @@ def alive(pid, started):
     return fields is not None and fields[19] == started and fields[0] not in "ZX"
 
 
+def start_step(cores):
+    # A background job of a non-interactive shell inherits SIGINT as ignored, and Python keeps it so. The step
+    # is started the way a terminal starts it, with the default disposition that Ctrl-C relies on.
+    signal.signal(signal.SIGINT, signal.SIG_DFL)
+    os.sched_setaffinity(0, cores)
+
+
 @pytest.mark.parametrize("signum", [signal.SIGTERM, signal.SIGINT], ids=["SIGTERM", "SIGINT"])
 def test_interrupted_step_leaves_no_process(tmp_path, signum):
     directory = tmp_path / "tables"
@@ -118,7 +126,7 @@ def test_interrupted_step_leaves_no_process(tmp_path, signum):
     cores = sorted(os.sched_getaffinity(0))[:2]
     step = subprocess.Popen([sys.executable, "-m", "dapsim", "tables", "--directory", str(directory)],
                             cwd=kit.ROOT, env=environment, stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL,
-                            preexec_fn=lambda: os.sched_setaffinity(0, cores))
+                            preexec_fn=functools.partial(start_step, cores))
     recorded = {}
     try:
         # wait for every worker's ngspice
@@ -155,3 +163,14 @@ def test_interrupted_step_leaves_no_process(tmp_path, signum):
             if alive(pid, started):
                 os.kill(pid, signal.SIGKILL)
     assert [path.name for path in directory.glob("*") if path.suffix != ".partial"] == []
+
+
+def test_interrupt_test_passes_with_sigint_ignored(tmp_path):
+    """The SIGINT case, run by a pytest that is a background job of a non-interactive shell, as CI may start it."""
+    case = "tests/test_spice.py::test_interrupted_step_leaves_no_process[SIGINT]"
+    command = f"{sys.executable} -m pytest -q -p no:cacheprovider {case} & wait $!"
+    done = subprocess.run(["sh", "-c", command], cwd=kit.ROOT, capture_output=True, text=True,
+                          env=dict(os.environ, DAPSIM_RUNS=str(tmp_path / "runs")),
+                          preexec_fn=lambda: signal.signal(signal.SIGINT, signal.SIG_IGN))
+    assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
+    assert "1 passed" in done.stdout
