@@ -7,7 +7,7 @@ import numpy as np
 from scipy.optimize import least_squares
 
 from . import cells as cell_defs
-from . import detector, kit, netlist, spice
+from . import detector, extracted, kit, netlist, spice
 
 EXTRACTED_DIR = kit.ROOT / "build" / "extracted"
 EXTRACTED = ("dap_pixel", "dap_vref", "dap_bias")
@@ -24,6 +24,9 @@ LIMIT = 0.10                   # relative, the model rows
 IREF_PER_CURRENT = 256
 SWEEP_SPAN = (0.4, 2.5, 1e-3)  # start and stop as multiples of I, and the step as a fraction of I
 OUTPUT_RESISTANCE = 1e5        # ohm
+# The fit is written to five digits. Its input is canonical, so two runs differ only by rounding in the last
+# bits, far below what could flip the fifth digit.
+DIGITS = 5
 
 
 class ModelError(Exception):
@@ -109,10 +112,13 @@ def read_extracted(folder=EXTRACTED_DIR):
         path = Path(folder) / f"{cell}.spice"
         if not path.is_file():
             raise ModelError(f"{path} is missing; run 'signoff extract signoff/pixel.toml {' '.join(EXTRACTED)}'")
-        text = path.read_text()
-        if f".subckt {cell} " not in text or ".ends" not in text:
+        try:
+            circuit = extracted.canonical(path.read_text())
+        except extracted.ExtractedError as error:
+            raise ModelError(f"{path} holds no whole subcircuit {cell}: {error}") from None
+        if not circuit.startswith(f".subckt {cell} "):
             raise ModelError(f"{path} holds no whole subcircuit {cell}")
-        texts.append(text)
+        texts.append(circuit)
     return "".join(texts)
 
 
@@ -191,6 +197,7 @@ def fit(results, runs):
         raise ModelError("OUT does not rise through a quarter, a half and three quarters of VDD in order")
     parameters = {"gain": gain, **poles, "vt0": ekv["vt0"], "n": ekv["n"], "is": ekv["is"], **diode,
                   "vos": float(np.mean(offsets)), "vs": float(np.mean(slopes)), "rout": OUTPUT_RESISTANCE}
+    parameters = {name: float(f"{value:.{DIGITS}g}") for name, value in parameters.items()}
     summary = {"corner": CORNER, "ekv_residual_mv": ekv["ekv_residual_mv"],
                "gain_spread": [float(gains.min()), float(gains.max())],
                "offsets_mv": [offset * 1e3 for offset in offsets],
@@ -200,14 +207,14 @@ def fit(results, runs):
 
 # MODEL BENCH
 def model_line(parameters):
-    values = " ".join(f"{name}={value:.6g}" for name, value in parameters.items())
+    values = " ".join(f"{name}={value:.{DIGITS}g}" for name, value in parameters.items())
     return f".model dap_pixel_fit {MODULE} {values}"
 
 
 def ekv_let(name, node, parameters):
     scale = 2 * parameters["n"] * THERMAL_VOLTAGE
-    return [f"let {name}_root = ln(1 + exp((v({node}) - {parameters['vt0']:.6g}) / {scale:.6g}))",
-            f"let {name} = {parameters['is']:.6g} * {name}_root * {name}_root"]
+    return [f"let {name}_root = ln(1 + exp((v({node}) - {parameters['vt0']:.{DIGITS}g}) / {scale:.{DIGITS}g}))",
+            f"let {name} = {parameters['is']:.{DIGITS}g} * {name}_root * {name}_root"]
 
 
 def worst_let(name, parts):

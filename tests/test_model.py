@@ -1,4 +1,6 @@
 import math
+import random
+import re
 
 import numpy as np
 import pytest
@@ -74,6 +76,53 @@ def test_truncated_extracted_netlist_fails(tmp_path):
         (tmp_path / f"{cell}.spice").write_text(f".subckt {cell} A B\nX0 A B\n")
     with pytest.raises(model.ModelError, match="no whole subcircuit"):
         model.read_extracted(tmp_path)
+
+
+def renamed_extraction(source, folder, seed):
+    """Copies of the extracted netlists as another extraction run may write them: every piece of an rc net
+    renamed, each coupling capacitor hung on a piece of its net drawn at random, and the lines shuffled."""
+    generator = random.Random(seed)
+    folder.mkdir()
+    for cell in model.EXTRACTED:
+        lines = (source / f"{cell}.spice").read_text().splitlines()
+        pieces = sorted({word for line in lines for word in line.split() if "__" in word})
+        names = {piece: f"{piece.split('__')[0]}__n{generator.randrange(10 ** 6)}x{index}"
+                 for index, piece in enumerate(pieces)}
+        siblings = {}
+        for piece in pieces:
+            siblings.setdefault(piece.split("__")[0], []).append(piece)
+        body = []
+        for line in lines:
+            if not re.match(r"[XRC]", line):
+                continue
+            words = line.split()
+            if words[0].startswith("C"):
+                words[1:3] = [generator.choice(siblings[word.split("__")[0]]) if "__" in word else word
+                              for word in words[1:3]]
+            body.append(" ".join(names.get(word, word) for word in words))
+        generator.shuffle(body)
+        head = [line for line in lines if not re.match(r"[XRC]", line) and not line.startswith(".ends")]
+        (folder / f"{cell}.spice").write_text("\n".join(head + body + [f".ends {cell}"]) + "\n")
+    return folder
+
+
+def test_fit_does_not_depend_on_the_numbering_of_the_extraction(tmp_path):
+    cdet = netlist.detector_cap(cells.load_sizes())
+    load = model.LOAD_CELL.read_text()
+    written, measured = [], []
+    for name, folder in (("first", model.EXTRACTED_DIR),
+                         ("second", renamed_extraction(model.EXTRACTED_DIR, tmp_path / "renamed", 15))):
+        runs = tmp_path / f"runs_{name}"
+        results = spice.run(model.fit_jobs(model.read_extracted(folder), load, cdet), root=runs, processes=2)
+        parameters, _ = model.fit(results, runs)
+        written.append(model.write_bench(parameters, cdet, tmp_path / name).read_bytes())
+        # The sweeps themselves must agree to the last digit, well beneath the written precision.
+        measured.append((results, [(runs / table).read_bytes() for table in ("model_pixel/pixel.txt",
+                                                                            "model_ac/ac.txt")]))
+    original = (model.EXTRACTED_DIR / "dap_pixel.spice").read_text()
+    assert (tmp_path / "renamed" / "dap_pixel.spice").read_text() != original
+    assert measured[0] == measured[1]
+    assert written[0] == written[1]
 
 
 def test_missing_sweep_table_fails(tmp_path):
