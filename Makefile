@@ -91,6 +91,7 @@ $(SPEC_TABLE):
 	@echo "$@ is missing; run signoff run signoff/pixel.toml first" >&2; exit 1
 
 $(DATASHEET) &: $(SPEC_TABLE) build/sizing/sizes.json $(DETECTOR) $(NETLISTS) dapsim/datasheet.py $(NETLIST) \
+		doc/crossings.csv dapsim/crossings.py \
 		| $(PACKAGES)
 	$(PYTHON) -m dapsim datasheet
 

@@ -19,6 +19,7 @@ STEPS = {
     "model": "dapsim.model",
     "datasheet": "dapsim.datasheet",
     "views": "dapsim.views",
+    "crossings": "dapsim.crossings",
 }
 
 

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy
 
 from . import cells as cell_defs
-from . import deck, detector, kit, netlist, spice
+from . import crossings, deck, detector, kit, netlist, spice
 from .deck import shown
 
 CONFIG = kit.ROOT / "signoff" / "pixel.toml"
@@ -255,7 +255,26 @@ def gain_range(points, rows):
     return table, (currents[first], currents[last])
 
 
-def text(rows, lines, detector_result, points, runs):
+def crossing_text(crossing_record):
+    record, commit = crossing_record
+    cases = [case for block, case in record if block == "pixel"]
+    if not cases:
+        raise DatasheetError("doc/crossings.csv holds no crossing of the pixel; run 'python3 -m dapsim crossings'")
+    missed = []
+    for block, case, row, least, greatest, unit in crossings.misses(record):
+        if block == "pixel":
+            heading = crossings.HEADINGS.get(row, row)
+            unit = "" if unit in ("", "A/A") else f" {unit}"
+            missed.append(f"the {heading[0].lower()}{heading[1:]} is {crossings.cell(least, greatest)}{unit} ({case})")
+    if not missed:
+        return (f"The pixel meets every row at the crossings ({', '.join(cases)}) in the extracted runs of "
+                f"doc/crossings.csv (commit {commit}).")
+    return (f"Outside the locked corners, {'; '.join(missed)}, in the extracted runs of doc/crossings.csv "
+            f"(commit {commit}). doc/crossings.md describes each case, and signoff/pending lists it under "
+            "dapsim:crossings.")
+
+
+def text(rows, lines, detector_result, points, runs, crossing_record):
     corners = detector_result["corners"]
     transfer = runs["transfer"]
     supply = runs["supply"]
@@ -335,9 +354,7 @@ def text(rows, lines, detector_result, points, runs):
         "the locked corners, and the 1 nA and 100 nA figures are the sizing's prediction at the ends of the range.",
         "",
         "\n".join(gain_lines), "",
-        "Outside the locked corners, the gain at 3 nA misses at ff, 0.95 V and 85 C (71.21 on the extracted gain "
-        "bench), because mirror 2's diode leaves saturation there. The case is described in doc/crossings.md and "
-        "listed under dapsim:crossings in signoff/pending.", "",
+        crossing_text(crossing_record), "",
         "## Array input range under uniform light", "",
         f"A lit pixel draws a fixed share from VDD plus about 85 times its input current, because the input "
         f"branch and the outputs of mirrors 1, 2 and 3 carry 1, 4, 16 and 64 times the input. The supply current was simulated on the "
@@ -370,7 +387,7 @@ def build(output=None, table=None, runs_root=None):
     output = Path(output)
     output.parent.mkdir(parents=True, exist_ok=True)
     plots = plot(runs, output.parent / PLOTS)
-    body = text(rows, lines, detector_result, points, runs)
+    body = text(rows, lines, detector_result, points, runs, crossings.read_record())
     (output.parent / f"{PLOTS}.json").write_text(json.dumps(runs, indent=1) + "\n")
     output.write_text(body)
     return [output] + plots
@@ -383,8 +400,8 @@ def main(argv=None):
         raise SystemExit(f"datasheet: unknown argument {unknown[0]!r}")
     try:
         written = build()
-    except (DatasheetError, detector.DetectorError, deck.DeckError, cell_defs.SizesError, kit.KitError,
-            spice.SpiceError) as error:
+    except (DatasheetError, crossings.CrossingsError, detector.DetectorError, deck.DeckError, cell_defs.SizesError,
+            kit.KitError, spice.SpiceError) as error:
         print(f"dapsim datasheet: {error}", file=sys.stderr)
         return 1
     if "--commit" in argv:
