@@ -179,6 +179,17 @@ def test_port_takes_the_largest_shape_under_its_label(order):
     assert cells.port_shapes(cell)["A"] == ("Metal1", boxes[0])
 
 
+def test_port_on_two_metals_is_taken_on_the_lower():
+    layout = devices.new_layout()
+    cell = layout.create_cell("dap_pixel")
+    rail, strap = db.Box(0, 0, 9000, 800), db.Box(8000, 0, 8800, 9000)
+    cell.shapes(devices.layer(layout, "Metal4")).insert(strap)
+    cell.shapes(devices.layer(layout, "Metal3")).insert(rail)
+    cells.label(cell, "VDD", "Metal4", strap)
+    cells.label(cell, "VDD", "Metal3", rail)
+    assert cells.port_shapes(cell)["VDD"] == ("Metal3", rail)
+
+
 # UNITS AND ROWS
 
 @pytest.mark.parametrize("w, l", [(0.3, 0.13), (2.0, 8.0)])

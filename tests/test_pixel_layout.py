@@ -183,6 +183,16 @@ def test_rail_runs_through_on_metal3_and_metal4(first, net):
     assert not rail.overlaps(plan.window) and not upright[0].overlaps(plan.window)
 
 
+def test_metal4_rails_carry_their_own_labels(first):
+    layout = first.layout
+    l2n, layers = connectivity(first.top)
+    texts = [shape.text for shape in first.top.shapes(layout.layer(*devices.TEXT["Metal4"])).each() if shape.is_text()]
+    found = {text.string: net_at(l2n, layers, "Metal4", db.Box(text.trans.disp, text.trans.disp)) for text in texts}
+    assert sorted(found) == sorted(pixel.RAILS) and len(texts) == len(pixel.RAILS)
+    for net in pixel.RAILS:
+        assert found[net] == net_at(l2n, layers, "Metal3", first.ports[net][1])
+
+
 def test_out_leaves_at_the_right_edge_and_pd_stays_inside(first):
     metal, out = first.ports["OUT"]
     assert metal == "Metal2" and out.right == first.plan.width

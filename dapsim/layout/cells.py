@@ -30,7 +30,8 @@ def label(cell, name, metal, shape):
 
 
 def port_shapes(cell):
-    """{port: (metal, db.Box)}: for each label in cell, the largest box of its metal under it, in cell's nm."""
+    """{port: (metal, db.Box)}: for each label in cell, the largest box of its metal under it, in cell's nm.
+    A port labelled on several metals (the pixel's rails) is taken on the lowest."""
     layout = cell.layout()
     found = {}
     for metal, (number, datatype) in devices.TEXT.items():
@@ -39,7 +40,7 @@ def port_shapes(cell):
             continue
         drawn = layout.find_layer(*devices.LAYERS[metal])
         for shape in cell.shapes(index).each():
-            if not shape.is_text():
+            if not shape.is_text() or shape.text.string in found:
                 continue
             point = shape.text.trans.disp
             under = []
@@ -258,8 +259,10 @@ def pixel(sizes, layout):
     nearest = min(reached, key=lambda x: abs(x - well.center().x))
     window = pixel_plan.window(layout, cell, well, pixel_plan.tab_position(well, nearest))
     ports = {"PD": ("Metal1", window.pin)}
-    for net, rail in pixel_plan.rails(layout, cell, plan.width, plan.height).items():
+    straps = {}
+    for net, (rail, strap) in pixel_plan.rails(layout, cell, plan.width, plan.height).items():
         ports[net] = ("Metal3", rail)
+        straps[net] = strap
     ports["OUT"] = ("Metal2", pixel_plan.edge_pin(layout, cell, plan.width, on_grid(sum(plan.channel) // 2)))
     if set(ports) != set(definition.ports):
         raise LayoutError(f"dap_pixel: the floorplan draws pins {', '.join(sorted(ports))}, "
@@ -277,6 +280,9 @@ def pixel(sizes, layout):
           layers=devices.METALS, keepout=keepout)
     for name, (metal, shape) in ports.items():
         label(cell, name, metal, shape)
+    # The Metal4 rails get their own labels, so that the LEF abstract makes them pins and not obstructions.
+    for name, strap in straps.items():
+        label(cell, name, "Metal4", strap)
     return cell
 
 

@@ -187,13 +187,13 @@ def outside(width, height, reach=2 * PITCH):
 
 def rails(layout, cell, width, height):
     """Full-length rails that abut a neighbour's: Metal3 along the bottom edge and Metal4 along the right
-    edge, joined by Via3 where a net meets itself. Returns {net: Metal3 rail}."""
+    edge, joined by Via3 where a net meets itself. Returns {net: (Metal3 rail, Metal4 rail)}."""
     found = {}
     for index, net in enumerate(RAILS):
         bottom = RAIL_EDGE + index * (RAIL + RAIL_SPACE)
-        found[net] = devices.box(layout, cell, "Metal3", 0, bottom, width, bottom + RAIL)
+        rail = devices.box(layout, cell, "Metal3", 0, bottom, width, bottom + RAIL)
         right = width - RAIL_EDGE - index * (RAIL + RAIL_SPACE)
-        devices.box(layout, cell, "Metal4", right - RAIL, 0, right, height)
+        found[net] = (rail, devices.box(layout, cell, "Metal4", right - RAIL, 0, right, height))
         _via3(layout, cell, db.Box(right - RAIL, bottom, right, bottom + RAIL))
     return found
 
