@@ -20,6 +20,14 @@ METALS = {
 }
 USES = {"VDD": ("INOUT", "POWER"), "VSS": ("INOUT", "GROUND"), "OUT": ("OUTPUT", "SIGNAL")}
 
+# DETECTOR WINDOW
+NWELL = (31, 0)
+ACTIV = (1, 0)
+GATPOLY = (5, 0)
+WINDOW = 60.0            # um, least side of a detector NWell, as the layout check takes it
+# The window's Metal1 obstruction keeps M1.b from the PD pin, so the pin is never under an obstruction.
+PIN_GAP = 0.18           # um
+
 
 class LefError(Exception):
     pass
@@ -48,8 +56,26 @@ def rectangles(region, layer, gds):
     return sorted(boxes, key=lambda box: (box.bottom, box.left, box.top, box.right))
 
 
-def abstract(gds=GDS, cell=CELL, ports=PORTS):
-    """Pins, obstructions and size of one cell, in database units, with the lower left corner at 0, 0."""
+def detector_windows(layout, top):
+    """NWell shapes of at least WINDOW square that hold no gate, each as a region."""
+    def drawn(layer):
+        return db.Region(top.begin_shapes_rec(layout.layer(*layer)))
+
+    side = round(WINDOW / layout.dbu)
+    centres = db.Region()
+    for gate in (drawn(ACTIV) & drawn(GATPOLY)).each():
+        centres.insert(db.Box(gate.bbox().center(), gate.bbox().center()).enlarged(1, 1))
+    found = []
+    for polygon in drawn(NWELL).merged().each():
+        box = polygon.bbox()
+        if box.width() >= side and box.height() >= side and db.Region(polygon).interacting(centres).is_empty():
+            found.append(db.Region(polygon))
+    return sorted(found, key=lambda region: (region.bbox().bottom, region.bbox().left))
+
+
+def abstract(gds=GDS, cell=CELL, ports=PORTS, windows=1):
+    """Pins, obstructions and size of one cell, in database units, with the lower left corner at 0, 0.
+    Every detector window is an obstruction on every metal, less the Metal1 pins and their gap."""
     layout, top = read_top(gds, cell)
     bbox = top.bbox()
     if bbox.empty():
@@ -57,6 +83,16 @@ def abstract(gds=GDS, cell=CELL, ports=PORTS):
     shift = db.Trans(-bbox.left, -bbox.bottom)
     pins = {port: [] for port in ports}
     obstructions = []
+
+    # A pixel abstract without its window would let a router cross the detector, and make does not run
+    # the layout check, so a wrong count stops here.
+    found = [region.transformed(shift) for region in detector_windows(layout, top)]
+    if len(found) != windows:
+        raise LefError(f"{gds}: {cell} holds {len(found)} detector windows (NWell of at least {WINDOW:g} um "
+                       f"square with no device), not {windows}")
+    cover = db.Region()
+    for region in found:
+        cover += region
 
     for layer, (drawing, text) in METALS.items():
         metal = db.Region(top.begin_shapes_rec(layout.layer(*drawing))).merged().transformed(shift)
@@ -82,14 +118,16 @@ def abstract(gds=GDS, cell=CELL, ports=PORTS):
             pins[name].append((layer, rectangles(region, layer, gds)))
             pinned += region
         rest = metal - pinned
-        if not rest.is_empty():
-            obstructions.append((layer, rectangles(rest, layer, gds)))
+        blocked = cover - pinned.sized(round(PIN_GAP / layout.dbu)) if layer == "Metal1" else cover
+        if not (rest.is_empty() and blocked.is_empty()):
+            obstructions.append((layer, rectangles(blocked, layer, gds) + rectangles(rest, layer, gds)))
 
     missing = [port for port in ports if not pins[port]]
     if missing:
         raise LefError(f"{gds}: no label on metal for port {', '.join(missing)} of {cell}")
     return {"cell": cell, "dbu": layout.dbu, "origin": (-bbox.left, -bbox.bottom),
-            "size": (bbox.width(), bbox.height()), "pins": pins, "obstructions": obstructions}
+            "size": (bbox.width(), bbox.height()), "pins": pins, "obstructions": obstructions,
+            "windows": [region.bbox() for region in found]}
 
 
 def rect_lines(boxes, dbu, indent):
@@ -97,8 +135,8 @@ def rect_lines(boxes, dbu, indent):
             for box in boxes]
 
 
-def text(gds=GDS, cell=CELL, ports=PORTS):
-    cut = abstract(gds, cell, ports)
+def text(gds=GDS, cell=CELL, ports=PORTS, windows=1):
+    cut = abstract(gds, cell, ports, windows)
     dbu = cut["dbu"]
     name = cut["cell"]
     lines = [
