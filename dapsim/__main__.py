@@ -1,7 +1,7 @@
 import importlib
 import sys
 
-from . import kit
+from . import kit, spice
 
 STEPS = {
     "tables": "dapsim.tables",
@@ -30,7 +30,8 @@ def main(argv=None):
         return 2
     try:
         kit.check_pdk()
-    except kit.KitError as error:
+        spice.worker_cap()
+    except (kit.KitError, spice.SpiceError) as error:
         print(f"dapsim {argv[0]}: {error}", file=sys.stderr)
         return 1
     module = importlib.import_module(STEPS[argv[0]])

@@ -15,6 +15,7 @@ from pathlib import Path
 from . import kit
 
 RUNS = Path(os.environ.get("DAPSIM_RUNS") or kit.ROOT / "build" / "runs")
+WORKERS = "DAPSIM_WORKERS"
 PR_SET_PDEATHSIG = 1
 # Loaded here because a forked child must not dlopen before it execs.
 LIBC = ctypes.CDLL(None, use_errno=True)
@@ -127,8 +128,22 @@ def run_one(job, root=RUNS):
     return parse(done.stdout, job.expect, where)
 
 
+# POOL SIZE
+def worker_cap():
+    """The cap that DAPSIM_WORKERS sets on the pool, or None when it is unset."""
+    value = os.environ.get(WORKERS)
+    if value is None:
+        return None
+    if not re.fullmatch(r"[0-9]+", value) or int(value) < 1:
+        raise SpiceError(f"{WORKERS} is {value!r}, not a positive whole number of pool workers; set it to a count "
+                         "such as 2, or unset it to use every core this process may run on")
+    return int(value)
+
+
 def workers():
-    return max(1, len(os.sched_getaffinity(0)))
+    cores = max(1, len(os.sched_getaffinity(0)))
+    cap = worker_cap()
+    return cores if cap is None else min(cores, cap)
 
 
 def run(jobs, root=RUNS, processes=None):
@@ -143,7 +158,8 @@ def run(jobs, root=RUNS, processes=None):
     # SIGTERM and Ctrl-C end the workers at once, and their ngspice runs with them
     on_main_thread = threading.current_thread() is threading.main_thread()
     previous = signal.signal(signal.SIGTERM, raise_exit) if on_main_thread else None
-    pool = ProcessPoolExecutor(max_workers=min(processes or workers(), len(jobs)),
+    count = workers() if processes is None else min(processes, worker_cap() or processes)
+    pool = ProcessPoolExecutor(max_workers=min(count, len(jobs)),
                                mp_context=multiprocessing.get_context("fork"), initializer=start_worker,
                                initargs=(os.getpid(),))
     try:

@@ -1,13 +1,16 @@
 import functools
 import os
+import re
 import signal
 import subprocess
 import sys
 import time
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 import pytest
 
+from dapsim import __main__ as command
 from dapsim import kit, spice
 
 DIODE = """diode-connected nmos
@@ -68,6 +71,57 @@ def test_garbled_output_raises(line, message):
 
 def test_clean_output_parses():
     assert spice.parse("\nNote: No compatibility mode selected!\nvgs = 1.5e-01\n", ("vgs",)) == {"vgs": 0.15}
+
+
+# WORKER COUNT
+@pytest.fixture
+def eight_cores(monkeypatch):
+    monkeypatch.setattr(os, "sched_getaffinity", lambda pid: set(range(8)))
+    monkeypatch.delenv(spice.WORKERS, raising=False)
+
+
+@pytest.mark.parametrize("value, count", [(None, 8), ("3", 3), ("1", 1), ("8", 8), ("9", 8), ("64", 8)])
+def test_worker_count_is_capped(eight_cores, monkeypatch, value, count):
+    if value is not None:
+        monkeypatch.setenv(spice.WORKERS, value)
+    assert spice.workers() == count
+
+
+@pytest.mark.parametrize("value", ["0", "00", "-2", "2.5", "two", "", " 2", "2 ", "+2", "\u0662"])
+def test_bad_worker_cap_is_refused(eight_cores, monkeypatch, value):
+    monkeypatch.setenv(spice.WORKERS, value)
+    with pytest.raises(spice.SpiceError, match=f"DAPSIM_WORKERS is {re.escape(repr(value))}, not a positive"):
+        spice.workers()
+
+
+class CountingPool(ProcessPoolExecutor):
+    sizes = []
+
+    def __init__(self, max_workers, **options):
+        CountingPool.sizes.append(max_workers)
+        super().__init__(max_workers=max_workers, **options)
+
+
+@pytest.mark.parametrize("cap, processes, size", [(None, 2, 2), ("1", None, 1), ("1", 2, 1), ("3", 2, 2)])
+def test_pool_takes_the_capped_count(tmp_path, monkeypatch, cap, processes, size):
+    monkeypatch.setattr(os, "sched_getaffinity", lambda pid: {0, 1})
+    monkeypatch.setattr(spice, "ProcessPoolExecutor", CountingPool)
+    monkeypatch.setattr(CountingPool, "sizes", [])
+    if cap is None:
+        monkeypatch.delenv(spice.WORKERS, raising=False)
+    else:
+        monkeypatch.setenv(spice.WORKERS, cap)
+    jobs = [spice.Job(f"job{index}", deck(), ("vgs",)) for index in range(3)]
+    assert sorted(spice.run(jobs, root=tmp_path, processes=processes)) == ["job0", "job1", "job2"]
+    assert CountingPool.sizes == [size]
+
+
+@pytest.mark.parametrize("value", ["0", "many"])
+def test_every_step_refuses_a_bad_cap(monkeypatch, capsys, value):
+    monkeypatch.setenv(spice.WORKERS, value)
+    assert command.main(["tables", "--corner", "nocorner"]) == 1
+    lines = capsys.readouterr().err.strip().splitlines()
+    assert len(lines) == 1 and lines[0].startswith(f"dapsim tables: DAPSIM_WORKERS is '{value}'")
 
 
 # INTERRUPTED RUNS
