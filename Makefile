@@ -2,6 +2,12 @@ PYTHON ?= python3
 export PDK := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 
+# Every kit path below is built from PDK, so another kit would end in make's missing-file message. The steps'
+# own refusal is given instead.
+ifneq ($(PDK),ihp-sg13g2)
+$(error $(or $(shell PDK='$(PDK)' $(PYTHON) -m dapsim kit 2>&1 >/dev/null),PDK is '$(PDK)' but dapsim runs only on ihp-sg13g2))
+endif
+
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LIMITS := signoff/pixel.limits.toml
 LDO_LIMITS := signoff/ldo.limits.toml
@@ -36,6 +42,14 @@ VIEWS := build/views/dap_pixel.sym build/views/dap_pixel.lef
 EXTRACTED := $(foreach cell,dap_pixel dap_vref dap_bias,build/extracted/$(cell).spice)
 MODEL := build/model/parameters.json build/netlist/benches/model.sp
 OSDI := build/va/dap_pixel.osdi
+
+# DAMAGED TABLES
+# make goes by time stamps alone, so a table that was cut short or overwritten is set back to 1970 here, which
+# has make rebuild it. A sound tree is left alone.
+TABLE_CHECK := $(shell $(PYTHON) -m dapsim.integrity $(TABLES))
+ifneq ($(.SHELLSTATUS),0)
+$(error the table check ($(PYTHON) -m dapsim.integrity) could not run)
+endif
 
 # SOURCES OF EACH STEP
 CORE := dapsim/__init__.py dapsim/__main__.py dapsim/kit.py

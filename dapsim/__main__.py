@@ -4,6 +4,7 @@ import sys
 from . import kit, spice
 
 STEPS = {
+    "kit": "dapsim.kit",
     "tables": "dapsim.tables",
     "pelgrom": "dapsim.pelgrom",
     "detector": "dapsim.detector",

@@ -1,4 +1,6 @@
+import argparse
 import os
+import sys
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -143,3 +145,14 @@ def header(corner, mismatch=False):
     """Models, temperature and supply parameter of a corner, for the top of a deck."""
     return "\n".join(model_lines(corner, mismatch)
                      + [f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}"]) + "\n"
+
+
+def main(argv=None):
+    argparse.ArgumentParser(prog="dapsim kit", description="The kit that the steps use.").parse_args(argv)
+    try:
+        path = kit_dir()
+    except KitError as error:
+        print(f"dapsim kit: {error}", file=sys.stderr)
+        return 1
+    print(f"{KIT} at {path}")
+    return 0

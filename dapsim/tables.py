@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import kit, spice
+from . import integrity, kit, spice
 
 TABLES = kit.ROOT / "build" / "tables"
 FORMAT = 2
@@ -206,54 +206,65 @@ def read(path):
     """A table file, checked for its meta, shapes and values; the request is checked by load()."""
     path = Path(path)
     if not path.is_file():
-        raise TableError(f"table {path} does not exist; run 'python3 -m dapsim tables'")
+        raise TableError(f"table {integrity.shown(path)} does not exist; run 'make' or 'python3 -m dapsim tables'")
+    # make notices a damaged archive and rebuilds it, but not a sound archive with bad arrays in it
+    reason = integrity.damage(path)
+    if reason is not None:
+        raise TableError(f"table {integrity.shown(path)} is truncated or garbled ({reason}); run 'make' to "
+                         "rebuild it")
     try:
         with np.load(path, allow_pickle=False) as archive:
             contents = {name: archive[name] for name in archive.files}
     except (OSError, ValueError, EOFError, zipfile.BadZipFile, KeyError) as error:
-        raise TableError(f"table {path} is truncated or garbled: {error}") from None
+        raise TableError(bad(path, f"is truncated or garbled ({error})")) from None
     if "meta" not in contents:
-        raise TableError(f"table {path} has no meta entry")
+        raise TableError(bad(path, "has no meta entry"))
     try:
         meta = json.loads(str(contents["meta"]))
     except json.JSONDecodeError as error:
-        raise TableError(f"table {path}: garbled meta: {error}") from None
+        raise TableError(bad(path, f"has a garbled meta ({error})")) from None
     if not isinstance(meta, dict):
-        raise TableError(f"table {path}: garbled meta: not a table of keys")
+        raise TableError(bad(path, "has a garbled meta (not a table of keys)"))
     missing = [key for key in ("format", "kit_version", "device", "corner", "process", "vdd", "temp", *AXES)
                if key not in meta]
     if missing:
-        raise TableError(f"table {path}: meta lacks {', '.join(missing)}")
+        raise TableError(bad(path, f"has a meta that lacks {', '.join(missing)}"))
     if meta["format"] != FORMAT:
-        raise TableError(f"table {path} has format {meta['format']}, expected {FORMAT}")
+        raise TableError(bad(path, f"has format {meta['format']}, expected {FORMAT}"))
     axes = [np.array(meta[key], dtype=float) for key in AXES]
     shape = tuple(len(axis) for axis in axes)
     data = {}
     for name in QUANTITIES:
         if name not in contents:
-            raise TableError(f"table {path} lacks the quantity {name}")
+            raise TableError(bad(path, f"lacks the quantity {name}"))
         array = np.asarray(contents[name], dtype=float)
         if array.shape != shape:
-            raise TableError(f"table {path}: {name} has shape {array.shape}, expected {shape}; it is truncated or "
-                             "garbled")
+            raise TableError(bad(path, f"is off the grid: {name} has shape {array.shape}, expected {shape}, so it "
+                                       "is truncated or garbled"))
         if not np.all(np.isfinite(array)):
-            raise TableError(f"table {path}: {name} holds values that are not finite numbers")
+            raise TableError(bad(path, f"holds values of {name} that are not finite numbers"))
         data[name] = array
     if np.any(data["id"] <= 0):
-        raise TableError(f"table {path} holds a drain current that is not positive")
+        raise TableError(bad(path, "holds a drain current that is not positive"))
     corner = kit.Corner(str(meta["corner"]), str(meta["process"]), float(meta["vdd"]), float(meta["temp"]))
     return Table(str(meta["device"]), corner, str(meta["kit_version"]), *axes, data, path)
 
 
-def load(device, corner_name, directory=TABLES, limits=kit.LIMITS):
+def bad(path, fault):
+    """The line for a table whose arrays are wrong: make would not rebuild it, so the tables step is named."""
+    return f"table {integrity.shown(path)} {fault}; rebuild it with 'python3 -m dapsim tables'"
+
+
+def load(device, corner_name, directory=None, limits=kit.LIMITS):
     """The table of one device and corner, refused unless it was built for exactly this request."""
     corner = check_request(device, corner_name, limits)
-    table = read(table_path(device, corner_name, directory))
+    table = read(table_path(device, corner_name, TABLES if directory is None else directory))
     expected = expected_meta(device, corner)
     wrong = [f"{key} is {value!r}, expected {expected[key]!r}" for key, value in table.meta().items()
              if key != "generator" and value != expected[key]]
     if wrong:
-        raise TableError(f"table {table.path} does not match the request: " + "; ".join(wrong))
+        raise TableError(f"table {integrity.shown(table.path)} does not match the request: " + "; ".join(wrong)
+                         + "; rebuild it with 'python3 -m dapsim tables'")
     return table
 
 

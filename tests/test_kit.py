@@ -4,6 +4,7 @@ import sys
 
 import pytest
 
+from dapsim import __main__ as command
 from dapsim import kit
 
 
@@ -139,3 +140,16 @@ def test_extra_corner_at_the_model_range_ends_passes(temp):
 def test_extra_corner_of_an_unknown_process_fails():
     with pytest.raises(kit.KitError, match="process 'sf'"):
         kit.table_corners(extra=(kit.Corner("skewed", "sf", 1.3, 27.0),))
+
+
+# KIT STEP
+def test_kit_step_names_the_kit(capsys):
+    assert command.main(["kit"]) == 0
+    assert capsys.readouterr().out.strip() == f"ihp-sg13g2 at {kit.pdk_root() / 'ihp-sg13g2'}"
+
+
+def test_kit_step_refuses_another_kit(monkeypatch, capsys):
+    monkeypatch.setenv("PDK", "nokit")
+    assert command.main(["kit"]) == 1
+    assert capsys.readouterr().err.strip().splitlines() == [
+        "dapsim kit: PDK is 'nokit', but dapsim runs only on the ihp-sg13g2 kit; set PDK=ihp-sg13g2 or leave it unset"]

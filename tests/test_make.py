@@ -5,11 +5,13 @@ import subprocess
 import sys
 import time
 import tomllib
+import zipfile
 from pathlib import Path
 
 import pytest
 
 import dapsim
+from dapsim import kit as dapsim_kit
 
 ROOT = Path(__file__).resolve().parent.parent
 KIT_FILES = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
@@ -100,6 +102,10 @@ def built(tmp_path):
     for name in OUTPUT_DIRECTORIES:
         (copy / "build" / name).mkdir(parents=True)
     assert remade(copy, kit) == STEPS | {"packages"}
+    # make reads every table's archive, so the touched files are replaced by small sound ones
+    for table in (copy / "build" / "tables").glob("*.npz"):
+        with zipfile.ZipFile(table, "w") as archive:
+            archive.writestr("meta.npy", b"stand-in table")
     set_time((copy / "build").rglob("*"), now - 1000)
     return copy, kit
 
@@ -180,6 +186,75 @@ def test_missing_input_fails(built, missing):
     done = make(copy, "-n", "all", kit=kit)
     assert done.returncode == 2
     assert f"No rule to make target '{missing}'" in done.stderr
+
+
+# DAMAGED TABLES
+def cut_short(path):
+    path.write_bytes(path.read_bytes()[:30])
+
+
+def junk(path):
+    path.write_bytes(b"junk" * 40)
+
+
+@pytest.mark.parametrize("garble", [cut_short, junk])
+def test_damaged_table_is_rebuilt(built, garble):
+    copy, kit = built
+    table = copy / "build" / "tables" / "sg13_lv_pmos_ff.npz"
+    stamp = table.stat().st_mtime
+    garble(table)
+    set_time([table], stamp)
+    done = make(copy, "-q", "all", kit=kit)
+    assert done.returncode == 1
+    assert done.stderr.startswith("build/tables/sg13_lv_pmos_ff.npz is truncated or garbled (")
+    assert remade(copy, kit) == {"tables"} | AFTER_SIZING
+
+
+def test_sound_tables_leave_make_quiet(built):
+    copy, kit = built
+    done = make(copy, "-q", "all", kit=kit)
+    assert (done.returncode, done.stderr) == (0, "")
+    stamps = [path.stat().st_mtime for path in (copy / "build" / "tables").glob("*.npz")]
+    assert make(copy, "all", kit=kit).stdout.strip() == "make: Nothing to be done for 'all'."
+    assert [path.stat().st_mtime for path in (copy / "build" / "tables").glob("*.npz")] == stamps
+
+
+def test_table_check_that_cannot_run_fails(built):
+    copy, kit = built
+    done = make(copy, "PYTHON=false", "-q", "all", kit=kit)
+    assert done.returncode == 2
+    assert "the table check (false -m dapsim.integrity) could not run" in done.stderr
+
+
+# ANOTHER KIT
+def refusal(monkeypatch, name):
+    with monkeypatch.context() as context:
+        context.setenv("PDK", name)
+        with pytest.raises(dapsim_kit.KitError) as raised:
+            dapsim_kit.check_pdk()
+    return str(raised.value)
+
+
+@pytest.mark.parametrize("arguments", [[], ["all"], ["-q", "all"], ["-n", "tables"], ["test"], ["views"]])
+def test_other_kit_gets_the_steps_refusal(tmp_path, monkeypatch, arguments):
+    copy = copy_tree(tmp_path / "tree")
+    done = make(copy, "PDK=nokit", *arguments)
+    assert done.returncode == 2
+    lines = done.stderr.strip().splitlines()
+    assert len(lines) == 1 and refusal(monkeypatch, "nokit") in lines[0]
+    assert "No rule to make target" not in done.stderr
+    assert not (copy / "build").exists()
+
+
+def test_make_and_the_steps_give_the_same_refusal(tmp_path, monkeypatch):
+    copy = copy_tree(tmp_path / "tree")
+    step = subprocess.run([sys.executable, "-m", "dapsim", "tables"], cwd=copy, capture_output=True, text=True,
+                          env=dict(os.environ, PDK="nokit"), timeout=60)
+    assert step.returncode == 1
+    message = step.stderr.strip().removeprefix("dapsim tables: ")
+    assert message == refusal(monkeypatch, "nokit")
+    assert message in make(copy, "PDK=nokit").stderr
+    assert refusal(monkeypatch, "") in make(copy, "PDK=").stderr
 
 
 def test_missing_kit_model_fails(built):

@@ -1,10 +1,13 @@
 import json
+import os
 import shutil
+import zipfile
 
 import numpy as np
 import pytest
 
-from dapsim import kit, tables
+from dapsim import __main__ as command
+from dapsim import integrity, kit, tables
 
 
 @pytest.fixture(scope="session")
@@ -219,6 +222,105 @@ def test_stale_table_is_rebuilt(built, tmp_path):
     fresh = tables.ensure(["tt"], ("sg13_lv_nmos",), directory=tmp_path / "tables", runs=tmp_path / "runs")
     table = fresh[("sg13_lv_nmos", "tt")]
     assert np.array_equal(table.data["id"], built[("sg13_lv_nmos", "tt")].data["id"])
+
+
+# DAMAGED ARCHIVES
+def small_table(path):
+    with zipfile.ZipFile(path, "w") as archive:
+        archive.writestr("meta.npy", b"meta" * 100)
+        archive.writestr("id.npy", b"ids" * 100)
+    return path
+
+
+def cut_short(data):
+    return data[:len(data) // 2]
+
+
+def junk_head(data):
+    return b"x" * 64 + data[64:]
+
+
+def junk_middle(data):
+    # inside the first member's bytes, so that only its CRC can tell
+    start = data.index(b"meta" * 4)
+    return data[:start] + b"junk" + data[start + 4:]
+
+
+def all_junk(data):
+    return b"\x5a" * len(data)
+
+
+@pytest.mark.parametrize("garble", [cut_short, junk_head, junk_middle, all_junk, lambda data: b""])
+def test_damaged_archive_is_found(tmp_path, garble):
+    path = small_table(tmp_path / "table.npz")
+    assert integrity.damage(path) is None
+    path.write_bytes(garble(path.read_bytes()))
+    assert integrity.damage(path)
+
+
+def test_archive_without_meta_is_damaged(tmp_path):
+    with zipfile.ZipFile(tmp_path / "table.npz", "w") as archive:
+        archive.writestr("id.npy", b"ids")
+    assert integrity.damage(tmp_path / "table.npz") == "it holds no meta.npy"
+
+
+def test_missing_archive_is_damaged(tmp_path):
+    assert "No such file" in integrity.damage(tmp_path / "absent.npz")
+
+
+def test_only_damaged_tables_are_aged(tmp_path, capsys):
+    sound, cut, absent = small_table(tmp_path / "sound.npz"), small_table(tmp_path / "cut.npz"), tmp_path / "no.npz"
+    cut.write_bytes(cut_short(cut.read_bytes()))
+    for path in (sound, cut):
+        os.utime(path, (5000, 5000))
+    assert integrity.age([sound, cut, absent]) == [cut]
+    assert (sound.stat().st_mtime, cut.stat().st_mtime) == (5000, 0)
+    lines = capsys.readouterr().err.strip().splitlines()
+    assert len(lines) == 1 and lines[0].startswith(f"{cut} is truncated or garbled (") and "make rebuilds it" in lines[0]
+
+
+def test_built_tables_are_sound(built):
+    assert [integrity.damage(table.path) for table in built.values()] == [None] * len(built)
+
+
+@pytest.fixture
+def table_folder(built, tmp_path, monkeypatch):
+    """Links to the built tables in a folder that the steps read in place of build/tables."""
+    folder = tmp_path / "tables"
+    folder.mkdir()
+    for table in built.values():
+        (folder / table.path.name).symlink_to(table.path)
+    monkeypatch.setattr(tables, "TABLES", folder)
+    return folder
+
+
+@pytest.mark.parametrize("step", ["size", "size-ldo"])
+@pytest.mark.parametrize("garble", [cut_short, all_junk])
+def test_step_names_a_damaged_table_and_the_rebuild(built, table_folder, capsys, step, garble):
+    path = table_folder / "sg13_lv_nmos_tt.npz"
+    data = path.read_bytes()
+    path.unlink()
+    path.write_bytes(garble(data))
+    assert command.main([step]) == 1
+    lines = capsys.readouterr().err.strip().splitlines()
+    assert len(lines) == 1, lines
+    assert lines[0].startswith(f"dapsim {step}: table {path} is truncated or garbled (")
+    assert lines[0].endswith("; run 'make' to rebuild it")
+
+
+def test_step_names_a_table_with_bad_arrays(built, table_folder, capsys):
+    path = table_folder / "sg13_lv_pmos_ss.npz"
+    source = path.resolve()
+    path.unlink()
+
+    def garble(contents):
+        contents["gds"][0, 0, 0, 0, 0] = np.inf
+
+    rewrite(source, path, garble)
+    assert command.main(["size"]) == 1
+    lines = capsys.readouterr().err.strip().splitlines()
+    assert lines == [f"dapsim size: table {path} holds values of gds that are not finite numbers; rebuild it with "
+                     "'python3 -m dapsim tables'"]
 
 
 # RAW SWEEP FILE

@@ -86,7 +86,7 @@ def points(limits=LIMITS):
     return found
 
 
-def load_tables(names, directory=tables.TABLES):
+def load_tables(names, directory=None):
     return {name: {device: tables.load(device, name, directory) for device in kit.DEVICES} for name in names}
 
 
@@ -354,7 +354,7 @@ def point_label(point):
 
 
 # SIZING
-def size(limits=LIMITS, directory=tables.TABLES):
+def size(limits=LIMITS, directory=None):
     selected = points(limits)
     tabs = load_tables(sorted({point.table for point in selected}), directory)
     rsh, density = ldo.sheet_resistance(), ldo.mim_density()
