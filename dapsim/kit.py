@@ -10,6 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "pixel.limits.toml"
 DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos")
 PROCESSES = ("tt", "ss", "ff")
+PASSIVE_CORNERS = ("typ", "bcs", "wcs")    # sections of cornerRES.lib and cornerCAP.lib
 # The SG13G2 Process Specification (Rev. 1.2, Section 1.2) extracts the models' temperature coefficients
 # over -40 C to 125 C, so a corner outside that range would extrapolate the models.
 TEMPERATURES = (-40.0, 125.0)    # C
@@ -25,6 +26,8 @@ class Corner:
     process: str
     vdd: float
     temp: float
+    res: str = "typ"
+    cap: str = "typ"
 
 
 # EXTRA TABLE CORNERS
@@ -92,7 +95,8 @@ def read_corners(limits=LIMITS):
     corners = []
     for row in rows:
         try:
-            corner = Corner(str(row["name"]), str(row["process"]), float(row["vdd"]), float(row["temp"]))
+            corner = Corner(str(row["name"]), str(row["process"]), float(row["vdd"]), float(row["temp"]),
+                            str(row.get("res", "typ")), str(row.get("cap", "typ")))
         except (KeyError, TypeError, ValueError) as error:
             raise KitError(f"limits file {limits} has a bad corner {row!r}: {error}") from error
         corners.append(check_corner(corner, f"limits file {limits}"))
@@ -102,6 +106,9 @@ def read_corners(limits=LIMITS):
 def check_corner(corner, where):
     if corner.process not in PROCESSES:
         raise KitError(f"{where}: corner {corner.name} has process {corner.process!r}, not one of {PROCESSES}")
+    for name, value in (("res", corner.res), ("cap", corner.cap)):
+        if value not in PASSIVE_CORNERS:
+            raise KitError(f"{where}: corner {corner.name} has {name} {value!r}, not one of {PASSIVE_CORNERS}")
     low, high = TEMPERATURES
     if not low <= corner.temp <= high:
         raise KitError(f"{where}: corner {corner.name} is at {corner.temp:g} C, outside the {low:g} C to "

@@ -142,6 +142,22 @@ def test_extra_corner_of_an_unknown_process_fails():
         kit.table_corners(extra=(kit.Corner("skewed", "sf", 1.3, 27.0),))
 
 
+# PASSIVE CORNERS
+def test_ldo_corners_carry_their_passive_sections():
+    corners = {corner.name: corner for corner in kit.read_corners(kit.ROOT / "signoff" / "ldo.limits.toml")}
+    assert [(corners[name].res, corners[name].cap) for name in ("tt", "ss", "ff")] == [
+        ("typ", "typ"), ("wcs", "wcs"), ("bcs", "bcs")]
+    assert all((corner.res, corner.cap) == ("typ", "typ") for corner in kit.read_corners())
+
+
+@pytest.mark.parametrize("field, value", [("res", "nominal"), ("cap", "worst"), ("res", "")])
+def test_unknown_passive_section_fails(tmp_path, field, value):
+    limits = tmp_path / "passives.limits.toml"
+    limits.write_text(kit.LIMITS.read_text().replace('name = "ss"', f'name = "ss"\n{field} = "{value}"'))
+    with pytest.raises(kit.KitError, match=f"corner ss has {field} '{value}'"):
+        kit.read_corners(limits)
+
+
 # KIT STEP
 def test_kit_step_names_the_kit(capsys):
     assert command.main(["kit"]) == 0
