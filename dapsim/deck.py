@@ -1,12 +1,20 @@
 import argparse
+import re
 import sys
+import tomllib
 from pathlib import Path
 
-from . import kit, netlist, prediction, spice
+from . import kit, ldo_benches, netlist, prediction, spice
 
 NETLIST_DIR = netlist.BUILT_DIR
 DECKS_DIR = kit.ROOT / "build" / "decks"
 GENERATOR = "dapsim.deck"
+# signoff configuration of each family of benches, by name prefix; the longest prefix that fits is taken
+CONFIGS = {"": kit.ROOT / "signoff" / "pixel.toml", ldo_benches.PREFIX: kit.ROOT / "signoff" / "ldo.toml"}
+# kit passives by subcircuit, with the corner file and the corner field that picks its section
+PASSIVES = {"rppd": ("cornerRES.lib", "res"), "rsil": ("cornerRES.lib", "res"), "rhigh": ("cornerRES.lib", "res"),
+            "cap_cmim": ("cornerCAP.lib", "cap")}
+PARAMETER = re.compile(r"\{(\w+)\}")
 
 
 class DeckError(Exception):
@@ -61,7 +69,7 @@ def read_inputs(bench, netlist_dir):
     chosen, missing = {}, set()
     while wanted:
         name = wanted.pop()
-        if name in chosen or name in kit.DEVICES:
+        if name in chosen or name in kit.DEVICES or name in PASSIVES:
             continue
         if name not in texts:
             missing.add(name)
@@ -71,26 +79,139 @@ def read_inputs(bench, netlist_dir):
     if missing:
         raise DeckError(f"bench {bench} uses {', '.join(sorted(missing))}, which no cell in {shown(cells_dir)} "
                         "defines; run 'python3 -m dapsim netlist' again")
-    subckts = "".join(dict.fromkeys(chosen.values()))
+    # in the order of the cell files, not of the search, so that the deck is the same on every run
+    subckts = "".join(dict.fromkeys(text for text in texts.values() if text in chosen.values()))
     return text, subckts
 
 
+# CONFIGURATION
+def config_of(bench):
+    prefix = max((prefix for prefix in CONFIGS if bench.startswith(prefix)), key=len)
+    return CONFIGS[prefix]
+
+
+def read_toml(path, what):
+    path = Path(path)
+    if not path.is_file():
+        raise DeckError(f"{what} {shown(path)} does not exist")
+    try:
+        return tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise DeckError(f"{what} {shown(path)} is not valid TOML: {error}") from None
+
+
+def read_config(bench):
+    """The limits file and the compiled Verilog-A models of a bench's signoff configuration."""
+    path = config_of(bench)
+    config = read_toml(path, "signoff configuration")
+    include = config.get("include")
+    if not isinstance(include, str):
+        raise DeckError(f"signoff configuration {shown(path)} includes no limits file")
+    osdi = config.get("spice", {}).get("osdi", [])
+    if not isinstance(osdi, list) or not all(isinstance(entry, str) for entry in osdi):
+        raise DeckError(f"signoff configuration {shown(path)}: [spice] osdi is not a list of paths")
+    return kit.ROOT / include, [kit.ROOT / entry for entry in osdi]
+
+
+def default_parameters(limits):
+    """The first value that the rows' at tables give each bench parameter; vdd and temp set the corner instead."""
+    found = {}
+    for row in read_toml(limits, "limits file").get("spec", []):
+        at = row.get("at", {})
+        if not isinstance(at, dict):
+            raise DeckError(f"limits file {shown(limits)}: row {row.get('name')!r} has an at that is not a table")
+        for name, value in at.items():
+            if name in ("vdd", "temp") or name in found:
+                continue
+            first = value[0] if isinstance(value, list) and value else value
+            if not isinstance(first, (str, int, float)) or isinstance(first, bool):
+                raise DeckError(f"limits file {shown(limits)}: row {row.get('name')!r} gives {name} as {value!r}")
+            found[name] = first if isinstance(first, str) else f"{first:g}"
+    return found
+
+
+def bench_parameters(bench, text, limits, given):
+    """Values of the bench's parameters other than vdd: those given, else the limits file's first."""
+    wanted = [name for name in dict.fromkeys(PARAMETER.findall(text)) if name != "vdd"]
+    for name in given:
+        if name == "vdd":
+            raise DeckError("vdd is the corner's supply; pick the corner instead")
+        if name not in wanted:
+            takes = f"it takes {', '.join(wanted)}" if wanted else "it takes none"
+            raise DeckError(f"bench {bench} has no parameter {name}; {takes}")
+    defaults = default_parameters(limits) if any(name not in given for name in wanted) else {}
+    values = {}
+    for name in wanted:
+        if name in given:
+            values[name] = given[name]
+        elif name in defaults:
+            values[name] = defaults[name]
+        else:
+            raise DeckError(f"bench {bench} needs {name}, which no row of {shown(limits)} sets; give it as "
+                            f"--param {name}=VALUE")
+    return values
+
+
+# DECK
+def model_lines(corner, circuit, mismatch):
+    """The corner's MOS models, and the kit passives' sections that the circuit reaches."""
+    lines = kit.model_lines(corner, mismatch)
+    _, used = subcircuit_names(circuit)
+    for library, field in dict.fromkeys(PASSIVES[name] for name in sorted(used) if name in PASSIVES):
+        section = f"{field}_{getattr(corner, field)}" + ("_mismatch" if mismatch else "")
+        lines.append(f".lib {kit.models_dir() / library} {section}")
+    return lines
+
+
+def circuit_lines(text):
+    """The lines of a bench between its title and its end, outside its control blocks."""
+    inside = False
+    for line in text.splitlines()[1:]:
+        word = line.strip().lower()
+        if word.startswith(".control"):
+            inside = True
+        elif word.startswith(".endc"):
+            inside = False
+        elif not inside and word:
+            yield line.strip()
+
+
+def osdi_lines(bench, text, osdi):
+    """A control block that loads the configuration's compiled models ahead of the circuit, where the bench has
+    OSDI instances (N lines)."""
+    if not any(line[:1] in "Nn" for line in circuit_lines(text)):
+        return []
+    if not osdi:
+        raise DeckError(f"bench {bench} has OSDI instances, but {shown(config_of(bench))} names no [spice] osdi")
+    missing = [path for path in osdi if not path.is_file()]
+    if missing:
+        raise DeckError(f"{shown(missing[0])} does not exist; run 'make model' to compile it with openvaf")
+    return [".control", *(f"pre_osdi {path}" for path in osdi), ".endc"]
+
+
 def write(bench, corner_name, mismatch=False, seed=prediction.SEED, netlist_dir=None, decks_dir=None,
-          limits=kit.LIMITS):
+          parameters=None):
     """deck.sp and the kit's .spiceinit in a folder of their own, ready for 'ngspice -b deck.sp' there."""
+    text, subckts = read_inputs(bench, NETLIST_DIR if netlist_dir is None else netlist_dir)
+    limits, osdi = read_config(bench)
     corners = {corner.name: corner for corner in kit.read_corners(limits)}
     if corner_name not in corners:
-        raise DeckError(f"unknown corner {corner_name!r}; the corners are {', '.join(corners)}")
+        raise DeckError(f"unknown corner {corner_name!r}; the corners are {', '.join(corners)} ({shown(limits)})")
     corner = corners[corner_name]
-    text, subckts = read_inputs(bench, NETLIST_DIR if netlist_dir is None else netlist_dir)
+    values = bench_parameters(bench, text, limits, parameters or {})
+    loads = osdi_lines(bench, text, osdi)
     if not kit.spiceinit().is_file():
         raise DeckError(f"the kit has no {kit.spiceinit()}")
 
     label = f", mismatch seed {seed}" if mismatch else ""
+    label += "".join(f", {name}={value}" for name, value in values.items())
     _, _, body = text.partition("\n")
-    title = (f"{bench} bench at {corner.name}{label}, generated by {GENERATOR} from build/netlist; "
-             "edit the generators, not this file")
-    deck = netlist.flat_deck(f"{title}\n{body}", corner, subckts, mismatch, seed if mismatch else None)
+    lines = [f"{bench} bench at {corner.name}{label}, generated by {GENERATOR} from build/netlist; edit the "
+             "generators, not this file",
+             *model_lines(corner, subckts + body, mismatch), f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}",
+             *(f".param {name}={value}" for name, value in values.items()),
+             *([f".options seed={seed}"] if mismatch else []), *loads]
+    deck = "\n".join(lines) + "\n" + subckts + body
 
     folder = Path(DECKS_DIR if decks_dir is None else decks_dir) / (
         f"{bench}_{corner.name}" + ("_mismatch" if mismatch else ""))
@@ -100,21 +221,30 @@ def write(bench, corner_name, mismatch=False, seed=prediction.SEED, netlist_dir=
     return folder / "deck.sp"
 
 
+def parameter(text):
+    name, equals, value = text.partition("=")
+    if not equals or not re.fullmatch(r"\w+", name) or not value.strip() or any(c.isspace() for c in value):
+        raise argparse.ArgumentTypeError(f"{text!r} is not NAME=VALUE")
+    return name, value
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="dapsim deck",
                                      description="A standalone ngspice deck of a built bench at one corner.")
-    parser.add_argument("bench", help="a bench under build/netlist/benches, such as gain")
-    parser.add_argument("--corner", required=True, help="a corner of the limits file, such as tt")
+    parser.add_argument("bench", help="a bench under build/netlist/benches, such as gain or ldo_loop")
+    parser.add_argument("--corner", required=True, help="a corner of the bench's limits file, such as tt")
     parser.add_argument("--mismatch", action="store_true", help="use the mismatch models")
     parser.add_argument("--seed", type=int, default=None,
                         help=f"seed of the mismatch draw (default {prediction.SEED}), with --mismatch only")
+    parser.add_argument("--param", type=parameter, action="append", default=[], metavar="NAME=VALUE",
+                        help="a bench parameter such as iload=100u (default: the first value the limits give)")
     args = parser.parse_args(argv)
     if args.seed is not None and not args.mismatch:
         parser.error("--seed needs --mismatch")
 
     try:
         path = write(args.bench, args.corner, args.mismatch,
-                     prediction.SEED if args.seed is None else args.seed)
+                     prediction.SEED if args.seed is None else args.seed, parameters=dict(args.param))
     except (DeckError, kit.KitError) as error:
         print(f"dapsim deck: {error}", file=sys.stderr)
         return 1
