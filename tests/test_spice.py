@@ -176,8 +176,9 @@ def start_step(cores):
 @pytest.mark.parametrize("signum", [signal.SIGTERM, signal.SIGINT], ids=["SIGTERM", "SIGINT"])
 def test_interrupted_step_leaves_no_process(tmp_path, signum):
     directory = tmp_path / "tables"
-    environment = dict(os.environ, PDK=kit.KIT, DAPSIM_RUNS=str(tmp_path / "runs"))
     cores = sorted(os.sched_getaffinity(0))[:2]
+    # a cap in the caller's shell would leave fewer ngspice runs than the polls wait for
+    environment = dict(os.environ, PDK=kit.KIT, DAPSIM_RUNS=str(tmp_path / "runs"), DAPSIM_WORKERS=str(len(cores)))
     step = subprocess.Popen([sys.executable, "-m", "dapsim", "tables", "--directory", str(directory)],
                             cwd=kit.ROOT, env=environment, stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL,
                             preexec_fn=functools.partial(start_step, cores))
