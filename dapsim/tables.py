@@ -206,7 +206,7 @@ def read(path):
     """A table file, checked for its meta, shapes and values; the request is checked by load()."""
     path = Path(path)
     if not path.is_file():
-        raise TableError(f"table {integrity.shown(path)} does not exist; run 'make' or 'python3 -m dapsim tables'")
+        raise TableError(f"table {integrity.shown(path)} does not exist; run 'python3 -m dapsim tables'")
     # make notices a damaged archive and rebuilds it, but not a sound archive with bad arrays in it
     reason = integrity.damage(path)
     if reason is not None:
