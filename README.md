@@ -69,6 +69,14 @@ cd build/decks/ldo_loop_ss
 PDK=ihp-sg13g2 ngspice -b deck.sp
 ```
 
+## Crossings
+
+`python3 -m dapsim crossings` runs each block once at the crossings that the locked corners do not hold (ss cold,
+ff hot at low supply, sf and fs for the pixel, and the passives against the opposite transistor corner for the
+LDO), through `signoff sim` on `signoff/crossings/*.toml`. It writes one figure per case and row to
+`doc/crossings.csv`, naming the commit of the build and each command, and the tables of `doc/crossings.md` from
+it. CI does not run it, because it takes several minutes. The datasheet quotes the record.
+
 ## Tools
 
 The machine's tools are used where they lie: Python 3.11, ngspice, KLayout, Magic and Netgen, and the IHP SG13G2
