@@ -12,6 +12,8 @@ INPUT_CURRENT = 10e-9
 RANGE_ENDS = (("gain_3n", 3e-9), ("gain_30n", 30e-9))    # gain at the ends of the input range
 # A 10 pA step holds the interpolated crossing within 0.05% of 10 nA even where OUT switches inside one step.
 THRESHOLD_SWEEP = (4e-9, 25e-9, 10e-12)      # A, start, stop and step
+# OUT swings over about 0.4 mV of VREF, and a 0.1 mV step holds the gain within 0.1% of a 1 uV sweep.
+VREF_SWEEP = (0.2, 0.45, 1e-4)               # V, start, stop and step
 
 
 def subckt(cell):
@@ -60,27 +62,26 @@ def range_ends():
     return "\n".join(lines) + "\n"
 
 
-def pixel_circuit(cdet, source):
+def pixel_circuit(cdet, source, reference=None):
     """dap_pixel with the detector source given as its value text. The shared reference and bias cells and IREF
-    hang on a supply of their own, so that VDD carries the pixel's current alone."""
-    return f"""VDD VDD 0 {{vdd}}
-Vshared SHARED 0 {{vdd}}
-Xpix VDD 0 PD VREF VBP OUT dap_pixel
-Xvref 0 VREF dap_vref
-Xbias SHARED VBP dap_bias
-Iref SHARED VREF {cell_defs.IREF:g}
-Ibias VBP 0 {cell_defs.IBIAS:g}
-Idet PD 0 {source}
-Cdet PD 0 {cdet:.4g}
-"""
+    hang on a supply of their own, so that VDD carries the pixel's current alone. A reference text puts a source
+    of that value on VREF in place of dap_vref and IREF."""
+    if reference is None:
+        vref, iref = ["Xvref 0 VREF dap_vref"], [f"Iref SHARED VREF {cell_defs.IREF:g}"]
+    else:
+        vref, iref = [f"Vsweep VREF 0 {reference}"], []
+    lines = ["VDD VDD 0 {vdd}", "Vshared SHARED 0 {vdd}", "Xpix VDD 0 PD VREF VBP OUT dap_pixel", *vref,
+             "Xbias SHARED VBP dap_bias", *iref, f"Ibias VBP 0 {cell_defs.IBIAS:g}", f"Idet PD 0 {source}",
+             f"Cdet PD 0 {cdet:.4g}"]
+    return "\n".join(lines) + "\n"
 
 
-def pixel_bench(name, comment, cdet, source, control):
-    """A bench of dap_pixel: title, one comment line, the circuit and its control lines."""
+def pixel_bench(name, comment, cdet, source, control, reference=None, extra=""):
+    """A bench of dap_pixel: title, comment lines, the circuit, any extra devices and its control lines."""
     return f"""{name} bench, {STAMP}
 * {comment}
 
-{pixel_circuit(cdet, source)}
+{pixel_circuit(cdet, source, reference)}{extra}
 .control
 {control}
 .endc
@@ -122,8 +123,22 @@ print out_v
 print margin_mv""")
 
 
+def pixel_gain_bench(cdet):
+    low, high, step = VREF_SWEEP
+    comment = ("OUT crosses half the supply where VREF, swept at the pixel's port, equals node A up to the "
+               "comparator's offset\n* a second dap_load on VREF reads the load current at that voltage through "
+               "a 0 V sense source")
+    extra = "Vcurve VREF CURVE 0\nXcurve CURVE 0 dap_load\n"
+    return pixel_bench("pixel_gain", comment, cdet, f"{INPUT_CURRENT:g}", f"""dc Vsweep {low:g} {high:g} {step:g}
+let half = v(VDD)[0] / 2
+meas dc node_a when v(OUT)=$&half fall=1
+meas dc load_current find i(Vcurve) when v(OUT)=$&half fall=1
+let gain = load_current / {INPUT_CURRENT:g}
+print gain""", reference=f"{low:g}", extra=extra)
+
+
 BENCHES = {"gain": gain_bench, "threshold": threshold_bench, "bandwidth": bandwidth_bench, "supply": supply_bench,
-           "dark": dark_bench}
+           "dark": dark_bench, "pixel_gain": pixel_gain_bench}
 
 
 def flat_deck(bench, corner, subckts, mismatch=False, seed=None):

@@ -8,6 +8,8 @@ from dapsim import cells, deck, kit, lookup, netlist, spice, tables
 CONFIG = kit.ROOT / "signoff" / "pixel.toml"
 POLE_TOLERANCE = 0.3       # relative, simulated bandwidth against the hand-calculated PD pole
 RESOLUTION = 1e-3          # relative, threshold of the bench's sweep against a 1 pA sweep
+SENSE_TOLERANCE = 0.01     # relative, gain at the pixel's ports against a sense source on its own load
+EDGE = 2e-3                # V, sweep ends placed this far either side of the VREF crossing
 PIXEL = ["VDD VDD 0 {vdd}", "Vshared SHARED 0 {vdd}", "Xpix VDD 0 PD VREF VBP OUT dap_pixel",
          "Xvref 0 VREF dap_vref", "Xbias SHARED VBP dap_bias",
          "Iref SHARED VREF 2.56e-06", "Ibias VBP 0 1e-07"]
@@ -16,7 +18,12 @@ SOURCES = {
     "threshold": PIXEL + ["Idet PD 0 1e-08", "dc Idet 4e-09 2.5e-08 1e-11"],
     "bandwidth": PIXEL + ["Idet PD 0 dc 1e-08 ac 1", "ac dec 100 1 100meg"],
     "supply": PIXEL + ["Idet PD 0 1e-08", "op"],
+    "pixel_gain": ["VDD VDD 0 {vdd}", "Vshared SHARED 0 {vdd}", "Xpix VDD 0 PD VREF VBP OUT dap_pixel",
+                   "Vsweep VREF 0 0.2", "Xbias SHARED VBP dap_bias", "Ibias VBP 0 1e-07", "Idet PD 0 1e-08",
+                   "Vcurve VREF CURVE 0", "Xcurve CURVE 0 dap_load", "dc Vsweep 0.2 0.45 0.0001",
+                   "let gain = load_current / 1e-08"],
 }
+PIXEL_LOAD = "Xxload A VSS dap_load"
 
 
 @pytest.fixture(scope="module")
@@ -34,6 +41,18 @@ def built(design, tmp_path):
     return folder
 
 
+@pytest.fixture(scope="module")
+def pixel_gain(design, tmp_path_factory):
+    """The built netlist, and the pixel_gain bench at tt on the schematic, read at the ports and through a sense
+    source on the pixel's own load."""
+    sizes, cdet = design
+    folder = tmp_path_factory.mktemp("pixel_gain") / "netlist"
+    netlist.write(cells.all_cells(sizes), cdet, folder / "cells", folder / "benches")
+    ports = run(folder, "pixel_gain", "tt", ("gain", "node_a"))
+    sense = run(folder, "pixel_gain", "tt", ("gain",), sensed)["gain"]
+    return folder, ports, sense
+
+
 def run(built, bench, corner, expect, edit=None):
     path = deck.write(bench, corner, netlist_dir=built, decks_dir=built.parent / "decks")
     text = path.read_text() if edit is None else edit(path.read_text())
@@ -43,6 +62,23 @@ def run(built, bench, corner, expect, edit=None):
 def sweep(low, high, step):
     line = "dc Idet {:g} {:g} {:g}".format(*netlist.THRESHOLD_SWEEP)
     return lambda text: text.replace(line, f"dc Idet {low:g} {high:g} {step:g}")
+
+
+def vref_sweep(low, high, step=netlist.VREF_SWEEP[2]):
+    line = "\ndc Vsweep {:g} {:g} {:g}\n".format(*netlist.VREF_SWEEP)
+
+    def edit(text):
+        assert text.count(line) == 1
+        return text.replace(line, f"\ndc Vsweep {low:g} {high:g} {step:g}\n")
+    return edit
+
+
+def sensed(text):
+    """The same deck with a 0 V source between node A and the pixel's own load, read at one operating point."""
+    assert text.count(f"\n{PIXEL_LOAD}\n") == 1
+    text = text.replace(f"\n{PIXEL_LOAD}\n", "\nVsense A SENSE 0\nXxload SENSE VSS dap_load\n")
+    head, _, _ = text.partition("\n.control\n")
+    return f"{head}\n.control\nop\nlet gain = i(v.xpix.vsense) / {netlist.INPUT_CURRENT:g}\nprint gain\n.endc\n.end\n"
 
 
 def rows():
@@ -76,6 +112,13 @@ def test_every_figure_is_printed(design):
     assert {"gain_3n", "gain_30n", "ratio", "f3db_khz", "idd_ua"} <= {name for _, name in figures}
     for bench, name in figures:
         assert f"print {name}" in netlist.BENCHES[bench](design[1]).splitlines(), f"{bench}.{name}"
+
+
+def test_vref_is_driven_by_the_sweep_alone(design):
+    lines = netlist.pixel_gain_bench(design[1]).splitlines()
+    on_vref = [line.split()[0] for line in lines if not line.startswith("*") and "VREF" in line.split()[1:-1]]
+    assert on_vref == ["Xpix", "Vsweep", "Vcurve"]
+    assert not [line for line in lines if line.startswith(("Xvref", "Iref"))]
 
 
 def test_configuration_runs_every_bench():
@@ -114,6 +157,51 @@ def test_crossing_just_past_the_sweep_fails(built):
     assert run(built, "threshold", "tt", ("ratio",), sweep(4e-9, 1.002 * crossing, 1e-11))["ratio"] > 0
     with pytest.raises(spice.SpiceError):
         run(built, "threshold", "tt", ("ratio",), sweep(4e-9, 0.998 * crossing, 1e-11))
+
+
+def test_pixel_gain_agrees_with_a_sense_source_on_the_load(pixel_gain):
+    _, ports, sense = pixel_gain
+    print(f"gain at 10 nA, tt, schematic: {ports['gain']:.4f} at the ports, {sense:.4f} through the sense source "
+          f"({(ports['gain'] / sense - 1) * 100:+.3f}%), crossing at {ports['node_a'] * 1e3:.2f} mV")
+    assert ports["gain"] == pytest.approx(sense, rel=SENSE_TOLERANCE)
+
+
+@pytest.mark.parametrize("fault, old, new", [
+    ("swapped sense", "Vcurve VREF CURVE 0", "Vcurve CURVE VREF 0"),
+    ("two loads on the curve", "Xcurve CURVE 0 dap_load", "Xcurve CURVE 0 dap_load\nXcurve2 CURVE 0 dap_load"),
+])
+def test_comparison_catches_a_faulty_bench(pixel_gain, fault, old, new):
+    folder, ports, sense = pixel_gain
+    narrow = vref_sweep(ports["node_a"] - 5 * EDGE, ports["node_a"] + 5 * EDGE)
+
+    def edit(text):
+        assert text.count(f"\n{old}\n") == 1
+        return narrow(text.replace(f"\n{old}\n", f"\n{new}\n"))
+    faulty = run(folder, "pixel_gain", "tt", ("gain",), edit)["gain"]
+    assert faulty != pytest.approx(sense, rel=SENSE_TOLERANCE), fault
+
+
+def test_vref_sweep_resolves_the_crossing(pixel_gain):
+    folder, ports, _ = pixel_gain
+    fine = run(folder, "pixel_gain", "tt", ("gain",),
+               vref_sweep(ports["node_a"] - EDGE, ports["node_a"] + EDGE, 1e-6))["gain"]
+    assert ports["gain"] == pytest.approx(fine, rel=RESOLUTION)
+
+
+@pytest.mark.parametrize("low, high, passes", [
+    (-EDGE, EDGE, True),
+    (EDGE, 2 * EDGE, False),
+    (-2 * EDGE, -EDGE, False),
+])
+def test_vref_crossing_just_past_the_sweep_fails(pixel_gain, low, high, passes):
+    folder, ports, _ = pixel_gain
+    edit = vref_sweep(ports["node_a"] + low, ports["node_a"] + high)
+    if passes:
+        gain = run(folder, "pixel_gain", "tt", ("gain",), edit)["gain"]
+        assert gain == pytest.approx(ports["gain"], rel=RESOLUTION)
+    else:
+        with pytest.raises(spice.SpiceError):
+            run(folder, "pixel_gain", "tt", ("gain",), edit)
 
 
 # PARSED OUTPUT
