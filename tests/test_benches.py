@@ -61,7 +61,11 @@ def run(built, bench, corner, expect, edit=None):
 
 def sweep(low, high, step):
     line = "dc Idet {:g} {:g} {:g}".format(*netlist.THRESHOLD_SWEEP)
-    return lambda text: text.replace(line, f"dc Idet {low:g} {high:g} {step:g}")
+
+    def edit(text):
+        assert text.count(line) == 1
+        return text.replace(line, f"dc Idet {low:g} {high:g} {step:g}")
+    return edit
 
 
 def vref_sweep(low, high, step=netlist.VREF_SWEEP[2]):
