@@ -19,7 +19,17 @@ LAYERS = {
     "NWell": (31, 0),
     "Via3": (49, 0),
     "Metal4": (50, 0),
+    "Activ.nofill": (1, 23),
+    "GatPoly.nofill": (5, 23),
+    "Metal1.nofill": (8, 23),
+    "Metal2.nofill": (10, 23),
+    "Metal3.nofill": (30, 23),
+    "Metal4.nofill": (50, 23),
+    "Metal5.nofill": (67, 23),
+    "TopMetal1.nofill": (126, 23),
+    "TopMetal2.nofill": (134, 23),
 }
+NOFILL = tuple(name for name in LAYERS if name.endswith(".nofill"))   # fill exclusion, named as in sg13g2.lyp
 TEXT = {"Metal1": (8, 25), "Metal2": (10, 25), "Metal3": (30, 25), "Metal4": (50, 25)}
 METALS = ("Metal1", "Metal2", "Metal3")   # routing metals; Metal4 carries only the pixel's rails
 VIAS = {("Metal1", "Metal2"): "Via1", ("Metal2", "Metal3"): "Via2"}

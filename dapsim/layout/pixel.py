@@ -157,10 +157,13 @@ class Window:
 
 def window(layout, cell, well, tab_x):
     """The detector NWell with a contacted n+ tie along its bottom edge. Its only metal is the tie's own
-    Metal1 and a tab at tab_x that leaves the well downwards, where PD is wired."""
+    Metal1 and a tab at tab_x that leaves the well downwards, where PD is wired. Every fill-exclusion
+    layer covers the well, so that a chip-level filler leaves the photodiode clear."""
     if well.width() != WINDOW or well.height() != WINDOW:
         raise LayoutError(f"window {devices.to_um(well)} is not {WINDOW / 1000:g} um square")
     devices.box(layout, cell, "NWell", well.left, well.bottom, well.right, well.top)
+    for name in devices.NOFILL:
+        devices.box(layout, cell, name, well.left, well.bottom, well.right, well.top)
     strip = db.Box(well.left + NWELL_ENCLOSE_TIE, well.bottom + NWELL_ENCLOSE_TIE,
                    well.right - NWELL_ENCLOSE_TIE, well.bottom + NWELL_ENCLOSE_TIE + devices.STRIP)
     devices.tie_strip(layout, cell, "ntap", strip)
