@@ -1,8 +1,11 @@
+import re
+
 import klayout.db as db
 import pytest
 
 import first_cut
 from dapsim import __main__ as command
+from dapsim import kit
 from dapsim.layout import cells, check, devices, rings
 from dapsim.layout.check import Expected
 
@@ -15,22 +18,29 @@ def text(cell, name, metal, shape):
     cell.shapes(cell.layout().layer(*check.TEXTS[metal])).insert(db.Text(name, db.Trans(centre.x, centre.y)))
 
 
-def mirror(cell, kind="pmos", origin=(0, 0), diodes=(3,), moved=3, shift=(0, 0), tied=True, w=1.0, l=1.0):
-    """A row D B B A B B D in its guard ring, wired with plain metal. The units at diodes have their drains
-    on the gate and the other inner units share a drain. Unit moved is shifted by shift (nm). Returns the ring."""
+def mirror(cell, kind="pmos", origin=(0, 0), diodes=(3,), moved=3, shift=(0, 0), tied=True, w=1.0, l=1.0,
+           pattern="DBBABBD"):
+    """A row drawn after pattern in its guard ring, wired with plain metal: D a dummy, d a dummy of a shorter
+    gate, . an empty slot, and A or B a matched unit. The units at diodes have their drains on the gate and
+    the other matched units share a drain. Unit moved is shifted by shift (nm). Returns the ring."""
     layout = cell.layout()
     unit = devices.mos_unit(layout, kind, w, l)
-    pitch, count = unit.frame.width(), 7
-    where = []
-    for index in range(count):
-        vector = db.Vector(origin[0] + index * pitch - unit.frame.left, origin[1] - unit.frame.bottom)
+    short = devices.mos_unit(layout, kind, w, round(l * 0.8, 3)) if "d" in pattern else None
+    pitch, count = unit.frame.width(), len(pattern)
+    where = {}
+    for index, letter in enumerate(pattern):
+        if letter == ".":
+            continue
+        drawn = short if letter == "d" else unit
+        vector = db.Vector(origin[0] + index * pitch - drawn.frame.left, origin[1] - drawn.frame.bottom)
         if index == moved:
             vector += db.Vector(*shift)
-        where.append(vector)
-        cell.insert(db.CellInstArray(unit.cell.cell_index(), db.Trans(vector)))
+        where[index] = (drawn, vector)
+        cell.insert(db.CellInstArray(drawn.cell.cell_index(), db.Trans(vector)))
 
     def pin(index, terminal):
-        return unit.pins[terminal].moved(where[index])
+        drawn, vector = where[index]
+        return drawn.pins[terminal].moved(vector)
 
     def metal(left, bottom, right, top, name="Metal1"):
         return devices.box(layout, cell, name, left, bottom, right, top)
@@ -40,25 +50,27 @@ def mirror(cell, kind="pmos", origin=(0, 0), diodes=(3,), moved=3, shift=(0, 0),
 
     # rail inside the ring, every source on it
     rail = metal(frame.left - 300, frame.bottom - 300, frame.right + 300, frame.bottom - 100)
-    for index in range(count):
+    for index in where:
         source = pin(index, "s")
         metal(source.left, rail.bottom, source.right, source.top)
 
-    # dummies: gate and drain down to the rail
-    for index in (0, count - 1):
+    # dummies: gate and drain down to the rail, away from the matched units
+    inner = [index for index, letter in enumerate(pattern) if letter in "AB"]
+    for index, letter in enumerate(pattern):
+        if letter not in "Dd":
+            continue
         gate, drain = pin(index, "g"), pin(index, "d")
         metal(gate.left, rail.bottom, gate.right, gate.top)
-        if index == 0:
+        if index < inner[0]:
             metal(drain.left - 700, drain.bottom, drain.left, drain.top)
             metal(drain.left - 700, rail.bottom, drain.left - 500, drain.top)
         else:
             metal(drain.right, drain.bottom, drain.right + 700, drain.top)
             metal(drain.right + 500, rail.bottom, drain.right + 700, drain.top)
 
-    # gate bar, diode straps and the shared drain on Metal2
-    inner = range(1, count - 1)
-    middle = pin(1, "g").center().y
-    bar = metal(pin(1, "g").left, middle - 100, pin(count - 2, "g").right, middle + 100)
+    # gate bar across every matched gate, diode straps and the shared drain on Metal2
+    middle = pin(inner[0], "g").center().y
+    bar = metal(pin(inner[0], "g").left, middle - 100, pin(inner[-1], "d").right, middle + 100)
     for index in inner:
         gate, drain = pin(index, "g"), pin(index, "d")
         if index in diodes:
@@ -201,6 +213,113 @@ def test_missing_mirror_fails(tmp_path):
     assert "mirrors 1:4, expected 1:4 1:4" in found.line()
 
 
+# DUMMIES AT THE ROW ENDS
+
+@pytest.mark.parametrize("pattern", ["DBBABBD", "DDBBABBDD"])
+def test_row_ended_by_dummies_passes(tmp_path, pattern):
+    diodes = (pattern.index("A"),)
+    found = result(tmp_path, *drawn(pattern=pattern, diodes=diodes, moved=None)[:2])
+    assert found.passed, found.line()
+
+
+@pytest.mark.parametrize("pattern, sides", [(".BBABB.", ("left", "right")), (".BBABBD", ("left",)),
+                                            ("DBBABB.", ("right",))])
+def test_row_without_a_dummy_at_an_end_fails(tmp_path, pattern, sides):
+    found = result(tmp_path, *drawn(pattern=pattern)[:2])
+    assert len(found.problems) == len(sides), found.line()
+    for problem, side in zip(found.problems, sides):
+        assert problem.startswith(f"pmos mirror on gate IN: nothing ends its row at y ")
+        assert f"on the {side}, where a 1/1 um dummy must" in problem
+
+
+@pytest.mark.parametrize("pattern, side", [("dBBABBD", "left"), ("DBBABBd", "right")])
+def test_row_ended_by_a_dummy_of_another_length_fails(tmp_path, pattern, side):
+    found = result(tmp_path, *drawn(pattern=pattern)[:2])
+    assert len(found.problems) == 1, found.line()
+    assert f"ends on the {side} in a pmos 1/0.8 um dummy, not in a pmos 1/1 um dummy" in found.problems[0]
+
+
+@pytest.mark.parametrize("pattern, passes", [("dDBBABBDd", True), ("DdBBABBdD", False)])
+def test_the_nearest_device_ends_the_row_in_either_order(tmp_path, pattern, passes):
+    found = result(tmp_path, *drawn(pattern=pattern, diodes=(4,), moved=None)[:2])
+    assert found.passed == passes, found.line()
+    if not passes:
+        assert len(found.problems) == 2 and "1/0.8 um dummy" in found.problems[0]
+
+
+def test_diode_row_without_a_dummy_at_one_end_fails(tmp_path):
+    layout, cell, _ = drawn(kind="nmos", pattern="DAAAAA.", diodes=(1, 2, 3, 4, 5), moved=None)
+    found = result(tmp_path, layout, cell, Expected(rows=1))
+    assert len(found.problems) == 2, found.line()
+    assert "nmos diode row on IN, 5 units: centroids 5.820, 0.000 um apart" in found.problems[0]
+    assert "nmos diode row on IN: nothing ends its row" in found.problems[1]
+
+
+def test_built_pair_without_its_end_dummy_fails(tmp_path):
+    layout = devices.new_layout()
+    cell = cells.BUILDERS["dap_comp_pair"](SIZES, layout)
+    units = sorted(cell.each_inst(), key=lambda instance: instance.trans.disp.x)
+    units[-1].delete()
+    found = check.check(cells.write(cell, tmp_path / "dap_comp_pair.gds"))
+    assert "pmos pair on gates INN and INP: nothing ends its row" in found.line()
+    assert "on the right" in found.line()
+
+
+# METAL OVER MATCHED GATES
+
+def covered(cell, metal, slots, height, origin=(0, 0)):
+    """A box of metal, height nm tall, across the gates of the given slots of a 1/1 um row that mirror drew
+    from origin."""
+    layout = cell.layout()
+    unit = devices.mos_unit(layout, "pmos", 1.0, 1.0)
+    pitch, gate = unit.frame.width(), unit.pins["g"]
+    left = origin[0] - unit.frame.left + min(slots) * pitch
+    right = origin[0] - unit.frame.left + max(slots) * pitch + 1000
+    centre = origin[1] - unit.frame.bottom + devices.SOURCE_DRAIN + 500
+    cell.shapes(layout.layer(*check.LAYERS[metal])).insert(db.Box(left, centre - height // 2, right, centre + height // 2))
+
+
+def test_metal_over_some_units_is_a_note_not_a_failure(tmp_path):
+    layout, cell, ring = drawn()
+    covered(cell, "Metal3", (1, 2), 200)
+    found = result(tmp_path, layout, cell)
+    assert found.passed, found.line()
+    assert "greatest spread of metal over matched gates 20.0 % (Metal3, pmos mirror on gate IN)" in found.line()
+    assert found.details == ["  pmos mirror on gate IN, units B B A B B: Metal1 20.0 20.0 20.0 20.0 20.0, "
+                             "Metal3 20.0 20.0 0.0 0.0 0.0 %; spread 20.0 % on Metal3"]
+
+
+def test_equal_metal_over_every_unit_has_no_spread(tmp_path):
+    found = result(tmp_path, *drawn()[:2])
+    assert found.passed, found.line()
+    assert "equal metal over the gates of every matched group" in found.line()
+    assert found.details[0].endswith("Metal1 20.0 20.0 20.0 20.0 20.0 %; no spread")
+
+
+@pytest.mark.parametrize("order", [(200, 600), (600, 200)])
+def test_greatest_spread_is_the_greater_in_either_order(tmp_path, order):
+    layout = devices.new_layout()
+    cell = layout.create_cell("mirrors")
+    left = 0
+    for height in order:
+        ring = mirror(cell, origin=(left, 0))
+        covered(cell, "Metal2", (3,), height, origin=(left, 0))
+        left = ring.outline.right + 2000
+    found = result(tmp_path, layout, cell, Expected(mirrors=("1:4", "1:4")))
+    assert found.passed, found.line()
+    assert "greatest spread of metal over matched gates 60.0 % (Metal2," in found.line()
+    assert sorted(re.search(r"spread (\S+) %", line).group(1) for line in found.details) == ["20.0", "60.0"]
+
+
+def test_gate_that_cannot_be_measured_fails(tmp_path, monkeypatch):
+    def unmeasured(self, item):
+        raise check.CheckError(f"{item.kind} at {check.um(item.x)}, {check.um(item.y)} um has 0 gate polygons, not one")
+    monkeypatch.setattr(check.Extraction, "gate", unmeasured)
+    found = result(tmp_path, *drawn()[:2])
+    assert not found.passed
+    assert "metal over matched gates: pmos at " in found.line()
+
+
 # GUARD RINGS
 
 @pytest.mark.parametrize("kind", ["pmos", "nmos"])
@@ -258,14 +377,19 @@ def test_nsd_on_an_nmos_ring_fails(tmp_path):
 
 # WINDOW
 
-def with_window(tmp_path, side=60.0, strap=0.0, metal=None):
+def with_window(tmp_path, side=60.0, strap=0.0, metal=None, nofill=tuple(check.NOFILL), short=None, datatype=23):
     """The drawn mirror beside an NWell window of side um with a tie strip along its left inner edge, wired on
-    Metal1 from outside. strap (um) widens the tie's Metal1 into the window, and metal puts a box of that
-    layer over the window's centre."""
+    Metal1 from outside, and the nofill layers named in nofill over the well on datatype. strap (um) widens
+    the tie's Metal1 into the window, metal puts a box of that layer over the window's centre, and short
+    (layer, nm) stops one nofill layer that far below the window's top edge."""
     layout, cell, ring = drawn()
     left, bottom = ring.outline.right + 5000, 0
     size = round(side * 1000)
     devices.box(layout, cell, "NWell", left, bottom, left + size, bottom + 60000)
+    for name in nofill:
+        top = bottom + 60000 - (short[1] if short and short[0] == name else 0)
+        number = check.NOFILL[name][0]
+        cell.shapes(layout.layer(number, datatype)).insert(db.Box(left, bottom, left + size, top))
     tie = db.Box(left + 240, bottom + 1000, left + 540, bottom + 59000)
     devices.tie_strip(layout, cell, "ntap", tie)
     devices.box(layout, cell, "Metal1", left - 2000, bottom + 29000, tie.right, bottom + 29500)
@@ -301,6 +425,50 @@ def test_well_just_under_the_window_side_is_no_window(tmp_path, side, windows):
     found = result(tmp_path, *with_window(tmp_path, side=side, metal="Metal2"),
                    Expected(mirrors=("1:4",), windows=windows))
     assert found.passed == (windows == 0), found.line()
+
+
+def window_result(tmp_path, **options):
+    return result(tmp_path, *with_window(tmp_path, **options), Expected(mirrors=("1:4",), windows=1))
+
+
+def test_nofill_layers_match_the_kit_layer_table():
+    text = (kit.pdk_root() / kit.KIT / "libs.tech" / "klayout" / "tech" / "sg13g2.lyp").read_text()
+    table = dict(re.findall(r"<name>(\w+\.nofill)</name>\s*<source>(\d+/\d+)</source>", text))
+    for name, (number, datatype) in check.NOFILL.items():
+        assert table[name] == f"{number}/{datatype}", name
+    assert {name: devices.LAYERS[name] for name in devices.NOFILL} == check.NOFILL
+
+
+@pytest.mark.parametrize("layer", list(check.NOFILL))
+def test_window_without_one_nofill_layer_fails_and_names_it(tmp_path, layer):
+    found = window_result(tmp_path, nofill=[name for name in check.NOFILL if name != layer])
+    assert len(found.problems) == 1, found.line()
+    assert found.problems[0].startswith(f"{layer} leaves 3600.000 um2 of the 60.000 x 60.000 um window at")
+
+
+@pytest.mark.parametrize("gap, passes", [(0, True), (5, False)])
+def test_nofill_layer_just_short_of_the_window_edge_fails(tmp_path, gap, passes):
+    found = window_result(tmp_path, short=("Metal4.nofill", gap))
+    assert found.passed == passes, found.line()
+    if not passes:
+        assert "Metal4.nofill leaves 0.300 um2 of the 60.000 x 60.000 um window" in found.line()
+        assert "uncovered, within 19.520, 59.995 to 79.520, 60.000 um" in found.line()
+
+
+def test_nofill_on_the_fill_datatype_fails(tmp_path):
+    found = window_result(tmp_path, datatype=22)
+    assert len(found.problems) == len(check.NOFILL), found.line()
+
+
+def test_nofill_drawn_in_two_abutting_halves_passes(tmp_path):
+    layout, cell = with_window(tmp_path, nofill=[])
+    well = own(cell, "NWell").bbox()
+    for number, datatype in check.NOFILL.values():
+        shapes = cell.shapes(layout.layer(number, datatype))
+        shapes.insert(db.Box(well.left, well.bottom, well.right, well.center().y))
+        shapes.insert(db.Box(well.left, well.center().y, well.right, well.top))
+    found = result(tmp_path, layout, cell, Expected(mirrors=("1:4",), windows=1))
+    assert found.passed, found.line()
 
 
 def test_expected_window_that_is_missing_fails(tmp_path):
@@ -350,7 +518,7 @@ def test_command_passes_a_good_cell_and_fails_on_a_bad_one(tmp_path, capsys):
     assert command.main(["check", str(good)]) == 0
     assert capsys.readouterr().out.startswith("dap_mirror_p1 PASS")
     assert command.main(["check", str(good), str(tmp_path / "absent.gds")]) == 1
-    lines = capsys.readouterr().out.splitlines()
+    lines = [line for line in capsys.readouterr().out.splitlines() if not line.startswith(" ")]
     assert len(lines) == 2 and lines[1].startswith("absent FAIL") and "no such file" in lines[1]
 
 

@@ -1,5 +1,5 @@
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import klayout.db as db
@@ -35,12 +35,26 @@ LAYERS = {
     "TopVia2": (133, 0),
     "TopMetal2": (134, 0),
 }
+# Fill exclusion that must cover a whole window, named as in sg13g2.lyp
+NOFILL = {
+    "Activ.nofill": (1, 23),
+    "GatPoly.nofill": (5, 23),
+    "Metal1.nofill": (8, 23),
+    "Metal2.nofill": (10, 23),
+    "Metal3.nofill": (30, 23),
+    "Metal4.nofill": (50, 23),
+    "Metal5.nofill": (67, 23),
+    "TopMetal1.nofill": (126, 23),
+    "TopMetal2.nofill": (134, 23),
+}
 TEXTS = {"Metal1": (8, 25), "Metal2": (10, 25), "Metal3": (30, 25), "Metal4": (50, 25), "Metal5": (67, 25),
          "TopMetal1": (126, 25), "TopMetal2": (134, 25)}
 STACK = ("Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5", "TopVia1",
          "TopMetal1", "TopVia2", "TopMetal2")
 METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")
 RAILS = {"nmos": "VSS", "pmos": "VDD"}
+OUTPUT_ROLES = "BCEFGHJK"   # of a mirror's output sets; A is its diode, D a dummy
+SHOWN = 0.0005           # least share of a gate under a metal that the cover note prints
 
 
 @dataclass(frozen=True)
@@ -100,6 +114,7 @@ class Result:
     cell: str
     problems: list
     notes: list
+    details: list = field(default_factory=list)    # indented lines under the cell's line
 
     @property
     def passed(self):
@@ -169,6 +184,8 @@ class Extraction:
         self.layout, self.top, self.dbu = layout, top, layout.dbu
         self.l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
         self.regions = {name: self._layer(name) for name in LAYERS}
+        self.nofill = {name: db.Region(top.begin_shapes_rec(layout.layer(*pair))).merged()
+                       for name, pair in NOFILL.items()}
         texts = {name: self.l2n.make_text_layer(layout.layer(*TEXTS[name]), f"{name}.text") for name in TEXTS}
         bulk = self.l2n.make_layer("bulk")
 
@@ -240,6 +257,14 @@ class Extraction:
                     found.setdefault(net.cluster_id, set()).add(text.text.string)
         return found
 
+    def gate(self, item):
+        """The gate polygon of a device, as a region in dbu."""
+        point = db.DPoint(item.x, item.y).to_itype(self.dbu)
+        found = self.gates[item.kind].interacting(db.Region(db.Box(point, point).enlarged(1, 1)))
+        if found.count() != 1 or found.area() <= 0:
+            raise CheckError(f"{item.kind} at {um(item.x)}, {um(item.y)} um has {found.count()} gate polygons, not one")
+        return found
+
     def name(self, net):
         if net is None:
             return "no net"
@@ -281,10 +306,45 @@ def compare(what, first, second, problems):
     return max(abs(dx), abs(dy))
 
 
+def rows_of(units):
+    """The units split into rows: those whose gate centres lie within half a gate length of each other in y."""
+    rows = []
+    for item in sorted(units, key=lambda unit: (unit.y, unit.x)):
+        if rows and abs(item.y - rows[-1][0].y) <= item.l / 2:
+            rows[-1].append(item)
+        else:
+            rows.append([item])
+    return [sorted(row, key=lambda unit: unit.x) for row in rows]
+
+
+def ends(what, units, rings, devices, problems):
+    """Each row of matched units must end, on both sides, in a dummy of their kind, W and L: the nearest
+    device beyond the last unit, in the same row and the same ring."""
+    kind, w, l = units[0].kind, units[0].w, units[0].l
+    for row in rows_of(units):
+        ring = rings.around(row[0])
+        members = {id(item) for item in row}
+        y = sum(item.y for item in row) / len(row)
+        line = [item for item in (ring.devices if ring else devices)
+                if id(item) not in members and abs(item.y - y) <= l / 2]
+        for side, end, beyond in (("left", row[0], lambda item, x=row[0].x: item.x < x),
+                                  ("right", row[-1], lambda item, x=row[-1].x: item.x > x)):
+            outer = [item for item in line if beyond(item)]
+            nearest = min(outer, key=lambda item: abs(item.x - end.x)) if outer else None
+            if nearest is None:
+                problems.append(f"{what}: nothing ends its row at y {um(y)} um on the {side}, where a "
+                                f"{w:g}/{l:g} um dummy must")
+            elif not (nearest.is_dummy() and nearest.kind == kind and (nearest.w, nearest.l) == (w, l)):
+                role = "dummy" if nearest.is_dummy() else "unit"
+                problems.append(f"{what}: its row at y {um(y)} um ends on the {side} in a {nearest.kind} "
+                                f"{nearest.w:g}/{nearest.l:g} um {role}, not in a {kind} {w:g}/{l:g} um dummy")
+
+
 def matching(extraction, rings, problems):
-    """Offsets of every mirror, pair and diode row, and what was found: {'mirrors': [...], 'pairs': n, 'rows': n}."""
+    """Offsets of every mirror, pair and diode row, what was found ({'mirrors': [...], 'pairs': n, 'rows': n})
+    and the matched groups as (description, [(role, units)])."""
     name = extraction.name
-    found, offsets = {"mirrors": [], "pairs": 0, "rows": 0}, []
+    found, offsets, matched = {"mirrors": [], "pairs": 0, "rows": 0}, [], []
     plain = {}
     for (kind, _, w, l), units in groups(extraction.devices).items():
         gate = name(units[0].g)
@@ -301,6 +361,11 @@ def matching(extraction, rings, problems):
                 nets = "/".join(sorted(name(item) for item in (members[0].s, members[0].d)))
                 offsets.append(compare(f"{kind} mirror on gate {gate}, {len(diodes)} diode and {len(members)} "
                                        f"output units on {nets}", diodes, members, problems))
+            what = f"{kind} mirror on gate {gate}"
+            ends(what, units, rings, extraction.devices, problems)
+            sets = sorted(outputs.values(), key=lambda members: min(item.x for item in members))
+            matched.append((what, [("A", diodes)] + [(OUTPUT_ROLES[index % len(OUTPUT_ROLES)], members)
+                                                     for index, members in enumerate(sets)]))
 
         # diode row: the diode units against the dummies of their row in their ring
         elif diodes:
@@ -312,6 +377,8 @@ def matching(extraction, rings, problems):
                 problems.append(f"{kind} diode row on {gate}: no dummies frame it")
             else:
                 offsets.append(compare(f"{kind} diode row on {gate}, {len(diodes)} units", diodes, frame, problems))
+            ends(f"{kind} diode row on {gate}", diodes, rings, extraction.devices, problems)
+            matched.append((f"{kind} diode row on {gate}", [("A", diodes)]))
 
         # candidates for a pair: units whose source is their body
         else:
@@ -324,13 +391,38 @@ def matching(extraction, rings, problems):
             first, second = sorted(halves.values(), key=lambda units: name(units[0].g))
             found["pairs"] += 1
             rings.tails.add(body)
-            offsets.append(compare(f"{kind} pair on gates {name(first[0].g)} and {name(second[0].g)}, tail "
-                                   f"{name(first[0].b)}", first, second, problems))
+            what = f"{kind} pair on gates {name(first[0].g)} and {name(second[0].g)}"
+            offsets.append(compare(f"{what}, tail {name(first[0].b)}", first, second, problems))
+            ends(what, first + second, rings, extraction.devices, problems)
+            matched.append((what, [("A", first), ("B", second)]))
         elif len(halves) > 2:
             gates = ", ".join(sorted(name(units[0].g) for units in halves.values()))
             source = name(next(iter(halves.values()))[0].b)
             problems.append(f"{kind} units on gates {gates} share the source {source}, so no pair can be told")
-    return found, offsets
+    return found, offsets, matched
+
+
+# METAL OVER MATCHED GATES
+
+def cover(extraction, matched):
+    """For each matched group: its line of shares of each unit's gate area under each metal, and its
+    greatest spread as (spread, metal). The units go left to right, row by row from the bottom."""
+    lines, spreads = [], []
+    for what, sets in matched:
+        units = sorted(((role, item) for role, members in sets for item in members),
+                       key=lambda pair: (round(pair[1].y, 3), pair[1].x))
+        gates = [extraction.gate(item) for _, item in units]
+        shares = {metal: [(extraction.regions[metal] & gate).area() / gate.area() for gate in gates]
+                  for metal in METALS}
+        spread, worst = max((max(values) - min(values), metal) for metal, values in shares.items())
+        spreads.append((spread, worst, what))
+        roles = " ".join(role for role, _ in units)
+        covered = [f"{metal} " + " ".join(f"{100 * value:.1f}" for value in values)
+                   for metal, values in shares.items() if max(values) >= SHOWN]
+        text = ", ".join(covered) + " %" if covered else "no metal"
+        lines.append(f"  {what}, units {roles}: {text}; spread {100 * spread:.1f} % on {worst}"
+                     if spread >= SHOWN else f"  {what}, units {roles}: {text}; no spread")
+    return lines, spreads
 
 
 # GUARD RINGS
@@ -441,15 +533,21 @@ def windows(extraction, problems):
         found += 1
         where = box.to_dtype(extraction.dbu)
         tie = (extraction.diffusions["ntap"] & window).sized(reach)
+        described = f"the {um(where.width())} x {um(where.height())} um window at {um(where.left)}, {um(where.bottom)} um"
         for metal in METALS:
             over = regions[metal] & window
             if metal == "Metal1":
                 over -= tie
             if not over.is_empty():
                 corner = over.bbox().to_dtype(extraction.dbu)
-                problems.append(f"{metal} at {um(corner.left)}, {um(corner.bottom)} um lies over the "
-                                f"{um(where.width())} x {um(where.height())} um window at {um(where.left)}, "
-                                f"{um(where.bottom)} um")
+                problems.append(f"{metal} at {um(corner.left)}, {um(corner.bottom)} um lies over {described}")
+        for layer, region in extraction.nofill.items():
+            bare = window - region
+            if not bare.is_empty():
+                box = bare.bbox().to_dtype(extraction.dbu)
+                problems.append(f"{layer} leaves {um(bare.area() * extraction.dbu ** 2)} um2 of {described} "
+                                f"uncovered, within {um(box.left)}, {um(box.bottom)} to {um(box.right)}, "
+                                f"{um(box.top)} um")
     return found
 
 
@@ -481,7 +579,12 @@ def check(path, expected=None):
                         "nor a PMOS gate")
 
     rings = Rings(extraction)
-    found, offsets = matching(extraction, rings, problems)
+    found, offsets, matched = matching(extraction, rings, problems)
+    try:
+        details, spreads = cover(extraction, matched)
+    except CheckError as error:
+        problems.append(f"metal over matched gates: {error}")
+        details, spreads = [], []
     ring_count = rings.check(problems)
     window_count = windows(extraction, problems)
 
@@ -497,7 +600,11 @@ def check(path, expected=None):
              counted(found["rows"], "diode row"), counted(ring_count, "ring"), counted(window_count, "window")]
     if offsets:
         notes.append(f"worst centroid offset {um(max(offsets))} um (limit {TOLERANCE} um)")
-    return Result(top.name, problems, notes)
+    if spreads:
+        spread, metal, what = max(spreads, key=lambda item: item[0])
+        notes.append(f"greatest spread of metal over matched gates {100 * spread:.1f} % ({metal}, {what})"
+                     if spread >= SHOWN else "equal metal over the gates of every matched group")
+    return Result(top.name, problems, notes, details)
 
 
 def main(argv=None):
@@ -521,7 +628,7 @@ def main(argv=None):
         return 1
 
     results = [check(path) for path in paths]
-    lines = [result.line() for result in results]
+    lines = [line for result in results for line in (result.line(), *result.details)]
     print("\n".join(lines))
     if report is not None:
         report.parent.mkdir(parents=True, exist_ok=True)
