@@ -313,35 +313,78 @@ def test_composite_of_an_undrawn_cell_raises(monkeypatch):
 
 
 def failing_route(failures):
-    """cells.route, made to fail the given number of times first; the cells' bottom left corners are kept."""
-    real, corners = cells.route, []
+    """cells.route, made to fail the given number of times first. Each call's bottom left corner of the
+    cell and the metals that it kept off the gates are kept."""
+    real, calls = cells.route, []
 
     def route(cell, nets, **options):
-        corners.append(cell.bbox().p1)
-        if len(corners) <= failures:
+        calls.append((cell.bbox().p1, tuple(metal for metal, boxes in options["keepout"].items() if boxes)))
+        if len(calls) <= failures:
             raise RouteError("VBP", "walled in by the test")
         return real(cell, nets, **options)
-    return route, corners
+    return route, calls
 
 
 def test_cell_that_fails_to_route_is_drawn_again_at_the_next_offset(monkeypatch):
-    route, corners = failing_route(1)
+    route, calls = failing_route(1)
     monkeypatch.setattr(cells, "route", route)
     layout = devices.new_layout()
     cell = cells.BUILDERS["dap_bias"](SIZES, layout)
-    assert cell.name == "dap_bias" and len(corners) == 2
-    assert corners[1] - corners[0] == db.Vector(*cells.OFFSETS[1])
+    assert cell.name == "dap_bias" and len(calls) == 2
+    assert calls[1][0] - calls[0][0] == db.Vector(*cells.OFFSETS[1])
+    assert calls[0][1] == calls[1][1] == cells.GATE_KEEPOUTS[0]
     assert [item.name for item in layout.each_cell() if item.name.startswith("dap_bias")] == ["dap_bias"]
 
 
+def test_cell_that_routes_at_no_offset_off_the_gates_keeps_fewer_metals_off(monkeypatch):
+    route, calls = failing_route(len(cells.OFFSETS))
+    monkeypatch.setattr(cells, "route", route)
+    layout = devices.new_layout()
+    cells.BUILDERS["dap_bias"](SIZES, layout)
+    assert calls[-1] == (calls[0][0], cells.GATE_KEEPOUTS[1])
+
+
+def test_cell_whose_pads_are_lined_up_keeps_its_offset_first(monkeypatch):
+    route, calls = failing_route(1)
+    monkeypatch.setattr(cells, "route", route)
+    layout = devices.new_layout()
+    cells.BUILDERS["dap_comp_load"](SIZES, layout)
+    assert calls[1][0] == calls[0][0]
+    assert [metals for _, metals in calls[:2]] == list(cells.GATE_KEEPOUTS[:2])
+
+
 def test_cell_that_routes_at_no_offset_raises(monkeypatch):
-    route, corners = failing_route(len(cells.OFFSETS))
+    tries = len(cells.OFFSETS) * len(cells.GATE_KEEPOUTS)
+    route, calls = failing_route(tries)
     monkeypatch.setattr(cells, "route", route)
     layout = devices.new_layout()
     with pytest.raises(LayoutError, match="dap_bias does not route at any offset") as raised:
         cells.BUILDERS["dap_bias"](SIZES, layout)
-    assert str(raised.value).count("walled in by the test") == len(cells.OFFSETS) == len(corners)
+    assert str(raised.value).count("walled in by the test") == tries == len(calls)
+    assert "offset 350,150 nm with no metal off the gates" in str(raised.value)
     assert layout.cell("dap_bias") is None
+
+
+@pytest.mark.parametrize("width, kept", [(480, False), (485, True)])
+def test_gate_keepout_lies_a_wide_space_inside_each_gate(width, kept):
+    found = cells.gate_keepout([db.Box(0, 0, width, 10000)])
+    assert found["Metal1"] == [db.DBox(0.22, 0.22, width / 1000 - 0.22, 9.78)]
+    assert found["Metal2"] == found["Metal3"] == ([db.DBox(0.24, 0.24, width / 1000 - 0.24, 9.76)] if kept else [])
+
+
+def test_gate_keepout_leaves_the_other_metals_free():
+    found = cells.gate_keepout([db.Box(0, 0, 2000, 10000)], ("Metal3",))
+    assert found["Metal1"] == found["Metal2"] == [] and len(found["Metal3"]) == 1
+
+
+@pytest.mark.parametrize("name", ["dap_mirror_n2", "dap_mirror_p1", "dap_load", "dap_vref"])
+def test_routes_of_a_cell_keep_off_its_gates(name):
+    layout = devices.new_layout()
+    cell = cells.BUILDERS[name](SIZES, layout)
+    gates = (db.Region(cell.begin_shapes_rec(devices.layer(layout, "Activ")))
+             & db.Region(cell.begin_shapes_rec(devices.layer(layout, "GatPoly"))))
+    for metal in devices.METALS:
+        assert (db.Region(cell.begin_shapes_rec(devices.layer(layout, metal))) & gates).is_empty(), metal
 
 
 @pytest.mark.parametrize("listed, words", [

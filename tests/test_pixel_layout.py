@@ -140,6 +140,22 @@ def test_no_metal_lies_over_the_window_but_the_tie(first):
     assert over_window(first.top, first.plan.window) == {}
 
 
+def test_window_carries_every_nofill_layer(first):
+    for name in devices.NOFILL:
+        assert [polygon.bbox() for polygon in region(first.top, name).each()] == [first.plan.window], name
+
+
+def test_no_metal_lies_over_a_gate_but_those_of_the_comparator_pair(first):
+    layout = devices.new_layout()
+    pair = cells.BUILDERS["dap_comp_pair"](SIZES, layout).bbox().moved(first.plan.shifts["dap_comp_pair"])
+    gates = region(first.top, "Activ") & region(first.top, "GatPoly")
+    covered = db.Region()
+    for name in METALS:
+        covered += gates.interacting(region(first.top, name) & gates)
+    assert not covered.is_empty()
+    assert (covered - db.Region(pair)).is_empty()
+
+
 @pytest.mark.parametrize("name, shape", [
     ("Metal2", db.Box(30000, 30000, 30400, 30400)),
     ("Metal4", db.Box(-1000, 40000, 1200, 40800)),
@@ -251,7 +267,7 @@ def test_children_keep_their_gaps(sizes):
     names = sorted(boxes)
     for index, name in enumerate(names):
         box = boxes[name]
-        assert box.left >= pixel.EDGE and box.right <= plan.width - pixel.EDGE, name
+        assert box.left >= pixel.EDGE and box.right <= plan.width - pixel.RAILS_TOP - pixel.RAIL_GAP, name
         assert box.bottom >= pixel.RAILS_TOP + pixel.RAIL_GAP and box.top <= plan.height - pixel.EDGE, name
         assert not box.enlarged(pixel.GAP - 1, pixel.GAP - 1).overlaps(plan.window), name
         assert box.top <= plan.channel[0] or box.bottom >= plan.channel[1], name

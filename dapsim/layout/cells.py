@@ -7,7 +7,7 @@ from .. import cells as definitions
 from .. import kit
 from . import devices, pixel as pixel_plan, placement, rings
 from .devices import DBU, LayoutError
-from .router import RouteError, route
+from .router import RULES, RouteError, route
 
 GDS_DIR = kit.ROOT / "build" / "gds"
 GENERATOR = "dapsim.layout.cells"
@@ -17,6 +17,9 @@ RAILS = {"pmos": "VDD", "nmos": "VSS"}
 # use the neighbouring nodes half a pitch away.
 PAD = 380
 GAP = 2000               # between the cells that dap_amp and dap_comp place, nm
+# Metals kept off the gates, so that matched units see the same metal above them, strictest first. The
+# mirror rows need Metal1 over the ends of their gates, and the comparator pair needs Metal2 there too.
+GATE_KEEPOUTS = (("Metal1", "Metal2", "Metal3"), ("Metal2", "Metal3"), ("Metal3",), ())
 OFFSETS = ((0, 0), (250, 0), (0, 250), (250, 250), (100, 0), (0, 100), (100, 100), (350, 150))   # rows to grid, nm
 
 
@@ -97,19 +100,26 @@ def _single_well(layout, definition):
                               f"but the cell is {definition.kind} on {rail}")
 
     # Where a unit's pin edge falls just off a grid line, the router can be left with a Metal1 neck or
-    # notch that it refuses. A cell that fails is drawn again with its rows moved against the grid.
+    # notch that it refuses. A cell that fails is drawn again with its rows moved against the grid, and
+    # then with fewer metals kept off its gates. A cell whose pads the pixel lines up with another's
+    # tries every keepout at one offset before the next, because the offset moves its pads.
+    if definition.name in pixel_plan.MATCHED[:2]:
+        tries = [(offset, metals) for offset in OFFSETS for metals in GATE_KEEPOUTS]
+    else:
+        tries = [(offset, metals) for metals in GATE_KEEPOUTS for offset in OFFSETS]
     failures = []
-    for offset in OFFSETS:
+    for offset, metals in tries:
         cell = layout.create_cell(definition.name)
         try:
-            return _draw_single_well(layout, cell, definition, supply, rail, offset)
+            return _draw_single_well(layout, cell, definition, supply, rail, offset, metals)
         except RouteError as error:
             layout.delete_cell(cell.cell_index())
-            failures.append(f"offset {offset[0]},{offset[1]} nm: {error}")
+            failures.append(f"offset {offset[0]},{offset[1]} nm with {'/'.join(metals) or 'no metal'} off the "
+                            f"gates: {error}")
     raise LayoutError(f"{definition.name} does not route at any offset of its rows: " + "; ".join(failures))
 
 
-def _draw_single_well(layout, cell, definition, supply, rail, offset):
+def _draw_single_well(layout, cell, definition, supply, rail, offset, metals=devices.METALS):
     placed = placement.place_rows(layout, cell, definition.rows(), offset)
     ring = rings.guard_ring(layout, cell, definition.kind, placement.extent(placed))
 
@@ -126,15 +136,45 @@ def _draw_single_well(layout, cell, definition, supply, rail, offset):
         nets.setdefault(name, []).append(as_pin("Metal2", shape))
         ports[name] = ("Metal2", shape)
 
-    _route(cell, nets)
+    _route(cell, nets, tries=(metals,))
     for name, (metal, shape) in ports.items():
         label(cell, name, metal, shape)
     return cell
 
 
-def _route(cell, nets):
+def gate_boxes(cell):
+    """The extent of every transistor gate in cell and its children, in cell's nm."""
+    layout = cell.layout()
+    activ, poly = (db.Region(cell.begin_shapes_rec(devices.layer(layout, name))) for name in ("Activ", "GatPoly"))
+    return [polygon.bbox() for polygon in (activ & poly).merged().each()]
+
+
+def gate_keepout(gates, metals=devices.METALS):
+    """{metal: [DBox]} that keeps routes on the given metals off the gates (db.Box, nm). Each box lies
+    inside its gate by the space that the router keeps from a wide shape (M1.e, Mn.e), so that a route
+    still reaches the source and drain strips beside the gate but covers none of it."""
+    found = {metal: [] for metal in devices.METALS}
+    for metal in metals:
+        inset = round(RULES[metal].wide[0][1] / DBU)
+        found[metal] = [devices.to_um(box.enlarged(-inset, -inset)) for box in gates
+                        if min(box.width(), box.height()) > 2 * inset]
+    return found
+
+
+def _route(cell, nets, gates=None, keepout=None, tries=GATE_KEEPOUTS):
+    """Route nets with the first of tries (metals kept off the gates) that lets every net through. gates
+    defaults to every gate in cell, and keepout ({metal: [DBox]}) is kept out in every try."""
     joined = {net: pins for net, pins in nets.items() if len(pins) > 1}
-    return route(cell, joined, grid_um=GRID_UM, layers=devices.METALS)
+    gates = gate_boxes(cell) if gates is None else gates
+    for metals in tries:
+        blocked = gate_keepout(gates, metals)
+        for metal, boxes in (keepout or {}).items():
+            blocked[metal] = blocked[metal] + boxes
+        try:
+            return route(cell, joined, grid_um=GRID_UM, layers=devices.METALS, keepout=blocked)
+        except RouteError as error:
+            failure = error
+    raise failure
 
 
 def _drawn_alone(describe):
@@ -274,10 +314,11 @@ def pixel(sizes, layout):
     upper, _, matched = pixel_plan.MATCHED
     first = [children[upper][2][port] for port in matched]
     order = first + [net for net in nets if net not in first]
+
+    gates = [box.moved(plan.shifts[name]) for name, (_, built, _, _) in children.items() for box in gate_boxes(built)]
     keepout = {metal: [devices.to_um(box) for box in (well, *pixel_plan.outside(plan.width, plan.height))]
                for metal in devices.METALS}
-    route(cell, {net: nets[net] for net in order if len(nets[net]) > 1}, grid_um=GRID_UM,
-          layers=devices.METALS, keepout=keepout)
+    _route(cell, {net: nets[net] for net in order}, gates, keepout)
     for name, (metal, shape) in ports.items():
         label(cell, name, metal, shape)
     # The Metal4 rails get their own labels, so that the LEF abstract makes them pins and not obstructions.

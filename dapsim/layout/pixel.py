@@ -143,7 +143,10 @@ def floorplan(children):
         extent += block.box.moved(shift)
     window = db.Box(EDGE, window_bottom, EDGE + WINDOW, window_bottom + WINDOW)
     extent += window
-    return Plan(shifts, window, grid_up(extent.right + EDGE), grid_up(extent.top + EDGE), (lower_top, window_bottom))
+    # The Metal4 rails along the right edge keep off the children, as the Metal3 rails do at the bottom,
+    # so that no matched row has a rail over some of its units only.
+    width = grid_up(extent.right + RAILS_TOP + RAIL_GAP)
+    return Plan(shifts, window, width, grid_up(extent.top + EDGE), (lower_top, window_bottom))
 
 
 # WINDOW
