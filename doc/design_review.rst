@@ -222,3 +222,106 @@ kit models.
        unchanged.
      - The width and height rows after extraction (99.5 x 95.0 um against 128 x 113 um). The cell less the
        window and its cells' bounding boxes leaves 3413 um2 (36%) unused, of which 697 um2 is the rail channel.
+
+Review of the signed-off pixel
+------------------------------
+
+These cases came from running the signed-off pixel and the LDO on its schematic outside CI: the kit's filler on
+the pixel, an independent loop-gain probe and transients of the LDO, the gain chain from 1 nA to 100 nA at the
+crossings, and the bandwidth pole by pole.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 26 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - T1
+     - ``.ci/run`` started as a background job of a non-interactive shell passes SIGINT on as ignored, and the
+       interrupt test found the step and its ngspice runs alive after the signal.
+     - serious
+     - The test starts its step with the default SIGINT disposition. The step keeps the usual meaning of an
+       ignored signal.
+     - ``test_interrupt_test_passes_with_sigint_ignored`` in ``tests/test_spice.py`` runs the SIGINT case from a
+       pytest that is such a background job, and fails on the test as it was. ``.ci/run`` was run both ways on a
+       clean clone (closing note of issue 15).
+   * - T2
+     - The committed model bench differed from the rebuilt one by chance (f1 = 79299 against 79299.1), because
+       Magic numbers the pieces of an rc net in another order from run to run and hangs a coupling capacitor on
+       another piece of the same net.
+     - serious
+     - The fit reads the extracted netlists with each net's pieces joined and the lines sorted
+       (``dapsim/extracted.py``), and writes five significant digits.
+     - ``test_fit_does_not_depend_on_the_numbering_of_the_extraction`` in ``tests/test_model.py`` fits twice, from
+       the extraction and from a copy with every piece renamed, every coupling capacitor moved to a random piece
+       of its net and the lines shuffled, and compares the sweeps and the written bench byte for byte. It fails
+       when the fit reads the netlists as Magic wrote them. Two extractions of this build joined to the same text.
+   * - T3
+     - The hand-over model's load is fitted at tt, while VREF comes from a real dap_vref at the simulated corner,
+       so its threshold is off by 11% at ss and 36% at ff.
+     - serious
+     - The locked model rows now hold at tt, ss and ff. The model over corners is issue 17.
+     - The model_gain and model_threshold rows, which stand in ``signoff/pending`` with their figures until then.
+   * - T4
+     - The kit's filler covered 81% of the detector window once the pixel was wrapped in a seal ring.
+     - serious
+     - The window carries the nofill layers (datatype 23) of Activ, GatPoly, Metal1 to Metal5, TopMetal1 and
+       TopMetal2 over its whole area.
+     - The layout check on every built layout fails where a nofill layer leaves part of a window uncovered
+       (``tests/test_layout_check.py``, with one layer missing). ``scripts/window_fill.py`` wraps the pixel in the
+       kit's seal ring and runs the kit's filler: 90.0% of the window lay under fill of some layer on the build
+       before the change (commit 3587755), and 0.0% on this one, while the filler still fills around the pixel.
+   * - T5
+     - The LDO's output peaks at 1.094 V at start-up and 1.108 V on load release, over the pixel rail's 1.05 V.
+     - serious
+     - Class-AB output stage with start-up and release benches, issue 19.
+     - ``ldo:spec:startup*`` and ``ldo:spec:release*`` in ``signoff/pending``, with these figures, until the
+       benches and their rows exist.
+   * - T6
+     - The gain leaves its window below 10 nA at ff, 0.95 V and 85 C (71.2 at 3 nA), because mirror 2's stacked
+       cascode diode leaves saturation.
+     - serious
+     - A regulated output cascode for mirror 2, issue 18.
+     - The crossing runs in ``doc/crossings.md`` and ``dapsim:crossings`` in ``signoff/pending``.
+   * - T7
+     - 300 kHz needs a regulated input and low-impedance mirror gates together, not a regulated input alone.
+     - minor
+     - The bandwidth study, issue 20.
+     - ``dapsim:stretch:bandwidth`` in ``signoff/pending`` with the figure of the bandwidth row.
+   * - T8
+     - The layout check passed a mirror row drawn B B A B B, and metal covered matched gates unevenly.
+     - minor
+     - The layout check requires a same-size dummy at both ends of every matched row, and reports the metal
+       over each matched group. The routes now keep off gates where a cell allows it, and the Metal4 rails keep off
+       the pixel's children: 12 of the pixel's 52 gates lie partly under metal, against 46 before, and none under
+       Metal3 or Metal4. What is left is in the comparator: Metal2 over 0.3%, 3.4%, 3.8% and 2.1% of the input
+       pair's units, and Metal1 over 2.1%, 2.0%, 2.0% and 0.7% of its load mirror's (``build/check/report.txt``).
+     - ``tests/test_layout_check.py``, with a row without dummies and a row with a dummy at one end only.
+   * - T9
+     - The LDO's PSRR at 10 kHz is its loop gain there, and 40 dB needs a unity-gain frequency near 1 MHz.
+     - minor
+     - The PSRR study, issue 19.
+     - ``dapsim:stretch:psrr`` in ``signoff/pending`` with the figure of the psrr row.
+   * - T10
+     - The gain rows hold dap_amp into dap_load, not the drawn pixel.
+     - minor
+     - The pixel_gain bench holds the whole extracted dap_pixel. It sweeps VREF at the ports until OUT crosses
+       half the supply and reads that voltage through the current-voltage curve of a second dap_load.
+     - The gain_pixel row at tt, ss and ff. ``tests/test_benches.py`` compares the method with a sense source on
+       the pixel's own load on the schematic at tt (64.99 against 65.14), and fails it with the sense swapped or
+       a second load on the curve.
+   * - T11
+     - The LDO's passives were typical in every signed-off run.
+     - minor
+     - The locked ss corner sets res and cap at wcs, and ff at bcs.
+     - ``signoff run signoff/ldo.toml`` on the schematic: vout 0.9914 V to 1.0008 V, least phase margin 88.7
+       degrees (ff, 5 uA, 50 pF), and 83.9 degrees for the hot-light row.
+   * - T12
+     - The model cannot stand in for the pixel, and the LEF let a router cross the window.
+     - minor
+     - The LEF covers the window with an obstruction on every metal, less the PD pin on Metal1, and the four
+       Metal4 straps are pins. The model as a stand-in is issue 17.
+     - ``tests/test_views.py`` on the committed LEF and on drawn cases. ``dapsim:model`` in ``signoff/pending``.
