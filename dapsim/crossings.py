@@ -87,11 +87,18 @@ def read_run(case, stdout, values_text):
     return {row: (least, greatest, unit, verdicts[row]) for row, (least, greatest, unit) in rows.items()}
 
 
+def check_exit(case, returncode, stdout, stderr):
+    """signoff sim exits 1 when a row is missed; that is a figure of the case. Any other failure is an error."""
+    missed = any(match and match.group(2) == "missed" for match in map(VERDICT.match, stdout.splitlines()))
+    if returncode == 0 or (returncode == 1 and missed):
+        return
+    raise CrossingsError(f"{' '.join(case.command())} exited with {returncode}: "
+                         f"{(stderr or stdout).strip().splitlines()[-1:]}")
+
+
 def run_case(case):
     done = subprocess.run(case.command(), cwd=kit.ROOT, capture_output=True, text=True)
-    if done.returncode != 0:
-        raise CrossingsError(f"{' '.join(case.command())} exited with {done.returncode}: "
-                             f"{(done.stderr or done.stdout).strip().splitlines()[-1:]}")
+    check_exit(case, done.returncode, done.stdout, done.stderr)
     path = values_path(done.stdout)
     if not path.is_file():
         raise CrossingsError(f"{path} was not written")

@@ -53,6 +53,21 @@ def test_run_without_its_folder_fails():
         crossings.values_path("row gain, met: 64\n")
 
 
+@pytest.mark.parametrize("returncode, stdout", [(0, STDOUT.replace("missed", "met")), (1, STDOUT)])
+def test_exit_of_a_run_with_figures_is_kept(returncode, stdout):
+    crossings.check_exit(CASE, returncode, stdout, "")
+
+
+@pytest.mark.parametrize("returncode, stdout", [
+    (1, STDOUT.replace("missed", "met")),
+    (2, STDOUT),
+    (1, "Traceback (most recent call last):\n"),
+])
+def test_exit_without_a_missed_row_fails(returncode, stdout):
+    with pytest.raises(crossings.CrossingsError, match=f"exited with {returncode}"):
+        crossings.check_exit(CASE, returncode, stdout, "")
+
+
 # RECORD
 def test_record_reads_back_and_names_its_misses(tmp_path):
     found, commit = crossings.read_record(record(tmp_path))
