@@ -93,10 +93,11 @@ $(LDO) &: $(TABLES) dapsim/sizing/ldo.py dapsim/ldo.py dapsim/ldo_benches.py dap
 		dapsim/records.py $(SIMULATION) $(LDO_LIMITS) $(PASSIVE_MODELS) | $(PACKAGES)
 	$(PYTHON) -m dapsim size-ldo
 
-$(GDS) &: build/sizing/sizes.json $(filter-out dapsim/layout/check.py,$(wildcard dapsim/layout/*.py)) $(CELLS) | $(PACKAGES)
+$(GDS) &: build/sizing/sizes.json $(filter-out dapsim/layout/check.py,$(wildcard dapsim/layout/*.py)) dapsim/gds.py \
+		$(CELLS) | $(PACKAGES)
 	$(PYTHON) -m dapsim layout
 
-$(VIEWS) &: build/gds/dap_pixel.gds build/netlist/cells/dap_pixel.spice $(wildcard dapsim/views/*.py) $(CORE) \
+$(VIEWS) &: build/gds/dap_pixel.gds build/netlist/cells/dap_pixel.spice $(wildcard dapsim/views/*.py) dapsim/gds.py $(CORE) \
 		| $(PACKAGES)
 	$(PYTHON) -m dapsim views
 
@@ -121,10 +122,10 @@ $(OSDI): views/dap_pixel.va
 	mkdir -p $(@D)
 	openvaf -o $@ $<
 
-$(RULES): $(GDS) dapsim/rules.py $(CORE) | $(PACKAGES)
+$(RULES): $(GDS) dapsim/rules.py dapsim/gds.py $(CORE) | $(PACKAGES)
 	$(PYTHON) -m dapsim rules --report $@ $(GDS)
 
-$(LAYOUT_CHECK): $(GDS) dapsim/layout/check.py $(CORE) | $(PACKAGES)
+$(LAYOUT_CHECK): $(GDS) dapsim/layout/check.py dapsim/gds.py $(CORE) | $(PACKAGES)
 	$(PYTHON) -m dapsim check --report $@ $(GDS)
 
 # ALIASES

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from . import kit
+from . import gds, kit
 
 GDS_DIR = kit.ROOT / "build" / "gds"
 REPORT = kit.ROOT / "build" / "rules" / "report.txt"
@@ -201,19 +201,8 @@ def shown(path):
 
 def read_gds(path):
     """A GDS file's layout and the name of its one top cell."""
-    path = Path(path)
-    if not path.is_file():
-        raise RulesError(f"{shown(path)} does not exist")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise RulesError(f"{shown(path)} cannot be read: {str(error).splitlines()[0]}") from None
-    tops = sorted(cell.name for cell in layout.top_cells())
-    if len(tops) != 1:
-        names = f" ({', '.join(tops)})" if tops else ""
-        raise RulesError(f"{shown(path)} has {len(tops)} top cells{names}, not one")
-    return layout, tops[0]
+    layout = gds.read(path)
+    return layout, gds.single_top(layout, path).name
 
 
 def parse(argv):
@@ -246,7 +235,7 @@ def main(argv=None):
         try:
             layout, top = read_gds(path)
             found = check_cell(layout, top)
-        except RulesError as error:
+        except (RulesError, gds.GdsError) as error:
             print(f"dapsim rules: {error}", file=sys.stderr)
             lines.append(f"error: {error}")
             failed = True

@@ -4,7 +4,7 @@ from pathlib import Path
 import klayout.db as db
 
 from .. import cells as definitions
-from .. import kit
+from .. import gds, kit
 from . import devices, pixel as pixel_plan, placement, rings
 from .devices import DBU, LayoutError
 from .router import RULES, RouteError, route
@@ -360,14 +360,10 @@ def write(cell, path):
 
 def check_gds(path, definition):
     """Raise unless the GDS holds exactly one top cell named as the cell, and a label on metal for every port."""
-    path = Path(path)
-    if not path.is_file():
-        raise LayoutError(f"{path}: no such file")
-    layout = db.Layout()
     try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise LayoutError(f"{path}: unreadable GDS: {error}") from None
+        layout = gds.read(path)
+    except gds.GdsError as error:
+        raise LayoutError(str(error)) from None
     tops = [cell.name for cell in layout.top_cells()]
     if tops != [definition.name]:
         raise LayoutError(f"{path}: top cells {tops}, expected [{definition.name!r}]")

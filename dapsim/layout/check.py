@@ -4,7 +4,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from .. import kit
+from .. import gds, kit
 
 GDS_DIR = kit.ROOT / "build" / "gds"
 TOLERANCE = 0.05         # um, centroid offset allowed in each axis
@@ -147,18 +147,8 @@ def offset(first, second):
 
 def read(path):
     """The layout and its single top cell, flattened, with only the top cell's own labels kept."""
-    path = Path(path)
-    if not path.is_file():
-        raise CheckError(f"{path}: no such file")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise CheckError(f"{path}: unreadable GDS: {str(error).splitlines()[0]}") from None
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        raise CheckError(f"{path}: {len(tops)} top cells {[cell.name for cell in tops]}, expected one")
-    top = tops[0]
+    layout = gds.read(path)
+    top = gds.single_top(layout, path)
 
     # Labels of the children would name the top cell's nets after the children's ports, so they are
     # dropped when the cell is flattened.
@@ -558,7 +548,7 @@ def check(path, expected=None):
     path = Path(path)
     try:
         layout, top = read(path)
-    except CheckError as error:
+    except gds.GdsError as error:
         return Result(path.stem, [str(error)], [])
     problems = []
     if expected is None:

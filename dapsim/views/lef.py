@@ -2,6 +2,7 @@ from pathlib import Path
 
 import klayout.db as db
 
+from .. import gds as gds_file
 from .. import kit
 
 GDS = kit.ROOT / "build" / "gds" / "dap_pixel.gds"
@@ -34,13 +35,10 @@ class LefError(Exception):
 
 
 def read_top(gds, cell):
-    if not Path(gds).is_file():
-        raise LefError(f"{gds} is missing; run make layout first (python3 -m dapsim layout)")
-    layout = db.Layout()
     try:
-        layout.read(str(gds))
-    except RuntimeError as error:
-        raise LefError(f"{gds} cannot be read: {error}") from error
+        layout = gds_file.read(gds)
+    except gds_file.GdsError as error:
+        raise LefError(str(error)) from None
     top = layout.cell(cell)
     if top is None:
         raise LefError(f"{gds} holds no cell {cell}")
