@@ -54,8 +54,8 @@ endif
 # SOURCES OF EACH STEP
 CORE := dapsim/__init__.py dapsim/__main__.py dapsim/kit.py
 SIMULATION := $(CORE) dapsim/spice.py $(NGSPICE)/.spiceinit $(LIMITS)
-CELLS := $(CORE) dapsim/cells.py
-NETLIST := $(CELLS) $(SIMULATION) dapsim/netlist.py dapsim/detector.py dapsim/records.py
+CELLS := $(CORE) dapsim/netlist.py dapsim/pixel/__init__.py dapsim/pixel/cells.py
+NETLIST := $(CELLS) $(SIMULATION) dapsim/pixel/benches.py dapsim/pixel/detector.py dapsim/records.py
 
 .PHONY: datasheet-check all tables detector pelgrom size prediction report netlist ldo model views layout test signoff clean
 .DELETE_ON_ERROR:
@@ -72,40 +72,41 @@ $(TABLES) &: dapsim/tables.py $(SIMULATION) $(MOS_MODELS) | $(PACKAGES)
 $(PELGROM): dapsim/pelgrom.py dapsim/records.py $(SIMULATION) $(MOS_MODELS) | $(PACKAGES)
 	$(PYTHON) -m dapsim pelgrom
 
-$(SIZES) &: $(TABLES) $(PELGROM) $(filter-out dapsim/sizing/ldo.py,$(wildcard dapsim/sizing/*.py)) \
+$(SIZES) &: $(TABLES) $(PELGROM) dapsim/pixel/__init__.py dapsim/pixel/sizing.py \
 		dapsim/lookup.py dapsim/tables.py dapsim/pelgrom.py dapsim/records.py $(SIMULATION) | $(PACKAGES)
 	$(PYTHON) -m dapsim size
 
-$(DETECTOR): build/sizing/sizes.json dapsim/detector.py dapsim/records.py $(CELLS) $(SIMULATION) $(MOS_MODELS) \
+$(DETECTOR): build/sizing/sizes.json dapsim/pixel/detector.py dapsim/records.py $(CELLS) $(SIMULATION) $(MOS_MODELS) \
 		$(DIODE_MODELS) | $(PACKAGES)
 	$(PYTHON) -m dapsim detector
 
-$(PREDICTION): $(SIZES) $(DETECTOR) dapsim/prediction.py $(NETLIST) $(MOS_MODELS) | $(PACKAGES)
+$(PREDICTION): $(SIZES) $(DETECTOR) dapsim/pixel/prediction.py $(NETLIST) $(MOS_MODELS) | $(PACKAGES)
 	$(PYTHON) -m dapsim prediction
 
-$(REPORT): build/sizing/sizing.md $(PREDICTION) dapsim/report.py dapsim/prediction.py $(NETLIST) | $(PACKAGES)
+$(REPORT): build/sizing/sizing.md $(PREDICTION) dapsim/pixel/report.py dapsim/pixel/prediction.py $(NETLIST) \
+		| $(PACKAGES)
 	$(PYTHON) -m dapsim report
 
 $(NETLISTS) &: build/sizing/sizes.json $(DETECTOR) $(NETLIST) | $(PACKAGES)
 	$(PYTHON) -m dapsim netlist
 
-$(LDO) &: $(TABLES) dapsim/sizing/ldo.py dapsim/ldo.py dapsim/ldo_benches.py dapsim/lookup.py dapsim/tables.py \
-		dapsim/records.py $(SIMULATION) $(LDO_LIMITS) $(PASSIVE_MODELS) | $(PACKAGES)
+$(LDO) &: $(TABLES) dapsim/sizing/ldo.py dapsim/ldo.py dapsim/ldo_benches.py dapsim/netlist.py dapsim/lookup.py \
+		dapsim/tables.py dapsim/records.py $(SIMULATION) $(LDO_LIMITS) $(PASSIVE_MODELS) | $(PACKAGES)
 	$(PYTHON) -m dapsim size-ldo
 
 $(GDS) &: build/sizing/sizes.json $(filter-out dapsim/layout/check.py,$(wildcard dapsim/layout/*.py)) dapsim/gds.py \
-		$(CELLS) | $(PACKAGES)
+		dapsim/pixel/layout.py dapsim/pixel/floorplan.py $(CELLS) | $(PACKAGES)
 	$(PYTHON) -m dapsim layout
 
-$(VIEWS) &: build/gds/dap_pixel.gds build/netlist/cells/dap_pixel.spice $(wildcard dapsim/views/*.py) dapsim/gds.py $(CORE) \
-		| $(PACKAGES)
+$(VIEWS) &: build/gds/dap_pixel.gds build/netlist/cells/dap_pixel.spice $(wildcard dapsim/views/*.py) dapsim/gds.py \
+		$(CORE) | $(PACKAGES)
 	$(PYTHON) -m dapsim views
 
 # make does not run signoff, so the datasheet waits for a pixel signoff run.
 $(SPEC_TABLE):
 	@echo "$@ is missing; run signoff run signoff/pixel.toml first" >&2; exit 1
 
-$(DATASHEET) &: $(SPEC_TABLE) build/sizing/sizes.json $(DETECTOR) $(NETLISTS) dapsim/datasheet.py $(NETLIST) \
+$(DATASHEET) &: $(SPEC_TABLE) build/sizing/sizes.json $(DETECTOR) $(NETLISTS) dapsim/pixel/datasheet.py $(NETLIST) \
 		doc/crossings.csv dapsim/crossings.py \
 		| $(PACKAGES)
 	$(PYTHON) -m dapsim datasheet
@@ -114,8 +115,8 @@ $(DATASHEET) &: $(SPEC_TABLE) build/sizing/sizes.json $(DETECTOR) $(NETLISTS) da
 $(EXTRACTED) &: $(GDS) $(wildcard cells/*.spice) signoff/pixel.toml
 	signoff extract signoff/pixel.toml $(basename $(notdir $(EXTRACTED)))
 
-$(MODEL) &: $(EXTRACTED) build/sizing/sizes.json $(DETECTOR) $(NETLISTS) dapsim/model.py $(NETLIST) $(MOS_MODELS) \
-		| $(PACKAGES)
+$(MODEL) &: $(EXTRACTED) build/sizing/sizes.json $(DETECTOR) $(NETLISTS) dapsim/pixel/model.py $(NETLIST) \
+		$(MOS_MODELS) | $(PACKAGES)
 	$(PYTHON) -m dapsim model
 
 $(OSDI): views/dap_pixel.va

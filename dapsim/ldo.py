@@ -4,7 +4,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import kit
-from .cells import Instance
+from .netlist import Instance
 
 CELL = "dap_ldo"
 PORTS = ("VIN", "VOUT", "VREF", "IBIAS", "VSS")

@@ -16,6 +16,7 @@ from . import kit
 
 RUNS = Path(os.environ.get("DAPSIM_RUNS") or kit.ROOT / "build" / "runs")
 WORKERS = "DAPSIM_WORKERS"
+SEED = 1001              # first mismatch seed of the Monte Carlo runs, and of a deck made by hand
 PR_SET_PDEATHSIG = 1
 # Loaded here because a forked child must not dlopen before it execs.
 LIBC = ctypes.CDLL(None, use_errno=True)

@@ -1,6 +1,6 @@
 from pathlib import Path
 
-from dapsim import cells
+from dapsim.pixel import cells
 
 FILE = Path(__file__).resolve().parent / "cases" / "first_cut_sizes.json"
 

@@ -3,7 +3,9 @@ import tomllib
 
 import pytest
 
-from dapsim import cells, deck, kit, lookup, netlist, spice, tables
+from dapsim import deck, kit, lookup, spice, tables
+from dapsim.pixel import benches as netlist
+from dapsim.pixel import cells
 
 CONFIG = kit.ROOT / "signoff" / "pixel.toml"
 POLE_TOLERANCE = 0.3       # relative, simulated bandwidth against the hand-calculated PD pole
@@ -126,7 +128,7 @@ def test_vref_is_driven_by_the_sweep_alone(design):
 
 
 def test_configuration_runs_every_bench():
-    # The model bench is written by dapsim.model, because it holds the fitted parameters.
+    # The model bench is written by dapsim.pixel.model, because it holds the fitted parameters.
     entries = tomllib.loads(CONFIG.read_text())["bench"]
     assert {entry["name"]: entry["deck"] for entry in entries} == {
         **{name: f"benches/{name}.sp" for name in netlist.BENCHES}, "model": "benches/model.sp"}

@@ -8,7 +8,9 @@ import pytest
 
 import first_cut
 from dapsim import __main__ as command
-from dapsim import cells, deck, detector, kit, model, netlist, spice
+from dapsim import deck, kit, spice
+from dapsim.pixel import benches as netlist
+from dapsim.pixel import cells, detector, model
 
 POINTS = kit.ROOT / "build" / "sizing" / "points.json"
 GAIN_TOLERANCE = 0.005     # relative, deck run against the sizing's tt gain

@@ -3,7 +3,9 @@ import json
 import pytest
 
 import first_cut
-from dapsim import detector, kit, netlist, spice
+from dapsim import kit, spice
+from dapsim.pixel import benches as netlist
+from dapsim.pixel import detector
 
 
 @pytest.fixture(scope="session")
@@ -84,7 +86,7 @@ def test_largest_in_both_orders(order):
 # WRITTEN RESULTS
 def test_written_results_are_read_back(computed, tmp_path):
     path = detector.write(computed, tmp_path / "detector.json")
-    assert path.read_text().splitlines()[0].startswith('{"generated_by": "dapsim.detector')
+    assert path.read_text().splitlines()[0].startswith('{"generated_by": "dapsim.pixel.detector')
     assert detector.read(path, first_cut.sizes()) == computed
     assert netlist.detector_cap(first_cut.sizes(), path) == computed["bench_capacitance"]
     assert 0.2e-12 < computed["bench_capacitance"] < 0.3e-12

@@ -5,8 +5,9 @@ import klayout.db as db
 import pytest
 
 import first_cut
-from dapsim import cells as definitions
-from dapsim.layout import cells, devices, placement, rings
+from dapsim.layout import devices, placement, rings
+from dapsim.pixel import cells as definitions
+from dapsim.pixel import layout as cells
 from dapsim.layout.devices import LayoutError
 from dapsim.layout.router import RouteError
 

@@ -6,8 +6,9 @@ import pytest
 import first_cut
 from dapsim import __main__ as command
 from dapsim import kit
-from dapsim.layout import cells, check, devices, rings
+from dapsim.layout import check, devices, rings
 from dapsim.layout.check import Expected
+from dapsim.pixel import layout as cells
 
 SIZES = first_cut.sizes()
 MIRROR = Expected(mirrors=("1:4",))

@@ -5,7 +5,8 @@ import numpy as np
 import pytest
 from scipy.optimize import brentq
 
-from dapsim import cells, kit, lookup, netlist, spice, tables
+from dapsim import kit, lookup, netlist, spice, tables
+from dapsim.pixel import cells
 
 BOLTZMANN_OVER_CHARGE = 1.380649e-23 / 1.602176634e-19
 MIRROR_INPUT = 40e-9

@@ -5,7 +5,9 @@ import re
 import numpy as np
 import pytest
 
-from dapsim import cells, lookup, model, netlist, spice, tables
+from dapsim import lookup, spice, tables
+from dapsim.pixel import benches as netlist
+from dapsim.pixel import cells, model
 
 LOAD = {"vt0": 0.21, "n": 1.24, "i_s": 2.4e-7}
 POLE_TOLERANCE = 0.3       # relative, fitted first pole against gm / (2 pi C) of mirror 1

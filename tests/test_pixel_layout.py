@@ -7,11 +7,13 @@ import pytest
 
 import first_cut
 from test_router import kit_drc
-from dapsim import cells as definitions
 from dapsim import kit
-from dapsim.layout import cells, devices, pixel
+from dapsim.layout import devices
 from dapsim.layout.devices import LayoutError
 from dapsim.layout.router import RouteError, route
+from dapsim.pixel import cells as definitions
+from dapsim.pixel import floorplan as pixel
+from dapsim.pixel import layout as cells
 
 SIZES = first_cut.sizes()
 # The comparator load at 2/10 um gives its X and Y pads the pair's 5 um pitch, as the landed sizes do.

@@ -3,8 +3,9 @@ import math
 
 import pytest
 
-from dapsim import cells, kit, pelgrom, spice, tables
-from dapsim.sizing import pixel
+from dapsim import kit, pelgrom, spice, tables
+from dapsim.pixel import cells
+from dapsim.pixel import sizing as pixel
 
 
 @pytest.fixture(scope="module")

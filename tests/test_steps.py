@@ -10,8 +10,9 @@ import pytest
 
 import first_cut
 from dapsim import __main__ as command
-from dapsim import cells, detector, kit, netlist, prediction
-from dapsim.layout import cells as layout
+from dapsim import kit
+from dapsim.pixel import benches as netlist
+from dapsim.pixel import cells, detector, layout, prediction
 
 
 @pytest.fixture

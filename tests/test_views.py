@@ -8,7 +8,9 @@ import pytest
 
 import first_cut
 from dapsim import kit
-from dapsim.layout import cells, devices, pixel
+from dapsim.layout import devices
+from dapsim.pixel import floorplan as pixel
+from dapsim.pixel import layout as cells
 from dapsim.views import lef, symbol
 
 PORTS = ("VDD", "VSS", "PD", "VREF", "VBP", "OUT")

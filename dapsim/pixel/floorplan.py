@@ -2,8 +2,8 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
-from . import devices
-from .devices import LayoutError
+from ..layout import devices
+from ..layout.devices import LayoutError
 
 PITCH = 500              # routing grid, nm
 WINDOW = 60000           # side of the detector NWell

@@ -5,19 +5,20 @@ import sys
 import time
 from pathlib import Path
 
+from .. import kit, netlist, records, spice
+from . import benches, detector
 from . import cells as cell_defs
-from . import detector, kit, netlist, records, spice
 
 PREDICTION_FILE = kit.ROOT / "build" / "sizing" / "prediction.json"
 RESULT_FILE = kit.ROOT / "build" / "prediction" / "prediction.json"
 RUNS = spice.RUNS / "prediction"
-GENERATOR = "dapsim.prediction"
+GENERATOR = "dapsim.pixel.prediction"
 
 CORNERS = ("tt", "ss", "ff")
 FIGURES = ("e", "sigma", "rms", "threshold_sigma")
 TARGET = 64.0
 SAMPLES = 40
-SEED = 1001                # sample i runs with seed SEED + i
+SEED = spice.SEED          # sample i runs with seed SEED + i
 FACTOR = 1.5
 STANDARD_ERRORS = 3
 RMS_TOLERANCE = 0.01       # relative, for rms against sqrt(e^2 + sigma^2)
@@ -110,7 +111,7 @@ def free_of_mismatch(text, count):
     return "\n".join(lines) + "\n"
 
 
-BENCHES = {"gain": ("gain", netlist.gain_bench), "threshold": ("ratio", netlist.threshold_bench)}
+BENCHES = {"gain": ("gain", benches.gain_bench), "threshold": ("ratio", benches.threshold_bench)}
 
 
 def deck(corner, cells, cdet, seed=None, bench="gain"):
@@ -247,7 +248,7 @@ def judge(prediction, measurement):
 
 def check(sizes, prediction, samples=SAMPLES, first=SEED, root=RUNS, processes=None, detector_file=None):
     prediction = check_prediction(prediction)
-    cdet = netlist.detector_cap(check_sizes(sizes), detector_file)
+    cdet = benches.detector_cap(check_sizes(sizes), detector_file)
     measurement = measure(sizes, cdet, tuple(prediction), samples, first, root, processes)
     return {"generated_by": f"{GENERATOR}; do not edit",
             "kit": kit.kit_version(),

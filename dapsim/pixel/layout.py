@@ -3,14 +3,15 @@ from pathlib import Path
 
 import klayout.db as db
 
-from .. import cells as definitions
 from .. import gds, kit
-from . import devices, pixel as pixel_plan, placement, rings
-from .devices import DBU, LayoutError
-from .router import RULES, RouteError, route
+from ..layout import devices, placement, rings
+from ..layout.devices import DBU, LayoutError
+from ..layout.router import RULES, RouteError, route
+from . import cells as definitions
+from . import floorplan as pixel_plan
 
 GDS_DIR = kit.ROOT / "build" / "gds"
-GENERATOR = "dapsim.layout.cells"
+GENERATOR = "dapsim.pixel.layout"
 GRID_UM = 0.5
 RAILS = {"pmos": "VDD", "nmos": "VSS"}
 # A signal pad is 0.38 um square (Mn.d) and centred on a routing node, so the router may still
@@ -252,7 +253,8 @@ def leaves(definition, known, nets=None, path=""):
     for instance in definition.instances:
         child = known.get(instance.cell)
         if child is None:
-            raise LayoutError(f"{definition.name}.{instance.name}: {instance.cell} is not described in dapsim.cells")
+            raise LayoutError(f"{definition.name}.{instance.name}: {instance.cell} is not described in "
+                              "dapsim.pixel.cells")
         if len(instance.nets) != len(child.ports):
             raise LayoutError(f"{definition.name}.{instance.name}: {len(instance.nets)} nets for "
                               f"{len(child.ports)} ports of {child.name}")
@@ -341,7 +343,7 @@ BUILDERS = {
     "dap_bias": _drawn_alone(definitions.bias),
     "dap_pixel": pixel,
 }
-SCHEMATIC_ONLY = frozenset()   # described in dapsim.cells, not drawn yet
+SCHEMATIC_ONLY = frozenset()   # described in dapsim.pixel.cells, not drawn yet
 
 
 # GDS
@@ -384,7 +386,7 @@ def build_all(sizes, folder):
     known = definitions.all_cells(sizes)
     for name in BUILDERS:
         if name not in known:
-            raise LayoutError(f"{name} has a layout builder but no description in dapsim.cells")
+            raise LayoutError(f"{name} has a layout builder but no description in dapsim.pixel.cells")
         if name in SCHEMATIC_ONLY:
             raise LayoutError(f"{name} has a layout builder but is listed as schematic-only")
     undrawn = sorted(name for name in known if name not in BUILDERS and name not in SCHEMATIC_ONLY)
@@ -392,7 +394,7 @@ def build_all(sizes, folder):
         raise LayoutError(f"no layout builder for {', '.join(undrawn)}, and not listed as schematic-only")
     stale = sorted(SCHEMATIC_ONLY - set(known))
     if stale:
-        raise LayoutError(f"schematic-only {', '.join(stale)} is not described in dapsim.cells")
+        raise LayoutError(f"schematic-only {', '.join(stale)} is not described in dapsim.pixel.cells")
     for name in known:
         if name not in BUILDERS:
             continue

@@ -1,61 +1,14 @@
 import json
 import math
-from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import kit
+from .. import kit
+from ..netlist import Cell, Device, Instance
 
 SIZES_FILE = kit.ROOT / "build" / "sizing" / "sizes.json"
 
 UNITS = ("p1", "n2", "n2c", "p3", "load", "comp_in", "comp_load", "bias")
 RATIO = 4
-
-
-@dataclass(frozen=True)
-class Device:
-    name: str
-    kind: str          # nmos or pmos
-    d: str
-    g: str
-    s: str
-    b: str
-    w: float
-    l: float
-    role: str          # A diode, B output, D dummy
-    row: str = "main"
-
-    @property
-    def model(self):
-        return f"sg13_lv_{self.kind}"
-
-    def line(self):
-        """The device's SPICE instance line."""
-        return (f"X{self.name} {self.d} {self.g} {self.s} {self.b} {self.model} "
-                f"w={self.w:g}u l={self.l:g}u ng=1")
-
-
-@dataclass(frozen=True)
-class Instance:
-    name: str
-    cell: str
-    nets: tuple
-
-
-@dataclass
-class Cell:
-    name: str
-    ports: tuple
-    devices: list = field(default_factory=list)
-    instances: list = field(default_factory=list)
-    kind: str = ""     # nmos or pmos for a single-well cell
-    rail: str = ""     # body net of a single-well cell, when it is not VDD or VSS
-
-    def rows(self):
-        """Device rows in drawing order, each a list of devices left to right."""
-        order = {}
-        for device in self.devices:
-            order.setdefault(device.row, []).append(device)
-        return order
 
 
 class SizesError(Exception):

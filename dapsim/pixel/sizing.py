@@ -415,12 +415,12 @@ def size(limits=kit.LIMITS, output=OUTPUT):
     misses = feasible(points)
     output = Path(output)
     output.mkdir(parents=True, exist_ok=True)
-    records.write_json({"generated_by": "dapsim.sizing.pixel", "units": sizes}, output / "sizes.json")
+    records.write_json({"generated_by": "dapsim.pixel.sizing", "units": sizes}, output / "sizes.json")
     prediction = {name: {"e": point["e"], "sigma": point["sigma"], "rms": point["rms"],
                          "threshold_sigma": point["threshold_sigma"]} for name, point in points.items()}
-    records.write_json({"generated_by": "dapsim.sizing.pixel", "sizes": sizes, "corners": prediction},
+    records.write_json({"generated_by": "dapsim.pixel.sizing", "sizes": sizes, "corners": prediction},
                        output / "prediction.json")
-    records.write_json({"generated_by": "dapsim.sizing.pixel", "points": points, "search": log, "misses": misses},
+    records.write_json({"generated_by": "dapsim.pixel.sizing", "points": points, "search": log, "misses": misses},
                        output / "points.json")
     (output / "sizing.md").write_text(report_text(sizes, points, models))
     return sizes, points, misses

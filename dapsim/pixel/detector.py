@@ -8,10 +8,11 @@ import sys
 from dataclasses import dataclass, replace
 from pathlib import Path
 
-from . import cells, kit, records, spice
+from .. import kit, records, spice
+from . import cells
 
 DETECTOR_FILE = kit.ROOT / "build" / "detector" / "detector.json"
-GENERATOR = "dapsim.detector"
+GENERATOR = "dapsim.pixel.detector"
 DIODE = "ddnwpsub"
 WINDOW = 60.0              # um, side of the n-well window
 INPUT_CURRENT = 10e-9      # A, detector current at the specified point

@@ -1,0 +1,159 @@
+import sys
+
+from .. import kit, netlist
+from . import cells as cell_defs
+from . import detector
+
+CELLS_DIR, BENCHES_DIR, BUILT_DIR = netlist.CELLS_DIR, netlist.BENCHES_DIR, netlist.BUILT_DIR
+STAMP = netlist.stamp("dapsim.pixel.benches")
+CELLS = "dapsim.pixel.cells"
+INPUT_CURRENT = 10e-9
+RANGE_ENDS = (("gain_3n", 3e-9), ("gain_30n", 30e-9))    # gain at the ends of the input range
+# A 10 pA step holds the interpolated crossing within 0.05% of 10 nA even where OUT switches inside one step.
+THRESHOLD_SWEEP = (4e-9, 25e-9, 10e-12)      # A, start, stop and step
+# OUT swings over about 0.4 mV of VREF, and a 0.1 mV step holds the gain within 0.1% of a 1 uV sweep.
+VREF_SWEEP = (0.2, 0.45, 1e-4)               # V, start, stop and step
+
+
+def cell_file(cell):
+    return netlist.cell_file(cell, CELLS)
+
+
+def detector_cap(sizes, path=None):
+    """The detector step's bench capacitance, refused when it was made for other sizes."""
+    return float(detector.read(path, sizes)["bench_capacitance"])
+
+
+def gain_bench(cdet, current=INPUT_CURRENT):
+    return f"""gain bench, {STAMP}
+* dap_amp into dap_load through a 0 V sense source, detector as 10 nA with its window capacitance
+* dap_pixel joins them inside, so the chain's current reaches no port of the pixel and is measured here
+* and again at the ends of the input range, 3 nA and 30 nA
+
+VDD VDD 0 {{vdd}}
+Xamp VDD 0 IN OUT dap_amp
+Vsense OUT A 0
+Xload A 0 dap_load
+Idet IN 0 {current:g}
+Cdet IN 0 {cdet:.4g}
+
+.control
+op
+let gain = i(Vsense) / {current:g}
+print gain
+{range_ends()}.endc
+.end
+"""
+
+
+def range_ends():
+    lines = []
+    for name, current in RANGE_ENDS:
+        lines += [f"alter Idet dc = {current:g}", "op", f"let {name} = i(Vsense) / {current:g}", f"print {name}"]
+    return "\n".join(lines) + "\n"
+
+
+def pixel_circuit(cdet, source, reference=None):
+    """dap_pixel with the detector source given as its value text. The shared reference and bias cells and IREF
+    hang on a supply of their own, so that VDD carries the pixel's current alone. A reference text puts a source
+    of that value on VREF in place of dap_vref and IREF."""
+    if reference is None:
+        vref, iref = ["Xvref 0 VREF dap_vref"], [f"Iref SHARED VREF {cell_defs.IREF:g}"]
+    else:
+        vref, iref = [f"Vsweep VREF 0 {reference}"], []
+    lines = ["VDD VDD 0 {vdd}", "Vshared SHARED 0 {vdd}", "Xpix VDD 0 PD VREF VBP OUT dap_pixel", *vref,
+             "Xbias SHARED VBP dap_bias", *iref, f"Ibias VBP 0 {cell_defs.IBIAS:g}", f"Idet PD 0 {source}",
+             f"Cdet PD 0 {cdet:.4g}"]
+    return "\n".join(lines) + "\n"
+
+
+def pixel_bench(name, comment, cdet, source, control, reference=None, extra=""):
+    """A bench of dap_pixel: title, comment lines, the circuit, any extra devices and its control lines."""
+    return f"""{name} bench, {STAMP}
+* {comment}
+
+{pixel_circuit(cdet, source, reference)}{extra}
+.control
+{control}
+.endc
+.end
+"""
+
+
+def threshold_bench(cdet):
+    low, high, step = THRESHOLD_SWEEP
+    comment = "detector current swept until OUT crosses half the supply, as a ratio to IREF / 256"
+    return pixel_bench("threshold", comment, cdet, f"{INPUT_CURRENT:g}", f"""dc Idet {low:g} {high:g} {step:g}
+let half = v(VDD)[0] / 2
+meas dc crossing when v(OUT)=$&half rise=1
+let ratio = crossing / {cell_defs.IREF / 256:g}
+print ratio""")
+
+
+def bandwidth_bench(cdet):
+    return pixel_bench("bandwidth", "small-signal response from the detector current to the pixel's node A at 10 nA",
+                       cdet, f"dc {INPUT_CURRENT:g} ac 1", """ac dec 100 1 100meg
+let level = vdb(xpix.A)[0] - 3
+meas ac f3db when vdb(xpix.A)=$&level fall=1
+let f3db_khz = f3db / 1000
+print f3db_khz""")
+
+
+def supply_bench(cdet):
+    return pixel_bench("supply", "current of the pixel's own VDD at 10 nA", cdet, f"{INPUT_CURRENT:g}", """op
+let idd_ua = -i(VDD) * 1e6
+print idd_ua""")
+
+
+def dark_bench(cdet):
+    return pixel_bench("dark", "no detector current: OUT must stay low, with node A below VREF by the margin printed",
+                       cdet, "0", """op
+let out_v = v(OUT)
+let margin_mv = (v(VREF) - v(xpix.A)) * 1000
+print out_v
+print margin_mv""")
+
+
+def pixel_gain_bench(cdet):
+    low, high, step = VREF_SWEEP
+    comment = ("OUT crosses half the supply where VREF, swept at the pixel's port, equals node A up to the "
+               "comparator's offset\n* a second dap_load on VREF reads the load current at that voltage through "
+               "a 0 V sense source")
+    extra = "Vcurve VREF CURVE 0\nXcurve CURVE 0 dap_load\n"
+    return pixel_bench("pixel_gain", comment, cdet, f"{INPUT_CURRENT:g}", f"""dc Vsweep {low:g} {high:g} {step:g}
+let half = v(VDD)[0] / 2
+meas dc node_a when v(OUT)=$&half fall=1
+meas dc load_current find i(Vcurve) when v(OUT)=$&half fall=1
+let gain = load_current / {INPUT_CURRENT:g}
+print gain""", reference=f"{low:g}", extra=extra)
+
+
+BENCHES = {"gain": gain_bench, "threshold": threshold_bench, "bandwidth": bandwidth_bench, "supply": supply_bench,
+           "dark": dark_bench, "pixel_gain": pixel_gain_bench}
+
+
+def write(cells, cdet, cells_dir, benches_dir):
+    paths = netlist.write({f"{cell.name}.spice": cell_file(cell) for cell in cells.values()}, cells_dir)
+    return paths + netlist.write({f"{name}.sp": bench(cdet) for name, bench in BENCHES.items()}, benches_dir)
+
+
+def main(argv=None):
+    """Writes under build/netlist; with --commit, into cells/ and benches/ as well."""
+    argv = argv or []
+    unknown = [arg for arg in argv if arg != "--commit"]
+    if unknown:
+        raise SystemExit(f"netlist: unknown argument {unknown[0]!r}")
+    try:
+        sizes = cell_defs.load_sizes()
+        cdet = detector_cap(sizes)
+    except (cell_defs.SizesError, detector.DetectorError, kit.KitError) as error:
+        print(f"dapsim netlist: {error}", file=sys.stderr)
+        return 1
+
+    cells = cell_defs.all_cells(sizes)
+    paths = write(cells, cdet, BUILT_DIR / "cells", BUILT_DIR / "benches")
+    if "--commit" in argv:
+        paths += write(cells, cdet, CELLS_DIR, BENCHES_DIR)
+    for path in paths:
+        print(path.relative_to(kit.ROOT) if path.is_relative_to(kit.ROOT) else path)
+    return 0
