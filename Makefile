@@ -90,8 +90,8 @@ $(REPORT): build/sizing/sizing.md $(PREDICTION) dapsim/pixel/report.py dapsim/pi
 $(NETLISTS) &: build/sizing/sizes.json $(DETECTOR) $(NETLIST) | $(PACKAGES)
 	$(PYTHON) -m dapsim netlist
 
-$(LDO) &: $(TABLES) dapsim/sizing/ldo.py dapsim/ldo.py dapsim/ldo_benches.py dapsim/netlist.py dapsim/lookup.py \
-		dapsim/tables.py dapsim/records.py $(SIMULATION) $(LDO_LIMITS) $(PASSIVE_MODELS) | $(PACKAGES)
+$(LDO) &: $(TABLES) $(addprefix dapsim/ldo/,__init__.py cells.py benches.py sizing.py) dapsim/netlist.py \
+		dapsim/lookup.py dapsim/tables.py dapsim/records.py $(SIMULATION) $(LDO_LIMITS) $(PASSIVE_MODELS) | $(PACKAGES)
 	$(PYTHON) -m dapsim size-ldo
 
 $(GDS) &: build/sizing/sizes.json $(filter-out dapsim/layout/check.py,$(wildcard dapsim/layout/*.py)) dapsim/gds.py \

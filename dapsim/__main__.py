@@ -9,7 +9,7 @@ STEPS = {
     "pelgrom": "dapsim.pelgrom",
     "detector": "dapsim.pixel.detector",
     "size": "dapsim.pixel.sizing",
-    "size-ldo": "dapsim.sizing.ldo",
+    "size-ldo": "dapsim.ldo.sizing",
     "prediction": "dapsim.pixel.prediction",
     "report": "dapsim.pixel.report",
     "netlist": "dapsim.pixel.benches",
