@@ -99,7 +99,9 @@ off. `SIGNOFF OPEN` means that everything that failed is on the list in `signoff
 
 | Path | Holds |
 |---|---|
-| `dapsim/` | the package (`python3 -m dapsim STEP`) |
+| `dapsim/` | the package (`python3 -m dapsim STEP`) and the engines that know no block |
+| `dapsim/layout/`, `dapsim/views/` | the layout engine and the views of any block |
+| `dapsim/pixel/`, `dapsim/ldo/` | each block's description, sizing and benches |
 | `cells/`, `benches/` | generated schematics and testbenches, each naming its generator in its first line |
 | `signoff/` | the signoff configuration, a copy of the locked limits, and `pending` |
 | `tests/` | pytest tests, `tests/cases/`, `tests/fixtures/` and planted faults in `tests/faults/` |
