@@ -360,8 +360,8 @@ def text(rows, lines, detector_result, points, runs, crossing_record):
         f"A lit pixel draws a fixed share from VDD plus about 85 times its input current, because the input "
         f"branch and the outputs of mirrors 1, 2 and 3 carry 1, 4, 16 and 64 times the input. The supply current was simulated on the "
         f"pixel's schematic at {', '.join(f'{value * 1e9:g}' for value in SUPPLY_CURRENTS)} nA (flat decks of "
-        f"dapsim.pixel.datasheet, runs {RUN_PREFIX}_supply_CORNER, each at its corner's supply) and fitted with a line, "
-        f"whose intercept is the dark share. The {ARRAY_PIXELS} pixels of "
+        f"dapsim.pixel.datasheet, runs {RUN_PREFIX}_supply_CORNER, each at its corner's supply) and fitted with a "
+        f"line, whose intercept is the dark share. The {ARRAY_PIXELS} pixels of "
         f"the array keep the LDO within its rated {LDO_RATED * 1e6:g} uA up to {limit * 1e9:.0f} nA per pixel "
         f"under uniform light (at {worst}).", "",
         "\n".join(supply_lines), "",
