@@ -90,7 +90,7 @@ def read_spec_table(path, config=CONFIG):
 
 
 # RUNS
-def pixel_cells(cells_dir=netlist.BUILT_DIR / "cells", top=("dap_pixel", "dap_vref", "dap_bias")):
+def pixel_cells(cells_dir=benches.BUILT_DIR / "cells", top=("dap_pixel", "dap_vref", "dap_bias")):
     """Subcircuit text of the built cells under the top cells, refused when one of them is missing."""
     texts = {path.stem: path.read_text() for path in sorted(Path(cells_dir).glob("*.spice"))}
     wanted, found = list(top), {}
