@@ -285,7 +285,8 @@ crossings, and the bandwidth pole by pole.
        cascode diode leaves saturation.
      - serious
      - A regulated output cascode for mirror 2, issue 18.
-     - The crossing runs in ``doc/crossings.md`` and ``dapsim:crossings`` in ``signoff/pending``.
+     - The crossing runs of ``python3 -m dapsim crossings`` on build 904e1ce in ``doc/crossings.md`` (71.22 at
+       3 nA after extraction), and ``dapsim:crossings`` in ``signoff/pending``.
    * - T7
      - 300 kHz needs a regulated input and low-impedance mirror gates together, not a regulated input alone.
      - minor
