@@ -2,7 +2,7 @@
 
 # dap_pixel datasheet
 
-The pixel is a current-mode photoreceiver for IHP SG13G2. The detector current at PD is amplified by three cascaded 1:4 current mirrors (PMOS, cascoded NMOS, PMOS) and flows into an NMOS diode load, whose voltage is node A. A two-stage comparator with a PMOS input pair compares node A with VREF and drives OUT high when the detector current exceeds the threshold. VREF comes from the shared reference cell dap_vref, four copies of the load unit fed by IREF, so the threshold is IREF / 256 (10 nA at the nominal 2.56 uA) at every corner. The layout is 99.5 um wide and 95 um high, with a 60 um by 60 um detector window kept free of metal.
+The pixel is a current-mode photoreceiver for IHP SG13G2. The detector current at PD is amplified by three cascaded 1:4 current mirrors (PMOS, cascoded NMOS, PMOS) and flows into an NMOS diode load, whose voltage is node A. A two-stage comparator with a PMOS input pair compares node A with VREF and drives OUT high when the detector current exceeds the threshold. VREF comes from the shared reference cell dap_vref, four copies of the load unit fed by IREF, so the threshold is IREF / 256 (10 nA at the nominal 2.56 uA) at every corner. The layout is 105.5 um wide and 95.5 um high, with a 60 um by 60 um detector window kept free of metal.
 
 ## Ports
 
@@ -22,18 +22,19 @@ The table is signoff's spec/table.md of `signoff run signoff/pixel.toml`, on the
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Current gain at 10 nA input, 64 within 8% | at least 58.88, at most 69.12 | 65.644 | A/A | ff | 64.94 | 65.644 | met |
-| Gain mismatch, 3 sigma at most 15% of the mean (40 samples) | at most 0.05 | 0.034817 |  | ff, sigma/mean of 40 samples | 0.023374 | 0.034817 | met |
-| Input-referred threshold error at 10 nA, 3 sigma at most 20% (40 samples) | at most 0.06666 | 0.046326 |  | ff, sigma/mean of 40 samples | 0.03104 | 0.046326 | met |
-| Small-signal bandwidth at 10 nA, detector current to comparator input | at least 30 | 60.705 | kHz | ss | 60.705 | 82.697 | met |
-| Small-signal bandwidth at 10 nA, stretch goal | at least 300 | 60.705 | kHz | ss | 60.705 | 82.697 | missed (stretch) |
-| Pixel supply current at 10 nA input and 1.0 V | at most 2 | 1.1197 | uA | ss vdd=1.0 | 1.0872 | 1.1197 | met |
-| Pixel width including the 60 x 60 um detector window | at most 128 | 99.5 | um | the bounding box of dap_pixel | 99.5 | 99.5 | met |
-| Pixel height including the 60 x 60 um detector window | at most 113 | 95 | um | the bounding box of dap_pixel | 95 | 95 | met |
-| Verilog-A model against the extracted pixel, worst relative gain error of three bias currents | at most 0.1 | 0.01658 |  | tt | 0.01658 | 0.01658 | met |
-| Verilog-A model against the extracted pixel, worst relative threshold error of three bias currents | at most 0.1 | 0.016432 |  | tt | 0.016432 | 0.016432 | met |
-| OUT with no detector current, at 85 C and 0.95 V, where leakage is greatest | at most 0.1 | 0.0025395 | V | ff temp=85 vdd=0.95 | 0.0020377 | 0.0025395 | met |
-| Current gain at 3 nA input, the low end of the input range, in the same window as at 10 nA | at least 58.88, at most 69.12 | 65.684 | A/A | ss | 65.073 | 65.684 | met |
-| Current gain at 30 nA input, the high end of the input range, in the same window as at 10 nA | at least 58.88, at most 69.12 | 65.449 | A/A | ff | 64.455 | 65.449 | met |
+| Gain mismatch, 3 sigma at most 15% of the mean (40 samples) | at most 0.05 | 0.047322 |  | ff, sigma/mean of 40 samples | 0.031413 | 0.047322 | met |
+| Input-referred threshold error at 10 nA, 3 sigma at most 20% (40 samples) | at most 0.06666 | 0.046866 |  | ff, sigma/mean of 40 samples | 0.03145 | 0.046866 | met |
+| Small-signal bandwidth at 10 nA, detector current to comparator input | at least 30 | 60.888 | kHz | ss | 60.888 | 82.95 | met |
+| Small-signal bandwidth at 10 nA, stretch goal | at least 300 | 60.888 | kHz | ss | 60.888 | 82.95 | missed (stretch) |
+| Pixel supply current at 10 nA input and 1.0 V | at most 2 | 1.1192 | uA | ss vdd=1.0 | 1.0866 | 1.1192 | met |
+| Pixel width including the 60 x 60 um detector window | at most 128 | 105.5 | um | the bounding box of dap_pixel | 105.5 | 105.5 | met |
+| Pixel height including the 60 x 60 um detector window | at most 113 | 95.5 | um | the bounding box of dap_pixel | 95.5 | 95.5 | met |
+| Verilog-A model against the extracted pixel, worst relative gain error of three bias currents | at most 0.1 | 0.21656 |  | ff | 0.014948 | 0.21656 | missed |
+| Verilog-A model against the extracted pixel, worst relative threshold error of three bias currents | at most 0.1 | 0.36048 |  | ff | 0.014864 | 0.36048 | missed |
+| OUT with no detector current, at 85 C and 0.95 V, where leakage is greatest | at most 0.1 | 0.0025384 | V | ff temp=85 vdd=0.95 | 0.0020366 | 0.0025384 | met |
+| Current gain at 3 nA input, the low end of the input range, in the same window as at 10 nA | at least 58.88, at most 69.12 | 65.684 | A/A | ss | 65.074 | 65.684 | met |
+| Current gain at 30 nA input, the high end of the input range, in the same window as at 10 nA | at least 58.88, at most 69.12 | 65.45 | A/A | ff | 64.456 | 65.45 | met |
+| Current gain at 10 nA input on the whole pixel, read at its ports through a second load's current-voltage curve | at least 58.88, at most 69.12 | 65.563 | A/A | ff | 64.811 | 65.563 | met |
 
 ## Detector capacitance
 
@@ -56,10 +57,10 @@ The gain stays inside its 58.88 to 69.12 window from 1 nA to 100 nA at every loc
 | 1 nA | 65.03 | 67.80 | sizing prediction from the gm/ID tables (build/sizing/points.json) |
 | 3 nA | 65.07 | 65.68 | extracted gain bench, signoff spec table |
 | 10 nA | 64.94 | 65.64 | extracted gain bench, signoff spec table |
-| 30 nA | 64.45 | 65.45 | extracted gain bench, signoff spec table |
+| 30 nA | 64.46 | 65.45 | extracted gain bench, signoff spec table |
 | 100 nA | 63.14 | 64.50 | sizing prediction from the gm/ID tables (build/sizing/points.json) |
 
-Outside the locked corners, the gain at 3 nA misses at ff, 0.95 V and 85 C (71.21 on the extracted gain bench), because mirror 2's diode leaves saturation there. The case is described in doc/crossings.md and listed under dapsim:crossings in signoff/pending.
+Outside the locked corners, the gain at 3 nA is 71.22 (ff, 0.95 V, 85 C), in the extracted runs of doc/crossings.csv (commit 904e1ce). doc/crossings.md describes each case, and signoff/pending lists it under dapsim:crossings.
 
 ## Array input range under uniform light
 
