@@ -101,7 +101,7 @@ def read_toml(path, what):
 
 
 def read_config(bench):
-    """The limits file and the compiled Verilog-A models of a bench's signoff configuration."""
+    """The limits file, the configuration and the compiled Verilog-A models of a bench's signoff configuration."""
     path = config_of(bench)
     config = read_toml(path, "signoff configuration")
     include = config.get("include")
@@ -110,28 +110,31 @@ def read_config(bench):
     osdi = config.get("spice", {}).get("osdi", [])
     if not isinstance(osdi, list) or not all(isinstance(entry, str) for entry in osdi):
         raise DeckError(f"signoff configuration {shown(path)}: [spice] osdi is not a list of paths")
-    return kit.ROOT / include, [kit.ROOT / entry for entry in osdi]
+    return kit.ROOT / include, path, [kit.ROOT / entry for entry in osdi]
 
 
-def default_parameters(limits):
-    """The first value that the rows' at tables give each bench parameter; vdd and temp set the corner instead."""
+def default_parameters(*sources):
+    """The first value that the rows' at tables give each bench parameter, the limits file's rows before the
+    configuration's own; vdd and temp set the corner instead."""
     found = {}
-    for row in read_toml(limits, "limits file").get("spec", []):
-        at = row.get("at", {})
-        if not isinstance(at, dict):
-            raise DeckError(f"limits file {shown(limits)}: row {row.get('name')!r} has an at that is not a table")
-        for name, value in at.items():
-            if name in ("vdd", "temp") or name in found:
-                continue
-            first = value[0] if isinstance(value, list) and value else value
-            if not isinstance(first, (str, int, float)) or isinstance(first, bool):
-                raise DeckError(f"limits file {shown(limits)}: row {row.get('name')!r} gives {name} as {value!r}")
-            found[name] = first if isinstance(first, str) else f"{first:g}"
+    for source in sources:
+        what = "limits file" if source.name.endswith(".limits.toml") else "signoff configuration"
+        for row in read_toml(source, what).get("spec", []):
+            at = row.get("at", {})
+            if not isinstance(at, dict):
+                raise DeckError(f"{what} {shown(source)}: row {row.get('name')!r} has an at that is not a table")
+            for name, value in at.items():
+                if name in ("vdd", "temp") or name in found:
+                    continue
+                first = value[0] if isinstance(value, list) and value else value
+                if not isinstance(first, (str, int, float)) or isinstance(first, bool):
+                    raise DeckError(f"{what} {shown(source)}: row {row.get('name')!r} gives {name} as {value!r}")
+                found[name] = first if isinstance(first, str) else f"{first:g}"
     return found
 
 
-def bench_parameters(bench, text, limits, given):
-    """Values of the bench's parameters other than vdd: those given, else the limits file's first."""
+def bench_parameters(bench, text, sources, given):
+    """Values of the bench's parameters other than vdd: those given, else the first that the rows give."""
     wanted = [name for name in dict.fromkeys(PARAMETER.findall(text)) if name != "vdd"]
     for name in given:
         if name == "vdd":
@@ -139,7 +142,7 @@ def bench_parameters(bench, text, limits, given):
         if name not in wanted:
             takes = f"it takes {', '.join(wanted)}" if wanted else "it takes none"
             raise DeckError(f"bench {bench} has no parameter {name}; {takes}")
-    defaults = default_parameters(limits) if any(name not in given for name in wanted) else {}
+    defaults = default_parameters(*sources) if any(name not in given for name in wanted) else {}
     values = {}
     for name in wanted:
         if name in given:
@@ -147,7 +150,8 @@ def bench_parameters(bench, text, limits, given):
         elif name in defaults:
             values[name] = defaults[name]
         else:
-            raise DeckError(f"bench {bench} needs {name}, which no row of {shown(limits)} sets; give it as "
+            names = " or ".join(str(shown(source)) for source in sources)
+            raise DeckError(f"bench {bench} needs {name}, which no row of {names} sets; give it as "
                             f"--param {name}=VALUE")
     return values
 
@@ -193,12 +197,12 @@ def write(bench, corner_name, mismatch=False, seed=prediction.SEED, netlist_dir=
           parameters=None):
     """deck.sp and the kit's .spiceinit in a folder of their own, ready for 'ngspice -b deck.sp' there."""
     text, subckts = read_inputs(bench, NETLIST_DIR if netlist_dir is None else netlist_dir)
-    limits, osdi = read_config(bench)
+    limits, config, osdi = read_config(bench)
     corners = {corner.name: corner for corner in kit.read_corners(limits)}
     if corner_name not in corners:
         raise DeckError(f"unknown corner {corner_name!r}; the corners are {', '.join(corners)} ({shown(limits)})")
     corner = corners[corner_name]
-    values = bench_parameters(bench, text, limits, parameters or {})
+    values = bench_parameters(bench, text, (limits, config), parameters or {})
     loads = osdi_lines(bench, text, osdi)
     if not kit.spiceinit().is_file():
         raise DeckError(f"the kit has no {kit.spiceinit()}")

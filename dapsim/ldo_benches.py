@@ -23,6 +23,11 @@ REFERENCE_STEP = 1e-3                  # V on VREF, for the step-response estima
 STEP_WINDOW = 100e-6
 STEP_SAMPLE = 10e-9
 STEP_AGREEMENT_DEG = 10.0              # step-response phase margin against the probe's
+RAMPS = (1e-6, 100e-6)                 # s, VIN from 0 V at start-up
+STARTUP_SETTLE = 50e-6                 # s, after the end of the VIN ramp
+STARTUP_STOP = max(RAMPS) + STARTUP_SETTLE
+RELEASE_SETTLE = 80e-6                 # s, after the release edge
+SETTLE_BAND = 5e-3                     # V, release settling band
 
 
 def supplies(ibias):
@@ -196,6 +201,49 @@ print deviation_mv
 """
 
 
+def startup_bench(ibias):
+    return f"""startup bench, {STAMP}
+* VIN ramped from 0 V to the corner's supply in {{ramp}}, with VREF at {ldo.VREF:g} V from the start
+* the figure is the peak of VOUT up to {STARTUP_STOP * 1e6:g} us, {STARTUP_SETTLE * 1e6:g} us past the longest ramp
+
+VIN VIN 0 pwl(0 0 {{ramp}} {{vdd}})
+VREF VREF 0 {ldo.VREF:g}
+Ibias IBIAS 0 {ibias:g}
+{whole("{iload}", "{cload}")}
+.control
+option noinit
+tran 5n {STARTUP_STOP:g}
+let peak_v = vecmax(v(VOUT))
+print peak_v
+.endc
+.end
+"""
+
+
+def release_bench(ibias):
+    high, low = STEP_LOADS[1], STEP_LOADS[0]
+    start = 20e-6
+    stop = start + EDGE + RELEASE_SETTLE
+    return f"""release bench, {STAMP}
+* load released from {high * 1e6:g} uA to {low * 1e6:g} uA with a {EDGE * 1e6:g} us edge
+* the peak of VOUT and the time from the edge until VOUT stays within {SETTLE_BAND * 1e3:g} mV of its final value
+
+{supplies(ibias)}{whole(f"pwl(0 {high:g} {start:g} {high:g} {start + EDGE:g} {low:g})", "{cload}")}
+.control
+option noinit
+tran 5n {stop:g}
+let peak_v = vecmax(v(VOUT))
+meas tran final find v(VOUT) at={stop:g}
+let away = abs(v(VOUT) - final)
+meas tran last_out when away={SETTLE_BAND:g} fall=LAST
+let settle_us = (last_out - {start:g}) * 1e6
+print peak_v
+print settle_us
+.endc
+.end
+"""
+
+
 def quiescent_bench(ibias):
     return f"""quiescent bench, {STAMP}
 * input current less the {QUIESCENT_LOAD * 1e6:g} uA load, IBIAS included because it is drawn from VIN inside
@@ -234,7 +282,7 @@ print step_start
 
 BENCHES = {"dc": dc_bench, "loop": loop_bench, "psrr": psrr_bench, "dropout": dropout_bench,
            "load_step": load_step_bench, "line_step": line_step_bench, "quiescent": quiescent_bench,
-           "step": step_bench}
+           "step": step_bench, "startup": startup_bench, "release": release_bench}
 
 
 def write(ibias, directory):

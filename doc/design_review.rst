@@ -278,8 +278,9 @@ crossings, and the bandwidth pole by pole.
      - The LDO's output peaks at 1.094 V at start-up and 1.108 V on load release, over the pixel rail's 1.05 V.
      - serious
      - Class-AB output stage with start-up and release benches, issue 19.
-     - ``ldo:spec:startup*`` and ``ldo:spec:release*`` in ``signoff/pending``, with these figures, until the
-       benches and their rows exist.
+     - The startup and release benches with the startup_peak and release_peak rows, at every locked corner and
+       at ff, 1.3 V and 85 C. On the schematic they read 1.0887 V at start-up and 1.1086 V on release
+       (``signoff run signoff/ldo.toml``), and stand in ``signoff/pending`` until issue 19 meets them.
    * - T6
      - The gain leaves its window below 10 nA at ff, 0.95 V and 85 C (71.2 at 3 nA), because mirror 2's stacked
        cascode diode leaves saturation.

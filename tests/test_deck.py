@@ -153,7 +153,7 @@ def test_subcircuit_names(text, defined, used):
 # MODEL AND LDO BENCHES
 LDO_LIMITS = kit.ROOT / "signoff" / "ldo.limits.toml"
 LDO_BENCHES = [f"ldo_{name}" for name in ("dc", "loop", "psrr", "dropout", "load_step", "line_step", "quiescent",
-                                          "step")]
+                                          "step", "startup", "release")]
 
 
 @pytest.fixture
@@ -259,6 +259,23 @@ def test_parameter_that_no_row_sets_is_refused(built_decks, tmp_path, monkeypatc
     monkeypatch.setitem(deck.CONFIGS, "ldo_", config)
     refused(["ldo_dc", "--corner", "tt"], capsys, "bench ldo_dc needs iload, which no row of", "--param iload=VALUE")
     assert deck.write("ldo_dc", "tt", parameters={"iload": "20u"}).is_file()
+
+
+def test_parameter_of_an_own_row_comes_from_the_configuration(built_decks):
+    lines = deck.write("ldo_startup", "ff").read_text().splitlines()
+    assert ".param ramp=1u" in lines and ".param iload=5u" in lines and ".param cload=1p" in lines
+
+
+@pytest.mark.parametrize("limits_value, config_value", [("7u", "9u"), ("9u", "7u")])
+def test_limits_row_comes_before_an_own_row(built_decks, tmp_path, monkeypatch, limits_value, config_value):
+    limits = tmp_path / "ldo.limits.toml"
+    limits.write_text(LDO_LIMITS.read_text().replace('at = { iload = ["5u"', f'at = {{ iload = ["{limits_value}"'))
+    config = tmp_path / "ldo.toml"
+    config.write_text(f'include = "{limits}"\n[[spec]]\nname = "own"\nfigure = "dc.vout"\n'
+                      f'at = {{ iload = "{config_value}", ramp = "3u" }}\n')
+    monkeypatch.setitem(deck.CONFIGS, "ldo_", config)
+    lines = deck.write("ldo_startup", "tt").read_text().splitlines()
+    assert f".param iload={limits_value}" in lines and ".param ramp=3u" in lines
 
 
 def test_missing_compiled_model_is_refused(built_decks, tmp_path, monkeypatch, capsys):

@@ -54,10 +54,11 @@ reaches. `--mismatch` switches to the mismatch models with a fixed `--seed`.
 |---|---|---|
 | `gain`, `threshold`, `bandwidth`, `supply`, `dark` | `signoff/pixel.limits.toml` | |
 | `model` | `signoff/pixel.limits.toml` | a `pre_osdi` line that loads `build/va/dap_pixel.osdi` |
-| `ldo_dc`, `ldo_loop`, `ldo_psrr`, `ldo_dropout`, `ldo_load_step`, `ldo_line_step`, `ldo_quiescent`, `ldo_step` | `signoff/ldo.limits.toml` | the kit's `cornerRES.lib` and `cornerCAP.lib` sections of the corner's `res` and `cap` (typ when it names none), and the load and rail capacitance |
+| `ldo_dc`, `ldo_loop`, `ldo_psrr`, `ldo_dropout`, `ldo_load_step`, `ldo_line_step`, `ldo_quiescent`, `ldo_step`, `ldo_startup`, `ldo_release` | `signoff/ldo.limits.toml` | the kit's `cornerRES.lib` and `cornerCAP.lib` sections of the corner's `res` and `cap` (typ when it names none), and the load and rail capacitance |
 
-The LDO benches take `iload` and `cload` as parameters. The deck sets each to the first value that the LDO
-limits give it (5 uA and 1 pF), and `--param iload=100u --param cload=50p` picks others. The `model` deck runs on
+The LDO benches take `iload` and `cload` as parameters, and the start-up bench also `ramp`. The deck sets each to
+the first value that the LDO limits give it (5 uA and 1 pF), or else that the own rows of `signoff/ldo.toml` give
+it (1 us), and `--param iload=100u --param cload=50p` picks others. The `model` deck runs on
 the schematic cells, whereas signoff runs it on the extracted pixel.
 
 The `.spiceinit` loads the kit's OSDI models from `$PDK_ROOT/$PDK`, so both variables must name this kit in the
