@@ -56,7 +56,9 @@ BUT_OSDI = STEPS - {"osdi"}
 
 
 def make(folder, *arguments, kit=None, path=None):
-    environment = dict(os.environ, MAKEFLAGS="")
+    # The tests also run under make test, whose MAKELEVEL would turn make's own messages into make[1]'s.
+    environment = {name: value for name, value in os.environ.items() if name not in ("MAKELEVEL", "MFLAGS")}
+    environment["MAKEFLAGS"] = ""
     if kit:
         environment["PDK_ROOT"] = str(kit)
     if path:
