@@ -27,7 +27,7 @@ DETECTOR := build/detector/detector.json
 PREDICTION := build/prediction/prediction.json
 REPORT := build/doc/sizing.md
 # The LDO's views come from its own step.
-NETLISTS := $(addprefix build/netlist/,$(filter-out cells/dap_ldo%.spice benches/ldo_%.sp benches/model.sp,\
+NETLISTS := $(addprefix build/netlist/,$(filter-out cells/dap_ldo%.spice benches/ldo_%.sp benches/model%.sp,\
 	$(wildcard cells/*.spice benches/*.sp)))
 LDO := build/sizing/ldo.json build/sizing/ldo_sizing.md \
 	$(foreach cell,dap_ldo_core dap_ldo_divider dap_ldo,build/netlist/cells/$(cell).spice) \
@@ -39,8 +39,9 @@ LAYOUT_CHECK := build/check/report.txt
 SPEC_TABLE := build/signoff/pixel/spec/table.md
 DATASHEET := build/doc/pixel_datasheet.md $(addprefix build/doc/pixel_datasheet/,transfer.png threshold.png)
 VIEWS := build/views/dap_pixel.sym build/views/dap_pixel.lef
-EXTRACTED := $(foreach cell,dap_pixel dap_vref dap_bias,build/extracted/$(cell).spice)
-MODEL := build/model/parameters.json build/netlist/benches/model.sp
+EXTRACTED := $(foreach cell,dap_pixel dap_vref dap_bias dap_amp dap_load,build/extracted/$(cell).spice)
+MODEL := build/model/parameters.json build/views/dap_pixel_model.spice \
+	$(foreach bench,model model_supply model_bandwidth,build/netlist/benches/$(bench).sp)
 OSDI := build/va/dap_pixel.osdi
 
 # DAMAGED TABLES

@@ -47,11 +47,11 @@ def read_inputs(bench, netlist_dir):
     for cell in cell_files:
         defined, _ = subcircuit_names(cell.read_text())
         texts.update({name: cell.read_text() for name in defined})
-    _, wanted = subcircuit_names(text)
+    own, wanted = subcircuit_names(text)
     chosen, missing = {}, set()
     while wanted:
         name = wanted.pop()
-        if name in chosen or name in kit.DEVICES or name in netlist.PASSIVES:
+        if name in chosen or name in own or name in kit.DEVICES or name in netlist.PASSIVES:
             continue
         if name not in texts:
             missing.add(name)
@@ -115,9 +115,23 @@ def default_parameters(*sources):
     return found
 
 
+def top_level(text):
+    """The bench's lines outside any subcircuit that it defines, whose parameters are its own business."""
+    lines, depth = [], 0
+    for line in text.splitlines():
+        word = line.split()[0].lower() if line.split() else ""
+        if word == ".subckt":
+            depth += 1
+        elif word == ".ends":
+            depth -= 1
+        elif depth == 0:
+            lines.append(line)
+    return "\n".join(lines)
+
+
 def bench_parameters(bench, text, sources, given):
     """Values of the bench's parameters other than vdd: those given, else the first that the rows give."""
-    wanted = [name for name in dict.fromkeys(PARAMETER.findall(text)) if name != "vdd"]
+    wanted = [name for name in dict.fromkeys(PARAMETER.findall(top_level(text))) if name != "vdd"]
     for name in given:
         if name == "vdd":
             raise DeckError("vdd is the corner's supply; pick the corner instead")

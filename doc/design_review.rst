@@ -263,8 +263,10 @@ crossings, and the bandwidth pole by pole.
      - The hand-over model's load is fitted at tt, while VREF comes from a real dap_vref at the simulated corner,
        so its threshold is off by 11% at ss and 36% at ff.
      - serious
-     - The locked model rows now hold at tt, ss and ff. The model over corners is issue 17.
-     - The model_gain and model_threshold rows, which stand in ``signoff/pending`` with their figures until then.
+     - The model is fitted at tt, ss and ff, each at -40 C, 27 C and 85 C, and its wrapper interpolates the fits
+       at the kit's own corner parameters. The gain is read with a sense source on both sides.
+     - The model_gain and model_threshold rows at tt, ss and ff in ``signoff run signoff/pixel.toml``, with the
+       gain and threshold at 1 nA and 100 nA printed beside them.
    * - T4
      - The kit's filler covered 81% of the detector window once the pixel was wrapped in a seal ring.
      - serious
@@ -325,5 +327,7 @@ crossings, and the bandwidth pole by pole.
      - The model cannot stand in for the pixel, and the LEF let a router cross the window.
      - minor
      - The LEF covers the window with an obstruction on every metal, less the PD pin on Metal1, and the four
-       Metal4 straps are pins. The model as a stand-in is issue 17.
-     - ``tests/test_views.py`` on the committed LEF and on drawn cases. ``dapsim:model`` in ``signoff/pending``.
+       Metal4 straps are pins. The wrapper ``views/dap_pixel_model.spice`` has the pixel's six ports in order,
+       draws the pixel's supply current and keeps C_det in the bench.
+     - ``tests/test_views.py`` on the committed LEF and on drawn cases. The model_supply and model_bandwidth rows,
+       and ``test_wrapper_drops_into_the_threshold_bench_by_name`` in ``tests/test_model.py``.

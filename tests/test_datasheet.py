@@ -212,3 +212,30 @@ def test_garbled_sweep_is_refused(tmp_path):
         datasheet.read_sweep(tmp_path)
     with pytest.raises(datasheet.DatasheetError, match="was not written"):
         datasheet.read_sweep(tmp_path / "missing")
+
+
+# HAND-OVER MODEL
+def test_model_section_gives_the_worst_of_each_model_row(tmp_path):
+    rows, _ = datasheet.read_spec_table(write_table(tmp_path / "table.md",
+                                                    table_lines(model_supply=(0.01, 0.054))))
+    body = datasheet.model_text(rows)
+    assert "| supply current at 1, 10 and 30 nA | at most 3 | 5.40% |" in body
+    assert body.count("\n| ") == len(datasheet.MODEL_ROWS) + 1
+
+
+@pytest.mark.parametrize("typical, greatest", [(0.02, 0.08), (0.08, 0.02)])
+def test_model_section_takes_the_greatest_of_a_printed_row(tmp_path, typical, greatest):
+    lines = table_lines(model_threshold_1n=(min(typical, greatest), max(typical, greatest)))
+    # signoff puts a printed row's typical figure in its Worst column
+    about = next(about for about, name in datasheet.spec_rows().items() if name == "model_threshold_1n")
+    lines = [line.replace(f"| {about} | at most 3 | {max(typical, greatest)} |", f"| {about} | no limit | {typical} |")
+             for line in lines]
+    rows, _ = datasheet.read_spec_table(write_table(tmp_path / "table.md", lines))
+    assert f"| threshold at 1 nA | no limit | {max(typical, greatest):.2%} |" in datasheet.model_text(rows)
+
+
+def test_model_section_without_its_rows_fails(tmp_path):
+    rows, _ = datasheet.read_spec_table(write_table(tmp_path / "table.md", table_lines()))
+    del rows["model_bandwidth"]
+    with pytest.raises(datasheet.DatasheetError, match="no model_bandwidth row"):
+        datasheet.model_text(rows)

@@ -313,3 +313,16 @@ def test_deck_is_the_same_under_any_hash_seed(built_decks, tmp_path, bench):
         assert done.returncode == 0, done.stderr
         texts.append((folder / f"{bench}_tt" / "deck.sp").read_text())
     assert texts[0] == texts[1] == texts[2]
+
+
+# BENCHES THAT DEFINE THEIR OWN SUBCIRCUITS
+def test_parameters_inside_a_bench_subcircuit_are_its_own():
+    text = "title\n.subckt wrap A B\n.param pn={kit_corner}\nR1 A B {pn}\n.ends wrap\nX1 1 0 wrap\nI1 1 0 {iload}\n"
+    assert deck.PARAMETER.findall(deck.top_level(text)) == ["iload"]
+
+
+def test_model_benches_carry_the_wrapper_and_reach_their_cells(built_decks):
+    for bench in ("model", "model_supply", "model_bandwidth"):
+        text = deck.write(bench, "ss").read_text()
+        assert text.count(f".subckt {model.WRAPPER} ") == 1 and ".subckt dap_pixel " in text
+        assert "pre_osdi" in text and ".param sg13g2" not in text

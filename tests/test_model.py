@@ -5,23 +5,24 @@ import re
 import numpy as np
 import pytest
 
-from dapsim import lookup, spice, tables
+from dapsim import kit, lookup, spice, tables
 from dapsim.pixel import benches as netlist
 from dapsim.pixel import cells, model
 
-LOAD = {"vt0": 0.21, "n": 1.24, "i_s": 2.4e-7}
-POLE_TOLERANCE = 0.3       # relative, fitted first pole against gm / (2 pi C) of mirror 1
+LOAD = {"vt0": 0.21, "n": 1.24, "i_s": 2.4e-7, "ut": 0.025865}
+UT = 0.025865
+POLE_TOLERANCE = 0.3       # relative, fitted PD capacitance against mirror 1's gates from the tables
+GM_TOLERANCE = 0.1         # relative, fitted mirror 1 diode gm against the tables
 
 
 @pytest.fixture(scope="module")
 def fitted(tmp_path_factory):
-    """The fit of the extracted pixel, run in a folder of its own."""
+    """The fit of the extracted cells, run in a folder of its own."""
     runs = tmp_path_factory.mktemp("model_runs")
     sizes = cells.load_sizes()
     cdet = netlist.detector_cap(sizes)
-    jobs = model.fit_jobs(model.read_extracted(), model.LOAD_CELL.read_text(), cdet)
-    results = spice.run(jobs, root=runs, processes=2)
-    parameters, _ = model.fit(results, runs)
+    results = spice.run(model.fit_jobs(model.read_extracted(), cdet), root=runs, processes=4)
+    parameters, _ = model.fit(results, runs, cdet)
     return sizes, cdet, parameters
 
 
@@ -40,10 +41,90 @@ def test_ekv_voltage_and_current_invert_each_other():
 
 def test_ekv_fit_recovers_its_parameters():
     currents = np.geomspace(5e-8, 1e-5, 40)
-    fit = model.fit_ekv(currents, model.ekv_voltage(currents, **LOAD))
+    fit = model.fit_ekv(currents, model.ekv_voltage(currents, **LOAD), UT)
     assert fit["vt0"] == pytest.approx(LOAD["vt0"], abs=1e-4)
     assert fit["n"] == pytest.approx(LOAD["n"], rel=1e-3)
-    assert fit["is"] == pytest.approx(LOAD["i_s"], rel=1e-2)
+    assert math.exp(fit["lis"]) == pytest.approx(LOAD["i_s"], rel=1e-2)
+
+
+def test_ekv_slope_is_the_derivative():
+    current, step = 6.4e-7, 1e-12
+    voltage = model.ekv_voltage(np.array([current - step, current + step]), **LOAD)
+    assert model.ekv_slope(current, **LOAD) == pytest.approx(2 * step / (voltage[1] - voltage[0]), rel=1e-4)
+
+
+def test_diode_with_a_slope_of_no_mos_fails():
+    currents = np.geomspace(1e-9, 1e-7, 30)
+    with pytest.raises(model.ModelError, match="slope factor"):
+        model.fit_diode(currents, model.ekv_voltage(currents, 0.3, 5.0, 1e-8, UT), UT)
+
+
+def test_gain_shape_is_recovered():
+    currents = np.geomspace(1e-9, 1e-7, 30)
+    x = np.log(currents / 1e-8)
+    fit = model.fit_gain(currents, 65 * (1 - 0.004 * x - 0.002 * x * x))
+    assert (fit["gain"], fit["ga"], fit["gb"]) == pytest.approx((65, -0.004, -0.002), rel=1e-6)
+
+
+@pytest.mark.parametrize("span", [(2e-9, 1e-7), (1e-9, 9e-8)])
+def test_sweep_short_of_the_fit_range_fails(span):
+    currents = np.linspace(*span, 50)
+    with pytest.raises(model.ModelError, match="does not span"):
+        model.log_points(currents, currents, 1e-9, 1e-7)
+
+
+@pytest.mark.parametrize("pole", [3e4, 1e5])
+def test_bandwidth_is_the_single_pole(pole):
+    frequency = np.geomspace(100, 1e8, 301)
+    magnitude = 5 / np.sqrt(1 + (frequency / pole) ** 2)
+    assert model.bandwidth(frequency, magnitude) == pytest.approx(pole, rel=2e-3)
+
+
+def test_response_that_never_falls_fails():
+    frequency = np.geomspace(100, 1e4, 51)
+    with pytest.raises(model.ModelError, match="-3 dB"):
+        model.bandwidth(frequency, np.ones_like(frequency))
+
+
+# KIT CORNERS
+
+def corner_library(tmp_path, nmos=(0.99, 1.2, 0.81), pmos=(0.9, 0.59, 1.24)):
+    lines = []
+    for process, n_value, p_value in zip(model.PROCESSES, nmos, pmos):
+        lines += [f".LIB mos_{process}", f"  .param sg13g2_lv_nmos_dphibo = {n_value}",
+                  f"  .param sg13g2_lv_pmos_dphibo = {p_value}", ".ENDL"]
+    path = tmp_path / "cornerMOSlv.lib"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_corner_parameters_come_from_each_section(tmp_path):
+    values = model.corner_values(corner_library(tmp_path))
+    assert values == {"n": (0.99, 1.2, 0.81), "p": (0.9, 0.59, 1.24)}
+
+
+def test_kit_corner_parameters_are_read():
+    values = model.corner_values()
+    assert values["n"] == (0.9915, 1.207, 0.8137) and values["p"] == (0.905, 0.5883, 1.235)
+
+
+@pytest.mark.parametrize("nmos, message", [((0.99, "x", 0.81), "no number"), ((0.99, 0.99, 0.81), "apart")])
+def test_garbled_corner_library_fails(tmp_path, nmos, message):
+    with pytest.raises(model.ModelError, match=message):
+        model.corner_values(corner_library(tmp_path, nmos=nmos))
+
+
+def test_missing_corner_library_fails(tmp_path):
+    with pytest.raises(model.ModelError, match="does not exist"):
+        model.corner_values(tmp_path / "absent.lib")
+
+
+@pytest.mark.parametrize("nodes", [(0.9915, 1.207, 0.8137), (0.905, 0.5883, 1.235)])
+def test_interpolation_gives_each_corner_its_own_value(nodes):
+    body = model.lagrange("x", nodes)
+    for node, expected in zip(nodes, (1.0, 2.0, 3.0)):
+        value = eval(body.replace("x", repr(node)), {"tt": 1.0, "ss": 2.0, "ff": 3.0})
+        assert value == pytest.approx(expected, abs=1e-4)
 
 
 # LIMIT
@@ -110,17 +191,18 @@ def renamed_extraction(source, folder, seed):
 
 def test_fit_does_not_depend_on_the_numbering_of_the_extraction(tmp_path):
     cdet = netlist.detector_cap(cells.load_sizes())
-    load = model.LOAD_CELL.read_text()
+    corners = model.corner_values()
     written, measured = [], []
     for name, folder in (("first", model.EXTRACTED_DIR),
                          ("second", renamed_extraction(model.EXTRACTED_DIR, tmp_path / "renamed", 15))):
         runs = tmp_path / f"runs_{name}"
-        results = spice.run(model.fit_jobs(model.read_extracted(folder), load, cdet), root=runs, processes=2)
-        parameters, _ = model.fit(results, runs)
-        written.append(model.write_bench(parameters, cdet, tmp_path / name).read_bytes())
+        results = spice.run(model.fit_jobs(model.read_extracted(folder), cdet), root=runs, processes=4)
+        parameters, _ = model.fit(results, runs, cdet)
+        paths = model.write_views(parameters, corners, cdet, tmp_path / name, tmp_path / name)
+        written.append([path.read_bytes() for path in paths])
         # The sweeps themselves must agree to the last digit, well beneath the written precision.
-        measured.append((results, [(runs / table).read_bytes() for table in ("model_pixel/pixel.txt",
-                                                                            "model_ac/ac.txt")]))
+        measured.append((results, [(runs / table).read_bytes() for table in ("model_tt_room_chain/chain.txt",
+                                                                            "model_ac_tt_room_1/ac.txt")]))
     original = (model.EXTRACTED_DIR / "dap_pixel.spice").read_text()
     assert (tmp_path / "renamed" / "dap_pixel.spice").read_text() != original
     assert measured[0] == measured[1]
@@ -129,7 +211,7 @@ def test_fit_does_not_depend_on_the_numbering_of_the_extraction(tmp_path):
 
 def test_missing_sweep_table_fails(tmp_path):
     with pytest.raises(model.ModelError, match="was not written"):
-        model.read_table(tmp_path / "pixel.txt", 2)
+        model.read_table(tmp_path / "chain.txt", 3)
 
 
 @pytest.mark.parametrize("text", ["1e-9 0.5 1e-9\n" * 8, "1e-9 0.5 1e-9 volts\n" * 8, "1e-9 0.5 1e-9 nan\n" * 8])
@@ -140,35 +222,78 @@ def test_garbled_sweep_table_fails(tmp_path, text):
         model.read_table(path, 2)
 
 
-def test_fit_without_its_threshold_runs_fails(tmp_path):
+def test_fit_without_its_runs_fails(tmp_path):
     with pytest.raises(model.ModelError):
-        model.fit({}, tmp_path)
+        model.fit({}, tmp_path, 2.667e-13)
 
 
-# BENCH TEXT
+# WRAPPER AND BENCH TEXT
 
-def test_bench_prints_both_figures_and_holds_both_sides():
-    parameters = {"gain": 64, "f1": 7e4, "f2": 2e5, "vt0": 0.21, "n": 1.24, "is": 2.4e-7, "npd": 2.0,
-                  "isd": 1.5e-11, "vos": 1.5e-4, "vs": 1e-4, "rout": 1e5}
-    text = model.model_bench(parameters, 2.667e-13)
-    assert "Xpix VDD 0 PD VREF VBP OUT dap_pixel" in text
-    assert f"dap_pixel_fit {model.MODULE} gain=64 " in text
-    assert "print gain_error" in text and "print threshold_error" in text
+def sample_parameters():
+    grid = {f"{name}_{tag}_{process}": 1.0 for name in model.GRIDDED for tag, _ in model.TEMPERATURES
+            for process in model.PROCESSES}
+    return {"grid": grid, "shape": {name: 1.0 for name in model.SHAPE}}
+
+
+def test_wrapper_has_the_pixel_ports_in_order_and_sets_every_model_parameter():
+    text = model.wrapper(sample_parameters(), model.corner_values())
+    ports = (netlist.CELLS_DIR / "dap_pixel.spice").read_text().splitlines()[1].split()[2:]
+    assert f".subckt {model.WRAPPER} {' '.join(ports)}" in text
+    declared = set(re.findall(r"(\w+) = ", "\n".join(line for line in (model.VIEWS / "dap_pixel.va").read_text()
+                                                          .splitlines() if line.strip().startswith("parameter"))))
+    assert declared == set(re.findall(r"(\w+)=", text.split(f".model {model.CARD}")[1]))
+
+
+def test_benches_print_their_figures_and_hold_both_sides():
+    corners = model.corner_values()
+    text = model.model_bench(sample_parameters(), corners, 2.667e-13)
+    assert "Xpix VDD 0 PD VREF VBP OUT dap_pixel" in text and "Vsense CHAIN LOAD 0" in text
+    assert f"Xmod VDD 0 PDM VREFM VBP OUTM {model.WRAPPER}" in text
+    for name in ("gain_error", "threshold_error", "gain_error_1n", "threshold_error_100n"):
+        assert f"print {name}" in text
     for current in model.BENCH_CURRENTS:
         assert f"alter Irefm dc = {256 * current:g}" in text
+    assert "print supply_error" in model.model_supply_bench(sample_parameters(), corners, 2.667e-13)
+    assert "print bandwidth_error" in model.model_bandwidth_bench(sample_parameters(), corners, 2.667e-13)
     assert text.rstrip().endswith(".end")
 
 
 # FIT AGAINST A HAND CALCULATION
 
-def test_first_pole_agrees_with_mirror_one(fitted):
+def test_pd_node_agrees_with_mirror_one(fitted):
     sizes, cdet, parameters = fitted
     unit = sizes["p1"]
     table = tables.load("sg13_lv_pmos", "tt")
     gate = lookup.diode_vgs(table, netlist.INPUT_CURRENT, unit["w"], unit["l"])
     gm = lookup.lookup(table, "GM", W=unit["w"], L=unit["l"], VGS=gate, VDS=gate)
     cgg = lookup.lookup(table, "CGG", W=unit["w"], L=unit["l"], VGS=gate, VDS=gate)
-    pole = gm / (2 * math.pi * (cdet + (cells.RATIO + 1) * cgg))
-    print(f"fitted f1 {parameters['f1'] / 1e3:.2f} kHz, gm / 2 pi C {pole / 1e3:.2f} kHz")
-    assert parameters["f1"] == pytest.approx(pole, rel=POLE_TOLERANCE)
-    assert parameters["gain"] == pytest.approx(64, rel=0.08)
+    grid = parameters["grid"]
+    fitted_gm = model.ekv_slope(netlist.INPUT_CURRENT, grid["vd_room_tt"], grid["npd_room_tt"],
+                                math.exp(grid["lisd_room_tt"]), model.thermal_voltage(27))
+    gates = (cells.RATIO + 1) * cgg
+    print(f"fitted PD capacitance {parameters['shape']['cpd'] * 1e15:.0f} fF against {gates * 1e15:.0f} fF of "
+          f"mirror 1 gates; fitted gm {fitted_gm * 1e9:.0f} nS against {gm * 1e9:.0f} nS")
+    assert parameters["shape"]["cpd"] == pytest.approx(gates, rel=POLE_TOLERANCE)
+    assert fitted_gm == pytest.approx(gm, rel=GM_TOLERANCE)
+    assert grid["gain_room_tt"] == pytest.approx(64, rel=0.08)
+
+
+# WRAPPER IN A PIXEL BENCH
+
+def test_wrapper_drops_into_the_threshold_bench_by_name(tmp_path):
+    osdi = kit.ROOT / "build" / "va" / "dap_pixel.osdi"
+    wrapper = model.BUILT_VIEWS / f"{model.WRAPPER}.spice"
+    for path in (osdi, wrapper):
+        if not path.is_file():
+            pytest.fail(f"{path} does not exist; run make first")
+    bench = (netlist.BENCHES_DIR / "threshold.sp").read_text()
+    swapped = bench.replace(" dap_pixel\n", f" {model.WRAPPER}\n")
+    assert swapped.count(model.WRAPPER) == 1
+    cells_text = "".join((netlist.BUILT_DIR / "cells" / f"{cell}.spice").read_text()
+                         for cell in ("dap_load", "dap_vref", "dap_bias"))
+    head, control = swapped.split(".control\n", 1)
+    deck = (head + cells_text + wrapper.read_text() + f".control\npre_osdi {osdi}\n" + control)
+    deck = deck.replace("\n", "\n" + kit.header(kit.corner("tt")), 1)
+    ratio = spice.run([spice.Job("wrapper_threshold", deck, ("ratio",))], root=tmp_path)["wrapper_threshold"]["ratio"]
+    print(f"threshold of the wrapped model in the threshold bench at tt: {ratio:.4f} of IREF / 256")
+    assert ratio == pytest.approx(1, rel=0.1)

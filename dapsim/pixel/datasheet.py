@@ -275,6 +275,43 @@ def crossing_text(crossing_record):
             "dapsim:crossings.")
 
 
+MODEL_ROWS = (("model_gain", "gain at 3, 10 and 30 nA"), ("model_threshold", "threshold at 3, 10 and 30 nA"),
+              ("model_supply", "supply current at 1, 10 and 30 nA"),
+              ("model_bandwidth", "bandwidth at 3, 10 and 30 nA"), ("model_gain_1n", "gain at 1 nA"),
+              ("model_gain_100n", "gain at 100 nA"), ("model_threshold_1n", "threshold at 1 nA"),
+              ("model_threshold_100n", "threshold at 100 nA"))
+
+
+def model_text(rows):
+    """The hand-over model's section: what it holds, its range, and its worst errors from the spec table."""
+    missing = [name for name, _ in MODEL_ROWS if name not in rows]
+    if missing:
+        raise DatasheetError(f"the spec table holds no {', '.join(missing)} row; run '{RUN_COMMAND}' first")
+    # A printed row's Worst is its typical figure, so the greatest over the corners is taken for every row.
+    table = ["| Figure | Limit | Worst error |", "|---|---|---|"]
+    for name, figure in MODEL_ROWS:
+        worst = number(rows[name]["Greatest"])
+        if worst is None:
+            raise DatasheetError(f"the greatest figure of {name} is not a number: {rows[name]['Greatest']!r}")
+        table.append(f"| {figure} | {rows[name]['Limit']} | {worst:.2%} |")
+    return "\n".join([
+        "## Hand-over model", "",
+        "views/dap_pixel_model.spice is a subcircuit with the pixel's six ports in the pixel's order. It holds the "
+        "Verilog-A model views/dap_pixel.va (make compiles it with OpenVAF into build/va/dap_pixel.osdi, which a "
+        "deck loads with pre_osdi) and its parameter card, so a bench swaps the pixel for the model by changing "
+        "dap_pixel to dap_pixel_model. The model holds mirror 1's diode at PD, the mirror chain with a pole that "
+        "follows its current, the load at node A, the comparator against VREF and the current drawn from VDD, "
+        "which follows the input and the comparator's decision. C_det stays in the bench.", "",
+        "The parameters are fitted by `python3 -m dapsim model` to signoff's extraction of the cells at tt, ss and "
+        "ff, each at its locked supply and at -40 C, 27 C and 85 C. The card interpolates between the process "
+        "fits at the kit's own corner parameters, so the kit's MOS corner library must be loaded, and through the "
+        "three temperatures by a parabola. The model covers detector currents from 1 nA to 100 nA, the tt, ss and "
+        "ff corners and -40 C to 85 C. The sf and fs corners are interpolated and not fitted. The gain and the load "
+        "do not follow the supply voltage, which was fitted at each corner's locked value.", "",
+        f"The worst errors against the extracted pixel over the locked corners come from `{RUN_COMMAND}`:", "",
+        "\n".join(table)])
+
+
 def text(rows, lines, detector_result, points, runs, crossing_record):
     corners = detector_result["corners"]
     transfer = runs["transfer"]
@@ -365,6 +402,7 @@ def text(rows, lines, detector_result, points, runs, crossing_record):
         f"the array keep the LDO within its rated {LDO_RATED * 1e6:g} uA up to {limit * 1e9:.0f} nA per pixel "
         f"under uniform light (at {worst}).", "",
         "\n".join(supply_lines), "",
+        model_text(rows), "",
         "## Transfer curves", "",
         f"![node A and OUT against detector current]({PLOTS}/transfer.png)", "",
         f"Node A and OUT against the detector current at tt, ss and ff with IREF at 2.56 uA. The curves are DC "

@@ -22,6 +22,13 @@ Note that `make` calls two tools besides Python. The Verilog-A model of the pixe
 extraction of the drawn pixel, so `make` runs `signoff extract signoff/pixel.toml` into `build/extracted/` before
 the fit. It then compiles `views/dap_pixel.va` with OpenVAF into `build/va/dap_pixel.osdi`.
 
+The hand-over model stands in for the pixel in larger benches. `views/dap_pixel_model.spice` has the pixel's six
+ports in the same order and holds the compiled model and its fitted card, so a bench loads
+`build/va/dap_pixel.osdi` with `pre_osdi`, includes the wrapper and names `dap_pixel_model` in place of
+`dap_pixel`. The wrapper reads the kit's corner parameters, so the kit's MOS corner library must be loaded as for
+any pixel bench. Its range and worst errors are in the datasheet. `python3 scripts/model_speed.py` runs a 5 x 5
+checkerboard page read on 25 extracted pixels and on 25 models and prints the ratio of their run times.
+
 Because make goes by time stamps, every run of `make` first reads the table archives in `build/tables/`. A table
 that was cut short or overwritten is set back to 1970 and named on stderr, so that make rebuilds it. A step that
 reads a bad table stops with one line that names the file and the command that rebuilds it.
@@ -31,7 +38,7 @@ shared machine the pool can be capped with `DAPSIM_WORKERS`, for example `DAPSIM
 other than a positive whole number is refused by every step.
 
 `make views` copies the freshly built netlists, benches, reports and views over the committed ones in `cells/`,
-`benches/`, `doc/` and `views/` (the xschem symbol, the LEF abstract and the Verilog-A model's fitted bench).
+`benches/`, `doc/` and `views/` (the xschem symbol, the LEF abstract and the hand-over model's wrapper).
 The pixel datasheet (`python3 -m dapsim datasheet`, `doc/pixel_datasheet.md`) quotes the pixel's signoff table,
 so it needs a `signoff run signoff/pixel.toml` first. CI holds the committed copies to the rebuilt ones, and
 `make test` rebuilds the datasheet after the signoff run and compares it.
@@ -53,13 +60,13 @@ reaches. `--mismatch` switches to the mismatch models with a fixed `--seed`.
 | Benches | Corners from | The deck adds |
 |---|---|---|
 | `gain`, `threshold`, `bandwidth`, `supply`, `dark` | `signoff/pixel.limits.toml` | |
-| `model` | `signoff/pixel.limits.toml` | a `pre_osdi` line that loads `build/va/dap_pixel.osdi` |
+| `model`, `model_supply`, `model_bandwidth` | `signoff/pixel.limits.toml` | a `pre_osdi` line that loads `build/va/dap_pixel.osdi` |
 | `ldo_dc`, `ldo_loop`, `ldo_psrr`, `ldo_dropout`, `ldo_load_step`, `ldo_line_step`, `ldo_quiescent`, `ldo_step`, `ldo_startup`, `ldo_release` | `signoff/ldo.limits.toml` | the kit's `cornerRES.lib` and `cornerCAP.lib` sections of the corner's `res` and `cap` (typ when it names none), and the load and rail capacitance |
 
 The LDO benches take `iload` and `cload` as parameters, and the start-up bench also `ramp`. The deck sets each to
 the first value that the LDO limits give it (5 uA and 1 pF), or else that the own rows of `signoff/ldo.toml` give
-it (1 us), and `--param iload=100u --param cload=50p` picks others. The `model` deck runs on
-the schematic cells, whereas signoff runs it on the extracted pixel.
+it (1 us), and `--param iload=100u --param cload=50p` picks others. The model decks run on
+the schematic cells, whereas signoff runs them on the extracted pixel.
 
 The `.spiceinit` loads the kit's OSDI models from `$PDK_ROOT/$PDK`, so both variables must name this kit in the
 shell that runs ngspice. In a shell set up for another kit, put `PDK=ihp-sg13g2` on both command lines:

@@ -29,12 +29,18 @@ The table is signoff's spec/table.md of `signoff run signoff/pixel.toml`, on the
 | Pixel supply current at 10 nA input and 1.0 V | at most 2 | 1.1192 | uA | ss vdd=1.0 | 1.0866 | 1.1192 | met |
 | Pixel width including the 60 x 60 um detector window | at most 128 | 105.5 | um | the bounding box of dap_pixel | 105.5 | 105.5 | met |
 | Pixel height including the 60 x 60 um detector window | at most 113 | 95.5 | um | the bounding box of dap_pixel | 95.5 | 95.5 | met |
-| Verilog-A model against the extracted pixel, worst relative gain error of three bias currents | at most 0.1 | 0.21656 |  | ff | 0.014948 | 0.21656 | missed |
-| Verilog-A model against the extracted pixel, worst relative threshold error of three bias currents | at most 0.1 | 0.36048 |  | ff | 0.014864 | 0.36048 | missed |
+| Verilog-A model against the extracted pixel, worst relative gain error of three bias currents | at most 0.1 | 0.0094937 |  | ss | 0.0028112 | 0.0094937 | met |
+| Verilog-A model against the extracted pixel, worst relative threshold error of three bias currents | at most 0.1 | 0.019694 |  | ff | 0.0089435 | 0.019694 | met |
 | OUT with no detector current, at 85 C and 0.95 V, where leakage is greatest | at most 0.1 | 0.0025384 | V | ff temp=85 vdd=0.95 | 0.0020366 | 0.0025384 | met |
 | Current gain at 3 nA input, the low end of the input range, in the same window as at 10 nA | at least 58.88, at most 69.12 | 65.684 | A/A | ss | 65.074 | 65.684 | met |
 | Current gain at 30 nA input, the high end of the input range, in the same window as at 10 nA | at least 58.88, at most 69.12 | 65.45 | A/A | ff | 64.456 | 65.45 | met |
 | Current gain at 10 nA input on the whole pixel, read at its ports through a second load's current-voltage curve | at least 58.88, at most 69.12 | 65.563 | A/A | ff | 64.811 | 65.563 | met |
+| Verilog-A model against the extracted pixel, worst relative supply current error at 1, 10 and 30 nA | at most 0.1 | 0.054015 |  | ss | 0.016507 | 0.054015 | met |
+| Verilog-A model against the extracted pixel, worst relative bandwidth error at 3, 10 and 30 nA | at most 0.2 | 0.14866 |  | ff | 0.056807 | 0.14866 | met |
+| Verilog-A model against the extracted pixel, relative gain error at 1 nA, printed only | no limit | 0.0057022 |  | tt | 0.0057022 | 0.044571 | measured (stretch) |
+| Verilog-A model against the extracted pixel, relative gain error at 100 nA, printed only | no limit | 0.0034561 |  | tt | 0.00081612 | 0.010479 | measured (stretch) |
+| Verilog-A model against the extracted pixel, relative threshold error at 1 nA, printed only | no limit | 0.03501 |  | tt | 0.022626 | 0.080537 | measured (stretch) |
+| Verilog-A model against the extracted pixel, relative threshold error at 100 nA, printed only | no limit | 0.010759 |  | tt | 0.0091786 | 0.012063 | measured (stretch) |
 
 ## Detector capacitance
 
@@ -71,6 +77,25 @@ A lit pixel draws a fixed share from VDD plus about 85 times its input current, 
 | tt | 1.105 | 1.922 | 3.627 | 0.253 | 84.2 | 44.5 |
 | ss | 1.123 | 1.916 | 3.610 | 0.276 | 83.2 | 44.8 |
 | ff | 1.086 | 1.935 | 3.654 | 0.227 | 85.6 | 44.1 |
+
+## Hand-over model
+
+views/dap_pixel_model.spice is a subcircuit with the pixel's six ports in the pixel's order. It holds the Verilog-A model views/dap_pixel.va (make compiles it with OpenVAF into build/va/dap_pixel.osdi, which a deck loads with pre_osdi) and its parameter card, so a bench swaps the pixel for the model by changing dap_pixel to dap_pixel_model. The model holds mirror 1's diode at PD, the mirror chain with a pole that follows its current, the load at node A, the comparator against VREF and the current drawn from VDD, which follows the input and the comparator's decision. C_det stays in the bench.
+
+The parameters are fitted by `python3 -m dapsim model` to signoff's extraction of the cells at tt, ss and ff, each at its locked supply and at -40 C, 27 C and 85 C. The card interpolates between the process fits at the kit's own corner parameters, so the kit's MOS corner library must be loaded, and through the three temperatures by a parabola. The model covers detector currents from 1 nA to 100 nA, the tt, ss and ff corners and -40 C to 85 C. The sf and fs corners are interpolated and not fitted. The gain and the load do not follow the supply voltage, which was fitted at each corner's locked value.
+
+The worst errors against the extracted pixel over the locked corners come from `signoff run signoff/pixel.toml`:
+
+| Figure | Limit | Worst error |
+|---|---|---|
+| gain at 3, 10 and 30 nA | at most 0.1 | 0.95% |
+| threshold at 3, 10 and 30 nA | at most 0.1 | 1.97% |
+| supply current at 1, 10 and 30 nA | at most 0.1 | 5.40% |
+| bandwidth at 3, 10 and 30 nA | at most 0.2 | 14.87% |
+| gain at 1 nA | no limit | 4.46% |
+| gain at 100 nA | no limit | 1.05% |
+| threshold at 1 nA | no limit | 8.05% |
+| threshold at 100 nA | no limit | 1.21% |
 
 ## Transfer curves
 
