@@ -5,7 +5,7 @@ import pytest
 
 from dapsim import deck, kit, lookup, spice, tables
 from dapsim.pixel import benches as netlist
-from dapsim.pixel import cells
+from dapsim.pixel import cells, model
 
 CONFIG = kit.ROOT / "signoff" / "pixel.toml"
 POLE_TOLERANCE = 0.3       # relative, simulated bandwidth against the hand-calculated PD pole
@@ -128,10 +128,11 @@ def test_vref_is_driven_by_the_sweep_alone(design):
 
 
 def test_configuration_runs_every_bench():
-    # The model bench is written by dapsim.pixel.model, because it holds the fitted parameters.
+    # The model benches are written by dapsim.pixel.model, because they hold the fitted parameters.
     entries = tomllib.loads(CONFIG.read_text())["bench"]
     assert {entry["name"]: entry["deck"] for entry in entries} == {
-        **{name: f"benches/{name}.sp" for name in netlist.BENCHES}, "model": "benches/model.sp"}
+        **{name: f"benches/{name}.sp" for name in netlist.BENCHES},
+        **{name: f"benches/{name}.sp" for name in model.BENCHES}}
 
 
 # SIMULATION

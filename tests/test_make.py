@@ -46,7 +46,7 @@ OUTPUT_STEPS = {"build/.packages": "packages", "build/tables/": "tables", "build
                 "build/sizing/": "size", "build/detector/": "detector", "build/prediction/": "prediction",
                 "build/doc/": "report", "build/netlist/": "netlist", "build/gds/": "layout",
                 "build/views/": "views", "build/extracted/": "extract", "build/model/": "model",
-                "build/netlist/benches/model.sp": "model", "build/va/": "osdi"}
+                "build/netlist/benches/model": "model", "build/views/dap_pixel_model": "model", "build/va/": "osdi"}
 STEPS = set(OUTPUT_STEPS.values()) - {"packages"}
 AFTER_LAYOUT = {"layout", "views", "extract", "model"}
 AFTER_SIZING = {"size", "detector", "prediction", "report", "netlist"} | AFTER_LAYOUT
