@@ -8,7 +8,7 @@ CELLS_DIR, BENCHES_DIR, BUILT_DIR = netlist.CELLS_DIR, netlist.BENCHES_DIR, netl
 STAMP = netlist.stamp("dapsim.pixel.benches")
 CELLS = "dapsim.pixel.cells"
 INPUT_CURRENT = 10e-9
-RANGE_ENDS = (("gain_3n", 3e-9), ("gain_30n", 30e-9))    # gain at the ends of the input range
+RANGE_ENDS = (("gain_1n", 1e-9), ("gain_3n", 3e-9), ("gain_30n", 30e-9), ("gain_100n", 100e-9))
 # A 10 pA step holds the interpolated crossing within 0.05% of 10 nA even where OUT switches inside one step.
 THRESHOLD_SWEEP = (4e-9, 25e-9, 10e-12)      # A, start, stop and step
 # OUT swings over about 0.4 mV of VREF, and a 0.1 mV step holds the gain within 0.1% of a 1 uV sweep.
@@ -28,7 +28,7 @@ def gain_bench(cdet, current=INPUT_CURRENT):
     return f"""gain bench, {STAMP}
 * dap_amp into dap_load through a 0 V sense source, detector as 10 nA with its window capacitance
 * dap_pixel joins them inside, so the chain's current reaches no port of the pixel and is measured here
-* and again at the ends of the input range, 3 nA and 30 nA
+* and again at 1, 3, 30 and 100 nA over the input range
 
 VDD VDD 0 {{vdd}}
 Xamp VDD 0 IN OUT dap_amp

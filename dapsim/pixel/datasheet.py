@@ -13,7 +13,6 @@ from . import cells as cell_defs
 
 CONFIG = kit.ROOT / "signoff" / "pixel.toml"
 SPEC_TABLE = kit.ROOT / "build" / "signoff" / "pixel" / "spec" / "table.md"
-POINTS = kit.ROOT / "build" / "sizing" / "points.json"
 OUTPUT = kit.ROOT / "build" / "doc" / "pixel_datasheet.md"
 COMMITTED = kit.ROOT / "doc" / "pixel_datasheet.md"
 PLOTS = "pixel_datasheet"
@@ -23,7 +22,7 @@ RUN_COMMAND = "signoff run signoff/pixel.toml"
 TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
 
 GAIN_WINDOW = (58.88, 69.12)
-GAIN_ROWS = (("gain_3n", 3e-9), ("gain", 10e-9), ("gain_30n", 30e-9))
+GAIN_ROWS = (("gain_1n", 1e-9), ("gain_3n", 3e-9), ("gain", 10e-9), ("gain_30n", 30e-9), ("gain_100n", 100e-9))
 SWEEP = (1e-9, 100e-9, 0.25e-9)              # A, start, stop and step of the transfer sweeps
 IREF_VALUES = (1.28e-6, 2.56e-6, 5.12e-6, 7.68e-6)
 SUPPLY_CURRENTS = (10e-9, 20e-9, 40e-9)
@@ -236,10 +235,9 @@ def value_at(curve, key, current):
     return float(numpy.interp(current, curve["current"], curve[key]))
 
 
-def gain_range(points, rows):
+def gain_range(rows):
     """Gain at each input current for every corner, and the widest span around 10 nA held inside the window."""
-    table = {1e-9: [points[name]["ends"]["1n"]["gain"] for name in CORNER_NAMES],
-             100e-9: [points[name]["ends"]["100n"]["gain"] for name in CORNER_NAMES]}
+    table = {}
     for name, current in GAIN_ROWS:
         table[current] = [float(rows[name]["Least"]), float(rows[name]["Greatest"])]
     low, high = GAIN_WINDOW
@@ -312,11 +310,11 @@ def model_text(rows):
         "\n".join(table)])
 
 
-def text(rows, lines, detector_result, points, runs, crossing_record):
+def text(rows, lines, detector_result, runs, crossing_record):
     corners = detector_result["corners"]
     transfer = runs["transfer"]
     supply = runs["supply"]
-    gains, span = gain_range(points, rows)
+    gains, span = gain_range(rows)
     low, high = GAIN_WINDOW
     if span is None:
         range_text = f"The gain at 10 nA lies outside the {low} to {high} window at some corner."
@@ -325,8 +323,7 @@ def text(rows, lines, detector_result, points, runs, crossing_record):
                       f"{span[1] * 1e9:g} nA at every locked corner.")
     gain_lines = ["| Input | Gain, least | Gain, greatest | Source |", "|---|---|---|---|"]
     for current in sorted(gains):
-        source = ("sizing prediction from the gm/ID tables (build/sizing/points.json)" if current in (1e-9, 100e-9)
-                  else "extracted gain bench, signoff spec table")
+        source = "extracted gain bench, signoff spec table"
         gain_lines.append(f"| {current * 1e9:g} nA | {min(gains[current]):.2f} | {max(gains[current]):.2f} "
                           f"| {source} |")
 
@@ -388,8 +385,7 @@ def text(rows, lines, detector_result, points, runs, crossing_record):
         f"The benches use the largest value, {detector_result['bench_capacitance'] * 1e15:.1f} fF "
         f"(at {detector_result['bench_corner']}).", "",
         "## Input range of the gain", "",
-        range_text + " The 3 nA, 10 nA and 30 nA figures are the least and greatest of the extracted gain bench over "
-        "the locked corners, and the 1 nA and 100 nA figures are the sizing's prediction at the ends of the range.",
+        range_text + " Each figure is the least or greatest of the extracted gain bench over the locked corners.",
         "",
         "\n".join(gain_lines), "",
         crossing_text(crossing_record), "",
@@ -419,14 +415,11 @@ def build(output=None, table=None, runs_root=None):
     rows, lines = read_spec_table(SPEC_TABLE if table is None else table)
     output = OUTPUT if output is None else output
     detector_result = detector.read(None, cell_defs.load_sizes())
-    if not POINTS.is_file():
-        raise DatasheetError(f"{shown(POINTS)} does not exist; run 'python3 -m dapsim size' (make size) first")
-    points = json.loads(POINTS.read_text())["points"]
     runs = simulate(runs_root)
     output = Path(output)
     output.parent.mkdir(parents=True, exist_ok=True)
     plots = plot(runs, output.parent / PLOTS)
-    body = text(rows, lines, detector_result, points, runs, crossings.read_record())
+    body = text(rows, lines, detector_result, runs, crossings.read_record())
     (output.parent / f"{PLOTS}.json").write_text(json.dumps(runs, indent=1) + "\n")
     output.write_text(body)
     return [output] + plots
