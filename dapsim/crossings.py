@@ -36,7 +36,7 @@ class Case:
         return words + (["--schematic"] if self.schematic else [])
 
 
-PIXEL_BENCHES = ("gain", "threshold", "dark")
+PIXEL_BENCHES = ("gain", "threshold", "dark", "powerup")
 CASES = (
     Case("pixel", "ss, 0.95 V, -40 C", "signoff/crossings/pixel.toml", PIXEL_BENCHES, "ss", ("temp=-40",)),
     Case("pixel", "ff, 0.95 V, 85 C", "signoff/crossings/pixel.toml", PIXEL_BENCHES, "ff",
@@ -159,7 +159,9 @@ def misses(record):
 
 
 # REPORT TABLES
-HEADINGS = {"gain_3n": "Gain at 3 nA", "gain": "Gain at 10 nA", "gain_30n": "Gain at 30 nA",
+HEADINGS = {"gain_1n": "Gain at 1 nA", "gain_3n": "Gain at 3 nA", "gain": "Gain at 10 nA",
+            "gain_30n": "Gain at 30 nA", "gain_100n": "Gain at 100 nA", "powerup_1n": "Gain at 1 nA after power-up",
+            "powerup_10n": "Gain at 10 nA after power-up",
             "gain_pixel": "Gain of dap_pixel at 10 nA", "gain_mismatch": "Gain sigma/mean",
             "threshold_error": "Threshold sigma/mean", "dark_out": "Dark OUT (V)", "vout": "vout (V)",
             "phase_margin": "Phase margin (deg)", "vout_hot_light": "vout, hot light (V)",

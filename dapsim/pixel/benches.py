@@ -13,6 +13,9 @@ RANGE_ENDS = (("gain_1n", 1e-9), ("gain_3n", 3e-9), ("gain_30n", 30e-9), ("gain_
 THRESHOLD_SWEEP = (4e-9, 25e-9, 10e-12)      # A, start, stop and step
 # OUT swings over about 0.4 mV of VREF, and a 0.1 mV step holds the gain within 0.1% of a 1 uV sweep.
 VREF_SWEEP = (0.2, 0.45, 1e-4)               # V, start, stop and step
+# The 1 nA pole is near 7 kHz, so the read waits many of its time constants after the ramp.
+POWERUP = (10e-6, 490e-6)                    # s, VDD ramp and the wait after it
+POWERUP_CURRENTS = (("gain_1n", 1e-9), ("gain_10n", 10e-9))
 
 
 def cell_file(cell):
@@ -128,8 +131,33 @@ let gain = load_current / {INPUT_CURRENT:g}
 print gain""", reference=f"{low:g}", extra=extra)
 
 
+def powerup_bench(cdet):
+    ramp, settle = POWERUP
+    lines = []
+    for name, current in POWERUP_CURRENTS:
+        lines += [f"alter Idet dc = {current:g}", f"tran {ramp / 100:g} {ramp + settle:g} 0 {ramp / 10:g}",
+                  f"let {name} = i(Vsense)[length(i(Vsense)) - 1] / {current:g}", f"print {name}"]
+    return f"""powerup bench, {STAMP}
+* VDD ramped from 0 V in {ramp * 1e6:g} us with the detector current already flowing, and the gain read
+* {settle * 1e6:g} us later, at {" and ".join(f"{current * 1e9:g} nA" for _, current in POWERUP_CURRENTS)}
+
+VDD VDD 0 pwl(0 0 {ramp:g} {{vdd}})
+Xamp VDD 0 IN OUT dap_amp
+Vsense OUT A 0
+Xload A 0 dap_load
+Idet IN 0 {POWERUP_CURRENTS[0][1]:g}
+Cdet IN 0 {cdet:.4g}
+
+.control
+option noinit
+{chr(10).join(lines)}
+.endc
+.end
+"""
+
+
 BENCHES = {"gain": gain_bench, "threshold": threshold_bench, "bandwidth": bandwidth_bench, "supply": supply_bench,
-           "dark": dark_bench, "pixel_gain": pixel_gain_bench}
+           "dark": dark_bench, "pixel_gain": pixel_gain_bench, "powerup": powerup_bench}
 
 
 def write(cells, cdet, cells_dir, benches_dir):

@@ -10,7 +10,7 @@ It also writes the two tables below, so each case has one figure from one build.
 ## Pixel
 
 `signoff/crossings/pixel.toml` includes the pixel configuration and adds the sf and fs corners at 1.0 V and 27 C.
-The gain, threshold and dark benches run on the extracted cells (`parasitics = "rc"`). The sigma figures come
+The gain, threshold, dark and power-up benches run on the extracted cells (`parasitics = "rc"`). The sigma figures come
 from signoff's own 40-sample runs with its fixed seeds and every device mismatched. The gain rows allow 58.88 to
 69.12, the gain_mismatch row a sigma of 5% of the mean, the threshold_error row 6.67% and the dark_out row 0.1 V.
 
