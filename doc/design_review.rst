@@ -288,8 +288,8 @@ crossings, and the bandwidth pole by pole.
        cascode diode leaves saturation.
      - serious
      - A regulated output cascode for mirror 2, issue 18.
-     - The crossing runs of ``python3 -m dapsim crossings`` on build 904e1ce in ``doc/crossings.md`` (71.22 at
-       3 nA after extraction), and ``dapsim:crossings`` in ``signoff/pending``.
+     - The crossing runs of ``python3 -m dapsim crossings`` on build b0ae08a in ``doc/crossings.md`` (87.08 at
+       1 nA and 71.22 at 3 nA after extraction), and ``dapsim:crossings`` in ``signoff/pending``.
    * - T7
      - 300 kHz needs a regulated input and low-impedance mirror gates together, not a regulated input alone.
      - minor
