@@ -287,7 +287,8 @@ crossings, and the bandwidth pole by pole.
      - The gain leaves its window below 10 nA at ff, 0.95 V and 85 C (71.2 at 3 nA), because mirror 2's stacked
        cascode diode leaves saturation.
      - serious
-     - A regulated output cascode for mirror 2, issue 18.
+     - A regulated output cascode for mirror 2, issue 18. Its first schematic runs are in
+       ``doc/mirror2_study.md``.
      - The crossing runs of ``python3 -m dapsim crossings`` on build b0ae08a in ``doc/crossings.md`` (87.08 at
        1 nA and 71.22 at 3 nA after extraction), and ``dapsim:crossings`` in ``signoff/pending``.
    * - T7

@@ -268,9 +268,10 @@ def crossing_text(crossing_record):
     if not missed:
         return (f"The pixel meets every row at the crossings ({', '.join(cases)}) in the extracted runs of "
                 f"doc/crossings.csv (commit {commit}).")
-    return (f"Outside the locked corners, {'; '.join(missed)}, in the extracted runs of doc/crossings.csv "
-            f"(commit {commit}). doc/crossings.md describes each case, and signoff/pending lists it under "
-            "dapsim:crossings.")
+    return "\n".join([f"Outside the locked corners, the extracted runs of doc/crossings.csv (commit {commit}) "
+                      "miss these rows, which signoff/pending lists under dapsim:crossings:", ""]
+                     + [f"- {line}" for line in missed]
+                     + ["", "doc/crossings.md describes each case."])
 
 
 MODEL_ROWS = (("model_gain", "gain at 3, 10 and 30 nA"), ("model_threshold", "threshold at 3, 10 and 30 nA"),

@@ -32,9 +32,14 @@ The table is signoff's spec/table.md of `signoff run signoff/pixel.toml`, on the
 | Verilog-A model against the extracted pixel, worst relative gain error of three bias currents | at most 0.1 | 0.0094937 |  | ss | 0.0028112 | 0.0094937 | met |
 | Verilog-A model against the extracted pixel, worst relative threshold error of three bias currents | at most 0.1 | 0.019694 |  | ff | 0.0089435 | 0.019694 | met |
 | OUT with no detector current, at 85 C and 0.95 V, where leakage is greatest | at most 0.1 | 0.0025384 | V | ff temp=85 vdd=0.95 | 0.0020366 | 0.0025384 | met |
+| Current gain at 1 nA input, the bottom of the input range, in the same window as at 10 nA | at least 58.88, at most 69.12 | 67.986 | A/A | ss | 65.017 | 67.986 | met |
 | Current gain at 3 nA input, the low end of the input range, in the same window as at 10 nA | at least 58.88, at most 69.12 | 65.684 | A/A | ss | 65.074 | 65.684 | met |
 | Current gain at 30 nA input, the high end of the input range, in the same window as at 10 nA | at least 58.88, at most 69.12 | 65.45 | A/A | ff | 64.456 | 65.45 | met |
+| Current gain at 100 nA input, the top of the input range, in the same window as at 10 nA | at least 58.88, at most 69.12 | 63.15 | A/A | ss | 63.15 | 64.461 | met |
 | Current gain at 10 nA input on the whole pixel, read at its ports through a second load's current-voltage curve | at least 58.88, at most 69.12 | 65.563 | A/A | ff | 64.811 | 65.563 | met |
+| Current gain at 1 nA, 490 us after VDD has ramped from 0 V in 10 us | at least 58.88, at most 69.12 | 67.94 | A/A | ss | 65.019 | 67.94 | met |
+| Current gain at 10 nA, 490 us after VDD has ramped from 0 V in 10 us | at least 58.88, at most 69.12 | 65.648 | A/A | ff | 64.94 | 65.648 | met |
+| Current gain at 10 nA after a 10 us VDD ramp, at ff, 0.95 V and 85 C | at least 58.88, at most 69.12 | 66.716 | A/A | ff temp=85 vdd=0.95 | 66.716 | 66.716 | met |
 | Verilog-A model against the extracted pixel, worst relative supply current error at 1, 10 and 30 nA | at most 0.1 | 0.054015 |  | ss | 0.016507 | 0.054015 | met |
 | Verilog-A model against the extracted pixel, worst relative bandwidth error at 3, 10 and 30 nA | at most 0.2 | 0.14866 |  | ff | 0.056807 | 0.14866 | met |
 | Verilog-A model against the extracted pixel, relative gain error at 1 nA, printed only | no limit | 0.0057022 |  | tt | 0.0057022 | 0.044571 | measured (stretch) |
@@ -56,17 +61,23 @@ The benches use the largest value, 266.7 fF (at ss).
 
 ## Input range of the gain
 
-The gain stays inside its 58.88 to 69.12 window from 1 nA to 100 nA at every locked corner. The 3 nA, 10 nA and 30 nA figures are the least and greatest of the extracted gain bench over the locked corners, and the 1 nA and 100 nA figures are the sizing's prediction at the ends of the range.
+The gain stays inside its 58.88 to 69.12 window from 1 nA to 100 nA at every locked corner. Each figure is the least or greatest of the extracted gain bench over the locked corners.
 
 | Input | Gain, least | Gain, greatest | Source |
 |---|---|---|---|
-| 1 nA | 65.03 | 67.80 | sizing prediction from the gm/ID tables (build/sizing/points.json) |
+| 1 nA | 65.02 | 67.99 | extracted gain bench, signoff spec table |
 | 3 nA | 65.07 | 65.68 | extracted gain bench, signoff spec table |
 | 10 nA | 64.94 | 65.64 | extracted gain bench, signoff spec table |
 | 30 nA | 64.46 | 65.45 | extracted gain bench, signoff spec table |
-| 100 nA | 63.14 | 64.50 | sizing prediction from the gm/ID tables (build/sizing/points.json) |
+| 100 nA | 63.15 | 64.46 | extracted gain bench, signoff spec table |
 
-Outside the locked corners, the gain at 3 nA is 71.22 (ff, 0.95 V, 85 C), in the extracted runs of doc/crossings.csv (commit 904e1ce). doc/crossings.md describes each case, and signoff/pending lists it under dapsim:crossings.
+Outside the locked corners, the extracted runs of doc/crossings.csv (commit b0ae08a) miss these rows, which signoff/pending lists under dapsim:crossings:
+
+- the gain at 1 nA is 87.08 (ff, 0.95 V, 85 C)
+- the gain at 3 nA is 71.22 (ff, 0.95 V, 85 C)
+- the gain at 1 nA after power-up is 87.08 (ff, 0.95 V, 85 C)
+
+doc/crossings.md describes each case.
 
 ## Array input range under uniform light
 

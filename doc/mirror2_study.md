@@ -1,0 +1,62 @@
+# Regulated mirror 2, first schematic runs
+
+The pixel's gain leaves its 58.88 to 69.12 window at ff, 0.95 V and 85 C below 10 nA (87.08 at 1 nA after
+extraction), because mirror 2's stacked cascode diode leaves saturation there. The cure in the plan is a
+regulated output cascode. These notes record the first schematic runs of that circuit. They are not the
+design that is signed off: the sizing, the layout and the benches of the regulated mirror are not built yet,
+and the pixel in `cells/` still has the stacked diode.
+
+## Circuit
+
+- M3 is a plain diode on n1, and the four M4 units (3/10 um) have their gates on n1 and their drains on d4.
+- Four output cascodes, each four 1/10 um units in series, carry d4 to n2 with their gates on vcas.
+- A PMOS pair (2/10 um a side) compares d4 with n1. The side on d4 drives vcas, so a rise of d4 pulls vcas
+  down. Its NMOS mirror load is 0.5/10 um units in series on each side, the diode side on the pair's other
+  drain.
+- The tail is four mirror 1 units (1/10 um) with their gates on mirror 1's gate node, so it carries four times
+  the detector current (40 nA at 10 nA).
+
+The subcircuits are `doc/mirror2_study/stack4.sp` and `stack8.sp` (four and eight load units in series a
+side), written by hand. `doc/mirror2_study/run.sh STACK CORNER VDD TEMP` puts them between the committed
+mirror 1, mirror 3 and load cells and reads the gain of the chain through a sense source into dap_load, as the
+gain bench does, from 1 nA to 100 nA. It then ramps VDD from 0 V in 10 us and reads the gain 490 us later, as
+the power-up bench does.
+
+## Results
+
+Gain of the chain on the schematic, with the kit's typical passives and no mismatch, from the runs of
+`run.sh` on build b0ae08a:
+
+| Load stack | Case | 1 nA | 3 nA | 10 nA | 30 nA | 100 nA | 1 nA after power-up | 10 nA after power-up |
+|---|---|---|---|---|---|---|---|---|
+| 4 | tt, 1.0 V, 27 C | 64.43 | 64.64 | 64.68 | 63.87 | 61.83 | 64.43 | 64.68 |
+| 4 | ss, 0.95 V, 85 C | 63.89 | 64.08 | 64.11 | 63.13 | 60.13 | 63.89 | 64.11 |
+| 4 | ff, 1.05 V, -40 C | 64.79 | 65.01 | 65.29 | 64.65 | 62.76 | 65.04 | 65.29 |
+| 4 | ss, 0.95 V, -40 C | 64.38 | 64.53 | 64.51 | 63.69 | 61.54 | 63.79 | 64.52 |
+| 4 | ff, 0.95 V, 85 C | 57.88 | 60.20 | 60.95 | 59.55 | 55.15 | 57.89 | 60.95 |
+| 8 | tt, 1.0 V, 27 C | 64.48 | 64.66 | 64.70 | 63.89 | 62.03 | 64.48 | 64.70 |
+| 8 | ss, 0.95 V, 85 C | 64.23 | 64.18 | 64.16 | 63.22 | 61.31 | 64.23 | 64.16 |
+| 8 | ff, 1.05 V, -40 C | 64.80 | 65.03 | 65.31 | 64.67 | 62.79 | 65.05 | 65.31 |
+| 8 | ss, 0.95 V, -40 C | 64.39 | 64.55 | 64.54 | 63.71 | 61.55 | 63.81 | 64.54 |
+| 8 | ff, 0.95 V, 85 C | 67.79 | 63.16 | 62.30 | 61.73 | 61.92 | 67.79 | 62.30 |
+
+With eight load units a side every case stays inside the window from 1 nA to 100 nA, from 61.31 to 67.79.
+With four, the hot crossing falls to 57.88 at 1 nA and 55.15 at 100 nA. The amplifier's output there cannot
+rise far enough: at 100 nA vcas stops near 0.56 V, and d4 sits 107 mV under n1. The longer load raises the
+amplifier's output side and its gain. At 1 nA hot the eight-unit load holds d4 within 0.5 mV of n1 (20.3 mV
+against 19.8 mV), but the gain there is still 67.79, 2% under the row's upper limit, so that point must be
+read with the amplifier's offset. After power-up every case settles to its DC gain within 0.1, except ss at
+-40 C and 1 nA, which reads 0.6 lower 490 us after the ramp and may need a longer wait.
+
+At 10 nA and tt the chain with the regulated mirror and the four-unit load draws 0.897 uA from VDD, amplifier
+included, and the landed chain 0.863 uA in the same bench, 34 nA less.
+
+## Not run yet
+
+- The loop gain of the regulation, and so its phase margin at 1 nA and 100 nA.
+- Mismatch. A 40-sample run at ff, 0.95 V and 85 C is the proof that the plan asks for, because mirror 2's
+  ratio moves with the amplifier's offset.
+- The sizing of these units from the tables. A first attempt to read the amplifier's operating point from the
+  gm/ID tables put vcas 50 mV to 60 mV under these runs, because it treated the pair's output as saturated.
+  The tables also hold no 0.5 um width, so the load unit must be 1 um wide or the table grid extended.
+- The layout. The regulated mirror 2 holds 63 devices against 14 today.
