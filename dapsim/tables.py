@@ -18,7 +18,7 @@ GENERATOR = "dapsim.tables"
 # GRID
 # Widths are interpolated on log W. The kit's lv devices carry up to 3x more current per um at 16 um than at
 # 1 um in weak inversion, so a single width would put node voltages 10 mV to 20 mV off.
-WIDTHS = (1.0, 2.0, 4.0, 8.0)    # um, one finger
+WIDTHS = (0.5, 1.0, 2.0, 4.0, 8.0)    # um, one finger
 LENGTHS = (0.13, 0.18, 0.25, 0.35, 0.5, 0.7, 1.0, 1.5, 2.0, 3.0, 4.0, 6.0, 8.0, 10.0)    # um
 VSB = (0.0, 0.2, 0.4)
 # VDS steps are 25 mV up to 0.3 V because diode-connected mirror units sit there in weak inversion.

@@ -60,6 +60,6 @@ included, and the landed chain 0.863 uA in the same bench, 34 nA less.
   gm/ID tables put vcas 50 mV to 60 mV under these runs, because it treated the pair's output as saturated.
 - The tables hold no width under 1 um, and a load of eight 1/10 um units in series a side does not serve. The
   same runs with it read 61.30 at 1 nA and 55.50 at 100 nA at ff, 0.95 V and 85 C (vcas 0.563 V and d4 106 mV
-  under n1 at 100 nA), while tt, ss and ff stay between 60.13 and 65.30. The table grid must reach 0.5 um, or
-  the load must be longer.
+  under n1 at 100 nA), while tt, ss and ff stay between 60.13 and 65.30. The tables now reach 0.5 um for
+  this load.
 - The layout. The regulated mirror 2 holds 63 devices against 14 today.

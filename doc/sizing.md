@@ -4,7 +4,7 @@
 
 These figures come from `make size` (dapsim.pixel.sizing) on the gm/ID tables and the Pelgrom fit, and from `make prediction` (dapsim.pixel.prediction), a 40-sample fixed-seed Monte Carlo of the schematic chain with the kit's mismatch models.
 
-The gm/ID tables hold single fingers of W = 1, 2, 4, 8 um and 14 lengths from 0.13 um to 10 um, swept over VGS in 20 mV steps to 1.3 V and over 24 VDS points to 1.3 V, at VSB of 0, 0.2, 0.4 V. The lookup interpolates on log W and log L.
+The gm/ID tables hold single fingers of W = 0.5, 1, 2, 4, 8 um and 14 lengths from 0.13 um to 10 um, swept over VGS in 20 mV steps to 1.3 V and over 24 VDS points to 1.3 V, at VSB of 0, 0.2, 0.4 V. The lookup interpolates on log W and log L.
 
 ## Sizes
 
