@@ -48,6 +48,20 @@ against 19.8 mV), but the gain there is still 67.79, 2% under the row's upper li
 read with the amplifier's offset. After power-up every case settles to its DC gain within 0.1, except ss at
 -40 C and 1 nA, which reads 0.6 lower 490 us after the ramp and may need a longer wait.
 
+Wider cascode units lower vcas, which gives the pair's drive side more room but pushes the amplifier's load
+into the low-voltage trap at the hot crossing. With the pair at 1/10 um a side and the eight-unit load, the same
+runs read:
+
+| Cascode unit (4 in series) | Least and greatest gain, 1 nA to 100 nA, tt, ss, ff and ss at -40 C | ff, 0.95 V, 85 C, 1 nA | vcas there |
+|---|---|---|---|
+| 1/10 um (pair 2/10 um) | 61.31 to 65.31 | 67.79 | 0.112 V |
+| 2/10 um | 63.01 to 65.57 | 74.86 | 0.091 V |
+| 4/10 um | 63.48 to 65.61 | 85.16 | 0.068 V |
+
+So the cascode must stay at 1/10 um. The table-based margins then leave the pair's drive side 2 UT to 3 UT from
+its source at 10 nA instead of 4 UT, and the loop still holds d4 within 10 mV of n1 at tt. Whether that is an
+acceptable margin is for the loop probe and the mismatch run to show.
+
 At 10 nA and tt the chain with the regulated mirror and the four-unit load draws 0.897 uA from VDD, amplifier
 included, and the landed chain 0.863 uA in the same bench, 34 nA less.
 
