@@ -108,7 +108,7 @@ def test_extremes_of_an_empty_range_fail():
 
 
 @pytest.mark.parametrize("name, inside, outside", [
-    ("W", 8.0, 8.001), ("W", 1.0, 0.999), ("L", 10.0, 10.001), ("L", 0.13, 0.1299), ("VGS", 1.3, 1.301),
+    ("W", 8.0, 8.001), ("W", 0.5, 0.499), ("L", 10.0, 10.001), ("L", 0.13, 0.1299), ("VGS", 1.3, 1.301),
     ("VGS", 0.0, -0.001), ("VDS", 1.3, 1.3001), ("VDS", 0.05, 0.0499), ("VSB", 0.4, 0.4001),
     ("VSB", 0.0, -0.0001)])
 def test_query_just_past_each_limit_fails(built, name, inside, outside):

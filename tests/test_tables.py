@@ -39,14 +39,14 @@ def test_every_device_and_corner_is_built(built):
     for (device, name), table in built.items():
         corner = kit.table_corner(name)
         assert (table.device, table.corner, table.kit_version) == (device, corner, kit.kit_version())
-        assert list(table.widths) == [1.0, 2.0, 4.0, 8.0]
+        assert list(table.widths) == [0.5, 1.0, 2.0, 4.0, 8.0]
         assert table.vgs[0] == 0 and table.vgs[-1] == 1.3 and np.allclose(np.diff(table.vgs), 0.02)
         assert len(table.vds) >= 9 and table.vds[0] == 0.05 and table.vds[-1] == 1.3
         assert np.allclose(np.diff(table.vds[:11]), 0.025)
         assert 12 <= len(table.lengths) <= 16 and table.lengths[0] == 0.13 and table.lengths[-1] == 10
         assert list(table.vsb) == [0.0, 0.2, 0.4]
         assert set(table.data) == set(tables.QUANTITIES)
-        assert all(array.shape == (4, len(table.lengths), 3, len(table.vds), len(table.vgs))
+        assert all(array.shape == (5, len(table.lengths), 3, len(table.vds), len(table.vgs))
                    for array in table.data.values())
 
 
