@@ -77,3 +77,8 @@ included, and the landed chain 0.863 uA in the same bench, 34 nA less.
   under n1 at 100 nA), while tt, ss and ff stay between 60.13 and 65.30. The tables now reach 0.5 um for
   this load.
 - The layout. The regulated mirror 2 holds 63 devices against 14 today.
+
+A first sizing pass from the tables, with the amplifier's offset counted in the gain sigma through the gds/ID of
+M4 at its drain voltage, picked other units for mirrors 1 and 2 and the load and predicted a gain sigma of 4.68%
+at ff, over the sizing's 4% target. That pass was not kept, so the offset share and the target must be worked
+out together with the 40-sample run.
