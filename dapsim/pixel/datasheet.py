@@ -274,6 +274,32 @@ def crossing_text(crossing_record):
                      + ["", "doc/crossings.md describes each case."])
 
 
+def rounded(text):
+    value = number(text)
+    return text if value is None else f"{value:.3g}"
+
+
+def spec_table(lines, config=CONFIG):
+    """signoff's spec table with its figures at three significant digits and without the model's rows.
+
+    Magic numbers the extracted nets differently from run to run, which moves a figure by about 1e-7 of its value
+    and a model error, a small difference of two such figures, by about 1e-4. Five digits could flip between
+    two builds, so the table is rounded, and the model's rows are given as percentages in their own section.
+    """
+    names = spec_rows(config)
+    kept = lines[:2]
+    for line in lines[2:]:
+        record = dict(zip(TABLE_HEADER, (cell.strip() for cell in line.strip().strip("|").split("|"))))
+        name = names.get(record["Row"], "")
+        if name.startswith("model"):
+            continue
+        # the cell's width and height are drawn, not simulated, and keep their figures
+        for column in ("Worst", "Least", "Greatest") if name not in ("width", "height") else ():
+            record[column] = rounded(record[column])
+        kept.append("| " + " | ".join(record[column] for column in TABLE_HEADER) + " |")
+    return "\n".join(kept)
+
+
 MODEL_ROWS = (("model_gain", "gain at 3, 10 and 30 nA"), ("model_threshold", "threshold at 3, 10 and 30 nA"),
               ("model_supply", "supply current at 1, 10 and 30 nA"),
               ("model_bandwidth", "bandwidth at 3, 10 and 30 nA"), ("model_gain_1n", "gain at 1 nA"),
@@ -374,8 +400,9 @@ def text(rows, lines, detector_result, runs, crossing_record):
         "## Specification", "",
         f"The table is signoff's spec/table.md of `{RUN_COMMAND}`, on the netlists that Magic extracts with "
         "resistance and capacitance (`parasitics = \"rc\"`) at the locked corners tt (1.0 V, 27 C), ss (0.95 V, "
-        "85 C) and ff (1.05 V, -40 C).", "",
-        "\n".join(lines), "",
+        "85 C) and ff (1.05 V, -40 C). Its simulated figures are rounded here to three significant digits, and "
+        "the hand-over model's rows are in their own section below.", "",
+        spec_table(lines), "",
         "## Detector capacitance", "",
         "The kit has no photodiode model, so every bench drives PD with an ideal current source beside a linear "
         "capacitor C_det. C_det is computed by `python3 -m dapsim detector` from the junction parameters of the "

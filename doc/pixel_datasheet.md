@@ -17,35 +17,27 @@ The pixel is a current-mode photoreceiver for IHP SG13G2. The detector current a
 
 ## Specification
 
-The table is signoff's spec/table.md of `signoff run signoff/pixel.toml`, on the netlists that Magic extracts with resistance and capacitance (`parasitics = "rc"`) at the locked corners tt (1.0 V, 27 C), ss (0.95 V, 85 C) and ff (1.05 V, -40 C).
+The table is signoff's spec/table.md of `signoff run signoff/pixel.toml`, on the netlists that Magic extracts with resistance and capacitance (`parasitics = "rc"`) at the locked corners tt (1.0 V, 27 C), ss (0.95 V, 85 C) and ff (1.05 V, -40 C). Its simulated figures are rounded here to three significant digits, and the hand-over model's rows are in their own section below.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Current gain at 10 nA input, 64 within 8% | at least 58.88, at most 69.12 | 65.644 | A/A | ff | 64.94 | 65.644 | met |
-| Gain mismatch, 3 sigma at most 15% of the mean (40 samples) | at most 0.05 | 0.047322 |  | ff, sigma/mean of 40 samples | 0.031413 | 0.047322 | met |
-| Input-referred threshold error at 10 nA, 3 sigma at most 20% (40 samples) | at most 0.06666 | 0.046866 |  | ff, sigma/mean of 40 samples | 0.03145 | 0.046866 | met |
-| Small-signal bandwidth at 10 nA, detector current to comparator input | at least 30 | 60.888 | kHz | ss | 60.888 | 82.95 | met |
-| Small-signal bandwidth at 10 nA, stretch goal | at least 300 | 60.888 | kHz | ss | 60.888 | 82.95 | missed (stretch) |
-| Pixel supply current at 10 nA input and 1.0 V | at most 2 | 1.1192 | uA | ss vdd=1.0 | 1.0866 | 1.1192 | met |
+| Current gain at 10 nA input, 64 within 8% | at least 58.88, at most 69.12 | 65.6 | A/A | ff | 64.9 | 65.6 | met |
+| Gain mismatch, 3 sigma at most 15% of the mean (40 samples) | at most 0.05 | 0.0473 |  | ff, sigma/mean of 40 samples | 0.0314 | 0.0473 | met |
+| Input-referred threshold error at 10 nA, 3 sigma at most 20% (40 samples) | at most 0.06666 | 0.0469 |  | ff, sigma/mean of 40 samples | 0.0314 | 0.0469 | met |
+| Small-signal bandwidth at 10 nA, detector current to comparator input | at least 30 | 60.9 | kHz | ss | 60.9 | 83 | met |
+| Small-signal bandwidth at 10 nA, stretch goal | at least 300 | 60.9 | kHz | ss | 60.9 | 83 | missed (stretch) |
+| Pixel supply current at 10 nA input and 1.0 V | at most 2 | 1.12 | uA | ss vdd=1.0 | 1.09 | 1.12 | met |
 | Pixel width including the 60 x 60 um detector window | at most 128 | 105.5 | um | the bounding box of dap_pixel | 105.5 | 105.5 | met |
 | Pixel height including the 60 x 60 um detector window | at most 113 | 95.5 | um | the bounding box of dap_pixel | 95.5 | 95.5 | met |
-| Verilog-A model against the extracted pixel, worst relative gain error of three bias currents | at most 0.1 | 0.0094937 |  | ss | 0.0028112 | 0.0094937 | met |
-| Verilog-A model against the extracted pixel, worst relative threshold error of three bias currents | at most 0.1 | 0.019694 |  | ff | 0.0089435 | 0.019694 | met |
-| OUT with no detector current, at 85 C and 0.95 V, where leakage is greatest | at most 0.1 | 0.0025384 | V | ff temp=85 vdd=0.95 | 0.0020366 | 0.0025384 | met |
-| Current gain at 1 nA input, the bottom of the input range, in the same window as at 10 nA | at least 58.88, at most 69.12 | 67.986 | A/A | ss | 65.017 | 67.986 | met |
-| Current gain at 3 nA input, the low end of the input range, in the same window as at 10 nA | at least 58.88, at most 69.12 | 65.684 | A/A | ss | 65.074 | 65.684 | met |
-| Current gain at 30 nA input, the high end of the input range, in the same window as at 10 nA | at least 58.88, at most 69.12 | 65.45 | A/A | ff | 64.456 | 65.45 | met |
-| Current gain at 100 nA input, the top of the input range, in the same window as at 10 nA | at least 58.88, at most 69.12 | 63.15 | A/A | ss | 63.15 | 64.461 | met |
-| Current gain at 10 nA input on the whole pixel, read at its ports through a second load's current-voltage curve | at least 58.88, at most 69.12 | 65.563 | A/A | ff | 64.811 | 65.563 | met |
-| Current gain at 1 nA, 490 us after VDD has ramped from 0 V in 10 us | at least 58.88, at most 69.12 | 67.94 | A/A | ss | 65.019 | 67.94 | met |
-| Current gain at 10 nA, 490 us after VDD has ramped from 0 V in 10 us | at least 58.88, at most 69.12 | 65.648 | A/A | ff | 64.94 | 65.648 | met |
-| Current gain at 10 nA after a 10 us VDD ramp, at ff, 0.95 V and 85 C | at least 58.88, at most 69.12 | 66.716 | A/A | ff temp=85 vdd=0.95 | 66.716 | 66.716 | met |
-| Verilog-A model against the extracted pixel, worst relative supply current error at 1, 10 and 30 nA | at most 0.1 | 0.054015 |  | ss | 0.016507 | 0.054015 | met |
-| Verilog-A model against the extracted pixel, worst relative bandwidth error at 3, 10 and 30 nA | at most 0.2 | 0.14866 |  | ff | 0.056807 | 0.14866 | met |
-| Verilog-A model against the extracted pixel, relative gain error at 1 nA, printed only | no limit | 0.0057022 |  | tt | 0.0057022 | 0.044571 | measured (stretch) |
-| Verilog-A model against the extracted pixel, relative gain error at 100 nA, printed only | no limit | 0.0034561 |  | tt | 0.00081612 | 0.010479 | measured (stretch) |
-| Verilog-A model against the extracted pixel, relative threshold error at 1 nA, printed only | no limit | 0.03501 |  | tt | 0.022626 | 0.080537 | measured (stretch) |
-| Verilog-A model against the extracted pixel, relative threshold error at 100 nA, printed only | no limit | 0.010759 |  | tt | 0.0091786 | 0.012063 | measured (stretch) |
+| OUT with no detector current, at 85 C and 0.95 V, where leakage is greatest | at most 0.1 | 0.00254 | V | ff temp=85 vdd=0.95 | 0.00204 | 0.00254 | met |
+| Current gain at 1 nA input, the bottom of the input range, in the same window as at 10 nA | at least 58.88, at most 69.12 | 68 | A/A | ss | 65 | 68 | met |
+| Current gain at 3 nA input, the low end of the input range, in the same window as at 10 nA | at least 58.88, at most 69.12 | 65.7 | A/A | ss | 65.1 | 65.7 | met |
+| Current gain at 30 nA input, the high end of the input range, in the same window as at 10 nA | at least 58.88, at most 69.12 | 65.5 | A/A | ff | 64.5 | 65.5 | met |
+| Current gain at 100 nA input, the top of the input range, in the same window as at 10 nA | at least 58.88, at most 69.12 | 63.1 | A/A | ss | 63.1 | 64.5 | met |
+| Current gain at 10 nA input on the whole pixel, read at its ports through a second load's current-voltage curve | at least 58.88, at most 69.12 | 65.6 | A/A | ff | 64.8 | 65.6 | met |
+| Current gain at 1 nA, 490 us after VDD has ramped from 0 V in 10 us | at least 58.88, at most 69.12 | 67.9 | A/A | ss | 65 | 67.9 | met |
+| Current gain at 10 nA, 490 us after VDD has ramped from 0 V in 10 us | at least 58.88, at most 69.12 | 65.6 | A/A | ff | 64.9 | 65.6 | met |
+| Current gain at 10 nA after a 10 us VDD ramp, at ff, 0.95 V and 85 C | at least 58.88, at most 69.12 | 66.7 | A/A | ff temp=85 vdd=0.95 | 66.7 | 66.7 | met |
 
 ## Detector capacitance
 
