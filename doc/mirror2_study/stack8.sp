@@ -20,7 +20,7 @@ Xc4 OUT vcas d4 VSS casc
 * amplifier: PMOS pair 2/10, gate d4 -> drain vcas side; gate IN -> diode side y
 Xpa vcas d4 TAIL TAIL sg13_lv_pmos w=2u l=10u ng=1
 Xpb y IN TAIL TAIL sg13_lv_pmos w=2u l=10u ng=1
-* NMOS load: stacks of four 0.5/10, diode on y
+* NMOS load: stacks of eight 0.5/10, diode on y
 .subckt lstack D G S B
 Xa D G x1 B sg13_lv_nmos w=0.5u l=10u ng=1
 Xb x1 G x2 B sg13_lv_nmos w=0.5u l=10u ng=1

@@ -65,9 +65,29 @@ acceptable margin is for the loop probe and the mismatch run to show.
 At 10 nA and tt the chain with the regulated mirror and the four-unit load draws 0.897 uA from VDD, amplifier
 included, and the landed chain 0.863 uA in the same bench, 34 nA less.
 
+## Loop gain of the regulation
+
+`doc/mirror2_study/loop.sh STACK CORNER VDD TEMP` breaks the loop between the amplifier's output and the
+cascode gates with a Tian probe (the LDO loop bench's method) and prints the loop gain at DC, its unity-gain
+frequency and the phase margin. With the eight-unit load, on build b0ae08a's cells:
+
+| Case | 1 nA: DC gain, unity, margin | 10 nA: DC gain, unity, margin | 100 nA: DC gain |
+|---|---|---|---|
+| tt, 1.0 V, 27 C | 21.5 dB, 24.4 kHz, 67.4 deg | 6.3 dB, 126 kHz, 71.6 deg | -12.8 dB |
+| ss, 0.95 V, 85 C | 17.8 dB, 16.0 kHz, 76.2 deg | 4.5 dB, 97.5 kHz, 82.0 deg | -16.1 dB |
+| ff, 1.05 V, -40 C | 23.1 dB, 33.7 kHz, 63.1 deg | 6.5 dB, 155 kHz, 67.8 deg | -11.5 dB |
+| ss, 0.95 V, -40 C | 31.3 dB, 35.0 kHz, 60.7 deg | 11.3 dB, 164 kHz, 60.3 deg | -14.2 dB |
+| ff, 0.95 V, 85 C | 3.7 dB, 5.1 kHz, 125 deg | -0.1 dB, no crossing | -16.9 dB |
+
+Where the loop crosses unity its margin is 60 degrees or more. But the loop gain is small: 6 dB at 10 nA and
+tt, under unity at 100 nA everywhere, and only 3.7 dB at 1 nA at the hot crossing. So the amplifier holds d4
+only loosely, and much of the gain figures above comes from the long cascodes alone. This agrees with the
+table-based margins, which put the pair's drive side 2 UT to 3 UT from its source. The amplifier needs more
+gain, for example a longer or cascoded load or a pair biased further into weak inversion, before the circuit
+is sized and drawn.
+
 ## Not run yet
 
-- The loop gain of the regulation, and so its phase margin at 1 nA and 100 nA.
 - Mismatch. A 40-sample run at ff, 0.95 V and 85 C is the proof that the plan asks for, because mirror 2's
   ratio moves with the amplifier's offset.
 - The sizing of these units from the tables. A first attempt to read the amplifier's operating point from the
