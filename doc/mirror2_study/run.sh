@@ -36,13 +36,16 @@ Xamp VDD 0 IN OUT amp
 Vsense OUT A 0
 Xload A 0 dap_load
 Idet IN 0 1e-9
+Cdet IN 0 2.667e-13
 .control
 option noinit
 foreach current 1e-9 1e-8
 alter Idet dc = \$current
 tran 0.1u 500u 0 1u
-let gain = i(Vsense)[length(i(Vsense)) - 1] / \$current
-echo "$corner $vdd V $temp C, \$current A after power-up: gain \$&gain"
+let last = length(i(Vsense)) - 1
+let gain = i(Vsense)[last] / \$current
+let reached = time[last]
+echo "$corner $vdd V $temp C, \$current A after power-up: gain \$&gain at \$&reached s"
 end
 .endc
 .end
