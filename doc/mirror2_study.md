@@ -107,10 +107,27 @@ So the cascode must stay at 1/10 um. The tables hold no width under 1 um, so the
 the load and the pair. With a load of eight 1/10 um units the same runs read 61.30 at 1 nA and 55.50 at 100 nA
 at the hot crossing (vcas 0.563 V, and d4 106 mV under n1 at 100 nA).
 
+## Mismatch
+
+`doc/mirror2_study/mismatch.sh STACK CORNER VDD TEMP` runs the chain on the kit's mismatch models with seeds
+1001 to 1040. It prints the mean gain, the sigma over the mean and the spread at 1 nA and 10 nA. These are
+schematic runs of the chain alone. The gain_mismatch row holds 5% at 10 nA over the whole extracted pixel.
+
+| Pair | Case | 1 nA: mean, sigma/mean, spread | 10 nA: mean, sigma/mean, spread |
+|---|---|---|---|
+| 2/10 | ff, 1.05 V, -40 C | 65.16, 4.52%, 58.58 to 70.59 | 65.65, 3.67%, 60.15 to 70.17 |
+| 2/10 | ff, 0.95 V, 85 C | 67.50, 3.69%, 62.58 to 72.88 | 62.40, 2.33%, 59.11 to 64.94 |
+| 0.5/10 | tt, 1.0 V, 27 C | 64.80, 3.57%, 59.58 to 68.97 | 65.18, 2.90%, 60.82 to 68.67 |
+| 0.5/10 | ff, 1.05 V, -40 C | 65.16, 4.54%, 58.59 to 70.60 | 65.79, 3.69%, 60.26 to 70.34 |
+| 0.5/10 | ff, 0.95 V, 85 C | 66.62, 6.14%, 57.70 to 76.59 | 64.06, 2.53%, 60.54 to 67.10 |
+
+At the hot crossing and 1 nA, the narrow pair's offset shows. Sigma is 6.14% against 3.69% with the 2/10 um
+pair, because d4 sits only about 20 mV above ground there and mirror 2's ratio moves by several percent per
+millivolt of offset. The narrow pair buys loop gain with its VSG and loses matching with its area. A pair with a
+narrow width but a larger area is the next thing to try, for example two 0.5/10 um units in series a side.
+
 ## Not run yet
 
-- Mismatch. The plan asks for a 40-sample run at ff, 0.95 V and 85 C as the proof, because mirror 2's ratio
-  moves with the amplifier's offset.
 - The sizing of these units from the tables. A first pass read the amplifier's operating point from the gm/ID
   tables and counted the amplifier's offset in the gain sigma through the gds/ID of M4 at its drain voltage.
   It picked other units for mirrors 1 and 2 and the load, and predicted a gain sigma of 4.68% at ff, over the
