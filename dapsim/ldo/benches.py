@@ -222,7 +222,7 @@ print peak_v
 
 
 def release_bench(ibias):
-    high, low = STEP_LOADS[1], STEP_LOADS[0]
+    low, high = STEP_LOADS
     start = 20e-6
     stop = start + EDGE + RELEASE_SETTLE
     return f"""release bench, {STAMP}

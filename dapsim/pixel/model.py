@@ -455,6 +455,28 @@ def comparison_lines(label, current):
             f'set threshold{label} = "$&threshold{label}"']
 
 
+def model_side(cdet, supply="VDD", source="1e-08"):
+    """The wrapped model with its own detector and dap_vref, on supply."""
+    return f"""Xmod {supply} 0 PDM VREFM VBP OUTM {WRAPPER}
+Xvrefm 0 VREFM dap_vref
+Irefm SHARED VREFM {cell_defs.IREF:g}
+Imod PDM 0 {source}
+Cdetm PDM 0 {cdet:.4g}
+"""
+
+
+def bench_text(name, comment, circuit, parameters, corners, control):
+    return f"""{name} bench, {STAMP}
+{comment}
+
+{circuit}{wrapper(parameters, corners)}
+.control
+{chr(10).join(control)}
+.endc
+.end
+"""
+
+
 def model_bench(parameters, corners, cdet):
     """The extracted pixel and chain beside the wrapped model, each with its own detector and dap_vref."""
     control, gains, thresholds = [], [], []
@@ -471,26 +493,12 @@ def model_bench(parameters, corners, cdet):
                     f"print gain_error_{label}", f"print threshold_error_{label}"]
     currents = ", ".join(f"{current * 1e9:g}" for current in BENCH_CURRENTS)
     printed = " and ".join(label.replace("n", " nA") for label, _ in PRINTED_CURRENTS)
-    return f"""model bench, {STAMP}
-* extracted pixel beside {WRAPPER} at {currents} nA with IREF = {IREF_PER_CURRENT} x I, worst relative errors,
-* and the same at {printed}; the gain of each is its output current through a 0 V sense source,
-* the extracted dap_amp into dap_load for the pixel, as in the gain bench
-
-{benches.pixel_circuit(cdet, "1e-08")}Xamp VDD 0 IN CHAIN dap_amp
-Vsense CHAIN LOAD 0
-Xload LOAD 0 dap_load
-Ichain IN 0 1e-08
-Xmod VDD 0 PDM VREFM VBP OUTM {WRAPPER}
-Xvrefm 0 VREFM dap_vref
-Irefm SHARED VREFM {cell_defs.IREF:g}
-Imod PDM 0 1e-08
-Cdetm PDM 0 {cdet:.4g}
-{wrapper(parameters, corners)}
-.control
-{chr(10).join(control)}
-.endc
-.end
-"""
+    comment = (f"* extracted pixel beside {WRAPPER} at {currents} nA with IREF = {IREF_PER_CURRENT} x I, worst "
+               f"relative errors,\n* and the same at {printed}; the gain of each is its output current through a "
+               "0 V sense source,\n* the extracted dap_amp into dap_load for the pixel, as in the gain bench")
+    circuit = (benches.pixel_circuit(cdet, "1e-08") + "Xamp VDD 0 IN CHAIN dap_amp\nVsense CHAIN LOAD 0\n"
+               "Xload LOAD 0 dap_load\nIchain IN 0 1e-08\n" + model_side(cdet))
+    return bench_text("model", comment, circuit, parameters, corners, control)
 
 
 def model_supply_bench(parameters, corners, cdet):
@@ -503,22 +511,10 @@ def model_supply_bench(parameters, corners, cdet):
         parts.append(f"$supply{index}")
     control += worst_let("supply_error", parts) + ["print supply_error"]
     currents = ", ".join(f"{current * 1e9:g}" for current in SUPPLY_CURRENTS)
-    return f"""model_supply bench, {STAMP}
-* current drawn from VDD by the extracted pixel and by {WRAPPER} at {currents} nA, worst relative error;
-* each has a supply of its own, and the reference and bias cells hang on a third
-
-{benches.pixel_circuit(cdet, "1e-08")}VDDM VDDM 0 {{vdd}}
-Xmod VDDM 0 PDM VREFM VBP OUTM {WRAPPER}
-Xvrefm 0 VREFM dap_vref
-Irefm SHARED VREFM {cell_defs.IREF:g}
-Imod PDM 0 1e-08
-Cdetm PDM 0 {cdet:.4g}
-{wrapper(parameters, corners)}
-.control
-{chr(10).join(control)}
-.endc
-.end
-"""
+    comment = (f"* current drawn from VDD by the extracted pixel and by {WRAPPER} at {currents} nA, worst relative "
+               "error;\n* each has a supply of its own, and the reference and bias cells hang on a third")
+    circuit = benches.pixel_circuit(cdet, "1e-08") + "VDDM VDDM 0 {vdd}\n" + model_side(cdet, supply="VDDM")
+    return bench_text("model_supply", comment, circuit, parameters, corners, control)
 
 
 def model_bandwidth_bench(parameters, corners, cdet):
@@ -532,21 +528,10 @@ def model_bandwidth_bench(parameters, corners, cdet):
         parts.append(f"$bandwidth{index}")
     control += worst_let("bandwidth_error", parts) + ["print bandwidth_error"]
     currents = ", ".join(f"{current * 1e9:g}" for current in BENCH_CURRENTS)
-    return f"""model_bandwidth bench, {STAMP}
-* -3 dB frequency of node A against the detector current, extracted pixel and {WRAPPER}, each with its own
-* detector capacitance, at {currents} nA, worst relative error
-
-{benches.pixel_circuit(cdet, "dc 1e-08 ac 1")}Xmod VDD 0 PDM VREFM VBP OUTM {WRAPPER}
-Xvrefm 0 VREFM dap_vref
-Irefm SHARED VREFM {cell_defs.IREF:g}
-Imod PDM 0 dc 1e-08 ac 1
-Cdetm PDM 0 {cdet:.4g}
-{wrapper(parameters, corners)}
-.control
-{chr(10).join(control)}
-.endc
-.end
-"""
+    comment = (f"* -3 dB frequency of node A against the detector current, extracted pixel and {WRAPPER}, each "
+               f"with its own\n* detector capacitance, at {currents} nA, worst relative error")
+    circuit = benches.pixel_circuit(cdet, "dc 1e-08 ac 1") + model_side(cdet, source="dc 1e-08 ac 1")
+    return bench_text("model_bandwidth", comment, circuit, parameters, corners, control)
 
 
 BENCHES = {"model": model_bench, "model_supply": model_supply_bench, "model_bandwidth": model_bandwidth_bench}
