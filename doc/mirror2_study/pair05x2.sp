@@ -1,4 +1,4 @@
-* Hand-written study circuit: mirror 2 with a regulated cascode, the pair two 0.5/10 um units in series a side, the load eight units in series a side
+* Study circuit: mirror 2 with a regulated cascode, the pair two 0.5/10 um units in series a side, the load eight units in series a side
 .subckt m2reg VSS IN OUT TAIL
 * M3 diode and M4 outputs 3/10
 Xm3a IN IN VSS VSS sg13_lv_nmos w=3u l=10u ng=1

@@ -16,7 +16,8 @@ design. The sizing, the layout and the benches of the regulated mirror are not b
 - The tail is four mirror 1 units (1/10 um) with their gates on mirror 1's gate node. It carries four times the
   detector current (40 nA at 10 nA).
 
-The study subcircuits are written by hand:
+The first study subcircuit, `stack4.sp`, was written by hand. The others are copies of it whose load stack or pair
+was changed by one-off text edits, with no generator kept:
 
 | File | Load units in series a side | Pair a side |
 |---|---|---|
