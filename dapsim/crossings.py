@@ -163,7 +163,9 @@ HEADINGS = {"gain_1n": "Gain at 1 nA", "gain_3n": "Gain at 3 nA", "gain": "Gain 
             "gain_30n": "Gain at 30 nA", "gain_100n": "Gain at 100 nA", "powerup_1n": "Gain at 1 nA after power-up",
             "powerup_10n": "Gain at 10 nA after power-up",
             "powerup_10n_hot": "Gain at 10 nA after power-up at 0.95 V and 85 C",
+            "powerup_1n_hot": "Gain at 1 nA after power-up at 0.95 V and 85 C",
             "gain_pixel": "Gain of dap_pixel at 10 nA", "gain_mismatch": "Gain sigma/mean",
+            "gain_mismatch_1n": "Gain sigma/mean at 1 nA",
             "threshold_error": "Threshold sigma/mean", "dark_out": "Dark OUT (V)", "vout": "vout (V)",
             "phase_margin": "Phase margin (deg)", "vout_hot_light": "vout, hot light (V)",
             "phase_margin_hot_light": "Phase margin, hot light (deg)"}

@@ -129,7 +129,7 @@ def test_missing_cell_is_refused(folders, capsys):
 
 def test_unknown_bench_lists_the_built_ones(folders, capsys):
     refused(["nobench", "--corner", "tt"], capsys, "unknown bench 'nobench'",
-            "built benches are bandwidth, dark, gain, pixel_gain, powerup, supply, threshold")
+            "built benches are bandwidth, dark, gain, m2_loop, pixel_gain, powerup, supply, threshold")
 
 
 def test_unknown_corner_lists_the_known_ones(folders, capsys):

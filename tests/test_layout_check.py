@@ -4,10 +4,13 @@ import klayout.db as db
 import pytest
 
 import first_cut
+
 from dapsim import __main__ as command
 from dapsim import kit
 from dapsim.layout import check, devices, rings
 from dapsim.layout.check import Expected
+from dapsim.netlist import Cell, Device
+from dapsim.pixel import cells as definitions
 from dapsim.pixel import layout as cells
 
 SIZES = first_cut.sizes()
@@ -134,7 +137,7 @@ def test_drawn_mirror_passes(tmp_path, kind):
     assert found.line().startswith("mirror PASS 1 mirror, 0 pairs, 0 diode rows, 1 ring, 0 windows")
 
 
-@pytest.mark.parametrize("name", ["dap_mirror_n2", "dap_comp_pair", "dap_comp", "dap_vref", "dap_bias"])
+@pytest.mark.parametrize("name", ["dap_mirror_n2", "dap_m2_pair", "dap_comp_pair", "dap_comp", "dap_vref", "dap_bias"])
 def test_built_cell_passes(tmp_path, name):
     layout = devices.new_layout()
     cell = cells.BUILDERS[name](SIZES, layout)
@@ -212,6 +215,93 @@ def test_one_mirror_past_the_tolerance_fails_in_either_order(tmp_path, shifts):
 def test_missing_mirror_fails(tmp_path):
     found = result(tmp_path, *drawn()[:2], Expected(mirrors=("1:4", "1:4")))
     assert "mirrors 1:4, expected 1:4 1:4" in found.line()
+
+
+# SERIES STACKS
+
+UNIT = {"w": 1.0, "l": 1.0}
+
+
+def stack_mirror(pattern="ABBA", gate="Y", out="OUT", row="main"):
+    """A diode stack (A) and an output stack (B) on gate, placed after pattern between dummies, each stack
+    as long as its letters in pattern. The output stack's inner nets are {row}b1, {row}b2 and so on."""
+    diode = iter(definitions._stack(f"{row}a", "nmos", gate, gate, "VSS", "VSS", UNIT, "A", row, pattern.count("A")))
+    output = iter(definitions._stack(f"{row}b", "nmos", out, gate, "VSS", "VSS", UNIT, "B", row, pattern.count("B")))
+    units = [next(diode if letter == "A" else output) for letter in pattern]
+    return [definitions._dummy(f"m{row}d1", "nmos", "VSS", UNIT, row), *units,
+            definitions._dummy(f"m{row}d2", "nmos", "VSS", UNIT, row)]
+
+
+def stacked(rows, ports=("VSS", "Y", "OUT")):
+    """An NMOS cell in its ring, placed and routed by the pixel generator from rows of devices."""
+    layout = devices.new_layout()
+    cell = cells._single_well(layout, Cell("stacks", ports, [item for row in rows for item in row], kind="nmos"))
+    return layout, cell
+
+
+def test_units_in_series_are_matched_as_one_stack(tmp_path):
+    found = result(tmp_path, *stacked([stack_mirror()]), Expected(mirrors=("1:1",)))
+    assert found.passed, found.line()
+    assert found.details[0].startswith("  nmos mirror of stacks of 2 on gate Y, units A B B A:")
+
+
+@pytest.mark.parametrize("extra, port", [
+    (Device("mtap", "nmos", "mainb1", "BIAS", "VSS", "VSS", 1.0, 1.0, "B", "extra"), "BIAS"),    # a third channel
+    (Device("mtap", "nmos", "BIAS", "mainb1", "VSS", "VSS", 1.0, 1.0, "B", "extra"), "BIAS"),    # a gate
+    (None, "mainb1"),                                                                              # a port
+])
+def test_inner_net_that_reaches_further_ends_the_stack(tmp_path, extra, port):
+    rows = [stack_mirror()]
+    if extra:
+        first, last = (definitions._dummy(f"mxd{index}", "nmos", "VSS", UNIT, "extra") for index in (1, 2))
+        rows.append([first, extra, last])
+    found = result(tmp_path, *stacked(rows, ("VSS", "Y", "OUT", port)), Expected(mirrors=("1:1",)))
+    assert "nmos mirror of stacks of 1 and 2 on gate Y: its stacks differ in length" in found.problems, found.line()
+    assert "mirrors 1:1 1:1, expected 1:1" in found.problems
+
+
+@pytest.mark.parametrize("pattern", ["ABABA", "BABAB"])
+def test_stacks_of_unequal_length_fail_in_either_order(tmp_path, pattern):
+    found = result(tmp_path, *stacked([stack_mirror(pattern)]), Expected(mirrors=("1:1",)))
+    assert found.problems == ["nmos mirror of stacks of 2 and 3 on gate Y: its stacks differ in length"], found.line()
+
+
+@pytest.mark.parametrize("shifts", [(40, 120), (60, 80)])
+def test_worst_offset_of_unequal_stacks_in_either_order(tmp_path, shifts):
+    rows = [stack_mirror(), stack_mirror("ABBAABBA", gate="Z", out="W", row="long")]
+    layout, cell = stacked(rows, ("VSS", "Y", "OUT", "Z", "W"))
+    units = sorted(cell.each_inst(), key=lambda instance: (instance.trans.disp.y, instance.trans.disp.x))
+    for index, shift in zip((1, 7), shifts):      # the first diode unit of each row
+        units[index].transform(db.Trans(db.Vector(shift, 0)))
+    found = result(tmp_path, layout, cell, Expected(mirrors=("1:1", "1:1")))
+    assert found.passed, found.line()
+    assert "worst centroid offset 0.030 um" in found.line()
+
+
+@pytest.mark.parametrize("shift, passes", [((100, 0), True), ((110, 0), False), ((0, -110), False)])
+def test_stack_pair_moved_against_the_tolerance(tmp_path, shift, passes):
+    layout = devices.new_layout()
+    cell = cells.BUILDERS["dap_m2_pair"](SIZES, layout)
+    units = sorted(cell.each_inst(), key=lambda instance: instance.trans.disp.x)
+    units[1].transform(db.Trans(db.Vector(*shift)))    # the bottom unit of the D4 side, so its centroid moves by half
+    found = check.check(cells.write(cell, tmp_path / "dap_m2_pair.gds"))
+    assert found.passed == passes, found.line()
+    if not passes:
+        dx, dy = (value / 2000 for value in shift)
+        assert f"pmos pair of stacks of 2 on gates D4 and IN, tail TAIL: centroids {dx:.3f}, {dy:.3f} um apart" \
+            in found.line()
+
+
+@pytest.mark.parametrize("damage, words", [("missing", "no such file"), ("truncated", "unreadable GDS")])
+def test_damaged_stack_pair_fails(tmp_path, damage, words):
+    layout = devices.new_layout()
+    path = cells.write(cells.BUILDERS["dap_m2_pair"](SIZES, layout), tmp_path / "dap_m2_pair.gds")
+    if damage == "missing":
+        path.unlink()
+    else:
+        path.write_bytes(path.read_bytes()[:path.stat().st_size // 2])
+    found = check.check(path)
+    assert not found.passed and words in found.line()
 
 
 # DUMMIES AT THE ROW ENDS
@@ -514,21 +604,21 @@ def test_cell_without_devices_fails(tmp_path):
 
 
 def test_command_passes_a_good_cell_and_fails_on_a_bad_one(tmp_path, capsys):
-    layout, cell, _ = drawn(name="dap_mirror_p1")
+    layout, cell, _ = drawn(name="dap_mirror_p3")
     good = written(tmp_path, layout, cell)
     assert command.main(["check", str(good)]) == 0
-    assert capsys.readouterr().out.startswith("dap_mirror_p1 PASS")
+    assert capsys.readouterr().out.startswith("dap_mirror_p3 PASS")
     assert command.main(["check", str(good), str(tmp_path / "absent.gds")]) == 1
     lines = [line for line in capsys.readouterr().out.splitlines() if not line.startswith(" ")]
     assert len(lines) == 2 and lines[1].startswith("absent FAIL") and "no such file" in lines[1]
 
 
 def test_command_takes_every_built_gds_by_default(tmp_path, monkeypatch, capsys):
-    layout, cell, _ = drawn(name="dap_mirror_p1")
+    layout, cell, _ = drawn(name="dap_mirror_p3")
     written(tmp_path, layout, cell)
     monkeypatch.setattr(check, "GDS_DIR", tmp_path)
     assert command.main(["check"]) == 0
-    assert capsys.readouterr().out.splitlines()[0].startswith("dap_mirror_p1 PASS")
+    assert capsys.readouterr().out.splitlines()[0].startswith("dap_mirror_p3 PASS")
 
 
 def test_command_without_any_gds_fails(tmp_path, monkeypatch, capsys):
@@ -538,11 +628,11 @@ def test_command_without_any_gds_fails(tmp_path, monkeypatch, capsys):
 
 
 def test_command_writes_its_report(tmp_path, capsys):
-    layout, cell, _ = drawn(name="dap_mirror_p1")
+    layout, cell, _ = drawn(name="dap_mirror_p3")
     good, report = written(tmp_path, layout, cell), tmp_path / "check" / "report.txt"
     assert command.main(["check", "--report", str(report), str(good)]) == 0
     assert report.read_text() == capsys.readouterr().out
-    assert report.read_text().startswith("dap_mirror_p1 PASS")
+    assert report.read_text().startswith("dap_mirror_p3 PASS")
 
 
 @pytest.mark.parametrize("arguments, words", [(["--report"], "--report needs a file"),

@@ -3,7 +3,7 @@ import math
 
 import pytest
 
-from dapsim import kit, pelgrom, spice, tables
+from dapsim import kit, netlist, pelgrom, spice, tables
 from dapsim.pixel import cells
 from dapsim.pixel import sizing as pixel
 
@@ -20,11 +20,25 @@ def design():
     return corners, tabs, models, sizes, pixel.evaluate(corners, tabs, sizes, models)
 
 
+MARGINS = {"tail": 0.1, "drive": 0.05, "sense": 0.1, "load": 0.1, "cascode": 0.2}
+
+
 def base_point(**changes):
-    point = {"corner": "tt", "e": 0.01, "sigma": 0.03, "threshold_sigma": 0.04, "cascode_diode_ut": 7.0,
-             "headroom": {"p1": 0.3, "n2": 0.3, "p3": 0.5}}
+    point = {"corner": "tt", "e": 0.01, "sigma": 0.03, "threshold_sigma": 0.04, "pd_pole": 60e3,
+             "margins": dict(MARGINS), "headroom": {"p1": 0.3, "n2": 0.3, "p3": 0.5}}
     point.update(changes)
     return {"tt": point}
+
+
+def base_check(label="1 nA hot", **changes):
+    held = pixel.HELD_HOT if label == "1 nA hot" else pixel.HELD
+    check = {"gain": 64.0, "margins": dict(MARGINS), "held": held}
+    check.update(changes)
+    return {label: check}
+
+
+def margins(**changes):
+    return {**MARGINS, **changes}
 
 
 # WORST-CORNER PICK
@@ -57,40 +71,75 @@ def test_worst_refuses_missing_values(values):
     ({"e": -pixel.SYSTEMATIC_MAX - 1e-4}, "systematic"),
     ({"sigma": pixel.GAIN_SIGMA_MAX + 1e-4}, "gain sigma"),
     ({"threshold_sigma": pixel.THRESHOLD_SIGMA_MAX + 1e-4}, "threshold sigma"),
-    ({"cascode_diode_ut": pixel.CASCODE_DIODE_UT - 0.01}, "cascode diode"),
+    ({"pd_pole": pixel.PD_POLE_MIN - 1.0}, "PD pole"),
+    ({"margins": margins(tail=-1e-4)}, "tail is 0 mV out of saturation"),
+    ({"margins": margins(load=-2e-3)}, "load is 2 mV out of saturation"),
     ({"headroom": {"p1": pixel.OUTPUT_HEADROOM - 1e-3, "n2": 0.3, "p3": 0.5}}, "p1 output headroom"),
 ])
 def test_a_point_just_past_each_target_is_refused(changes, reason):
-    reasons = pixel.feasible(base_point(**changes))
+    reasons = pixel.feasible(base_point(**changes), {})
     assert len(reasons) == 1 and reason in reasons[0]
+
+
+def test_the_drive_side_is_not_held_at_ten_nanoamperes():
+    assert pixel.feasible(base_point(margins=margins(drive=-0.1)), {}) == []
+
+
+@pytest.mark.parametrize("label, changes, reason", [
+    ("1 nA hot", {"margins": margins(drive=-1e-3)}, "1 nA hot: mirror 2's drive"),
+    ("1 nA hot", {"margins": margins(sense=-1e-3)}, "1 nA hot: mirror 2's sense"),
+    ("100 nA cold", {"margins": margins(cascode=-1e-3)}, "100 nA cold: mirror 2's cascode"),
+    ("1 nA hot", {"gain": 64 * (1 + pixel.RANGE_ERROR_MAX) + 0.01}, "1 nA hot: gain"),
+    ("100 nA hot", {"gain": 64 * (1 - pixel.RANGE_ERROR_MAX) - 0.01}, "100 nA hot: gain"),
+])
+def test_a_check_just_past_its_target_is_refused(label, changes, reason):
+    reasons = pixel.feasible({}, base_check(label, **changes))
+    assert len(reasons) == 1 and reason in reasons[0]
+
+
+def test_the_drive_side_may_leave_saturation_at_one_hundred_nanoamperes_cold():
+    assert pixel.feasible({}, base_check("100 nA cold", margins=margins(drive=-0.2))) == []
 
 
 @pytest.mark.parametrize("end, reason", [
-    ({"gain": 64.0, "cascode_diode_ut": 7.0, "headroom": {"p1": 0.3, "n2": pixel.OUTPUT_HEADROOM - 1e-3,
-                                                          "p3": 0.5}}, "tt at 100nA: n2 output headroom"),
-    ({"failure": "mirror 2 cascode has no operating point"}, "tt at 100nA: mirror 2 cascode"),
+    ({"gain": 64.0, "headroom": {"p1": 0.3, "n2": pixel.OUTPUT_HEADROOM - 1e-3, "p3": 0.5}},
+     "tt at 100nA: n2 output headroom"),
+    ({"gain": 64 * (1 - pixel.RANGE_ERROR_MAX) - 0.01, "headroom": {"p1": 0.3, "n2": 0.3, "p3": 0.5}},
+     "tt at 100nA: gain"),
+    ({"failure": "a diode cannot carry 1e-7 A"}, "tt at 100nA: a diode"),
 ])
-def test_an_end_of_the_range_just_past_its_headroom_is_refused(end, reason):
-    reasons = pixel.feasible(base_point(ends={"100n": end}))
+def test_an_end_of_the_range_just_past_its_target_is_refused(end, reason):
+    reasons = pixel.feasible(base_point(ends={"100n": end}), {})
     assert len(reasons) == 1 and reason in reasons[0]
-
-
-def test_an_end_of_the_range_at_its_headroom_passes_whatever_its_cascode_diode():
-    end = {"gain": 64.0, "cascode_diode_ut": 2.0, "headroom": {"p1": pixel.OUTPUT_HEADROOM, "n2": 0.3, "p3": 0.5}}
-    assert pixel.feasible(base_point(ends={"1n": end})) == []
 
 
 def test_a_point_just_inside_every_target_passes():
     point = base_point(e=pixel.SYSTEMATIC_MAX - 1e-4, sigma=pixel.GAIN_SIGMA_MAX - 1e-4,
-                       threshold_sigma=pixel.THRESHOLD_SIGMA_MAX - 1e-4, cascode_diode_ut=pixel.CASCODE_DIODE_UT,
-                       headroom={"p1": pixel.OUTPUT_HEADROOM, "n2": 0.3, "p3": 0.5})
-    assert pixel.feasible(point) == []
+                       threshold_sigma=pixel.THRESHOLD_SIGMA_MAX - 1e-4, pd_pole=pixel.PD_POLE_MIN,
+                       margins=margins(tail=0.0), headroom={"p1": pixel.OUTPUT_HEADROOM, "n2": 0.3, "p3": 0.5},
+                       ends={"1n": {"gain": 64 * (1 + pixel.RANGE_ERROR_MAX) - 1e-3,
+                                    "headroom": {"p1": 0.3, "n2": 0.3, "p3": 0.5}}})
+    assert pixel.feasible(point, base_check(margins=margins(drive=0.0))) == []
+
+
+def test_a_diode_below_the_tables_follows_the_drain_law(design):
+    *_, sizes, _ = design
+    table = pixel.load_tables([kit.corner("tt")])["ff_hot"][pixel.NMOS]
+    ut = pixel.thermal_voltage(pixel.HOT)
+    w, l = sizes["n2"]["w"], sizes["n2"]["l"]
+    floor = float(table.vds[0])
+    gate = pixel.low_diode_vgs(table, 4e-9, w, l, ut)
+    assert 0 < gate < floor
+    assert pixel.current_at(table, w, l, gate, gate, ut) == pytest.approx(4e-9, rel=1e-4)
+    assert pixel.current_at(table, w, l, gate, floor, ut) == pytest.approx(pixel.current(table, w, l, gate, floor))
+    with pytest.raises(pixel.SizingError, match="carries more than"):
+        pixel.low_diode_vgs(table, 1e-18, w, l, ut)
 
 
 # SIZED DESIGN
 def test_sized_design_meets_its_targets(design):
-    *_, points = design
-    assert pixel.feasible(points) == []
+    corners, tabs, models, sizes, points = design
+    assert pixel.feasible(points, pixel.amplifier_checks(tabs, sizes)) == []
     for point in points.values():
         assert 0.0 < point["inversion"]["p1"] <= 1.0 and 0.0 < point["inversion"]["n2"] <= 1.0
 
@@ -145,11 +194,47 @@ def test_sized_design_keeps_its_headroom_at_the_ends(design):
             assert "failure" not in end and min(end["headroom"].values()) >= pixel.OUTPUT_HEADROOM
 
 
-# Listed miss: at 1 nA mirror 2 carries 4 nA, and the stacked cascode diode, already the narrowest and longest
-# unit of the tables (1/10 um), sits at 3.7 UT at ss and 5.4 UT at tt. Reaching 6 UT there would need a diode of
-# about 1/57 um. The chain's gain at 1 nA stays inside the window (67.8 at ss).
-@pytest.mark.xfail(strict=True, reason="cascode diode under 6 UT at 1 nA (3.7 UT at ss, 5.4 UT at tt)")
-def test_cascode_diode_holds_six_thermal_voltages_at_one_nanoampere(design):
-    *_, points = design
-    for point in points.values():
-        assert point["ends"]["1n"]["cascode_diode_ut"] >= pixel.CASCODE_DIODE_UT
+# MIRROR 2'S AMPLIFIER AGAINST A SIMULATION
+def amplifier_deck(sizes, corner, current):
+    known = cells.all_cells(sizes)
+    subckts = "".join(netlist.subckt(known[name]) for name in
+                      ("dap_mirror_p1", "dap_mirror_n2", "dap_m2_pair", "dap_mirror_p3", "dap_amp", "dap_load"))
+    return f"""mirror 2 amplifier
+{kit.header(corner)}{subckts}VDD VDD 0 {{vdd}}
+Xamp VDD 0 IN OUT dap_amp
+Vsense OUT A 0
+Xload A 0 dap_load
+Idet IN 0 {current:g}
+.control
+op
+let gain = i(Vsense) / {current:g}
+let vcas = v(xamp.vcas)
+print gain vcas
+.endc
+.end
+"""
+
+
+@pytest.fixture(scope="module")
+def hot_point(design, tmp_path_factory):
+    *_, sizes, _ = design
+    tabs = pixel.load_tables([kit.corner("tt")])
+    unit = {key: (value["w"], value["l"]) for key, value in sizes.items()}
+    model = pixel.chain_point(pixel.HOT, tabs[pixel.HOT_TABLES], unit, 1e-9)
+    deck = amplifier_deck(sizes, pixel.HOT, 1e-9)
+    result = spice.run([spice.Job("hot", deck, ("gain", "vcas"))], root=tmp_path_factory.mktemp("hot"))["hot"]
+    return model, result
+
+
+def test_amplifier_output_agrees_with_simulation_at_one_nanoampere_hot(hot_point):
+    model, simulated = hot_point
+    assert model["nodes"]["vcas"] == pytest.approx(simulated["vcas"], abs=0.01)
+
+
+# Listed miss: the sizing's gain at 1 nA at ff, 0.95 V and 85 C is 64.30, and the schematic gives 68.79. The
+# model places VCAS within a millivolt of the simulation there, but not the few tenths of a millivolt of D4
+# above the diode that the triode M4 turns into gain, so the benches and the crossing runs hold that point.
+@pytest.mark.xfail(strict=True, reason="sizing reads 64.30 at 1 nA hot, the schematic 68.79")
+def test_amplifier_gain_agrees_with_simulation_at_one_nanoampere_hot(hot_point):
+    model, simulated = hot_point
+    assert model["gain"] == pytest.approx(simulated["gain"], rel=0.03)

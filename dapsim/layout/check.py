@@ -1,4 +1,5 @@
 import sys
+from collections import Counter
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -67,18 +68,19 @@ class Expected:
 
 
 EXPECTED = {
-    "dap_mirror_p1": Expected(mirrors=("1:4",)),
-    "dap_mirror_n2": Expected(mirrors=("1:4", "1:4")),
+    "dap_mirror_p1": Expected(mirrors=("1:4", "1:4")),
+    "dap_mirror_n2": Expected(mirrors=("1:4", "1:1")),
+    "dap_m2_pair": Expected(pairs=1),
     "dap_mirror_p3": Expected(mirrors=("1:4",)),
     "dap_load": Expected(rows=1),
-    "dap_amp": Expected(mirrors=("1:4",) * 4),
+    "dap_amp": Expected(mirrors=("1:4",) * 4 + ("1:1",), pairs=1),
     "dap_comp_bias": Expected(),
     "dap_comp_pair": Expected(pairs=1),
     "dap_comp_load": Expected(mirrors=("2:2",)),
     "dap_comp": Expected(mirrors=("2:2",), pairs=1),
     "dap_vref": Expected(rows=1),
     "dap_bias": Expected(rows=1),
-    "dap_pixel": Expected(mirrors=("1:4",) * 4 + ("2:2",), pairs=1, rows=1, windows=1),
+    "dap_pixel": Expected(mirrors=("1:4",) * 4 + ("1:1", "2:2"), pairs=2, rows=1, windows=1),
 }
 
 
@@ -107,6 +109,16 @@ class Mos:
 
     def channel(self):
         return frozenset((self.s.cluster_id, self.d.cluster_id))
+
+    def matches(self, other):
+        mine, theirs = ((item.kind, item.w, item.l, item.g.cluster_id, item.b.cluster_id) for item in (self, other))
+        return mine == theirs
+
+
+@dataclass
+class Stack(Mos):
+    """Units in series, matched as one device. A unit that is in no series chain is a stack of one."""
+    units: list = field(default_factory=list)     # Mos, from the end on s to the end on d
 
 
 @dataclass
@@ -277,10 +289,90 @@ class Extraction:
         return None
 
 
+# SERIES STACKS
+
+def stack(units, source, drain):
+    first = units[0]
+    return Stack(first.kind, source, first.g, drain, first.b, first.w, first.l,
+                 sum(item.x for item in units) / len(units), sum(item.y for item in units) / len(units), units)
+
+
+def far_end(item, cluster):
+    return item.d if item.s.cluster_id == cluster else item.s
+
+
+def series(extraction, problems):
+    """The devices joined into stacks. Two units of the same kind, size, gate and body are in series when
+    a net joins their channels and touches no other terminal and no label."""
+    devices = extraction.devices
+    touches = Counter(net.cluster_id for item in devices for net in (item.s, item.g, item.d, item.b))
+    channels = {}
+    for item in devices:
+        for net in (item.s, item.d):
+            channels.setdefault(net.cluster_id, []).append(item)
+    links = {id(item): [] for item in devices}
+    for cluster, members in channels.items():
+        if touches[cluster] == 2 and len(members) == 2 and cluster not in extraction.labels:
+            first, second = members
+            if first is not second and first.matches(second):
+                links[id(first)].append((cluster, second))
+                links[id(second)].append((cluster, first))
+
+    # chains, walked from an end
+    found, seen = [], set()
+    for item in devices:
+        if id(item) in seen or len(links[id(item)]) > 1:
+            continue
+        chain, cluster, onward = [item], None, links[id(item)]
+        source = far_end(item, onward[0][0]) if onward else item.s
+        while onward:
+            cluster, current = onward[0]
+            chain.append(current)
+            onward = [link for link in links[id(current)] if link[0] != cluster]
+        drain = item.d if cluster is None else far_end(chain[-1], cluster)
+        seen.update(id(unit) for unit in chain)
+        found.append(stack(chain, source, drain))
+
+    # Units in a closed loop have no ends, so they are reported and kept as single units.
+    looped = [item for item in devices if id(item) not in seen]
+    if looped:
+        first = looped[0]
+        problems.append(f"{counted(len(looped), 'unit')} form a closed series loop (first at {um(first.x)}, "
+                        f"{um(first.y)} um)")
+        found += [stack([item], item.s, item.d) for item in looped]
+    return found
+
+
+def single(stacks):
+    return all(len(item.units) == 1 for item in stacks)
+
+
+def named(stacks):
+    """The stacks as a report line names them: units, or stacks of so many units."""
+    noun = ("unit" if single(stacks) else "stack") + ("" if len(stacks) == 1 else "s")
+    if single(stacks):
+        return noun
+    return f"{noun} of " + " and ".join(str(length) for length in sorted({len(item.units) for item in stacks}))
+
+
+def titled(kind, thing, stacks, rest):
+    """A matched group's title, with the length of its stacks if it has any."""
+    return f"{kind} {thing} {rest}" if single(stacks) else f"{kind} {thing} of {named(stacks)} {rest}"
+
+
+def even(what, stacks, problems):
+    if len({len(item.units) for item in stacks}) > 1:
+        problems.append(f"{what}: its stacks differ in length")
+
+
+def unstacked(stacks):
+    return [unit for item in stacks for unit in item.units]
+
+
 # MIRRORS, PAIRS AND ROWS
 
 def groups(devices):
-    """Units that share kind, gate net, W and L, dummies left out."""
+    """Stacks that share kind, gate net, W and L, dummies left out."""
     found = {}
     for item in devices:
         if not item.is_dummy():
@@ -307,9 +399,10 @@ def rows_of(units):
     return [sorted(row, key=lambda unit: unit.x) for row in rows]
 
 
-def ends(what, units, rings, devices, problems):
+def ends(what, stacks, rings, devices, problems):
     """Each row of matched units must end, on both sides, in a dummy of their kind, W and L: the nearest
     device beyond the last unit, in the same row and the same ring."""
+    units = unstacked(stacks)
     kind, w, l = units[0].kind, units[0].w, units[0].l
     for row in rows_of(units):
         ring = rings.around(row[0])
@@ -332,11 +425,11 @@ def ends(what, units, rings, devices, problems):
 
 def matching(extraction, rings, problems):
     """Offsets of every mirror, pair and diode row, what was found ({'mirrors': [...], 'pairs': n, 'rows': n})
-    and the matched groups as (description, [(role, units)])."""
+    and the matched groups as (description, [(role, stacks)])."""
     name = extraction.name
     found, offsets, matched = {"mirrors": [], "pairs": 0, "rows": 0}, [], []
     plain = {}
-    for (kind, _, w, l), units in groups(extraction.devices).items():
+    for (kind, _, w, l), units in groups(series(extraction, problems)).items():
         gate = name(units[0].g)
         diodes = [item for item in units if item.is_diode()]
         outputs = {}
@@ -349,9 +442,14 @@ def matching(extraction, rings, problems):
             for channel, members in outputs.items():
                 found["mirrors"].append(f"{len(diodes)}:{len(members)}")
                 nets = "/".join(sorted(name(item) for item in (members[0].s, members[0].d)))
-                offsets.append(compare(f"{kind} mirror on gate {gate}, {len(diodes)} diode and {len(members)} "
-                                       f"output units on {nets}", diodes, members, problems))
-            what = f"{kind} mirror on gate {gate}"
+                if single(diodes + members):
+                    sides = f"{len(diodes)} diode and {len(members)} output units"
+                else:
+                    sides = f"{len(diodes)} diode {named(diodes)} and {len(members)} output {named(members)}"
+                offsets.append(compare(f"{kind} mirror on gate {gate}, {sides} on {nets}", diodes, members,
+                                       problems))
+            what = titled(kind, "mirror", units, f"on gate {gate}")
+            even(what, units, problems)
             ends(what, units, rings, extraction.devices, problems)
             sets = sorted(outputs.values(), key=lambda members: min(item.x for item in members))
             matched.append((what, [("A", diodes)] + [(OUTPUT_ROLES[index % len(OUTPUT_ROLES)], members)
@@ -360,17 +458,20 @@ def matching(extraction, rings, problems):
         # diode row: the diode units against the dummies of their row in their ring
         elif diodes:
             found["rows"] += 1
-            ring = rings.around(diodes[0])
+            what = titled(kind, "diode row", diodes, f"on {gate}")
+            ring = rings.around(diodes[0].units[0])
             frame = [item for item in (ring.devices if ring else []) if item.is_dummy() and item.kind == kind
                      and (item.w, item.l) == (w, l) and abs(item.y - centroid(diodes)[1]) <= l / 2]
             if not frame:
-                problems.append(f"{kind} diode row on {gate}: no dummies frame it")
+                problems.append(f"{what}: no dummies frame it")
             else:
-                offsets.append(compare(f"{kind} diode row on {gate}, {len(diodes)} units", diodes, frame, problems))
-            ends(f"{kind} diode row on {gate}", diodes, rings, extraction.devices, problems)
-            matched.append((f"{kind} diode row on {gate}", [("A", diodes)]))
+                offsets.append(compare(f"{kind} diode row on {gate}, {len(diodes)} {named(diodes)}", diodes, frame,
+                                       problems))
+            even(what, diodes, problems)
+            ends(what, diodes, rings, extraction.devices, problems)
+            matched.append((what, [("A", diodes)]))
 
-        # candidates for a pair: units whose source is their body
+        # candidates for a pair: stacks whose source is their body
         else:
             for item in units:
                 if item.b.cluster_id in item.channel():
@@ -381,8 +482,9 @@ def matching(extraction, rings, problems):
             first, second = sorted(halves.values(), key=lambda units: name(units[0].g))
             found["pairs"] += 1
             rings.tails.add(body)
-            what = f"{kind} pair on gates {name(first[0].g)} and {name(second[0].g)}"
+            what = titled(kind, "pair", first + second, f"on gates {name(first[0].g)} and {name(second[0].g)}")
             offsets.append(compare(f"{what}, tail {name(first[0].b)}", first, second, problems))
+            even(what, first + second, problems)
             ends(what, first + second, rings, extraction.devices, problems)
             matched.append((what, [("A", first), ("B", second)]))
         elif len(halves) > 2:
@@ -399,7 +501,7 @@ def cover(extraction, matched):
     greatest spread as (spread, metal). The units go left to right, row by row from the bottom."""
     lines, spreads = [], []
     for what, sets in matched:
-        units = sorted(((role, item) for role, members in sets for item in members),
+        units = sorted(((role, unit) for role, members in sets for unit in unstacked(members)),
                        key=lambda pair: (round(pair[1].y, 3), pair[1].x))
         gates = [extraction.gate(item) for _, item in units]
         shares = {metal: [(extraction.regions[metal] & gate).area() / gate.area() for gate in gates]

@@ -27,8 +27,10 @@ class Placed:
 
 
 def check_row(name, row):
+    """A row is symmetric in its roles (A a diode or one side, B and C outputs or the other side, D a dummy)
+    and ends in dummies. A row of series stacks may hold no A."""
     roles = "".join(device.role for device in row)
-    if roles != roles[::-1] or "A" not in roles or set(roles) - set("ABD"):
+    if roles != roles[::-1] or set(roles) - set("ABCD") or roles[0] != "D" or set(roles) == {"D"}:
         raise LayoutError(f"row {name} has roles {roles}, not a symmetric pattern such as DBBABBD")
     first = row[0]
     for device in row:

@@ -16,6 +16,8 @@ VREF_SWEEP = (0.2, 0.45, 1e-4)               # V, start, stop and step
 # The 1 nA pole is near 7 kHz, so the read waits many of its time constants after the ramp.
 POWERUP = (10e-6, 490e-6)                    # s, VDD ramp and the wait after it
 POWERUP_CURRENTS = (("gain_1n", 1e-9), ("gain_10n", 10e-9))
+LOOP_CURRENTS = (("1n", 1e-9), ("100n", 100e-9))
+LOOP_SWEEP = (1, 1e9)                        # Hz, start and stop at 100 points a decade
 
 
 def cell_file(cell):
@@ -150,14 +152,82 @@ Cdet IN 0 {cdet:.4g}
 
 .control
 option noinit
+* At ss, 0.95 V and -40 C the default tolerance lets the time step collapse at n1 during the ramp.
+option reltol=1e-4
 {chr(10).join(lines)}
 .endc
 .end
 """
 
 
+def loop_lines(suffix, current, first_plot):
+    """Both runs of the Tian probe at one detector current, and the loop's figures printed with the suffix."""
+    start, stop = LOOP_SWEEP
+    driven, fed = f"ac{first_plot}", f"ac{first_plot + 1}"
+    return f"""alter Idet dc = {current:g}
+alter Vprobe acmag=1
+alter Iprobe acmag=0
+ac dec 100 {start:g} {stop:g}
+alter Vprobe acmag=0
+alter Iprobe acmag=1
+ac dec 100 {start:g} {stop:g}
+let a = {driven}.v(d4)
+let b = {driven}.i(Vprobe)
+let c = {fed}.v(d4)
+let d = {fed}.i(Vprobe)
+let q = 2 * (b * c - a * d) + a + d
+let loop_gain = q / (1 - q)
+let loop_mag = mag(loop_gain)
+let loop_phase = 180 / pi * cph(loop_gain)
+let dc_gain_db_{suffix} = db(loop_mag[0])
+if vecmax(loop_mag) lt 1
+let ugf_{suffix} = 0
+let phase_margin_{suffix} = 180
+else
+meas ac ugf_{suffix} when loop_mag=1 fall=1
+meas ac phase_at_ugf_{suffix} find loop_phase at=ugf_{suffix}
+let phase_margin_{suffix} = 180 + phase_at_ugf_{suffix}
+end
+let ugf_khz_{suffix} = ugf_{suffix} / 1000
+print dc_gain_db_{suffix}
+print ugf_khz_{suffix}
+print phase_margin_{suffix}
+"""
+
+
+def m2_loop_bench(cdet):
+    runs = "".join(loop_lines(suffix, current, 2 * index + 1)
+                   for index, (suffix, current) in enumerate(LOOP_CURRENTS))
+    currents = " and ".join(f"{current * 1e9:g} nA" for _, current in LOOP_CURRENTS)
+    return f"""m2_loop bench, {STAMP}
+* loop gain of the regulation in mirror 2 by the Tian probe at {currents}, the chain driven as in the gain bench
+* The four cells of dap_amp are placed with its nets, except that the pair's gates on D4 are on d4_gate, and the
+* probe sits between d4 and d4_gate. The loop is not broken at VCAS, because the VCAS port of dap_mirror_n2
+* joins the output side of the amplifier load to the cascode gates, and the loop through Y would stay closed.
+* A loop whose gain never reaches unity cannot oscillate. Its margin is then printed as 180 degrees and its
+* unity-gain frequency as 0, and any other missing crossing leaves the figures unmeasured.
+
+VDD VDD 0 {{vdd}}
+Xx1 VDD IN n1 tail dap_mirror_p1
+Xx2 0 n1 n2 d4 vcas y dap_mirror_n2
+Xxpair tail n1 d4_gate vcas y dap_m2_pair
+Xx3 VDD n2 OUT dap_mirror_p3
+Vprobe d4 d4_gate dc 0 ac 1
+Iprobe 0 d4 dc 0 ac 0
+Vsense OUT A 0
+Xload A 0 dap_load
+Idet IN 0 {LOOP_CURRENTS[0][1]:g}
+Cdet IN 0 {cdet:.4g}
+
+.control
+{runs}.endc
+.end
+"""
+
+
 BENCHES = {"gain": gain_bench, "threshold": threshold_bench, "bandwidth": bandwidth_bench, "supply": supply_bench,
-           "dark": dark_bench, "pixel_gain": pixel_gain_bench, "powerup": powerup_bench}
+           "dark": dark_bench, "pixel_gain": pixel_gain_bench, "powerup": powerup_bench,
+           "m2_loop": m2_loop_bench}
 
 
 def write(cells, cdet, cells_dir, benches_dir):

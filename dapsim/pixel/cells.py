@@ -7,8 +7,12 @@ from ..netlist import Cell, Device, Instance
 
 SIZES_FILE = kit.ROOT / "build" / "sizing" / "sizes.json"
 
-UNITS = ("p1", "n2", "n2c", "p3", "load", "comp_in", "comp_load", "bias")
+UNITS = ("p1", "n2", "n2c", "p3", "load", "comp_in", "comp_load", "bias", "m2_pair", "m2_load")
 RATIO = 4
+TAIL_UNITS = 4        # mirror 1 units that feed the tail of mirror 2's amplifier
+CASCODE_STACK = 4     # units in series in each of mirror 2's four output cascodes
+PAIR_STACK = 2        # units in series on each side of the amplifier's PMOS pair
+LOAD_STACK = 8        # units in series on each side of the amplifier's NMOS load
 
 
 class SizesError(Exception):
@@ -56,16 +60,62 @@ def _mirror_row(prefix, kind, diode_nets, output_nets, rail, size, row="main", o
 
 
 def mirror_p1(sizes):
+    """D B C B C A C B C B D: the diode in the middle, its four outputs (B) and the four tail units of mirror
+    2's amplifier (C) taking turns around it, so the tail carries TAIL_UNITS times the detector current."""
     size = sizes["p1"]
-    devices = _mirror_row("m1", "pmos", ("IN", "IN", "VDD", "VDD"), ("OUT", "IN", "VDD", "VDD"), "VDD", size)
-    return Cell("dap_mirror_p1", ("VDD", "IN", "OUT"), devices, kind="pmos")
+    unit = dict(kind="pmos", s="VDD", b="VDD", w=size["w"], l=size["l"])
+    out = [Device(f"m1b{index}", d="OUT", g="IN", role="B", **unit) for index in range(1, RATIO + 1)]
+    tail = [Device(f"m1t{index}", d="TAIL", g="IN", role="C", **unit) for index in range(1, TAIL_UNITS + 1)]
+    diode = Device("m1a", d="IN", g="IN", role="A", **unit)
+    devices = [_dummy("m1d1", "pmos", "VDD", size), out[0], tail[0], out[1], tail[1], diode, tail[2], out[2],
+               tail[3], out[3], _dummy("m1d2", "pmos", "VDD", size)]
+    return Cell("dap_mirror_p1", ("VDD", "IN", "OUT", "TAIL"), devices, kind="pmos")
+
+
+def _stack(prefix, kind, top, gate, bottom, body, size, role, row, count):
+    """count units in series from bottom (the first unit's source) to top (the last unit's drain), with
+    the inner nodes named prefix1, prefix2 and so on from the bottom."""
+    units = []
+    for level in range(1, count + 1):
+        drain = top if level == count else f"{prefix}{level}"
+        source = bottom if level == 1 else f"{prefix}{level - 1}"
+        units.append(Device(f"m{prefix}{level}", kind, drain, gate, source, body, size["w"], size["l"], role, row))
+    return units
 
 
 def mirror_n2(sizes):
-    main = _mirror_row("m3", "nmos", ("g3", "g3", "VSS", "VSS"), ("d4", "g3", "VSS", "VSS"), "VSS", sizes["n2"])
-    cascode = _mirror_row("m3c", "nmos", ("IN", "IN", "g3", "VSS"), ("OUT", "IN", "d4", "VSS"), "VSS",
-                          sizes["n2c"], row="cascode")
-    return Cell("dap_mirror_n2", ("VSS", "IN", "OUT"), main + cascode, kind="nmos")
+    """Mirror 2 with a regulated output cascode, and the NMOS load of its amplifier.
+
+    Row main, D B B A B B D: M3 is a plain diode on IN, and the four M4 units have their gates on IN and their
+    drains on D4. Row cascode: four cascodes of CASCODE_STACK units in series carry D4 to OUT with their gates
+    on VCAS, each stack in adjacent places, the second and fourth drawn top end first. Row load: the
+    amplifier's mirror load, a stack of LOAD_STACK units a side, the diode side (A) on Y and the output side
+    (B) on VCAS, in the pattern A B B A repeated, so that each side's centroid is the row's centre."""
+    main = _mirror_row("m3", "nmos", ("IN", "IN", "VSS", "VSS"), ("D4", "IN", "VSS", "VSS"), "VSS", sizes["n2"])
+    size = sizes["n2c"]
+    cascodes = []
+    for index in range(1, RATIO + 1):
+        stack = _stack(f"c{index}x", "nmos", "OUT", "VCAS", "D4", "VSS", size, "B", "cascode", CASCODE_STACK)
+        cascodes += stack if index % 2 else stack[::-1]
+    cascodes = [_dummy("mcd1", "nmos", "VSS", size, "cascode"), *cascodes, _dummy("mcd2", "nmos", "VSS", size, "cascode")]
+    size = sizes["m2_load"]
+    diode = iter(_stack("ly", "nmos", "Y", "Y", "VSS", "VSS", size, "A", "load", LOAD_STACK))
+    output = iter(_stack("lv", "nmos", "VCAS", "Y", "VSS", "VSS", size, "B", "load", LOAD_STACK))
+    load = [next(diode if role == "A" else output) for role in "ABBA" * (LOAD_STACK // 2)]
+    load = [_dummy("mld1", "nmos", "VSS", size, "load"), *load, _dummy("mld2", "nmos", "VSS", size, "load")]
+    return Cell("dap_mirror_n2", ("VSS", "IN", "OUT", "D4", "VCAS", "Y"), main + cascodes + load, kind="nmos")
+
+
+def mirror2_pair(sizes):
+    """The PMOS pair of mirror 2's amplifier, PAIR_STACK units in series a side, in a well of its own tied to
+    its tail. The side whose gate is on D4 (A) drives VCAS, so a rise of D4 above IN pulls VCAS down; the side
+    on IN (B) feeds the load's diode at Y. The units sit as A B B A between dummies, each side's bottom unit
+    on the left."""
+    size = sizes["m2_pair"]
+    drive = _stack("pv", "pmos", "VCAS", "D4", "TAIL", "TAIL", size, "A", "main", PAIR_STACK)
+    sense = _stack("py", "pmos", "Y", "IN", "TAIL", "TAIL", size, "B", "main", PAIR_STACK)
+    devices = [_dummy("mpd1", "pmos", "TAIL", size), drive[0], *sense, drive[1], _dummy("mpd2", "pmos", "TAIL", size)]
+    return Cell("dap_m2_pair", ("TAIL", "IN", "D4", "VCAS", "Y"), devices, kind="pmos", rail="TAIL")
 
 
 def mirror_p3(sizes):
@@ -155,13 +205,14 @@ def pixel(sizes):
 
 
 def amp(sizes):
-    instances = [Instance("x1", "dap_mirror_p1", ("VDD", "IN", "n1")),
-                 Instance("x2", "dap_mirror_n2", ("VSS", "n1", "n2")),
+    instances = [Instance("x1", "dap_mirror_p1", ("VDD", "IN", "n1", "tail")),
+                 Instance("x2", "dap_mirror_n2", ("VSS", "n1", "n2", "d4", "vcas", "y")),
+                 Instance("xpair", "dap_m2_pair", ("tail", "n1", "d4", "vcas", "y")),
                  Instance("x3", "dap_mirror_p3", ("VDD", "n2", "OUT"))]
     return Cell("dap_amp", ("VDD", "VSS", "IN", "OUT"), instances=instances)
 
 
-BUILDERS = (mirror_p1, mirror_n2, mirror_p3, load, amp, comparator_bias, comparator_pair, comparator_load,
+BUILDERS = (mirror_p1, mirror_n2, mirror2_pair, mirror_p3, load, amp, comparator_bias, comparator_pair, comparator_load,
             comparator, reference, bias, pixel)
 
 # CURRENTS (A) of the comparator and its bias cell at the threshold

@@ -382,8 +382,10 @@ def text(rows, lines, detector_result, runs, crossing_record):
     return "\n".join([
         STAMP, "", "# dap_pixel datasheet", "",
         "The pixel is a current-mode photoreceiver for IHP SG13G2. The detector current at PD is amplified by three "
-        "cascaded 1:4 current mirrors (PMOS, cascoded NMOS, PMOS) and flows into an NMOS diode load, whose voltage "
-        "is node A. A two-stage comparator with a PMOS input pair compares node A with VREF and drives OUT high "
+        "cascaded 1:4 current mirrors (PMOS, NMOS, PMOS) and flows into an NMOS diode load, whose voltage is node A. "
+        "Mirror 2's outputs have a regulated cascode. A small PMOS-pair amplifier, whose tail runs on four times the "
+        "detector current, holds their drains at the diode's voltage, so the ratio stays at 4 where the diode sits "
+        "within a few UT of ground (at 1 nA and 85 C). A two-stage comparator with a PMOS input pair compares node A with VREF and drives OUT high "
         "when the detector current exceeds the threshold. VREF comes from the shared reference cell dap_vref, four "
         "copies of the load unit fed by IREF, so the threshold is IREF / 256 (10 nA at the nominal 2.56 uA) at "
         f"every corner. The layout is {rows['width']['Worst']} um wide and {rows['height']['Worst']} um high, with a "
@@ -418,8 +420,9 @@ def text(rows, lines, detector_result, runs, crossing_record):
         "\n".join(gain_lines), "",
         crossing_text(crossing_record), "",
         "## Array input range under uniform light", "",
-        f"A lit pixel draws a fixed share from VDD plus about 85 times its input current, because the input "
-        f"branch and the outputs of mirrors 1, 2 and 3 carry 1, 4, 16 and 64 times the input. The supply current was simulated on the "
+        f"A lit pixel draws a fixed share from VDD plus about 89 times its input current, because the input "
+        f"branch and the outputs of mirrors 1, 2 and 3 carry 1, 4, 16 and 64 times the input, and the tail of "
+        f"mirror 2's amplifier four times. The supply current was simulated on the "
         f"pixel's schematic at {', '.join(f'{value * 1e9:g}' for value in SUPPLY_CURRENTS)} nA (flat decks of "
         f"dapsim.pixel.datasheet, runs {RUN_PREFIX}_supply_CORNER, each at its corner's supply) and fitted with a "
         f"line, whose intercept is the dark share. The {ARRAY_PIXELS} pixels of "

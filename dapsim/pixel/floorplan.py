@@ -24,7 +24,7 @@ EDGE_PIN_WIDTH = 380     # Mn.d
 
 # FLOORPLAN
 BESIDE = ("dap_comp_pair", "dap_comp_load", "dap_load", "dap_comp_bias")   # rows right of the window, top down
-BELOW = ("dap_mirror_p3", "dap_mirror_n2", "dap_mirror_p1")               # columns under the window
+BELOW = ("dap_mirror_p3", "dap_mirror_n2", "dap_mirror_p1", "dap_m2_pair")   # columns under the window
 # The pair sits over its mirror load with the X and Y pads of the two cells on one axis, so that the
 # router can run the matched nets x and y as two equal straight drops.
 MATCHED = ("dap_comp_pair", "dap_comp_load", ("X", "Y"))

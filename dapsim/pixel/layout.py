@@ -21,6 +21,9 @@ GAP = 2000               # between the cells that dap_amp and dap_comp place, nm
 # Metals kept off the gates, so that matched units see the same metal above them, strictest first. The
 # mirror rows need Metal1 over the ends of their gates, and the comparator pair needs Metal2 there too.
 GATE_KEEPOUTS = (("Metal1", "Metal2", "Metal3"), ("Metal2", "Metal3"), ("Metal3",), ())
+# Signal pads go on the ring side that faces the other well in dap_amp, except for the cells that the pixel
+# stacks at the top of a column under the window, whose pads face the channel below the window.
+PADS_UP = ("dap_m2_pair",)
 OFFSETS = ((0, 0), (250, 0), (0, 250), (250, 250), (100, 0), (0, 100), (100, 100), (350, 150))   # rows to grid, nm
 
 
@@ -131,7 +134,7 @@ def _draw_single_well(layout, cell, definition, supply, rail, offset, metals=dev
     # Signal pads sit over the ring on the side that faces the other well in the parent. A rail that
     # is not a supply (the pair's TAIL) is a signal of the parent, so it gets a pad of its own.
     signals = [name for name in definition.ports if name not in ports]
-    side = ring.sides["bottom" if definition.kind == "pmos" else "top"]
+    side = ring.sides["bottom" if definition.kind == "pmos" and definition.name not in PADS_UP else "top"]
     for name, centre in zip(signals, pad_positions(side, len(signals))):
         shape = pad(cell, centre)
         nets.setdefault(name, []).append(as_pin("Metal2", shape))
@@ -332,6 +335,7 @@ def pixel(sizes, layout):
 BUILDERS = {
     "dap_mirror_p1": _drawn_alone(definitions.mirror_p1),
     "dap_mirror_n2": _drawn_alone(definitions.mirror_n2),
+    "dap_m2_pair": _drawn_alone(definitions.mirror2_pair),
     "dap_mirror_p3": _drawn_alone(definitions.mirror_p3),
     "dap_load": _drawn_alone(definitions.load),
     "dap_amp": amp,

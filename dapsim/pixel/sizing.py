@@ -7,6 +7,7 @@ from pathlib import Path
 from scipy.optimize import brentq
 
 from .. import kit, lookup, pelgrom, records, tables
+from .cells import CASCODE_STACK, LOAD_STACK, PAIR_STACK, RATIO, TAIL_UNITS
 
 OUTPUT = kit.ROOT / "build" / "sizing"
 NMOS, PMOS = "sg13_lv_nmos", "sg13_lv_pmos"
@@ -15,7 +16,7 @@ BOLTZMANN_OVER_Q = 8.617333e-5
 # CURRENTS (A)
 INPUT = 10e-9
 STAGE = (INPUT, 4 * INPUT, 16 * INPUT, 64 * INPUT)
-RANGE = (1e-9, 100e-9)   # ends of the input range, where headroom and the cascode diode are held too
+RANGE = (1e-9, 100e-9)   # ends of the input range, where headroom and the amplifier's devices are held too
 PAIR = 100e-9            # each side of the comparator's first stage
 
 # TARGETS
@@ -25,19 +26,32 @@ SYSTEMATIC_MAX = 0.03
 GAIN_SIGMA_MAX = 0.04
 # A 40-sample sigma scatters by about 11%, so the threshold is sized for the row's 6.67% over 1.3.
 THRESHOLD_SIGMA_MAX = 0.051
-CASCODE_DIODE_UT = 6.0        # stacked diode held in saturation at every corner
 OUTPUT_HEADROOM = 0.2         # V across every mirror output
+# Gain error allowed at the ends of the input range and at the amplifier's checks, within the rows' 8%
+RANGE_ERROR_MAX = 0.05
+# The PD pole, mirror 1's gm at 10 nA against C_det and the gates of mirror 1 and of the amplifier's tail. It
+# is one of the chain's three poles, so it is held at 1.5 times the bandwidth row's 30 kHz.
+PD_POLE_MIN = 45e3            # Hz
+DETECTOR_CAP = 0.27e-12       # F, the detector step's C_det at ss, about the same at every corner
 
-# FIRST SIZES OF THE SEARCH (W, L in um)
+# CHECKS of mirror 2's amplifier: 1 nA and 100 nA at ff, 0.95 V and 85 C (the ff_hot tables), where its output
+# sits lowest and where its range is least, and 100 nA at ff and -40 C, where it sits highest
+HOT = kit.Corner("ff_hot_0.95", "ff", 0.95, 85.0)
+HOT_TABLES = "ff_hot"
+COLD = "ff"
+
+# FIRST SIZES OF THE SEARCH (W, L in um), the units of the landed pixel
 START = {
-    "p1": {"w": 2.0, "l": 8.0},
-    "n2": {"w": 4.0, "l": 10.0},
-    "n2c": {"w": 4.0, "l": 10.0},
-    "p3": {"w": 2.0, "l": 4.0},
-    "load": {"w": 4.0, "l": 10.0},
+    "p1": {"w": 1.0, "l": 10.0},
+    "n2": {"w": 3.0, "l": 10.0},
+    "n2c": {"w": 1.0, "l": 10.0},
+    "p3": {"w": 8.0, "l": 3.0},
+    "load": {"w": 2.0, "l": 6.0},
     "comp_in": {"w": 4.0, "l": 10.0},
-    "comp_load": {"w": 8.0, "l": 10.0},
+    "comp_load": {"w": 2.0, "l": 10.0},
     "bias": {"w": 2.0, "l": 10.0},
+    "m2_pair": {"w": 0.5, "l": 10.0},
+    "m2_load": {"w": 0.5, "l": 10.0},
 }
 
 # CANDIDATES (W, L in um)
@@ -45,7 +59,9 @@ CHOICES = {
     "p1": [(w, l) for w in (1.0, 2.0, 3.0, 4.0) for l in (4.0, 6.0, 8.0, 10.0)],
     "n2": [(w, l) for w in (2.0, 3.0, 4.0, 6.0) for l in (6.0, 8.0, 10.0)],
     "p3": [(w, l) for w in (1.0, 2.0, 3.0, 4.0, 6.0, 8.0) for l in (2.0, 3.0, 4.0, 6.0, 8.0)],
-    "n2c": [(w, 10.0) for w in (4.0, 2.0, 1.0)],
+    "n2c": [(w, 10.0) for w in (0.5, 1.0, 2.0)],
+    "m2_pair": [(w, 10.0) for w in (0.5, 1.0, 2.0)],
+    "m2_load": [(w, 10.0) for w in (0.5, 1.0)],
     "load": [(w, l) for w in (2.0, 4.0, 6.0, 8.0) for l in (4.0, 6.0, 8.0, 10.0)],
     "comp_in": [(w, 10.0) for w in (2.0, 4.0, 6.0, 8.0)],
     "comp_load": [(w, 10.0) for w in (2.0, 4.0, 8.0)],
@@ -130,31 +146,110 @@ def simple_mirror(table, unit, current_in, output_drain):
     return {"gate": gate, "ratio": ratio, "gm_id": gm_id(table, w, l, gate, gate), "drain": output_drain}
 
 
-def cascode_mirror(table, unit, cascode, current_in, output_node):
-    """Stage ratio of mirror 2 with its stacked-diode cascode, every device at its own drain voltage."""
-    w, l = unit
-    wc, lc = cascode
-    gate = lookup.diode_vgs(table, current_in, w, l)
-    top = gate + lookup.diode_vgs(table, current_in, wc, lc, VSB=gate)
-
-    def balance(node):
-        below = current(table, w, l, gate, node)
-        above = current(table, wc, lc, top - node, output_node - node, node)
-        return math.log(below / above)
-
-    # The cascodes' source is their VSB, so the search stays inside the table's VSB axis.
-    low = max(float(table.vds[0]), top - float(table.vgs[-1])) + 1e-6
-    high = min(top - 0.05, output_node - 0.05, float(table.vsb[-1]))
-    if not low < high or balance(low) * balance(high) > 0:
-        raise SizingError(f"mirror 2 cascode has no operating point (top {top:.3f} V, output {output_node:.3f} V)")
-    drain = brentq(balance, low, high, xtol=1e-7)
-    ratio = 4 * current(table, w, l, gate, drain) / current(table, w, l, gate, gate)
-    gds_id = lookup.lookup(table, "GDS/ID", W=w, L=l, VGS=gate, VDS=drain)
-    return {"gate": gate, "top": top, "ratio": ratio, "gm_id": gm_id(table, w, l, gate, gate), "drain": drain,
-            "cascode_gate_source": top - gate, "gds_id": gds_id}
+def stack_vgs(table, current, unit, count, vsb=0.0):
+    """VGS of count units in series with one gate, read as one unit at count times the current."""
+    return lookup.diode_vgs(table, count * current, *unit, VSB=vsb)
 
 
-CHAIN_UNITS = ("p1", "n2", "n2c", "p3", "load")
+def low_diode_vgs(table, current, w, l, ut):
+    """VGS of a diode that carries current below the table's lowest VDS, as at ff and 85 C near 1 nA.
+
+    Below it the current is read at the lowest VDS and scaled by the weak-inversion drain law,
+    1 - exp(-VDS / UT).
+    """
+    try:
+        return lookup.diode_vgs(table, current, w, l)
+    except lookup.QueryError:
+        floor = float(table.vds[0])
+        if current >= current_at(table, w, l, floor, floor, ut):
+            raise
+
+    def error(gate):
+        return math.log(current_at(table, w, l, gate, gate, ut) / current)
+
+    low = 1e-3
+    if error(low) > 0:
+        raise SizingError(f"a diode of {table.device} (W = {w:g} um, L = {l:g} um) carries more than {current:g} A "
+                          f"at VGS = {low:g} V")
+    return brentq(error, low, floor, xtol=1e-7)
+
+
+def current_at(table, w, l, vgs, vds, ut):
+    """Drain current with VDS allowed below the table's lowest VDS, by the weak-inversion drain law."""
+    floor = float(table.vds[0])
+    if vds >= floor:
+        return current(table, w, l, vgs, vds)
+    return current(table, w, l, vgs, floor) * -math.expm1(-vds / ut) / -math.expm1(-floor / ut)
+
+
+def regulated_mirror(nmos, pmos, unit, corner, current_in, output_node, mirror1_gate):
+    """Stage ratio of mirror 2 with its regulated cascode, the node voltages of its amplifier, and the
+    saturation margin of each of its devices, the VDS beyond 2 / (gm/ID).
+
+    The amplifier's operating point is solved from the tables. The tail current splits into the drive side
+    (gate on D4, drain on VCAS) and the sense side (gate on the diode, drain on the load's diode Y), and the
+    load's output side must sink the drive side's current at VCAS, while D4 sits a cascode VGS under VCAS.
+    Where VCAS sits low, the load's output side carries less than its diode, so D4 rises above the diode.
+    Where VCAS must rise near the tail, the drive side leaves saturation and D4 falls below it.
+    """
+    w, l = unit["n2"]
+    ut = thermal_voltage(corner)
+    gate = low_diode_vgs(nmos, current_in, w, l, ut)
+    tail_current = TAIL_UNITS * current_in / 4   # mirror 1's diode carries a quarter of mirror 2's input
+
+    # M4 carries four times the diode's current over four stacks. VSB beyond the tables' axis is read at its end.
+    cascode_vsb = min(gate, float(nmos.vsb[-1]))
+    cascode_vgs = stack_vgs(nmos, current_in, unit["n2c"], CASCODE_STACK, cascode_vsb)
+    load_unit, pair_unit = unit["m2_load"], unit["m2_pair"]
+
+    def sides(drive):
+        """Tail, Y, VCAS and D4 when the drive side carries drive (A)."""
+        sense = tail_current - drive
+        tail = gate + stack_vgs(pmos, sense, pair_unit, PAIR_STACK)
+        y = low_diode_vgs(nmos, LOAD_STACK * sense, *load_unit, ut)
+
+        def sink(vcas):
+            return math.log(current_at(nmos, *load_unit, y, vcas, ut) / LOAD_STACK / drive)
+
+        top = tail - 1e-4
+        vcas = top if sink(top) < 0 else brentq(sink, 1e-4, top, xtol=1e-6)
+        return tail, y, vcas, max(vcas - cascode_vgs, 0.0)
+
+    def balance(share):
+        drive = share * tail_current
+        tail, _, vcas, drain = sides(drive)
+        return math.log(current_at(pmos, *pair_unit, tail - drain, tail - vcas, ut) / PAIR_STACK / drive)
+
+    share = brentq(balance, 0.02, 0.98, xtol=1e-5)
+    tail, y, vcas, drain = sides(share * tail_current)
+    ratio = 4 * current_at(nmos, w, l, gate, drain, ut) / current_at(nmos, w, l, gate, gate, ut)
+
+    pair_vsg = stack_vgs(pmos, tail_current / 2, pair_unit, PAIR_STACK)
+    pair_gm_id = gm_id(pmos, *pair_unit, pair_vsg, pair_vsg)
+    floor = float(nmos.vds[0])
+    load_gm_id = gm_id(nmos, *load_unit, max(y, floor), max(y, floor))
+    cascode_gm_id = gm_id(nmos, *unit["n2c"], cascode_vgs, cascode_vgs, cascode_vsb)
+    tail_vsg = corner.vdd - mirror1_gate
+    tail_gm_id = gm_id(pmos, *unit["p1"], tail_vsg, tail_vsg)
+    margins = {"tail": corner.vdd - tail - 2.0 / tail_gm_id, "drive": tail - vcas - 2.0 / pair_gm_id,
+               "sense": tail - y - 2.0 / pair_gm_id, "load": vcas - 2.0 / load_gm_id,
+               "cascode": output_node - drain - 2.0 / cascode_gm_id}
+    gds_id = lookup.lookup(nmos, "GDS/ID", W=w, L=l, VGS=max(gate, floor), VDS=max(drain, floor))
+    return {"gate": gate, "ratio": ratio, "gm_id": gm_id(nmos, w, l, max(gate, floor), max(gate, floor)),
+            "drain": drain, "vcas": vcas, "tail": tail, "gds_id": gds_id, "pair_gm_id": pair_gm_id,
+            "offset": drain - gate, "drive_share": share, "load_gm_id": load_gm_id, "margins": margins}
+
+
+def amplifier_offset(models, unit, second):
+    """Offset sigma (V) of mirror 2's amplifier at its input. A side of PAIR_STACK or LOAD_STACK units in
+    series matches like one unit of that many times the area."""
+    pair_vt = models[PMOS].unit(*unit["m2_pair"], second["pair_gm_id"])[1] / math.sqrt(PAIR_STACK)
+    load_vt = models[NMOS].unit(*unit["m2_load"], second["load_gm_id"])[1] / math.sqrt(LOAD_STACK)
+    side = math.hypot(pair_vt, second["load_gm_id"] / second["pair_gm_id"] * load_vt)
+    return math.sqrt(2) * side
+
+
+CHAIN_UNITS = ("p1", "n2", "n2c", "p3", "load", "m2_pair", "m2_load")
 # Chain points by corner, tables, chain units and current. The search revisits the same chain for every
 # comparator candidate and in every pass. Each entry holds its tables, so that their ids stay unique.
 _chains = {}
@@ -182,16 +277,18 @@ def _chain_point(corner, tabs, unit, current):
     node_a = lookup.diode_vgs(nmos, stage[3], *unit["load"])
     source3 = lookup.diode_vgs(pmos, stage[2], *unit["p3"])
     node_n2 = vdd - source3
-    second = cascode_mirror(nmos, unit["n2"], unit["n2c"], stage[1], node_n2)
-    node_n1 = second["top"]
+    mirror1_gate = vdd - lookup.diode_vgs(pmos, stage[0], *unit["p1"])
+    second = regulated_mirror(nmos, pmos, unit, corner, stage[1], node_n2, mirror1_gate)
+    node_n1 = second["gate"]
     first = simple_mirror(pmos, unit["p1"], stage[0], vdd - node_n1)
     third = simple_mirror(pmos, unit["p3"], stage[2], vdd - node_a)
+    least = min(second["margins"], key=second["margins"].get)
     return {
         "current": current, "first": first, "second": second, "third": third,
         "gain": first["ratio"] * second["ratio"] * third["ratio"],
-        "nodes": {"IN": vdd - first["gate"], "n1": node_n1, "g3": second["gate"], "d4": second["drain"],
-                  "n2": node_n2, "A": node_a},
-        "cascode_diode_ut": second["cascode_gate_source"] / thermal_voltage(corner),
+        "nodes": {"IN": mirror1_gate, "n1": node_n1, "d4": second["drain"], "vcas": second["vcas"],
+                  "tail": second["tail"], "n2": node_n2, "A": node_a},
+        "margins": second["margins"], "margin": second["margins"][least], "least": least,
         "headroom": {"p1": vdd - node_n1, "n2": node_n2 - second["drain"], "p3": vdd - node_a},
     }
 
@@ -234,9 +331,11 @@ def corner_point(corner, tabs, sizes, models):
     for key, stage, device in (("p1", first, PMOS), ("n2", second, NMOS), ("p3", third, PMOS)):
         w, l = unit[key]
         stages[key] = math.sqrt(1.25) * models[device].unit(w, l, stage["gm_id"])[0]
-    wc, lc = unit["n2c"]
-    cascode_vt = models[NMOS].unit(wc, lc, 0.0)[1]
-    stages["n2c"] = math.sqrt(1.25) * second["gds_id"] * cascode_vt
+    gate_cap = lookup.lookup(pmos, "CGG", W=unit["p1"][0], L=unit["p1"][1], VGS=first["gate"], VDS=first["gate"])
+    pd_pole = first["gm_id"] * INPUT / (2 * math.pi * (DETECTOR_CAP + (RATIO + 1 + TAIL_UNITS) * gate_cap))
+
+    # The amplifier's offset moves D4 against the diode, and M4's current with it.
+    stages["m2_amp"] = second["gds_id"] * amplifier_offset(models, unit, second)
     gain_sigma = math.sqrt(sum(value ** 2 for value in stages.values()))
     systematic = chain["gain"] / 64 - 1
 
@@ -255,14 +354,14 @@ def corner_point(corner, tabs, sizes, models):
         except (SizingError, lookup.QueryError) as error:
             ends[f"{current * 1e9:g}n"] = {"failure": str(error)}
             continue
-        ends[f"{current * 1e9:g}n"] = {"gain": point["gain"], "cascode_diode_ut": point["cascode_diode_ut"],
+        ends[f"{current * 1e9:g}n"] = {"gain": point["gain"], "margin": point["margin"], "least": point["least"],
                                        "headroom": point["headroom"]}
 
     return {
-        "corner": corner.name, "gain": chain["gain"], "e": systematic, "sigma": gain_sigma,
+        "corner": corner.name, "gain": chain["gain"], "e": systematic, "sigma": gain_sigma, "pd_pole": pd_pole,
         "rms": math.hypot(systematic, gain_sigma), "stage_sigma": stages,
         "ratios": {"p1": first["ratio"], "n2": second["ratio"], "p3": third["ratio"]},
-        "nodes": chain["nodes"], "cascode_diode_ut": chain["cascode_diode_ut"],
+        "nodes": chain["nodes"], "margins": chain["margins"], "margin": chain["margin"], "least": chain["least"],
         "headroom": {**chain["headroom"], "tail": comparator["tail_headroom"]},
         "inversion": shares, "slope_mv": 1e3 / load_gm_id, "offset_mv": comparator["offset"] * 1e3,
         "threshold_sigma": threshold_sigma, "threshold_shares": threshold_shares, "ends": ends,
@@ -273,12 +372,33 @@ def corner_point(corner, tabs, sizes, models):
 
 # SEARCH
 def load_tables(corners):
-    return {corner.name: {device: tables.load(device, corner.name) for device in kit.DEVICES}
-            for corner in corners}
+    """Tables of every corner, and the ff_hot tables of the amplifier's hot check."""
+    names = [corner.name for corner in corners] + [HOT_TABLES]
+    return {name: {device: tables.load(device, name) for device in kit.DEVICES} for name in dict.fromkeys(names)}
 
 
-def feasible(points):
-    """Reasons that a sizing misses its targets at some corner, empty when it meets them all."""
+# Devices of mirror 2's amplifier held in saturation at 10 nA and at each check. The drive side sets the
+# amplifier's output range, which ends below 100 nA by design, so it is held at 1 nA hot only.
+HELD = ("tail", "sense", "load", "cascode")
+HELD_HOT = HELD + ("drive",)
+
+
+def amplifier_checks(tabs, sizes):
+    """Mirror 2's regulated point at 1 nA hot and at 100 nA cold, where the checks of its amplifier are made."""
+    unit = {key: (value["w"], value["l"]) for key, value in sizes.items()}
+    cold = next(corner for corner in kit.read_corners(kit.LIMITS) if corner.name == COLD)
+    found = {}
+    for label, corner, table, current, held in (("1 nA hot", HOT, HOT_TABLES, RANGE[0], HELD_HOT),
+                                                ("100 nA hot", HOT, HOT_TABLES, RANGE[-1], ()),
+                                                ("100 nA cold", cold, COLD, RANGE[-1], HELD)):
+        point = chain_point(corner, tabs[table], unit, current)
+        found[label] = {"corner": corner.name, "vdd": corner.vdd, "temp": corner.temp, "gain": point["gain"],
+                        "margins": point["margins"], "nodes": point["nodes"], "held": held}
+    return found
+
+
+def feasible(points, checks):
+    """Reasons that a sizing misses its targets at some corner or check, empty when it meets them all."""
     reasons = []
     for point in points.values():
         name = point["corner"]
@@ -288,12 +408,14 @@ def feasible(points):
             reasons.append(f"{name}: gain sigma {point['sigma']:.2%}")
         if point["threshold_sigma"] > THRESHOLD_SIGMA_MAX:
             reasons.append(f"{name}: threshold sigma {point['threshold_sigma']:.2%}")
-        if point["cascode_diode_ut"] < CASCODE_DIODE_UT:
-            reasons.append(f"{name}: cascode diode at {point['cascode_diode_ut']:.1f} UT")
+        if point["pd_pole"] < PD_POLE_MIN:
+            reasons.append(f"{name}: PD pole {point['pd_pole'] / 1e3:.1f} kHz")
+        for key in HELD:
+            if point["margins"][key] < 0:
+                reasons.append(f"{name}: mirror 2's {key} is {-point['margins'][key] * 1e3:.0f} mV out of saturation")
         for key, value in point["headroom"].items():
             if value < OUTPUT_HEADROOM:
                 reasons.append(f"{name}: {key} output headroom {value:.3f} V")
-        # At the ends of the input range only headroom is a target. The cascode diode there is reported.
         for label, end in point.get("ends", {}).items():
             if "failure" in end:
                 reasons.append(f"{name} at {label}A: {end['failure']}")
@@ -301,16 +423,29 @@ def feasible(points):
             for key, value in end["headroom"].items():
                 if value < OUTPUT_HEADROOM:
                     reasons.append(f"{name} at {label}A: {key} output headroom {value:.3f} V")
+            if abs(end["gain"] / 64 - 1) > RANGE_ERROR_MAX:
+                reasons.append(f"{name} at {label}A: gain {end['gain']:.2f}")
+    for label, check in checks.items():
+        if abs(check["gain"] / 64 - 1) > RANGE_ERROR_MAX:
+            reasons.append(f"{label}: gain {check['gain']:.2f}")
+        for key in check["held"]:
+            if check["margins"][key] < 0:
+                reasons.append(f"{label}: mirror 2's {key} is {-check['margins'][key] * 1e3:.0f} mV out of saturation")
     return reasons
 
 
 def gate_area(sizes):
-    counts = {"p1": 5, "n2": 5, "n2c": 5, "p3": 5, "load": 1, "comp_in": 2, "comp_load": 2}
+    counts = {"p1": 5 + TAIL_UNITS, "n2": 5, "n2c": 4 * CASCODE_STACK, "p3": 5, "load": 1, "comp_in": 2,
+              "comp_load": 2, "m2_pair": 2 * PAIR_STACK, "m2_load": 2 * LOAD_STACK}
     return sum(count * sizes[key]["w"] * sizes[key]["l"] for key, count in counts.items())
 
 
 def evaluate(corners, tabs, sizes, models):
     return {corner.name: corner_point(corner, tabs[corner.name], sizes, models) for corner in corners}
+
+
+def misses_of(corners, tabs, sizes, models):
+    return feasible(evaluate(corners, tabs, sizes, models), amplifier_checks(tabs, sizes))
 
 
 PASSES = 3
@@ -319,24 +454,24 @@ PASSES = 3
 def choose(corners, tabs, models, start):
     """Smallest gate area that meets every target, one unit at a time, in up to PASSES passes.
 
-    The cascode takes the widest unit that keeps its diode saturated, and every other unit the smallest area
-    that keeps the whole design within its targets, largest units first. While no candidate of a unit meets
-    every target, the unit takes the one with the fewest misses, and a later pass revisits it.
+    Every unit takes the smallest area that keeps the whole design within its targets, largest units first.
+    While no candidate of a unit meets every target, the unit takes the one with the fewest misses, and a
+    later pass revisits it.
     """
     sizes = {key: dict(value) for key, value in start.items()}
     log = []
     for number in range(1, PASSES + 1):
         before = {key: dict(value) for key, value in sizes.items()}
-        for key in ("n2c", "n2", "p1", "p3", "load", "comp_load", "comp_in"):
+        for key in ("n2c", "m2_pair", "m2_load", "n2", "p1", "p3", "load", "comp_load", "comp_in"):
             best = None
             for w, l in CHOICES[key]:
                 trial = dict(sizes)
                 trial[key] = {"w": w, "l": l}
                 try:
-                    misses = len(feasible(evaluate(corners, tabs, trial, models)))
+                    misses = len(misses_of(corners, tabs, trial, models))
                 except (lookup.QueryError, SizingError):
                     continue
-                rank = (misses, -w) if key == "n2c" else (misses, w * l, l, w)
+                rank = (misses, w * l, l, w)
                 if best is None or rank < best[0]:
                     best = (rank, trial)
             if best is None:
@@ -349,9 +484,12 @@ def choose(corners, tabs, models, start):
 
 
 # REPORT
-ROLES = {"p1": "mirror 1, PMOS", "n2": "mirror 2, NMOS", "n2c": "mirror 2 cascode, NMOS",
-         "p3": "mirror 3, PMOS", "load": "load M7, NMOS", "comp_in": "comparator input pair, PMOS",
-         "comp_load": "comparator mirror load, NMOS"}
+ROLES = {"p1": f"mirror 1 and the {TAIL_UNITS} tail units of mirror 2's amplifier, PMOS", "n2": "mirror 2, NMOS",
+         "n2c": f"mirror 2 output cascode, {CASCODE_STACK} in series, NMOS",
+         "m2_pair": f"mirror 2 amplifier pair, {PAIR_STACK} in series a side, PMOS",
+         "m2_load": f"mirror 2 amplifier load, {LOAD_STACK} in series a side, NMOS", "p3": "mirror 3, PMOS",
+         "load": "load M7, NMOS", "comp_in": "comparator input pair, PMOS", "comp_load": "comparator mirror load, NMOS"}
+MARGINS = ("tail", "drive", "sense", "load", "cascode")
 
 
 def grid_text():
@@ -363,18 +501,35 @@ def grid_text():
             + ", ".join(f"{value:g}" for value in tables.VSB) + " V. The lookup interpolates on log W and log L.")
 
 
-def report_text(sizes, points, models):
+def report_text(sizes, points, checks, models):
     lines = [grid_text(), "", "## Sizes", "", "| Unit | Role | W (um) | L (um) |", "|---|---|---|---|"]
     lines += [f"| {key} | {role} | {sizes[key]['w']:g} | {sizes[key]['l']:g} |" for key, role in ROLES.items()]
     lines += ["", "## Gain chain", "",
               "The systematic error e is the predicted gain over 64, less one, with every device read at its own "
               "drain voltage. Sigma is the predicted relative mismatch sigma of the gain, and RMS is "
               "sqrt(e^2 + sigma^2).", "",
-              "| Corner | Gain | e | Sigma | RMS | Stage ratios | Cascode diode (UT) |", "|---|---|---|---|---|---|---|"]
+              "| Corner | Gain | e | Sigma | RMS | Stage ratios | Amplifier share of sigma | PD pole (kHz) |",
+              "|---|---|---|---|---|---|---|---|"]
     for name, point in points.items():
         ratios = ", ".join(f"{value:.3f}" for value in point["ratios"].values())
         lines.append(f"| {name} | {point['gain']:.2f} | {point['e']:+.2%} | {point['sigma']:.2%} | "
-                     f"{point['rms']:.2%} | {ratios} | {point['cascode_diode_ut']:.1f} |")
+                     f"{point['rms']:.2%} | {ratios} | {point['stage_sigma']['m2_amp']:.2%} | "
+                     f"{point['pd_pole'] / 1e3:.1f} |")
+    lines += ["", "## Mirror 2's amplifier", "",
+              "Each margin is a device's VDS beyond 2 / (gm/ID), in mV, with its amplifier holding D4 at the "
+              "diode's voltage. A stack of units in series is read as one unit at that many times the current. "
+              "The tail, sense, load and cascode margins are held at 10 nA at every corner, at 1 nA hot and at "
+              "100 nA cold, and the drive side's at 1 nA hot. The drive side sets the amplifier's output range, "
+              "which ends below 100 nA. There M4 is saturated on its own, and the gain at 100 nA hot and cold is "
+              f"held within {RANGE_ERROR_MAX:.0%} of 64 like the gain at the ends of the range.", "",
+              "| Point | Gain | n1 (V) | VCAS (V) | Tail (V) | " + " | ".join(MARGINS) + " |",
+              "|---|---|---|---|---|" + "---|" * len(MARGINS)]
+    rows = [(f"{name}, 10 nA", point["gain"], point["nodes"], point["margins"]) for name, point in points.items()]
+    rows += [(f"{label} (ff, {check['vdd']:g} V, {check['temp']:g} C)", check["gain"], check["nodes"],
+              check["margins"]) for label, check in checks.items()]
+    for label, gain, nodes, margins in rows:
+        lines.append(f"| {label} | {gain:.2f} | {nodes['n1']:.3f} | {nodes['vcas']:.3f} | {nodes['tail']:.3f} | "
+                     + " | ".join(f"{margins[key] * 1e3:.0f}" for key in MARGINS) + " |")
     lines += ["", "## Threshold", "",
               "The threshold sigma adds four shares: the chain's sigma, the load's own mismatch, the reference "
               "cell's (half the load's, from its four units), and the comparator offset divided by the load's "
@@ -388,16 +543,15 @@ def report_text(sizes, points, models):
                      f"{shares} | {point['threshold_sigma']:.2%} |")
     lines += ["", "## Ends of the input range", "",
               f"Headroom is a target at the ends of the input range as at 10 nA (at least {OUTPUT_HEADROOM:g} V "
-              f"across every mirror output). The stacked cascode diode is held at {CASCODE_DIODE_UT:g} UT at 10 nA "
-              "only, and its figure at the ends is reported.", "",
-              "| Corner | Input | Gain | Cascode diode (UT) | Least headroom (V) |", "|---|---|---|---|---|"]
+              "across every mirror output).", "",
+              "| Corner | Input | Gain | Least amplifier margin (mV) | Least headroom (V) |", "|---|---|---|---|---|"]
     for name, point in points.items():
         for label, end in point["ends"].items():
             if "failure" in end:
                 lines.append(f"| {name} | {label}A | no operating point: {end['failure']} | | |")
                 continue
             least = min(end["headroom"], key=end["headroom"].get)
-            lines.append(f"| {name} | {label}A | {end['gain']:.2f} | {end['cascode_diode_ut']:.1f} | "
+            lines.append(f"| {name} | {label}A | {end['gain']:.2f} | {end['margin'] * 1e3:.0f} ({end['least']}) | "
                          f"{end['headroom'][least]:.3f} ({least}) |")
     lines += ["", "Worst corners: " + ", ".join(
         f"{label} {value:+.2%} at {name}" for label, (name, value) in worst_corners(points).items()) + "."]
@@ -412,7 +566,8 @@ def size(limits=kit.LIMITS, output=OUTPUT):
     models = mismatch_models()
     sizes, log = choose(corners, tabs, models, START)
     points = evaluate(corners, tabs, sizes, models)
-    misses = feasible(points)
+    checks = amplifier_checks(tabs, sizes)
+    misses = feasible(points, checks)
     output = Path(output)
     output.mkdir(parents=True, exist_ok=True)
     records.write_json({"generated_by": "dapsim.pixel.sizing", "units": sizes}, output / "sizes.json")
@@ -420,9 +575,9 @@ def size(limits=kit.LIMITS, output=OUTPUT):
                          "threshold_sigma": point["threshold_sigma"]} for name, point in points.items()}
     records.write_json({"generated_by": "dapsim.pixel.sizing", "sizes": sizes, "corners": prediction},
                        output / "prediction.json")
-    records.write_json({"generated_by": "dapsim.pixel.sizing", "points": points, "search": log, "misses": misses},
-                       output / "points.json")
-    (output / "sizing.md").write_text(report_text(sizes, points, models))
+    records.write_json({"generated_by": "dapsim.pixel.sizing", "points": points, "checks": checks, "search": log,
+                        "misses": misses}, output / "points.json")
+    (output / "sizing.md").write_text(report_text(sizes, points, checks, models))
     return sizes, points, misses
 
 

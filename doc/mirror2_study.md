@@ -2,9 +2,8 @@
 
 The pixel's gain leaves its 58.88 to 69.12 window at ff, 0.95 V and 85 C below 10 nA (87.08 at 1 nA after
 extraction), because mirror 2's stacked cascode diode leaves saturation there. The plan's cure is a regulated
-output cascode. These notes record the first schematic runs of that circuit. They are not the signed-off
-design. The sizing, the layout and the benches of the regulated mirror are not built yet, and the pixel in
-`cells/` still has the stacked diode.
+output cascode. These notes record the first schematic runs of that circuit, made before it was sized and drawn.
+The signed-off pixel in `cells/` now has it, with the sizes that the sizing step chose (last section).
 
 ## Circuit
 
@@ -145,11 +144,21 @@ a side keep the narrow width at twice the area.
 
 This arrangement is the best of the runs so far, and the one to size and draw first.
 
-## Not run yet
+## Sized and drawn
 
-- The sizing of these units from the tables. A first pass read the amplifier's operating point from the gm/ID
-  tables and counted the amplifier's offset in the gain sigma through the gds/ID of M4 at its drain voltage.
-  It picked other units for mirrors 1 and 2 and the load, and predicted a gain sigma of 4.68% at ff, over the
-  sizing's 4% target. That pass was not kept, so the offset share and the target must be worked out together
-  with the 40-sample run.
-- The layout. The regulated mirror 2 holds 63 devices against 14 today.
+The sizing step (`python3 -m dapsim size`, report in `doc/sizing.md`) now solves the amplifier's operating point
+from the tables. The tail current splits between the drive side and the sense side so that the load's output
+sinks the drive side's current at VCAS, and D4 follows a cascode VGS under VCAS. This reproduces the trends of
+the runs above. A four-unit cascode of 0.5/10 um units loses the gain at 100 nA hot, one of 2/10 um units gains
+too much at 1 nA hot, and a load of 1/10 um units falls short at 1 nA hot. The step holds the gain at the ends
+of the range, at 1 nA and 100 nA at ff, 0.95 V and 85 C, and at 100 nA at ff and -40 C within 5% of 64, and
+every amplifier device beyond 2 / (gm/ID) at 1 nA hot.
+
+The step kept the study's amplifier: cascodes of four 1/10 um units in series, the pair of two 0.5/10 um units
+a side and the load of eight 0.5/10 um units a side. Its search moved mirror 1 to 2/8 um and mirror 3 to 4/3 um,
+because with the four tail units at 1/10 um the predicted gain sigma at ff was 4.10%, over the 4% target. The
+model reads 64.30 at 1 nA hot, where the schematic gives 68.79. It does not hold that point closely, so the
+benches and the crossing runs do.
+
+The study decks under `doc/mirror2_study/` place the study's own subcircuit, not the committed cells, and
+were not rerun on the drawn design.
