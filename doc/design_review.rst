@@ -28,7 +28,8 @@ First review
      - The gain row after extraction at tt, ss and ff (``signoff run signoff/pixel.toml``). The crossing runs
        in ``doc/crossings.md``, where the first-cut 4/4 um cascode missed at ff, 0.95 V and 85 C and the sized
        cascode meets the row. The stage-ratio test in ``tests/test_lookup.py``, which holds the tables'
-       prediction to a simulation in both the cascoded and the uncascoded form. The dropped_finger fault, which
+       prediction to a simulation in both the regulated form of T6 and the uncascoded form. The dropped_finger
+       fault, which
        cuts one output unit of mirror 2 off in the netlist and the layout alike, reads about 49 at ss and fails
        the gain row.
    * - 2
@@ -188,8 +189,8 @@ kit models.
        longest unit of the tables (1/10 um): it sits at 3.7 UT at ss and 5.4 UT at tt, where the predicted gain
        is 67.8 and 65.5. That case is a listed miss.
      - The gain_3n and gain_30n rows after extraction (65.07 to 65.68 at 3 nA and 64.46 to 65.45 at 30 nA over
-       tt, ss and ff). The sizing's ends table in ``doc/sizing.md``. The strict-xfail case for 6 UT at 1 nA in
-       ``tests/test_sizing.py``.
+       tt, ss and ff). The sizing's ends table in ``doc/sizing.md``. The stacked diode went with T6, and with it
+       its strict-xfail case for 6 UT at 1 nA. The gain_1n and gain_100n rows now hold the ends.
    * - R5
      - The centroid test reads which unit is the diode from the cell description, and the ring test only checks
        that the Activ ring closes. A router that wired an end unit as the diode would pass both, and so would a
@@ -212,7 +213,8 @@ kit models.
        names the width of its unit.
      - ``tests/test_lookup.py``: ID and gm/ID at unit widths of 2 um and 6 um agree with direct ngspice operating
        points within 1% at tt and ff for both devices (worst 0.17% on ID), and mirror 2's stage ratio agrees
-       with a simulation within 1% in both the cascoded and the uncascoded form at tt, ss and ff (worst 0.03%).
+       with a simulation within 1% in both the regulated and the uncascoded form at tt, ss and ff (worst 0.12%,
+       regulated at ss).
    * - R7
      - The routing inside the mirrors is not symmetric, and dap_amp leaves about 12 x 27 um unused.
      - minor
@@ -287,10 +289,15 @@ crossings, and the bandwidth pole by pole.
      - The gain leaves its window below 10 nA at ff, 0.95 V and 85 C (71.2 at 3 nA), because mirror 2's stacked
        cascode diode leaves saturation.
      - serious
-     - A regulated output cascode for mirror 2, issue 18. Its first schematic runs are in
-       ``doc/mirror2_study.md``.
-     - The crossing runs of ``python3 -m dapsim crossings`` on build b0ae08a in ``doc/crossings.md`` (87.08 at
-       1 nA and 71.22 at 3 nA after extraction), and ``dapsim:crossings`` in ``signoff/pending``.
+     - Mirror 2's output cascode is regulated. A PMOS-pair amplifier, whose tail is four mirror 1 units, holds the
+       output drains at the diode's voltage. Its NMOS load is a stack of eight 0.5/10 um units a side, so it keeps
+       out of the same low-voltage trap. The first schematic runs are in ``doc/mirror2_study.md``, and the sizing
+       in ``doc/sizing.md``.
+     - The crossing runs of ``python3 -m dapsim crossings`` in ``doc/crossings.md``: at ff, 0.95 V and 85 C the
+       extracted pixel reads 68.14 at 1 nA (87.08 before) and 65.09 at 3 nA (71.22 before), 68.15 after
+       power-up, and a 40-sample gain sigma of 4.87% of the mean at 1 nA. The powerup_1n_hot row holds that point
+       in CI. The crossing runs also hold the 1 nA sigma at the other cases, and at ss, 0.95 V and -40 C it is
+       5.25%, a listed miss (``dapsim:crossings``).
    * - T7
      - 300 kHz needs a regulated input and low-impedance mirror gates together, not a regulated input alone.
      - minor
@@ -332,3 +339,25 @@ crossings, and the bandwidth pole by pole.
        draws the pixel's supply current and keeps C_det in the bench.
      - ``tests/test_views.py`` on the committed LEF and on drawn cases. The model_supply and model_bandwidth rows,
        and ``test_wrapper_drops_into_the_threshold_bench_by_name`` in ``tests/test_model.py``.
+   * - P1
+     - Holding d4 at the top of the stacked cascode diode gave a gain of 74 at every corner.
+     - serious
+     - The stacked diode is gone. M3 is a plain diode on n1, and the amplifier compares d4 with n1.
+     - The gain rows from 1 nA to 100 nA after extraction (``signoff run signoff/pixel.toml``): 64.75 to 65.07
+       at 1 nA and 61.70 to 64.06 at 100 nA over tt, ss and ff, and 64.80 to 65.65 at 10 nA. The dropped_finger
+       fault still fails the gain row.
+   * - P2
+     - The amplifier's four tail gates load PD, which the bandwidth budget did not count.
+     - serious
+     - The tail gates sit on mirror 1's gate node, which is PD while the input is a plain diode. The sizing books
+       mirror 1's five units and the four tail units in the PD pole and holds it at 45 kHz (49.6 kHz predicted at
+       ss). Its search moved mirror 1 to 2/8 um and mirror 3 to 4/3 um.
+     - The bandwidth row after extraction: 59.1 kHz at tt, 51.4 kHz at ss and 70.6 kHz at ff, against 30 kHz
+       (69.7, 60.9 and 82.7 kHz before). A regulated input that holds PD fixed is the bandwidth study's, issue 20.
+   * - P6
+     - With the amplifier the pixel's slope is about 89 A/A, and 25 pixels reach the LDO's 100 uA near 41 nA.
+     - minor
+     - The datasheet's array input range counts the amplifier's tail.
+     - ``doc/pixel_datasheet.md``, from the supply runs of the pixel schematic at 10, 20 and 40 nA at tt, ss and
+       ff. The supply_current row after extraction reads 1.13 uA to 1.16 uA at 10 nA, 40 nA more than before.
+       The page-read and bias items of P6 belong to the array, issue 22.

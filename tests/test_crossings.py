@@ -82,7 +82,7 @@ def test_record_names_its_generator_first(tmp_path):
 
 @pytest.mark.parametrize("old, new, message", [
     ('abc1234,pixel,"ff, 0.95 V, 85 C",gain,', 'def5678,pixel,"ff, 0.95 V, 85 C",gain,', "2 builds"),
-    (",met\n", ",passed\n", "not met or missed"),
+    (",met\n", ",passed\n", "not one of met, missed, not measured"),
     ("66.715", "sixty", "not a number"),
     ("commit,block", "build,block", "columns"),
 ])
@@ -121,3 +121,30 @@ def test_report_without_its_markers_fails(tmp_path):
 def test_unknown_block_is_refused():
     with pytest.raises(SystemExit, match="unknown block"):
         crossings.main(["nokit"])
+
+
+# ROWS WITHOUT A VALUE
+UNMEASURED = STDOUT.replace("Not a sign-off", "row powerup_1n, not measured: 1 of 1 runs gave no value\nNot a sign-off")
+
+
+def test_a_row_without_a_value_is_recorded_and_counted_as_missed(tmp_path):
+    crossings.check_exit(CASE, 1, UNMEASURED.replace("missed", "met"), "")
+    rows = crossings.read_run(CASE, UNMEASURED, VALUES)
+    assert rows["powerup_1n"][3] == "not measured"
+    found, _ = crossings.read_record(record(tmp_path, rows))
+    assert ("pixel", "ff, 0.95 V, 85 C", "powerup_1n") in [miss[:3] for miss in crossings.misses(found)]
+    assert "| not measured |" in crossings.table(found, "pixel")
+    assert "not measured: powerup_1n" in crossings.table(found, "pixel")
+
+
+def test_a_met_row_without_a_value_fails():
+    stdout = STDOUT.replace("Not a sign-off", "row powerup_1n, met: 64\nNot a sign-off")
+    with pytest.raises(crossings.CrossingsError, match="powerup_1n is met but has no value"):
+        crossings.read_run(CASE, stdout, VALUES)
+
+
+def test_a_record_with_a_value_for_an_unmeasured_row_fails(tmp_path):
+    path = record(tmp_path)
+    path.write_text(path.read_text().replace(",met\n", ",not measured\n", 1))
+    with pytest.raises(crossings.CrossingsError, match="not measured"):
+        crossings.read_record(path)

@@ -3,10 +3,10 @@ import math
 
 import numpy as np
 import pytest
-from scipy.optimize import brentq
 
 from dapsim import kit, lookup, netlist, spice, tables
 from dapsim.pixel import cells
+from dapsim.pixel import sizing
 
 BOLTZMANN_OVER_CHARGE = 1.380649e-23 / 1.602176634e-19
 MIRROR_INPUT = 40e-9
@@ -213,43 +213,51 @@ def device_current(table, size, vgs, vds, vsb):
 
 
 def predict_mirror(built, corner_name, sizes):
-    """Stage ratio of mirror 2 from the tables, with its output held where mirror 3's diode puts it."""
+    """Stage ratio of mirror 2 from the tables, with its output held where mirror 3's diode puts it, without
+    its cascodes and with them regulated by its amplifier (the sizing's own solution)."""
     nmos, pmos = built[("sg13_lv_nmos", corner_name)], built[("sg13_lv_pmos", corner_name)]
     corner = kit.corner(corner_name)
-    main, cascode, output = sizes["n2"], sizes["n2c"], sizes["p3"]
+    main, output = sizes["n2"], sizes["p3"]
     drain = corner.vdd - lookup.diode_vgs(pmos, cells.RATIO * MIRROR_INPUT, output["w"], output["l"])
     gate = lookup.diode_vgs(nmos, MIRROR_INPUT, main["w"], main["l"])
     uncascoded = cells.RATIO * device_current(nmos, main, gate, drain, 0.0) / MIRROR_INPUT
-
-    top = gate + lookup.diode_vgs(nmos, MIRROR_INPUT, cascode["w"], cascode["l"], VSB=gate)
-    node = brentq(lambda d4: device_current(nmos, main, gate, d4, 0.0)
-                  - device_current(nmos, cascode, top - d4, drain - d4, d4), nmos.vds[0], min(top, drain) - 0.05)
-    cascoded = cells.RATIO * device_current(nmos, main, gate, node, 0.0) / MIRROR_INPUT
-    return {"drain": drain, "uncascoded": uncascoded, "cascoded": cascoded}
+    unit = {key: (value["w"], value["l"]) for key, value in sizes.items()}
+    mirror1_gate = corner.vdd - lookup.diode_vgs(pmos, MIRROR_INPUT / cells.RATIO, *unit["p1"])
+    regulated = sizing.regulated_mirror(nmos, pmos, unit, corner, MIRROR_INPUT, drain, mirror1_gate)["ratio"]
+    return {"drain": drain, "uncascoded": uncascoded, "regulated": regulated}
 
 
 def uncascoded_mirror(sizes):
-    """dap_mirror_n2 without its cascode row: the output units drain straight into OUT."""
+    """dap_mirror_n2's main row alone: the output units drain straight into OUT."""
     cell = cells.mirror_n2(sizes)
-    nets = {"g3": "IN", "d4": "OUT"}
-    devices = [dataclasses.replace(device, d=nets.get(device.d, device.d), g=nets.get(device.g, device.g))
+    devices = [dataclasses.replace(device, d="OUT" if device.d == "D4" else device.d)
                for device in cell.devices if device.row == "main"]
-    return cells.Cell("dap_mirror_n2_uncascoded", cell.ports, devices, kind="nmos")
+    return cells.Cell("dap_mirror_n2_uncascoded", ("VSS", "IN", "OUT"), devices, kind="nmos")
 
 
-def simulate_mirror(cell, corner, drain, root):
-    deck = (f"stage ratio of {cell.name}\n{kit.header(corner)}{netlist.subckt(cell)}\n"
-            f"Xmirror 0 IN OUT {cell.name}\nIin 0 IN {MIRROR_INPUT:g}\nVout OUT 0 {drain:.6f}\n\n"
+def regulated_mirror(sizes):
+    """dap_mirror_n2 with its amplifier's pair, whose tail is fed as mirror 1's tail units feed it."""
+    known = cells.all_cells(sizes)
+    tail = cells.TAIL_UNITS * MIRROR_INPUT / cells.RATIO
+    wrapper = (".subckt dap_mirror_n2_regulated VSS IN OUT\nXmirror VSS IN OUT d4 vcas y dap_mirror_n2\n"
+               f"Xpair tail IN d4 vcas y dap_m2_pair\nItail VSS tail {tail:g}\n.ends dap_mirror_n2_regulated\n")
+    text = netlist.subckt(known["dap_mirror_n2"]) + netlist.subckt(known["dap_m2_pair"]) + wrapper
+    return cells.Cell("dap_mirror_n2_regulated", ("VSS", "IN", "OUT")), text
+
+
+def simulate_mirror(cell, corner, drain, root, text=None):
+    deck = (f"stage ratio of {cell.name}\n{kit.header(corner)}{text or netlist.subckt(cell)}\n"
+            f"Xm 0 IN OUT {cell.name}\nIin 0 IN {MIRROR_INPUT:g}\nVout OUT 0 {drain:.6f}\n\n"
             f".control\nop\nlet ratio = -i(Vout) / {MIRROR_INPUT:g}\nprint ratio\n.endc\n.end\n")
     job = spice.Job(f"ratio_{cell.name}_{corner.name}", deck, ("ratio",))
     return spice.run([job], root=root)[job.name]["ratio"]
 
 
 @pytest.mark.parametrize("name", ["tt", "ss", "ff"])
-@pytest.mark.parametrize("form", ["cascoded", "uncascoded"])
+@pytest.mark.parametrize("form", ["regulated", "uncascoded"])
 def test_mirror_2_ratio_agrees_with_simulation(built, name, form, tmp_path):
     sizes = cells.load_sizes()
     predicted = predict_mirror(built, name, sizes)
-    cell = cells.mirror_n2(sizes) if form == "cascoded" else uncascoded_mirror(sizes)
-    simulated = simulate_mirror(cell, kit.corner(name), predicted["drain"], tmp_path)
+    cell, text = regulated_mirror(sizes) if form == "regulated" else (uncascoded_mirror(sizes), None)
+    simulated = simulate_mirror(cell, kit.corner(name), predicted["drain"], tmp_path, text)
     assert predicted[form] == pytest.approx(simulated, rel=0.01)

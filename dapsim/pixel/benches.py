@@ -152,8 +152,8 @@ Cdet IN 0 {cdet:.4g}
 
 .control
 option noinit
-* At ss, 0.95 V and -40 C the default tolerance lets the time step collapse at n1 during the ramp.
-option reltol=1e-4
+* At ss, 0.95 V and -40 C the time step collapses during the ramp with the default integration and tolerance
+option method=gear reltol=1e-4
 {chr(10).join(lines)}
 .endc
 .end
