@@ -16,6 +16,9 @@ VREF_SWEEP = (0.2, 0.45, 1e-4)               # V, start, stop and step
 # The 1 nA pole is near 7 kHz, so the read waits many of its time constants after the ramp.
 POWERUP = (10e-6, 490e-6)                    # s, VDD ramp and the wait after it
 POWERUP_CURRENTS = (("gain_1n", 1e-9), ("gain_10n", 10e-9))
+# The inner nodes of mirror 2's series stacks can stall the operating point at the default tolerance (a
+# mismatch sample at ss did), and the tighter one converges.
+TOLERANCE = "option reltol=1e-4"
 LOOP_CURRENTS = (("1n", 1e-9), ("100n", 100e-9))
 LOOP_SWEEP = (1, 1e9)                        # Hz, start and stop at 100 points a decade
 
@@ -43,6 +46,7 @@ Idet IN 0 {current:g}
 Cdet IN 0 {cdet:.4g}
 
 .control
+{TOLERANCE}
 op
 let gain = i(Vsense) / {current:g}
 print gain
@@ -79,6 +83,7 @@ def pixel_bench(name, comment, cdet, source, control, reference=None, extra=""):
 
 {pixel_circuit(cdet, source, reference)}{extra}
 .control
+{TOLERANCE}
 {control}
 .endc
 .end
@@ -152,8 +157,9 @@ Cdet IN 0 {cdet:.4g}
 
 .control
 option noinit
-* At ss, 0.95 V and -40 C the time step collapses during the ramp with the default integration and tolerance
-option method=gear reltol=1e-4
+* At ss, 0.95 V and -40 C the time step collapses during the ramp with the default integration
+option method=gear
+{TOLERANCE}
 {chr(10).join(lines)}
 .endc
 .end
@@ -220,6 +226,7 @@ Idet IN 0 {LOOP_CURRENTS[0][1]:g}
 Cdet IN 0 {cdet:.4g}
 
 .control
+{TOLERANCE}
 {runs}.endc
 .end
 """
