@@ -18,9 +18,9 @@ from signoff's own 40-sample runs with its fixed seeds and every device mismatch
 | Case | Gain at 1 nA | Gain at 3 nA | Gain at 10 nA | Gain at 30 nA | Gain at 100 nA | Gain at 1 nA after power-up | Gain at 10 nA after power-up | Gain at 10 nA after power-up at 0.95 V and 85 C | Gain at 1 nA after power-up at 0.95 V and 85 C | Gain sigma/mean | Gain sigma/mean at 1 nA | Threshold sigma/mean | Dark OUT (V) | Result |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | ss, 0.95 V, -40 C | 64.48 | 64.65 | 64.69 | 64.24 | 61.76 | 64.48 | 64.69 | 64.69 | 64.48 | 0.04352 | 0.05252 | 0.04844 | 0.0008522 | missed: gain_mismatch_1n |
-| ff, 0.95 V, 85 C | 68.14 | 65.09 | 64.72 | 64.25 | 62.84 | 68.15 | 64.72 | 64.72 | 68.15 | 0.02934 | 0.04869 | 0.03158 | 0.002533 | met |
-| sf, 1.0 V, 27 C | 64.83 | 64.89 | 64.9 | 64.33 | 62.68 | 64.83 | 64.9 | 64.54 | 65.48 | 0.03465 | 0.04086 | 0.03859 | 0.00241 | met |
-| fs, 1.0 V, 27 C | 64.65 | 64.85 | 65.06 | 64.85 | 63.52 | 64.66 | 65.06 | 64.96 | 65.33 | 0.03489 | 0.04135 | 0.03893 | 0.002104 | met |
+| ff, 0.95 V, 85 C | 68.14 | 65.09 | 64.72 | 64.25 | 62.84 | 68.15 | 64.72 | 64.72 | 68.15 | 0.02934 | 0.04869 | 0.03157 | 0.002533 | met |
+| sf, 1.0 V, 27 C | 64.83 | 64.88 | 64.9 | 64.33 | 62.68 | 64.83 | 64.9 | 64.54 | 65.48 | 0.03465 | 0.04086 | 0.03852 | 0.00241 | met |
+| fs, 1.0 V, 27 C | 64.65 | 64.85 | 65.06 | 64.85 | 63.52 | 64.66 | 65.06 | 64.96 | 65.33 | 0.03489 | 0.04135 | 0.0389 | 0.002104 | met |
 <!-- end of crossings table pixel -->
 
 ### Mirror 2 at ff, 0.95 V and 85 C

@@ -2,7 +2,7 @@
 
 # dap_pixel datasheet
 
-The pixel is a current-mode photoreceiver for IHP SG13G2. The detector current at PD is amplified by three cascaded 1:4 current mirrors (PMOS, cascoded NMOS, PMOS) and flows into an NMOS diode load, whose voltage is node A. A two-stage comparator with a PMOS input pair compares node A with VREF and drives OUT high when the detector current exceeds the threshold. VREF comes from the shared reference cell dap_vref, four copies of the load unit fed by IREF, so the threshold is IREF / 256 (10 nA at the nominal 2.56 uA) at every corner. The layout is 105.5 um wide and 95.5 um high, with a 60 um by 60 um detector window kept free of metal.
+The pixel is a current-mode photoreceiver for IHP SG13G2. The detector current at PD is amplified by three cascaded 1:4 current mirrors (PMOS, NMOS, PMOS) and flows into an NMOS diode load, whose voltage is node A. Mirror 2's outputs have a regulated cascode. A small PMOS-pair amplifier, whose tail runs on four times the detector current, holds their drains at the diode's voltage, so the ratio stays at 4 where the diode sits within a few UT of ground (at 1 nA and 85 C). A two-stage comparator with a PMOS input pair compares node A with VREF and drives OUT high when the detector current exceeds the threshold. VREF comes from the shared reference cell dap_vref, four copies of the load unit fed by IREF, so the threshold is IREF / 256 (10 nA at the nominal 2.56 uA) at every corner. The layout is 105.5 um wide and 106.5 um high, with a 60 um by 60 um detector window kept free of metal.
 
 ## Ports
 
@@ -21,23 +21,28 @@ The table is signoff's spec/table.md of `signoff run signoff/pixel.toml`, on the
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Current gain at 10 nA input, 64 within 8% | at least 58.88, at most 69.12 | 65.6 | A/A | ff | 64.9 | 65.6 | met |
-| Gain mismatch, 3 sigma at most 15% of the mean (40 samples) | at most 0.05 | 0.0473 |  | ff, sigma/mean of 40 samples | 0.0314 | 0.0473 | met |
-| Input-referred threshold error at 10 nA, 3 sigma at most 20% (40 samples) | at most 0.06666 | 0.0469 |  | ff, sigma/mean of 40 samples | 0.0314 | 0.0469 | met |
-| Small-signal bandwidth at 10 nA, detector current to comparator input | at least 30 | 60.9 | kHz | ss | 60.9 | 83 | met |
-| Small-signal bandwidth at 10 nA, stretch goal | at least 300 | 60.9 | kHz | ss | 60.9 | 83 | missed (stretch) |
-| Pixel supply current at 10 nA input and 1.0 V | at most 2 | 1.12 | uA | ss vdd=1.0 | 1.09 | 1.12 | met |
+| Current gain at 10 nA input, 64 within 8% | at least 58.88, at most 69.12 | 65.6 | A/A | ff | 64.8 | 65.6 | met |
+| Gain mismatch, 3 sigma at most 15% of the mean (40 samples) | at most 0.05 | 0.0439 |  | ff, sigma/mean of 40 samples | 0.0292 | 0.0439 | met |
+| Input-referred threshold error at 10 nA, 3 sigma at most 20% (40 samples) | at most 0.06666 | 0.0494 |  | ff, sigma/mean of 40 samples | 0.0319 | 0.0494 | met |
+| Small-signal bandwidth at 10 nA, detector current to comparator input | at least 30 | 51.4 | kHz | ss | 51.4 | 70.6 | met |
+| Small-signal bandwidth at 10 nA, stretch goal | at least 300 | 51.4 | kHz | ss | 51.4 | 70.6 | missed (stretch) |
+| Pixel supply current at 10 nA input and 1.0 V | at most 2 | 1.16 | uA | ss vdd=1.0 | 1.13 | 1.16 | met |
 | Pixel width including the 60 x 60 um detector window | at most 128 | 105.5 | um | the bounding box of dap_pixel | 105.5 | 105.5 | met |
-| Pixel height including the 60 x 60 um detector window | at most 113 | 95.5 | um | the bounding box of dap_pixel | 95.5 | 95.5 | met |
-| OUT with no detector current, at 85 C and 0.95 V, where leakage is greatest | at most 0.1 | 0.00254 | V | ff temp=85 vdd=0.95 | 0.00204 | 0.00254 | met |
-| Current gain at 1 nA input, the bottom of the input range, in the same window as at 10 nA | at least 58.88, at most 69.12 | 68 | A/A | ss | 65 | 68 | met |
-| Current gain at 3 nA input, the low end of the input range, in the same window as at 10 nA | at least 58.88, at most 69.12 | 65.7 | A/A | ss | 65.1 | 65.7 | met |
-| Current gain at 30 nA input, the high end of the input range, in the same window as at 10 nA | at least 58.88, at most 69.12 | 65.5 | A/A | ff | 64.5 | 65.5 | met |
-| Current gain at 100 nA input, the top of the input range, in the same window as at 10 nA | at least 58.88, at most 69.12 | 63.1 | A/A | ss | 63.1 | 64.5 | met |
-| Current gain at 10 nA input on the whole pixel, read at its ports through a second load's current-voltage curve | at least 58.88, at most 69.12 | 65.6 | A/A | ff | 64.8 | 65.6 | met |
-| Current gain at 1 nA, 490 us after VDD has ramped from 0 V in 10 us | at least 58.88, at most 69.12 | 67.9 | A/A | ss | 65 | 67.9 | met |
-| Current gain at 10 nA, 490 us after VDD has ramped from 0 V in 10 us | at least 58.88, at most 69.12 | 65.6 | A/A | ff | 64.9 | 65.6 | met |
-| Current gain at 10 nA after a 10 us VDD ramp, at ff, 0.95 V and 85 C | at least 58.88, at most 69.12 | 66.7 | A/A | ff temp=85 vdd=0.95 | 66.7 | 66.7 | met |
+| Pixel height including the 60 x 60 um detector window | at most 113 | 106.5 | um | the bounding box of dap_pixel | 106.5 | 106.5 | met |
+| OUT with no detector current, at 85 C and 0.95 V, where leakage is greatest | at most 0.1 | 0.00253 | V | ff temp=85 vdd=0.95 | 0.00204 | 0.00253 | met |
+| Current gain at 1 nA input, the bottom of the input range, in the same window as at 10 nA | at least 58.88, at most 69.12 | 65.1 | A/A | ss | 64.7 | 65.1 | met |
+| Current gain at 3 nA input, the low end of the input range, in the same window as at 10 nA | at least 58.88, at most 69.12 | 65.3 | A/A | ff | 64.8 | 65.3 | met |
+| Current gain at 30 nA input, the high end of the input range, in the same window as at 10 nA | at least 58.88, at most 69.12 | 65.3 | A/A | ff | 64.3 | 65.3 | met |
+| Current gain at 100 nA input, the top of the input range, in the same window as at 10 nA | at least 58.88, at most 69.12 | 61.7 | A/A | ss | 61.7 | 64.1 | met |
+| Current gain at 10 nA input on the whole pixel, read at its ports through a second load's current-voltage curve | at least 58.88, at most 69.12 | 65.6 | A/A | ff | 64.7 | 65.6 | met |
+| Current gain at 1 nA, 490 us after VDD has ramped from 0 V in 10 us | at least 58.88, at most 69.12 | 65.1 | A/A | ss | 64.7 | 65.1 | met |
+| Current gain at 10 nA, 490 us after VDD has ramped from 0 V in 10 us | at least 58.88, at most 69.12 | 65.6 | A/A | ff | 64.8 | 65.6 | met |
+| Current gain at 1 nA after a 10 us VDD ramp, at ff, 0.95 V and 85 C | at least 58.88, at most 69.12 | 68.1 | A/A | ff temp=85 vdd=0.95 | 68.1 | 68.1 | met |
+| Current gain at 10 nA after a 10 us VDD ramp, at ff, 0.95 V and 85 C | at least 58.88, at most 69.12 | 64.7 | A/A | ff temp=85 vdd=0.95 | 64.7 | 64.7 | met |
+| Phase margin of mirror 2's regulation loop at 1 nA | at least 45 | 65.6 | deg | ff | 65.6 | 72.5 | met |
+| Phase margin of mirror 2's regulation loop at 100 nA | at least 45 | 108 | deg | ff | 108 | 180 | met |
+| DC loop gain of mirror 2's regulation at 1 nA, printed only | no limit | 40.5 | dB | tt | 38 | 40.5 | measured (stretch) |
+| DC loop gain of mirror 2's regulation at 100 nA, printed only | no limit | -1.12 | dB | tt | -9.27 | 1.99 | measured (stretch) |
 
 ## Detector capacitance
 
@@ -45,11 +50,11 @@ The kit has no photodiode model, so every bench drives PD with an ideal current 
 
 | Corner | VDD (V) | Temp (C) | PD (V) | C_det at 0 V (fF) | C_det at PD (fF) |
 |---|---|---|---|---|---|
-| tt | 1 | 27 | 0.659 | 371 | 263 |
-| ss | 0.95 | 85 | 0.602 | 435 | 267 |
-| ff | 1.05 | -40 | 0.723 | 300 | 228 |
+| tt | 1 | 27 | 0.691 | 371 | 260 |
+| ss | 0.95 | 85 | 0.642 | 435 | 262 |
+| ff | 1.05 | -40 | 0.745 | 300 | 227 |
 
-The benches use the largest value, 266.7 fF (at ss).
+The benches use the largest value, 262.5 fF (at ss).
 
 ## Input range of the gain
 
@@ -57,29 +62,27 @@ The gain stays inside its 58.88 to 69.12 window from 1 nA to 100 nA at every loc
 
 | Input | Gain, least | Gain, greatest | Source |
 |---|---|---|---|
-| 1 nA | 65.02 | 67.99 | extracted gain bench, signoff spec table |
-| 3 nA | 65.07 | 65.68 | extracted gain bench, signoff spec table |
-| 10 nA | 64.94 | 65.64 | extracted gain bench, signoff spec table |
-| 30 nA | 64.46 | 65.45 | extracted gain bench, signoff spec table |
-| 100 nA | 63.15 | 64.46 | extracted gain bench, signoff spec table |
+| 1 nA | 64.75 | 65.07 | extracted gain bench, signoff spec table |
+| 3 nA | 64.83 | 65.28 | extracted gain bench, signoff spec table |
+| 10 nA | 64.80 | 65.65 | extracted gain bench, signoff spec table |
+| 30 nA | 64.31 | 65.34 | extracted gain bench, signoff spec table |
+| 100 nA | 61.70 | 64.06 | extracted gain bench, signoff spec table |
 
-Outside the locked corners, the extracted runs of doc/crossings.csv (commit b0ae08a) miss these rows, which signoff/pending lists under dapsim:crossings:
+Outside the locked corners, the extracted runs of doc/crossings.csv (commit 6c194d4) miss these rows, which signoff/pending lists under dapsim:crossings:
 
-- the gain at 1 nA is 87.08 (ff, 0.95 V, 85 C)
-- the gain at 3 nA is 71.22 (ff, 0.95 V, 85 C)
-- the gain at 1 nA after power-up is 87.08 (ff, 0.95 V, 85 C)
+- the gain sigma/mean at 1 nA is 0.05252 (ss, 0.95 V, -40 C)
 
 doc/crossings.md describes each case.
 
 ## Array input range under uniform light
 
-A lit pixel draws a fixed share from VDD plus about 85 times its input current, because the input branch and the outputs of mirrors 1, 2 and 3 carry 1, 4, 16 and 64 times the input. The supply current was simulated on the pixel's schematic at 10, 20, 40 nA (flat decks of dapsim.pixel.datasheet, runs datasheet_supply_CORNER, each at its corner's supply) and fitted with a line, whose intercept is the dark share. The 25 pixels of the array keep the LDO within its rated 100 uA up to 44 nA per pixel under uniform light (at ff).
+A lit pixel draws a fixed share from VDD plus about 89 times its input current, because the input branch and the outputs of mirrors 1, 2 and 3 carry 1, 4, 16 and 64 times the input, and the tail of mirror 2's amplifier four times. The supply current was simulated on the pixel's schematic at 10, 20, 40 nA (flat decks of dapsim.pixel.datasheet, runs datasheet_supply_CORNER, each at its corner's supply) and fitted with a line, whose intercept is the dark share. The 25 pixels of the array keep the LDO within its rated 100 uA up to 42 nA per pixel under uniform light (at ff).
 
 | Corner | 10 nA (uA) | 20 nA (uA) | 40 nA (uA) | Dark share (uA) | Slope (A/A) | Input at 100 uA for 25 pixels (nA) |
 |---|---|---|---|---|---|---|
-| tt | 1.105 | 1.922 | 3.627 | 0.253 | 84.2 | 44.5 |
-| ss | 1.123 | 1.916 | 3.610 | 0.276 | 83.2 | 44.8 |
-| ff | 1.086 | 1.935 | 3.654 | 0.227 | 85.6 | 44.1 |
+| tt | 1.147 | 2.001 | 3.780 | 0.257 | 87.9 | 42.6 |
+| ss | 1.167 | 1.994 | 3.755 | 0.287 | 86.5 | 42.9 |
+| ff | 1.126 | 2.014 | 3.808 | 0.229 | 89.4 | 42.2 |
 
 ## Hand-over model
 
@@ -91,20 +94,20 @@ The worst errors against the extracted pixel over the locked corners come from `
 
 | Figure | Limit | Worst error |
 |---|---|---|
-| gain at 3, 10 and 30 nA | at most 0.1 | 0.95% |
-| threshold at 3, 10 and 30 nA | at most 0.1 | 1.97% |
-| supply current at 1, 10 and 30 nA | at most 0.1 | 5.40% |
-| bandwidth at 3, 10 and 30 nA | at most 0.2 | 14.87% |
-| gain at 1 nA | no limit | 4.46% |
-| gain at 100 nA | no limit | 1.05% |
-| threshold at 1 nA | no limit | 8.05% |
-| threshold at 100 nA | no limit | 1.21% |
+| gain at 3, 10 and 30 nA | at most 0.1 | 0.44% |
+| threshold at 3, 10 and 30 nA | at most 0.1 | 1.64% |
+| supply current at 1, 10 and 30 nA | at most 0.1 | 5.57% |
+| bandwidth at 3, 10 and 30 nA | at most 0.2 | 7.85% |
+| gain at 1 nA | no limit | 1.27% |
+| gain at 100 nA | no limit | 2.52% |
+| threshold at 1 nA | no limit | 4.22% |
+| threshold at 100 nA | no limit | 2.78% |
 
 ## Transfer curves
 
 ![node A and OUT against detector current](pixel_datasheet/transfer.png)
 
-Node A and OUT against the detector current at tt, ss and ff with IREF at 2.56 uA. The curves are DC sweeps of the pixel's schematic through flat decks of dapsim.pixel.datasheet (runs datasheet_transfer_tt, _ss and _ff), not of the extracted netlist. At 10 nA node A is 298.9 mV at tt, 308.8 mV at ss, 291.5 mV at ff.
+Node A and OUT against the detector current at tt, ss and ff with IREF at 2.56 uA. The curves are DC sweeps of the pixel's schematic through flat decks of dapsim.pixel.datasheet (runs datasheet_transfer_tt, _ss and _ff), not of the extracted netlist. At 10 nA node A is 298.8 mV at tt, 308.6 mV at ss, 291.5 mV at ff.
 
 ![threshold against IREF](pixel_datasheet/threshold.png)
 
@@ -112,7 +115,7 @@ Threshold against IREF at tt. Each point is the detector current at which OUT cr
 
 | IREF (uA) | IREF / 256 (nA) | Threshold (nA) | Ratio |
 |---|---|---|---|
-| 1.28 | 5.00 | 4.93 | 0.9859 |
-| 2.56 | 10.00 | 9.85 | 0.9848 |
-| 5.12 | 20.00 | 19.72 | 0.9862 |
-| 7.68 | 30.00 | 29.66 | 0.9886 |
+| 1.28 | 5.00 | 4.94 | 0.9874 |
+| 2.56 | 10.00 | 9.86 | 0.9857 |
+| 5.12 | 20.00 | 19.74 | 0.9872 |
+| 7.68 | 30.00 | 29.71 | 0.9903 |

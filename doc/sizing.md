@@ -10,10 +10,12 @@ The gm/ID tables hold single fingers of W = 0.5, 1, 2, 4, 8 um and 14 lengths fr
 
 | Unit | Role | W (um) | L (um) |
 |---|---|---|---|
-| p1 | mirror 1, PMOS | 1 | 10 |
+| p1 | mirror 1 and the 4 tail units of mirror 2's amplifier, PMOS | 2 | 8 |
 | n2 | mirror 2, NMOS | 3 | 10 |
-| n2c | mirror 2 cascode, NMOS | 1 | 10 |
-| p3 | mirror 3, PMOS | 8 | 3 |
+| n2c | mirror 2 output cascode, 4 in series, NMOS | 1 | 10 |
+| m2_pair | mirror 2 amplifier pair, 2 in series a side, PMOS | 0.5 | 10 |
+| m2_load | mirror 2 amplifier load, 8 in series a side, NMOS | 0.5 | 10 |
+| p3 | mirror 3, PMOS | 4 | 3 |
 | load | load M7, NMOS | 2 | 6 |
 | comp_in | comparator input pair, PMOS | 4 | 10 |
 | comp_load | comparator mirror load, NMOS | 2 | 10 |
@@ -22,11 +24,24 @@ The gm/ID tables hold single fingers of W = 0.5, 1, 2, 4, 8 um and 14 lengths fr
 
 The systematic error e is the predicted gain over 64, less one, with every device read at its own drain voltage. Sigma is the predicted relative mismatch sigma of the gain, and RMS is sqrt(e^2 + sigma^2).
 
-| Corner | Gain | e | Sigma | RMS | Stage ratios | Cascode diode (UT) |
-|---|---|---|---|---|---|---|
-| tt | 65.18 | +1.85% | 3.16% | 3.66% | 4.018, 4.011, 4.045 | 9.0 |
-| ss | 64.94 | +1.47% | 2.67% | 3.05% | 4.013, 4.014, 4.032 | 7.3 |
-| ff | 65.71 | +2.67% | 3.95% | 4.77% | 4.026, 4.011, 4.069 | 12.0 |
+| Corner | Gain | e | Sigma | RMS | Stage ratios | Amplifier share of sigma | PD pole (kHz) |
+|---|---|---|---|---|---|---|---|
+| tt | 65.06 | +1.65% | 3.18% | 3.58% | 4.026, 3.990, 4.050 | 0.08% | 56.8 |
+| ss | 64.71 | +1.11% | 2.68% | 2.90% | 4.021, 3.989, 4.035 | 0.10% | 49.6 |
+| ff | 65.64 | +2.57% | 4.00% | 4.75% | 4.037, 3.988, 4.078 | 0.08% | 67.4 |
+
+## Mirror 2's amplifier
+
+Each margin is a device's VDS beyond 2 / (gm/ID), in mV, with its amplifier holding D4 at the diode's voltage. A stack of units in series is read as one unit at that many times the current. The tail, sense, load and cascode margins are held at 10 nA at every corner, at 1 nA hot and at 100 nA cold, and the drive side's at 1 nA hot. The drive side sets the amplifier's output range, which ends below 100 nA. There M4 is saturated on its own, and the gain at 100 nA hot and cold is held within 5% of 64 like the gain at the ends of the range.
+
+| Point | Gain | n1 (V) | VCAS (V) | Tail (V) | tail | drive | sense | load | cascode |
+|---|---|---|---|---|---|---|---|---|---|
+| tt, 10 nA | 65.06 | 0.160 | 0.458 | 0.610 | 318 | 1 | 133 | 297 | 360 |
+| ss, 10 nA | 64.71 | 0.141 | 0.446 | 0.619 | 246 | 1 | 97 | 252 | 297 |
+| ff, 10 nA | 65.64 | 0.183 | 0.475 | 0.595 | 398 | -7 | 162 | 346 | 427 |
+| 1 nA hot (ff, 0.95 V, 85 C) | 64.30 | 0.019 | 0.113 | 0.245 | 629 | 40 | 42 | 14 | 676 |
+| 100 nA hot (ff, 0.95 V, 85 C) | 62.39 | 0.200 | 0.651 | 0.888 | -76 | -225 | -195 | 136 | 8 |
+| 100 nA cold (ff, 1.05 V, -40 C) | 64.07 | 0.262 | 0.718 | 0.927 | 20 | -157 | 10 | 371 | 101 |
 
 ## Threshold
 
@@ -34,24 +49,24 @@ The threshold sigma adds four shares: the chain's sigma, the load's own mismatch
 
 | Corner | Node A (V) | Slope (mV per e-fold) | Offset sigma (mV) | Chain | Load | Reference | Comparator | Threshold sigma |
 |---|---|---|---|---|---|---|---|---|
-| tt | 0.298 | 67.2 | 1.03 | 3.16% | 1.66% | 0.83% | 1.54% | 3.97% |
-| ss | 0.308 | 81.2 | 1.01 | 2.67% | 1.38% | 0.69% | 1.24% | 3.33% |
-| ff | 0.290 | 53.3 | 1.07 | 3.95% | 2.09% | 1.04% | 2.00% | 5.01% |
+| tt | 0.298 | 67.2 | 1.03 | 3.18% | 1.66% | 0.83% | 1.54% | 3.99% |
+| ss | 0.308 | 81.2 | 1.01 | 2.68% | 1.38% | 0.69% | 1.24% | 3.34% |
+| ff | 0.290 | 53.3 | 1.07 | 4.00% | 2.09% | 1.04% | 2.00% | 5.05% |
 
 ## Ends of the input range
 
-Headroom is a target at the ends of the input range as at 10 nA (at least 0.2 V across every mirror output). The stacked cascode diode is held at 6 UT at 10 nA only, and its figure at the ends is reported.
+Headroom is a target at the ends of the input range as at 10 nA (at least 0.2 V across every mirror output).
 
-| Corner | Input | Gain | Cascode diode (UT) | Least headroom (V) |
+| Corner | Input | Gain | Least amplifier margin (mV) | Least headroom (V) |
 |---|---|---|---|---|
-| tt | 1nA | 65.52 | 5.4 | 0.655 (n2) |
-| tt | 100nA | 63.81 | 14.7 | 0.291 (n2) |
-| ss | 1nA | 67.80 | 3.7 | 0.647 (n2) |
-| ss | 100nA | 63.14 | 13.1 | 0.222 (n2) |
-| ff | 1nA | 65.03 | 8.5 | 0.658 (n2) |
-| ff | 100nA | 64.50 | 17.9 | 0.365 (n2) |
+| tt | 1nA | 64.52 | 64 (drive) | 0.643 (n2) |
+| tt | 100nA | 63.39 | -180 (drive) | 0.271 (n2) |
+| ss | 1nA | 64.30 | 75 (drive) | 0.630 (n2) |
+| ss | 100nA | 62.69 | -263 (tail) | 0.201 (n2) |
+| ff | 1nA | 64.85 | 44 (drive) | 0.651 (n2) |
+| ff | 100nA | 64.07 | -157 (drive) | 0.351 (n2) |
 
-Worst corners: e +2.67% at ff, sigma +3.95% at ff, threshold_sigma +5.01% at ff.
+Worst corners: e +2.57% at ff, sigma +4.00% at ff, threshold_sigma +5.05% at ff.
 
 Threshold mismatch of one device from the Pelgrom fit: sg13_lv_nmos 3.83 mV um, sg13_lv_pmos 2.16 mV um.
 
@@ -59,20 +74,20 @@ Threshold mismatch of one device from the Pelgrom fit: sg13_lv_nmos 3.83 mV um, 
 
 | Corner | Figure | Predicted | Measured | Verdict |
 |---|---|---|---|---|
-| tt | sigma/mean | 3.16% | 3.07% | pass |
-| tt | RMS error about 64 | 3.66% | 3.32% | pass |
-| tt | threshold sigma/mean | 3.97% | 4.11% | pass |
-| tt | systematic error, mismatch-free | +1.85% | +1.78% | pass |
-| tt | error of the sample mean | +1.23% to +2.77% | +1.27% ± 0.49% | pass |
-| ss | sigma/mean | 2.67% | 2.58% | pass |
-| ss | RMS error about 64 | 3.05% | 2.78% | pass |
-| ss | threshold sigma/mean | 3.33% | 3.45% | pass |
-| ss | systematic error, mismatch-free | +1.47% | +1.47% | pass |
-| ss | error of the sample mean | +0.98% to +2.21% | +1.04% ± 0.41% | pass |
-| ff | sigma/mean | 3.95% | 3.86% | pass |
-| ff | RMS error about 64 | 4.77% | 4.34% | pass |
-| ff | threshold sigma/mean | 5.01% | 5.18% | pass |
-| ff | systematic error, mismatch-free | +2.67% | +2.56% | pass |
-| ff | error of the sample mean | +1.78% to +4.00% | +1.92% ± 0.62% | pass |
+| tt | sigma/mean | 3.18% | 3.71% | pass |
+| tt | RMS error about 64 | 3.58% | 4.26% | pass |
+| tt | threshold sigma/mean | 3.99% | 4.07% | pass |
+| tt | systematic error, mismatch-free | +1.65% | +1.68% | pass |
+| tt | error of the sample mean | +1.10% to +2.48% | +2.05% ± 0.60% | pass |
+| ss | sigma/mean | 2.68% | 3.17% | pass |
+| ss | RMS error about 64 | 2.90% | 3.54% | pass |
+| ss | threshold sigma/mean | 3.34% | 3.44% | pass |
+| ss | systematic error, mismatch-free | +1.11% | +1.24% | pass |
+| ss | error of the sample mean | +0.74% to +1.66% | +1.54% ± 0.51% | pass |
+| ff | sigma/mean | 4.00% | 4.59% | pass |
+| ff | RMS error about 64 | 4.75% | 5.58% | pass |
+| ff | threshold sigma/mean | 5.05% | 5.09% | pass |
+| ff | systematic error, mismatch-free | +2.57% | +2.57% | pass |
+| ff | error of the sample mean | +1.71% to +3.85% | +3.04% ± 0.75% | pass |
 
 Every comparison passed.
