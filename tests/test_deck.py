@@ -154,8 +154,8 @@ def test_subcircuit_names(text, defined, used):
 
 # MODEL AND LDO BENCHES
 LDO_LIMITS = kit.ROOT / "signoff" / "ldo.limits.toml"
-LDO_BENCHES = [f"ldo_{name}" for name in ("dc", "loop", "psrr", "dropout", "load_step", "line_step", "quiescent",
-                                          "step", "startup", "release")]
+LDO_BENCHES = [f"ldo_{name}" for name in ("dc", "loop", "loop_biased", "psrr", "dropout", "load_step", "line_step",
+                                          "quiescent", "step", "startup", "release")]
 
 
 @pytest.fixture

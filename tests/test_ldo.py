@@ -51,13 +51,17 @@ def test_passives_match_the_kit_models(tmp_path):
     deck = "\n".join([
         "rppd and cmim at tt", *ldo.model_lines(ldo_corner("tt")), ".temp 27",
         "Xshort a 0 0 rppd w=0.5u l=100u b=0 m=1", "Xlong b 0 0 rppd w=0.5u l=245.88u b=0 m=1",
-        "Xcap c 0 cap_cmim w=48.67u l=48.67u m=1", "Va a 0 1", "Vb b 0 1", "Vc c 0 dc 0 ac 1",
+        "Xcap c 0 cap_cmim w=48.67u l=48.67u m=1", "Xbody e e 0 rppd w=0.5u l=245.88u b=0 m=1",
+        "Va a 0 1", "Vb b 0 1", "Vc c 0 dc 0 ac 1", "Ve e 0 dc 0 ac 1",
         ".control", "op", "let r_short = -1 / i(Va)", "let r_long = -1 / i(Vb)", "print r_short", "print r_long",
-        "ac lin 1 1meg 1meg", "let c_cap = imag(-i(Vc)) / (2 * pi * 1e6)", "print c_cap", ".endc", ".end", ""])
-    values = spice.run_one(spice.Job("passives", deck, ("r_short", "r_long", "c_cap")), tmp_path)
+        "ac lin 1 1meg 1meg", "let c_cap = imag(-i(Vc)) / (2 * pi * 1e6)", "print c_cap",
+        "let c_body = imag(-i(Ve)) / (2 * pi * 1e6)", "print c_body", ".endc", ".end", ""])
+    values = spice.run_one(spice.Job("passives", deck, ("r_short", "r_long", "c_cap", "c_body")), tmp_path)
     assert ldo.rppd_resistance(0.5, 100, rsh) == pytest.approx(values["r_short"], rel=2e-3)
     assert ldo.rppd_resistance(0.5, 245.88, rsh) == pytest.approx(values["r_long"], rel=2e-3)
     assert ldo.mim_capacitance(48.67, density) == pytest.approx(values["c_cap"], rel=2e-3)
+    # both ends of the rppd driven together see the capacitance of both ends to its body
+    assert 2 * ldo.rppd_end_capacitance(0.5, 245.88) == pytest.approx(values["c_body"], rel=0.02)
 
 
 def test_kit_values_come_from_their_sections():
@@ -109,10 +113,18 @@ def test_mim_side_rounds_up_to_the_grid():
 # CELLS
 def sample_sizes():
     return {"pass": {"w": 4.0, "l": 0.13, "count": 2}, "pair": {"w": 4.0, "l": 2.0, "count": 2},
-            "nmirror": {"w": 2.0, "l": 4.0, "count": 1}, "pmirror": {"w": 2.0, "l": 4.0, "count": 1},
-            "bias": {"w": 2.0, "l": 4.0, "count": 1}, "tail": {"w": 2.0, "l": 4.0, "count": 2},
-            "cc": {"w": 40.0, "l": 40.0}, "rz": {"w": 0.5, "l": 120.0, "segments": 2},
-            "divider": {"w": 0.5, "l": 245.88, "segments": 4}, "ibias": 250e-9}
+            "load": {"w": 2.0, "l": 4.0, "count": 2}, "output": {"w": 0.5, "l": 8.0, "count": 1},
+            "pmirror": {"w": 2.0, "l": 1.0, "count": 1}, "source": {"w": 0.8, "l": 1.0, "count": 1},
+            "bias": {"w": 2.0, "l": 4.0, "count": 1}, "tail": {"w": 2.0, "l": 4.0, "count": 4},
+            "clampbias": {"w": 0.5, "l": 4.0, "count": 1}, "clampdiode": {"w": 0.5, "l": 8.0, "count": 1},
+            "clamp": {"w": 0.5, "l": 4.0, "count": 1},
+            "cc": {"w": 40.0, "l": 40.0}, "cff": {"w": 25.77, "l": 25.77},
+            "rz": {"w": 0.5, "l": 120.0, "segments": 2}, "divider": {"w": 0.5, "l": 245.88, "segments": 4},
+            "lcmfb": {"w": 0.5, "l": 245.88, "segments": 12}, "degeneration": {"w": 0.5, "l": 216.34, "segments": 6},
+            "ibias": 250e-9}
+
+
+BIAS = {"ibias": 250e-9, "gate": 50e-9}
 
 
 def test_cells_hold_only_kit_devices():
@@ -137,11 +149,36 @@ def test_ports_and_parts():
 
 def test_feedback_turns_the_pass_device_down():
     core = {element.name: element for element in ldo.core(sample_sizes()).devices}
-    # FB's side of the pair feeds the diode that mirrors straight to the sink on GATE
-    assert core["mfb1"].g == "FB" and core["mfb1"].d == core["mda1"].d == core["msink1"].g == "da"
+    # FB's side of the pair drives the sink on GATE, the other side the turn device of the pull-up
+    assert core["mfb1"].g == "FB" and core["mfb1"].d == core["mla1"].d == core["msink1"].g == "da"
+    assert core["mref1"].g == "VREF" and core["mref1"].d == core["mlb1"].d == core["mturn1"].g == "db"
     assert core["msink1"].d == core["msource1"].d == core["mpass1"].g == "GATE"
     assert core["mpass1"].d == "VOUT" and core["mpass1"].s == "VIN"
     assert (core["cc"].plus, core["cc"].minus) == ("cx", "VOUT")
+
+
+def test_loads_take_their_gates_from_the_middle_of_the_strings():
+    core = {element.name: element for element in ldo.core(sample_sizes()).devices}
+    assert core["mla1"].g == core["mlb1"].g == "cm"
+    assert (core["rca1"].plus, core["rca12"].minus) == ("da", "cm")
+    assert (core["rcb1"].plus, core["rcb12"].minus) == ("db", "cm")
+
+
+def test_pull_up_diode_is_degenerated_and_the_limit_follows_vin():
+    core = {element.name: element for element in ldo.core(sample_sizes()).devices}
+    assert core["mturn1"].d == core["mdc1"].d == core["mdc1"].g == core["msource1"].g == "dc"
+    assert core["mdc1"].s == "sd" and core["mdc1"].b == "VIN"
+    assert (core["rdg1"].plus, core["rdg6"].minus) == ("VIN", "sd")
+    # the limit's follower sources current into GATE from VIN once GATE falls a diode and a VGS below VIN
+    assert (core["mclamp1"].d, core["mclamp1"].g, core["mclamp1"].s) == ("VIN", "cg", "GATE")
+    assert (core["mcd1"].s, core["mcd1"].g, core["mcd1"].d) == ("VIN", "cg", "cg")
+    assert core["mcb1"].d == "cg" and core["mcb1"].g == "cm"
+
+
+def test_feed_forward_sits_across_the_upper_string():
+    divider = {element.name: element for element in ldo.divider(sample_sizes()).devices}
+    assert (divider["cff"].plus, divider["cff"].minus) == ("VOUT", "FB")
+    assert divider["rt1"].plus == "VOUT" and divider["rt4"].minus == divider["rb1"].plus == "FB"
 
 
 @pytest.mark.parametrize("change, message", [
@@ -149,6 +186,9 @@ def test_feedback_turns_the_pass_device_down():
     (lambda sizes: sizes["pass"].update(count=1.5), "whole count"),
     (lambda sizes: sizes["pair"].update(w=True), "pair is not"),
     (lambda sizes: sizes["rz"].update(l=-1.0), "part rz"),
+    (lambda sizes: sizes.pop("lcmfb"), "lack lcmfb"),
+    (lambda sizes: sizes["cff"].update(w=0.0), "part cff"),
+    (lambda sizes: sizes["degeneration"].update(segments="6"), "part degeneration"),
     (lambda sizes: sizes.update(ibias=float("nan")), "bias current"),
 ])
 def test_bad_sizes_fail(change, message):
@@ -170,7 +210,7 @@ def test_benches_take_exactly_the_parameters_of_their_rows():
         bench = row["figure"].split(".")[0]
         wanted.setdefault(bench, set()).update(set(row.get("at", {})) - {"vdd", "temp"})
     for name, bench in ldo_benches.BENCHES.items():
-        used = set(re.findall(r"\{([a-z]+)\}", bench(250e-9)))
+        used = set(re.findall(r"\{([a-z]+)\}", bench(BIAS)))
         assert "vdd" in used, name
         assert used - {"vdd"} == wanted.get(name, {"iload", "cload"}), name
 
@@ -178,7 +218,7 @@ def test_benches_take_exactly_the_parameters_of_their_rows():
 def test_benches_print_the_figures_of_their_rows():
     for row in rows().values():
         bench, figure = row["figure"].split(".")
-        assert f"\nprint {figure}\n" in ldo_benches.BENCHES[bench](250e-9), row["name"]
+        assert f"\nprint {figure}\n" in ldo_benches.BENCHES[bench](BIAS), row["name"]
 
 
 def test_every_bench_is_built_and_configured():
@@ -188,8 +228,29 @@ def test_every_bench_is_built_and_configured():
     listed = re.search(r"\$\(foreach bench,([\w ]+),build/netlist/benches/ldo_", makefile)[1].split()
     assert listed == list(ldo_benches.BENCHES)
     for bench in ldo_benches.BENCHES.values():
-        text = bench(250e-9)
+        text = bench(BIAS)
         assert text.splitlines()[0].endswith(ldo_benches.STAMP) and text.rstrip().endswith(".end")
+
+
+@pytest.mark.parametrize("bias, message", [
+    ({"ibias": 250e-9}, "not a table"),
+    ({"ibias": 250e-9, "gate": 50e-9, "extra": 1.0}, "not a table"),
+    ({"ibias": 250e-9, "gate": 0.0}, "gate = 0.0"),
+    ({"ibias": float("nan"), "gate": 50e-9}, "ibias = nan"),
+    ({"ibias": 250e-9, "gate": "50n"}, "gate = '50n'"),
+])
+def test_bad_bench_bias_fails(tmp_path, bias, message):
+    with pytest.raises(ldo.LdoError, match=message):
+        ldo_benches.write(bias, tmp_path)
+    assert not list(tmp_path.iterdir())
+
+
+def test_biased_loop_draws_the_gate_current_and_breaks_at_fb():
+    text = ldo_benches.loop_biased_bench(BIAS)
+    assert "\nIgate xcore.GATE 0 5e-08\n" in text
+    assert ldo_benches.probe_lines("FB", "FBCORE") in text
+    assert text.replace("Igate xcore.GATE 0 5e-08\n", "").split("\n", 1)[1].count("FBCORE") == \
+        ldo_benches.loop_bench(BIAS).split("\n", 1)[1].count("FBCORE")
 
 
 # A loop of known gain: -A0 at X, a pole at 1 kHz, then R2 into FB, which C2 and both loads hold.
@@ -342,6 +403,56 @@ def test_prediction_check_just_past_each_limit(predicted, simulated, count):
 def test_prediction_check_of_garbled_figures_fails(simulated):
     with pytest.raises(sizing.SizingError, match="simulated"):
         sizing.disagreements({"ugf_hz": 1e5, "phase_margin_deg": 80.0}, simulated)
+
+
+def test_resistor_string_holds_a_third_of_its_capacitance():
+    part, value, capacitance = sizing.resistor_string(1.5e6, 260.0)
+    assert part["segments"] == 12 and value == pytest.approx(1.5e6, rel=2e-3)
+    whole = 2 * part["segments"] * ldo.rppd_end_capacitance(part["w"], part["l"])
+    assert capacitance == pytest.approx(whole / 3)
+
+
+def test_output_stage_grows_with_the_error_both_ways(sized):
+    sizes, passives, results = sized
+    state = next(result for result in results if (result["point"].label, result["point"].iload) == ("tt", 5e-6))
+    tabs = {device: tables.load(device, "tt") for device in kit.DEVICES}
+    resistors = {"lcmfb": passives["lcmfb_ohm"], "degeneration": passives["degeneration_ohm"]}
+    amp, gate = state["amp"], state["pass"]["gate"]
+    quiet = sizing.output_stage(tabs, 1.2, gate, sizes, resistors, amp["cm"], amp["delta"])
+    # 20 mV at FB moves the pair's difference by about pair_gm times it
+    step = state["small_signal"]["pair_gm"] * 0.02
+    up = sizing.output_stage(tabs, 1.2, gate, sizes, resistors, amp["cm"], amp["delta"] + step)
+    down = sizing.output_stage(tabs, 1.2, gate, sizes, resistors, amp["cm"], amp["delta"] - step)
+    assert up["source"] > 10 * quiet["source"] and up["sink"] < quiet["sink"]
+    assert down["sink"] > 5 * quiet["sink"] and down["source"] < quiet["source"]
+
+
+@pytest.mark.parametrize("margins, side", [((59.9, 60.0, 61.0), 1), ((60.0, 59.9, 61.0), 0), ((59.9, 59.95, 60.1), 2)])
+def test_compensation_takes_the_least_side_that_holds_the_margin(monkeypatch, sized, margins, side):
+    sizes, passives, results = sized
+    states = [{key: result[key] for key in ("point", "small_signal")} for result in results]
+    calls = iter(margins)
+    monkeypatch.setattr(sizing, "least_margin", lambda states, cc, rz: next(calls))
+    drawn, values = sizing.choose_compensation(states, ldo.mim_density(), ldo.sheet_resistance())
+    assert drawn["cc"]["w"] == sizing.MIM_SIDES[side]
+
+
+def test_compensation_that_never_holds_the_margin_fails(monkeypatch, sized):
+    states = [{key: result[key] for key in ("point", "small_signal")} for result in sized[2]]
+    monkeypatch.setattr(sizing, "least_margin", lambda states, cc, rz: sizing.PHASE_MARGIN_MIN - 0.1)
+    with pytest.raises(sizing.SizingError, match="no C_c"):
+        sizing.choose_compensation(states, ldo.mim_density(), ldo.sheet_resistance())
+
+
+def test_pull_up_current_agrees_with_a_simulation(sized, views, tmp_path):
+    sizes, passives, results = sized
+    text = (views / "benches" / "ldo_dc.sp").read_text().replace(
+        "print gate_v\n", "print gate_v\nlet pull_up = abs(@n.xldo.xcore.xmsource1.nsg13_lv_pmos[ids])\nprint pull_up\n")
+    cells = "".join((views / "cells" / f"{name}.spice").read_text() for name in (ldo.CORE, ldo.DIVIDER, ldo.CELL))
+    job = spice.Job("pull_up", netlist.flat_deck(text, ldo_corner("tt"), cells, {"iload": "5u"}), ("pull_up",))
+    values = spice.run_one(job, tmp_path)
+    # the sizing reads the pull-up with the pair balanced; the simulated loop settles a little off balance
+    assert values["pull_up"] == pytest.approx(passives["gate_bias_a"], rel=0.3)
 
 
 def test_sizing_meets_its_targets(sized):

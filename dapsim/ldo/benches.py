@@ -31,10 +31,10 @@ RELEASE_SETTLE = 80e-6                 # s, after the release edge
 SETTLE_BAND = 5e-3                     # V, release settling band
 
 
-def supplies(ibias):
+def supplies(bias):
     return f"""VIN VIN 0 {{vdd}}
 VREF VREF 0 {ldo.VREF:g}
-Ibias IBIAS 0 {ibias:g}
+Ibias IBIAS 0 {bias["ibias"]:g}
 """
 
 
@@ -46,11 +46,11 @@ def whole(load, cap=None):
 
 
 # BENCHES
-def dc_bench(ibias):
+def dc_bench(bias):
     return f"""dc bench, {STAMP}
 * output voltage and pass gate at the load current
 
-{supplies(ibias)}{whole("{iload}")}
+{supplies(bias)}{whole("{iload}")}
 .control
 op
 let vout = v(VOUT)
@@ -96,12 +96,12 @@ print dc_gain_db
 """
 
 
-def loop_bench(ibias):
+def loop_bench(bias):
     return f"""loop bench, {STAMP}
 * loop gain at FB by the Tian probe, so the figure does not hang on which side drives the break
 * dap_ldo's two parts are placed apart, with the probe between the divider's FB and the core's
 
-{supplies(ibias)}Xcore VIN VOUT VREF FBCORE IBIAS 0 {ldo.CORE}
+{supplies(bias)}Xcore VIN VOUT VREF FBCORE IBIAS 0 {ldo.CORE}
 Xdivider VOUT FB 0 {ldo.DIVIDER}
 {probe_lines("FB", "FBCORE")}Iload VOUT 0 {{iload}}
 Cload VOUT 0 {{cload}}
@@ -112,13 +112,31 @@ Cload VOUT 0 {{cload}}
 """
 
 
-def psrr_bench(ibias):
+def loop_biased_bench(bias):
+    return f"""loop_biased bench, {STAMP}
+* the loop bench with {bias["gate"] * 1e9:.1f} nA drawn out of the pass gate, the pull-up's quiescent current at
+* tt and 5 uA, so the output stage stands where its extra current begins: the pull-up carries that current on
+* top of what it leaves the sink, and the loop through it is at its fastest short of a transient
+
+{supplies(bias)}Xcore VIN VOUT VREF FBCORE IBIAS 0 {ldo.CORE}
+Xdivider VOUT FB 0 {ldo.DIVIDER}
+{probe_lines("FB", "FBCORE")}Igate xcore.GATE 0 {bias["gate"]:g}
+Iload VOUT 0 {{iload}}
+Cload VOUT 0 {{cload}}
+
+.control
+{loop_control("FB")}.endc
+.end
+"""
+
+
+def psrr_bench(bias):
     return f"""psrr bench, {STAMP}
 * supply rejection from VIN to VOUT at {PSRR_FREQUENCY / 1e3:g} kHz, with {SMALL_CAP * 1e12:g} pF on the rail
 
 VIN VIN 0 dc {{vdd}} ac 1
 VREF VREF 0 {ldo.VREF:g}
-Ibias IBIAS 0 {ibias:g}
+Ibias IBIAS 0 {bias["ibias"]:g}
 {whole("{iload}", f"{SMALL_CAP:g}")}
 .control
 ac dec 50 100 10meg
@@ -130,12 +148,12 @@ print psrr_db
 """
 
 
-def dropout_bench(ibias):
+def dropout_bench(bias):
     return f"""dropout bench, {STAMP}
 * VIN swept up at {DROPOUT_LOAD * 1e6:g} uA, and the dropout taken where VOUT reaches {DROPOUT_FALL:.0%} below its value
 * at the corner's supply
 
-{supplies(ibias)}{whole(f"{DROPOUT_LOAD:g}")}
+{supplies(bias)}{whole(f"{DROPOUT_LOAD:g}")}
 .control
 op
 let level = v(VOUT) * {1 - DROPOUT_FALL:g}
@@ -149,7 +167,7 @@ print dropout_mv
 """
 
 
-def load_step_bench(ibias):
+def load_step_bench(bias):
     low, high = STEP_LOADS
     start, width = 20e-6, 30e-6
     load = f"pulse({low:g} {high:g} {start:g} {EDGE:g} {EDGE:g} {width:g} 1)"
@@ -157,7 +175,7 @@ def load_step_bench(ibias):
 * load stepped from {low * 1e6:g} uA to {high * 1e6:g} uA and back with {EDGE * 1e6:g} us edges
 * VOUT is least on the rising edge and greatest on the falling one, so the run's extremes are the figures
 
-{supplies(ibias)}{whole(load, "{cload}")}
+{supplies(bias)}{whole(load, "{cload}")}
 .control
 option noinit
 tran 5n {start + width + 2 * EDGE + 20e-6:g}
@@ -171,7 +189,7 @@ print overshoot_mv
 """
 
 
-def line_step_bench(ibias):
+def line_step_bench(bias):
     low, high = LINE
     start, width = 20e-6, 30e-6
     back = start + EDGE + width
@@ -183,7 +201,7 @@ def line_step_bench(ibias):
 
 VIN VIN 0 pwl(0 {{vdd}} {start:g} {{vdd}} {start + EDGE:g} {other} {back:g} {other} {back + EDGE:g} {{vdd}})
 VREF VREF 0 {ldo.VREF:g}
-Ibias IBIAS 0 {ibias:g}
+Ibias IBIAS 0 {bias["ibias"]:g}
 {whole(f"{LINE_LOAD:g}", f"{SMALL_CAP:g}")}
 .control
 option noinit
@@ -202,14 +220,14 @@ print deviation_mv
 """
 
 
-def startup_bench(ibias):
+def startup_bench(bias):
     return f"""startup bench, {STAMP}
 * VIN ramped from 0 V to the corner's supply in {{ramp}}, with VREF at {ldo.VREF:g} V from the start
 * the figure is the peak of VOUT up to {STARTUP_STOP * 1e6:g} us, {STARTUP_SETTLE * 1e6:g} us past the longest ramp
 
 VIN VIN 0 pwl(0 0 {{ramp}} {{vdd}})
 VREF VREF 0 {ldo.VREF:g}
-Ibias IBIAS 0 {ibias:g}
+Ibias IBIAS 0 {bias["ibias"]:g}
 {whole("{iload}", "{cload}")}
 .control
 option noinit
@@ -221,7 +239,7 @@ print peak_v
 """
 
 
-def release_bench(ibias):
+def release_bench(bias):
     low, high = STEP_LOADS
     start = 20e-6
     stop = start + EDGE + RELEASE_SETTLE
@@ -229,7 +247,7 @@ def release_bench(ibias):
 * load released from {high * 1e6:g} uA to {low * 1e6:g} uA with a {EDGE * 1e6:g} us edge
 * the peak of VOUT and the time from the edge until VOUT stays within {SETTLE_BAND * 1e3:g} mV of its final value
 
-{supplies(ibias)}{whole(f"pwl(0 {high:g} {start:g} {high:g} {start + EDGE:g} {low:g})", "{cload}")}
+{supplies(bias)}{whole(f"pwl(0 {high:g} {start:g} {high:g} {start + EDGE:g} {low:g})", "{cload}")}
 .control
 option noinit
 tran 5n {stop:g}
@@ -245,11 +263,11 @@ print settle_us
 """
 
 
-def quiescent_bench(ibias):
+def quiescent_bench(bias):
     return f"""quiescent bench, {STAMP}
 * input current less the {QUIESCENT_LOAD * 1e6:g} uA load, IBIAS included because it is drawn from VIN inside
 
-{supplies(ibias)}{whole(f"{QUIESCENT_LOAD:g}")}
+{supplies(bias)}{whole(f"{QUIESCENT_LOAD:g}")}
 .control
 op
 let iq_ua = (-i(VIN) - {QUIESCENT_LOAD:g}) * 1e6
@@ -259,7 +277,7 @@ print iq_ua
 """
 
 
-def step_bench(ibias):
+def step_bench(bias):
     """Closed-loop response of VOUT to a small VREF step, written out for the step-response estimate."""
     start = 5e-6
     return f"""step bench, {STAMP}
@@ -267,7 +285,7 @@ def step_bench(ibias):
 
 VIN VIN 0 {{vdd}}
 VREF VREF 0 pwl(0 {ldo.VREF:g} {start:g} {ldo.VREF:g} {start + 1e-9:g} {ldo.VREF + REFERENCE_STEP:g})
-Ibias IBIAS 0 {ibias:g}
+Ibias IBIAS 0 {bias["ibias"]:g}
 {whole("{iload}", "{cload}")}
 .control
 option noinit
@@ -281,13 +299,24 @@ print step_start
 """
 
 
-BENCHES = {"dc": dc_bench, "loop": loop_bench, "psrr": psrr_bench, "dropout": dropout_bench,
+BENCHES = {"dc": dc_bench, "loop": loop_bench, "loop_biased": loop_biased_bench, "psrr": psrr_bench, "dropout": dropout_bench,
            "load_step": load_step_bench, "line_step": line_step_bench, "quiescent": quiescent_bench,
            "step": step_bench, "startup": startup_bench, "release": release_bench}
 
 
-def write(ibias, directory):
-    return netlist.write({f"{PREFIX}{name}.sp": bench(ibias) for name, bench in BENCHES.items()}, directory)
+def check_bias(bias):
+    """IBIAS and the current drawn out of the gate by the biased loop bench, both positive, in A."""
+    if not isinstance(bias, dict) or set(bias) != {"ibias", "gate"}:
+        raise ldo.LdoError(f"bench bias is not a table of ibias and gate: {bias!r}")
+    for name, value in bias.items():
+        if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value) or value <= 0:
+            raise ldo.LdoError(f"bench bias {name} = {value!r} is not a positive number")
+    return bias
+
+
+def write(bias, directory):
+    check_bias(bias)
+    return netlist.write({f"{PREFIX}{name}.sp": bench(bias) for name, bench in BENCHES.items()}, directory)
 
 
 # STEP RESPONSE

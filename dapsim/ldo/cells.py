@@ -24,6 +24,11 @@ DIVIDER_CURRENT = 1e-6
 RPPD_WIDTH_GROWTH = 0.012    # um
 RPPD_END = 35e-6             # ohm m
 CMIM_PERIMETER = 40e-18      # F/um
+# Each end of an rppd carries cax on half its area and cpx on its perimeter, with 0.86 um of head added to its
+# length (resistors_mod.lib).
+RPPD_AREA_CAP = 90e-18       # F/um2
+RPPD_PERIMETER_CAP = 25e-18  # F/um
+RPPD_HEAD = 0.86             # um
 SEGMENT_MAX = 250.0          # um, longest rppd segment
 GRID = 0.01                  # um
 
@@ -68,6 +73,11 @@ def rppd_resistance(w, l, rsh):
     return rsh * l / (w + RPPD_WIDTH_GROWTH) + 2 * RPPD_END / (w * 1e-6)
 
 
+def rppd_end_capacitance(w, l):
+    """Capacitance to the body at each end of one rppd of width w and length l (um)."""
+    return RPPD_AREA_CAP * 0.5 * (l + RPPD_HEAD) * w + RPPD_PERIMETER_CAP * (l + RPPD_HEAD + w)
+
+
 def rppd_length(resistance, w, rsh):
     """Length (um) of one rppd of width w with the given resistance, on the drawing grid."""
     body = resistance - 2 * RPPD_END / (w * 1e-6)
@@ -96,14 +106,17 @@ def mim_side(capacitance, density):
 
 
 # SIZES
-UNITS = ("pass", "pair", "nmirror", "pmirror", "bias", "tail")
+UNITS = ("pass", "pair", "load", "output", "pmirror", "source", "bias", "tail", "clampbias", "clampdiode", "clamp")
+CAPACITORS = ("cc", "cff")
+RESISTORS = ("rz", "divider", "lcmfb", "degeneration")
 
 
 def check_sizes(sizes):
-    """Unit sizes (W and L in um, a count), the compensation, the divider and IBIAS, refused when out of shape."""
+    """Unit sizes (W and L in um, a count), the capacitors, the resistor strings and IBIAS, refused when out of
+    shape."""
     if not isinstance(sizes, dict):
         raise LdoError(f"LDO sizes are not a table: {sizes!r}")
-    missing = [name for name in (*UNITS, "cc", "rz", "divider", "ibias") if name not in sizes]
+    missing = [name for name in (*UNITS, *CAPACITORS, *RESISTORS, "ibias") if name not in sizes]
     if missing:
         raise LdoError(f"LDO sizes lack {', '.join(missing)}")
 
@@ -115,7 +128,8 @@ def check_sizes(sizes):
         if not isinstance(unit, dict) or set(unit) != {"w", "l", "count"} or not all(map(positive, unit.values())) \
                 or unit["count"] != int(unit["count"]):
             raise LdoError(f"LDO unit {name} is not a positive W, L and whole count: {unit!r}")
-    for name, keys in (("cc", {"w", "l"}), ("rz", {"w", "l", "segments"}), ("divider", {"w", "l", "segments"})):
+    parts = [(name, {"w", "l"}) for name in CAPACITORS] + [(name, {"w", "l", "segments"}) for name in RESISTORS]
+    for name, keys in parts:
         part = sizes[name]
         if not isinstance(part, dict) or set(part) != keys or not all(map(positive, part.values())):
             raise LdoError(f"LDO part {name} is not positive {', '.join(sorted(keys))}: {part!r}")
@@ -139,24 +153,39 @@ def _chain(prefix, start, end, body, part):
 
 
 def core(sizes):
-    """Bias diode and tail, PMOS pair into NMOS diodes, the current-mirror output on GATE, the pass device, and
-    the Miller branch from GATE to VOUT.
+    """Bias diode and tail, PMOS pair into NMOS loads with local common-mode feedback, the class-AB output on
+    GATE, the pull-down limit, the pass device, and the Miller branch from GATE to VOUT.
 
-    FB drives the pair side whose diode mirrors straight to the NMOS sink on GATE, so a rising VOUT raises the
-    gate and turns the pass device down.
+    The loads' gates sit at cm, the middle of two equal rppd strings from da and db, so a difference current
+    of the pair swings da and db apart by R times it while their common mode stays at the loads' VGS. The sink
+    on GATE is driven from da and the turn device from db, each in weak inversion, so both grow exponentially
+    with the error. The turn device feeds a PMOS diode whose source sits on an rppd string from VIN, which
+    expands the pull-up a second time. FB drives the da side, so a rising VOUT lifts db and pulls GATE up.
     """
     check_sizes(sizes)
     devices = _units("mbias", "pmos", ("IBIAS", "IBIAS", "VIN", "VIN"), sizes["bias"])
     devices += _units("mtail", "pmos", ("tail", "IBIAS", "VIN", "VIN"), sizes["tail"])
     devices += _units("mfb", "pmos", ("da", "FB", "tail", "tail"), sizes["pair"])
     devices += _units("mref", "pmos", ("db", "VREF", "tail", "tail"), sizes["pair"])
-    nmirror, pmirror = sizes["nmirror"], sizes["pmirror"]
-    devices += _units("mda", "nmos", ("da", "da", "VSS", "VSS"), nmirror)
-    devices += _units("mdb", "nmos", ("db", "db", "VSS", "VSS"), nmirror)
-    devices += _units("msink", "nmos", ("GATE", "da", "VSS", "VSS"), nmirror)
-    devices += _units("mturn", "nmos", ("dc", "db", "VSS", "VSS"), nmirror)
-    devices += _units("mdc", "pmos", ("dc", "dc", "VIN", "VIN"), pmirror)
-    devices += _units("msource", "pmos", ("GATE", "dc", "VIN", "VIN"), pmirror)
+
+    # LOADS AND LOCAL COMMON-MODE FEEDBACK
+    devices += _units("mla", "nmos", ("da", "cm", "VSS", "VSS"), sizes["load"])
+    devices += _units("mlb", "nmos", ("db", "cm", "VSS", "VSS"), sizes["load"])
+    devices += _chain("rca", "da", "cm", "VSS", sizes["lcmfb"])
+    devices += _chain("rcb", "db", "cm", "VSS", sizes["lcmfb"])
+
+    # CLASS-AB OUTPUT
+    devices += _units("msink", "nmos", ("GATE", "da", "VSS", "VSS"), sizes["output"])
+    devices += _units("mturn", "nmos", ("dc", "db", "VSS", "VSS"), sizes["output"])
+    devices += _units("mdc", "pmos", ("dc", "dc", "sd", "VIN"), sizes["pmirror"])
+    devices += _chain("rdg", "VIN", "sd", "VSS", sizes["degeneration"])
+    devices += _units("msource", "pmos", ("GATE", "dc", "VIN", "VIN"), sizes["source"])
+
+    # PULL-DOWN LIMIT
+    devices += _units("mcb", "nmos", ("cg", "cm", "VSS", "VSS"), sizes["clampbias"])
+    devices += _units("mcd", "pmos", ("cg", "cg", "VIN", "VIN"), sizes["clampdiode"])
+    devices += _units("mclamp", "nmos", ("VIN", "cg", "GATE", "VSS"), sizes["clamp"])
+
     devices += _units("mpass", "pmos", ("VOUT", "GATE", "VIN", "VIN"), sizes["pass"])
     devices += _chain("rz", "GATE", "cx", "VSS", sizes["rz"])
     devices.append(netlist.cmim("cc", "cx", "VOUT", sizes["cc"]["w"], sizes["cc"]["l"]))
@@ -164,9 +193,15 @@ def core(sizes):
 
 
 def divider(sizes):
-    """Two equal rppd strings, VOUT to FB and FB to VSS."""
+    """Two equal rppd strings, VOUT to FB and FB to VSS, and the feed-forward cmim across the upper one.
+
+    The cmim hands FB the whole of a fast move of VOUT rather than half of it, which doubles the error that
+    wakes the output stage, and puts a zero below the unity-gain frequency. It sits in the divider so that the
+    loop bench's break at FB cuts both paths.
+    """
     check_sizes(sizes)
     devices = _chain("rt", "VOUT", "FB", "VSS", sizes["divider"]) + _chain("rb", "FB", "VSS", "VSS", sizes["divider"])
+    devices.append(netlist.cmim("cff", "VOUT", "FB", sizes["cff"]["w"], sizes["cff"]["l"]))
     return Cell(DIVIDER, DIVIDER_PORTS, devices)
 
 

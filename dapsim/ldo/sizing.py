@@ -29,9 +29,10 @@ HOT_LIGHT = kit.Corner("hot_light", "ff", 1.3, 85.0)
 BETA = ldo.VREF / ldo.VOUT
 
 # TARGETS
-PHASE_MARGIN_MIN = 60.0    # deg, the row's 45 with room for the passives' corners and extraction
-UGF_SHARE = 0.5            # unity-gain frequency over the lowest split pole
-GATE_MIN = 0.4             # V, pass gate at full load, so the sink keeps its headroom short of dropout
+PHASE_MARGIN_MIN = 60.0    # deg, the row's 45 with room for extraction
+# A wider pass device narrows the gate's swing between full and light load, which the output stage must move
+# through C_c when the load is released, so the fingers are chosen for the gate at full load.
+GATE_MIN = 0.63            # V, pass gate at full load at ss
 OUTPUT_HEADROOM = 0.2      # V across the sink and across the source on the gate
 TAIL_HEADROOM = 0.15       # V across the tail and across the pair
 
@@ -40,12 +41,22 @@ PASS = {"w": 4.0, "l": 0.13}
 PASS_COUNTS = range(1, 9)
 UNITS = {
     "pair": {"w": 4.0, "l": 2.0, "count": 2},
-    "nmirror": {"w": 2.0, "l": 4.0, "count": 1},
-    "pmirror": {"w": 2.0, "l": 4.0, "count": 1},
+    "load": {"w": 2.0, "l": 4.0, "count": 2},
+    "output": {"w": 0.5, "l": 8.0, "count": 1},
+    "pmirror": {"w": 2.0, "l": 1.0, "count": 1},
     "bias": {"w": 2.0, "l": 4.0, "count": 1},
-    "tail": {"w": 2.0, "l": 4.0, "count": 2},
+    "tail": {"w": 2.0, "l": 4.0, "count": 4},
+    "clampbias": {"w": 0.5, "l": 4.0, "count": 1},
+    "clampdiode": {"w": 0.5, "l": 8.0, "count": 1},
+    "clamp": {"w": 0.5, "l": 4.0, "count": 1},
 }
 RPPD_WIDTH = 0.5           # um
+LCMFB_RESISTANCE = 1.5e6   # ohm, each side of the loads' common-mode feedback
+DEGENERATION = 0.66e6      # ohm, in the source of the pull-up's PMOS diode
+FEED_FORWARD = 1e-12       # F, across the divider's upper string
+MIM_SIDES = np.arange(20.0, 120.01, 0.5)    # um, C_c candidates, least first
+WIDTH_GRID = 0.01          # um
+CLAMP_CURRENT = 1e-6       # A, the sink current at which the pull-down limit's floor is quoted
 
 # PREDICTION AGAINST THE LOOP BENCH
 # Tight enough that a prediction off by a factor of 2 in unity-gain frequency or phase margin fails.
@@ -133,71 +144,88 @@ def pass_device(pmos, unit, current, vin, vout):
     return {"vsg": vsg, "gate": vin - vsg, "vsd": vsd, **values}
 
 
-def amplifier(tabs, vin, gate, units, ibias):
+def output_stage(tabs, vin, gate, units, resistors, cm, delta):
+    """Currents and nodes of the class-AB output with the pair's FB side short of its half by delta."""
+    nmos, pmos = tabs[NMOS], tabs[PMOS]
+    swing = resistors["lcmfb"] * delta
+    da, db = cm - swing, cm + swing
+    sink = quantity(nmos, units["output"], "ID", da, gate)
+    dc = vin - diode(pmos, units["pmirror"], 1e-9)
+    for _ in range(8):
+        turn = quantity(nmos, units["output"], "ID", db, dc)
+        drop = turn * resistors["degeneration"]
+        dc = vin - drop - diode(pmos, units["pmirror"], turn)
+    source = quantity(pmos, units["source"], "ID", vin - dc, vin - gate)
+    return {"delta": delta, "da": da, "db": db, "dc": dc, "sd": vin - drop, "sink": sink, "turn": turn,
+            "source": source}
+
+
+def amplifier(tabs, vin, gate, units, ibias, resistors):
     """The OTA balanced with its output at the pass gate: branch currents, nodes and FB.
 
-    The pair's FB side carries less current by delta, so that the sink and the source meet at the gate
-    voltage that the pass device needs. FB is then VREF less the pair's offset.
+    The loads carry half the tail each at VGS = cm. The pair's FB side carries less current by delta, which
+    flows through the two common-mode strings and sets da and db apart by R delta each side of cm, so that
+    the sink and the source meet at the gate voltage that the pass device needs. FB is then VREF less the
+    pair's offset.
     """
     nmos, pmos = tabs[NMOS], tabs[PMOS]
-    pair, nmirror, pmirror, tail = units["pair"], units["nmirror"], units["pmirror"], units["tail"]
+    pair, load = units["pair"], units["load"]
     bias_vsg = diode(pmos, units["bias"], ibias)
     tail_node = ldo.VREF + 0.4
     for _ in range(4):
-        tail_current = quantity(pmos, tail, "ID", bias_vsg, vin - tail_node)
+        tail_current = quantity(pmos, units["tail"], "ID", bias_vsg, vin - tail_node)
         side = tail_current / 2
-
-        def branches(delta):
-            fb_current, ref_current = side - delta, side + delta
-            fb_diode, ref_diode = diode(nmos, nmirror, fb_current), diode(nmos, nmirror, ref_current)
-            sink = quantity(nmos, nmirror, "ID", fb_diode, gate)
-            turn = quantity(nmos, nmirror, "ID", ref_diode, ref_diode)
-            for _ in range(3):
-                top_diode = diode(pmos, pmirror, turn)
-                turn = quantity(nmos, nmirror, "ID", ref_diode, vin - top_diode)
-            source = quantity(pmos, pmirror, "ID", top_diode, vin - gate)
-            return {"fb_current": fb_current, "ref_current": ref_current, "fb_diode": fb_diode,
-                    "ref_diode": ref_diode, "turn": turn, "top_diode": top_diode, "sink": sink, "source": source}
+        cm = diode(nmos, load, side)
+        reach = min(0.9 * side, 0.95 * (cm - nmos.vds[0]) / resistors["lcmfb"])
 
         def balance(delta):
-            branch = branches(delta)
-            return math.log(branch["source"] / branch["sink"])
+            # far below balance the turn device carries less than the diode's curve reaches, so the pull-up is off
+            try:
+                stage = output_stage(tabs, vin, gate, units, resistors, cm, delta)
+            except SizingError:
+                return -50.0 if delta < 0 else 50.0
+            return math.log(stage["source"] / stage["sink"])
 
         try:
-            delta = brentq(balance, -0.9 * side, 0.9 * side, xtol=1e-13)
+            delta = brentq(balance, -reach, reach, xtol=1e-14)
         except ValueError:
             raise SizingError(f"the amplifier cannot hold the gate at {gate:.3f} V with VIN at {vin:g} V") from None
-        branch = branches(delta)
-        ref_vsg = gate_source(pmos, pair, branch["ref_current"], tail_node - branch["ref_diode"])
+        stage = output_stage(tabs, vin, gate, units, resistors, cm, delta)
+        fb_current, ref_current = side - delta, side + delta
+        ref_vsg = gate_source(pmos, pair, ref_current, tail_node - stage["db"])
         tail_node = ldo.VREF + ref_vsg
-    fb_vsg = gate_source(pmos, pair, branch["fb_current"], tail_node - branch["fb_diode"])
+    fb_vsg = gate_source(pmos, pair, fb_current, tail_node - stage["da"])
     return {"tail_current": tail_current, "tail": tail_node, "fb": tail_node - fb_vsg, "bias_vsg": bias_vsg,
-            **branch}
+            "cm": cm, "fb_current": fb_current, "ref_current": ref_current, **stage}
 
 
-def operating_point(tabs, corner, sizes, iload, divider):
+def operating_point(tabs, corner, sizes, iload, resistors):
     """Pass device, amplifier and VOUT at one load, VOUT found from the loop's own balance."""
     nmos, pmos = tabs[NMOS], tabs[PMOS]
     vin, vout = corner.vdd, ldo.VOUT
+    divider = resistors["divider"]
     for _ in range(5):
         current = iload + vout / divider
         device = pass_device(pmos, sizes["pass"], current, vin, vout)
-        amp = amplifier(tabs, vin, device["gate"], sizes, sizes["ibias"])
+        amp = amplifier(tabs, vin, device["gate"], sizes, sizes["ibias"], resistors)
         vout = amp["fb"] / BETA
-    pair, nmirror, pmirror = sizes["pair"], sizes["nmirror"], sizes["pmirror"]
-    fb_vds, ref_vds = amp["tail"] - amp["fb_diode"], amp["tail"] - amp["ref_diode"]
+    pair, load, output = sizes["pair"], sizes["load"], sizes["output"]
+    fb_vds, ref_vds = amp["tail"] - amp["da"], amp["tail"] - amp["db"]
     fb_gm = quantity(pmos, pair, "GM", amp["tail"] - amp["fb"], fb_vds)
     ref_gm = quantity(pmos, pair, "GM", amp["tail"] - ldo.VREF, ref_vds)
 
     def unit_values(table, unit, vgs, vds):
-        return {name: quantity(table, unit, name.upper(), vgs, vds) for name in ("gm", "gds", "cgg", "cgd")}
+        return {name: quantity(table, unit, name.upper(), vgs, vds) for name in ("gm", "gds", "cgg", "cgd", "cgs")}
 
-    fb_diode = unit_values(nmos, nmirror, amp["fb_diode"], amp["fb_diode"])
-    ref_diode = unit_values(nmos, nmirror, amp["ref_diode"], amp["ref_diode"])
-    sink = unit_values(nmos, nmirror, amp["fb_diode"], device["gate"])
-    turn = unit_values(nmos, nmirror, amp["ref_diode"], vin - amp["top_diode"])
-    top_diode = unit_values(pmos, pmirror, amp["top_diode"], amp["top_diode"])
-    source = unit_values(pmos, pmirror, amp["top_diode"], vin - device["gate"])
+    fb_pair = unit_values(pmos, pair, amp["tail"] - amp["fb"], fb_vds)
+    ref_pair = unit_values(pmos, pair, amp["tail"] - ldo.VREF, ref_vds)
+    load_a = unit_values(nmos, load, amp["cm"], amp["da"])
+    load_b = unit_values(nmos, load, amp["cm"], amp["db"])
+    sink = unit_values(nmos, output, amp["da"], device["gate"])
+    turn = unit_values(nmos, output, amp["db"], amp["dc"])
+    top = unit_values(pmos, sizes["pmirror"], amp["sd"] - amp["dc"], amp["sd"] - amp["dc"])
+    source = unit_values(pmos, sizes["source"], vin - amp["dc"], vin - device["gate"])
+    lcmfb, degeneration = resistors["lcmfb"], resistors["degeneration"]
     return {
         "vout": vout, "vin": vin, "current": iload + vout / divider, "pass": device, "amp": amp,
         "headroom": {"sink": device["gate"], "source": vin - device["gate"], "tail": vin - amp["tail"],
@@ -206,50 +234,62 @@ def operating_point(tabs, corner, sizes, iload, divider):
         "small_signal": {
             # pair: the FB side's current moves by fb_gm ref_gm / (fb_gm + ref_gm) per volt on FB
             "pair_gm": fb_gm * ref_gm / (fb_gm + ref_gm),
-            "sink_gain": sink["gm"] / fb_diode["gm"], "turn_gain": turn["gm"] / ref_diode["gm"],
-            "source_gain": source["gm"] / top_diode["gm"],
-            "pole_fb": fb_diode["gm"] / (fb_diode["cgg"] + sink["cgg"]),
-            "pole_ref": ref_diode["gm"] / (ref_diode["cgg"] + turn["cgg"]),
-            "pole_top": top_diode["gm"] / (top_diode["cgg"] + source["cgg"]),
+            "g_a": 1 / lcmfb + load_a["gds"] + fb_pair["gds"],
+            "c_a": sink["cgg"] + load_a["cgd"] + fb_pair["cgd"] + resistors["lcmfb_cap"],
+            "g_b": 1 / lcmfb + load_b["gds"] + ref_pair["gds"],
+            "c_b": turn["cgg"] + load_b["cgd"] + ref_pair["cgd"] + resistors["lcmfb_cap"],
+            "gm_sink": sink["gm"], "gm_turn": turn["gm"], "gm_source": source["gm"],
+            "gm_top": top["gm"] + top["gds"], "g_dc": turn["gds"],
+            "c_dc": top["cgg"] + source["cgg"] + turn["cgd"],
+            "r_s": degeneration, "c_s": top["cgs"] + resistors["degeneration_cap"],
             "g_gate": sink["gds"] + source["gds"],
             "c_gate": device["cgg"] - device["cgd"] + sink["cgd"] + source["cgd"],
-            "c_bridge": device["cgd"], "gm_pass": device["gm"], "g_out": device["gds"] + 1 / divider,
+            "c_bridge": device["cgd"], "gm_pass": device["gm"], "g_pass": device["gds"],
+            "g_top": 2 / divider, "g_bottom": 2 / divider, "c_ff": resistors["cff"],
+            "c_fb": fb_pair["cgg"],
         },
     }
 
 
 # LOOP MODEL
 def transconductance(small, s):
-    """Amplifier output current into the gate per volt on FB: the sink's path and the two-mirror path."""
-    direct = small["sink_gain"] / (1 + s / small["pole_fb"])
-    folded = small["turn_gain"] * small["source_gain"] / ((1 + s / small["pole_ref"]) * (1 + s / small["pole_top"]))
-    return small["pair_gm"] * (direct + folded)
+    """Amplifier output current into the gate per volt on FB: the sink's path from da, and the pull-up's path
+    from db through the degenerated PMOS diode."""
+    z_a = 1 / (small["g_a"] + s * small["c_a"])
+    z_b = 1 / (small["g_b"] + s * small["c_b"])
+    z_s = small["r_s"] / (1 + s * small["r_s"] * small["c_s"])
+    diode_admittance = 1 / (1 / small["gm_top"] + z_s)
+    source = small["gm_source"] / (diode_admittance + small["g_dc"] + s * small["c_dc"])
+    return small["pair_gm"] * (small["gm_sink"] * z_a + small["gm_turn"] * z_b * source)
 
 
 def matrices(small, cc, rz, cload):
-    """Conductance and capacitance matrices of the gate, the node between R_z and C_c, and VOUT."""
-    conductance = np.array([[small["g_gate"] + 1 / rz, -1 / rz, 0.0],
-                            [-1 / rz, 1 / rz, 0.0],
-                            [small["gm_pass"], 0.0, small["g_out"]]])
-    bridge = small["c_bridge"]
-    capacitance = np.array([[small["c_gate"] + bridge, 0.0, -bridge],
-                            [0.0, cc, -cc],
-                            [-bridge, -cc, cload + cc + bridge]])
+    """Conductance and capacitance matrices of the gate, the node between R_z and C_c, VOUT and FB."""
+    g_top, g_bottom = small["g_top"], small["g_bottom"]
+    conductance = np.array([[small["g_gate"] + 1 / rz, -1 / rz, 0.0, 0.0],
+                            [-1 / rz, 1 / rz, 0.0, 0.0],
+                            [small["gm_pass"], 0.0, small["g_pass"] + g_top, -g_top],
+                            [0.0, 0.0, -g_top, g_top + g_bottom]])
+    bridge, forward = small["c_bridge"], small["c_ff"]
+    capacitance = np.array([[small["c_gate"] + bridge, 0.0, -bridge, 0.0],
+                            [0.0, cc, -cc, 0.0],
+                            [-bridge, -cc, cload + cc + bridge + forward, -forward],
+                            [0.0, 0.0, -forward, forward + small["c_fb"]]])
     return conductance, capacitance
 
 
 def loop_gain(small, cc, rz, cload, frequencies=FREQUENCIES):
-    """T(jw) of the loop broken at FB, positive at DC."""
+    """T(jw) of the loop broken at FB, between the divider and the core, positive at DC."""
     conductance, capacitance = matrices(small, cc, rz, cload)
     s = 2j * np.pi * np.asarray(frequencies, dtype=float)
     admittance = conductance[None] + s[:, None, None] * capacitance[None]
-    drive = np.zeros((len(s), 3, 1), dtype=complex)
+    drive = np.zeros((len(s), 4, 1), dtype=complex)
     drive[:, 0, 0] = transconductance(small, s)
-    return -BETA * np.linalg.solve(admittance, drive)[:, 2, 0]
+    return -np.linalg.solve(admittance, drive)[:, 3, 0]
 
 
 def poles(small, cc, rz, cload):
-    """Poles (Hz) of the gate, the compensation node and VOUT, least first."""
+    """Poles (Hz) of the gate, the compensation node, VOUT and FB, least first."""
     conductance, capacitance = matrices(small, cc, rz, cload)
     roots = np.linalg.eigvals(-np.linalg.solve(capacitance, conductance))
     return sorted(float(abs(root)) / (2 * np.pi) for root in roots)
@@ -267,7 +307,7 @@ def loop_figures(small, cc, rz, cload):
         ugf, phase_margin = ldo_benches.margin(FREQUENCIES, gain)
     except ldo_benches.StepError as error:
         raise SizingError(f"predicted loop: {error}") from None
-    first, second, _ = poles(small, cc, rz, cload)
+    first, second = poles(small, cc, rz, cload)[:2]
     # a negative zero lies in the right half plane
     zero = 1 / (2 * np.pi * cc * (rz - 1 / small["gm_pass"]))
     return {"dc_gain_db": 20 * math.log10(abs(gain[0])), "p1_hz": first, "p2_hz": second,
@@ -288,22 +328,54 @@ def choose_pass(tabs, selected, divider):
                       f"holds its gate at {GATE_MIN:g} V at {max(LOADS) * 1e6:g} uA")
 
 
+def choose_source(tabs, point, sizes, resistors, divider):
+    """The pull-up's width, so that it carries the sink's current with the pair balanced at the point: the
+    degeneration lifts its VSG by the diode current times R_s, which a narrower device takes back."""
+    nmos, pmos = tabs[NMOS], tabs[PMOS]
+    vin = point.corner.vdd
+    gate = pass_device(pmos, sizes["pass"], point.iload + ldo.VOUT / divider, vin, ldo.VOUT)["gate"]
+    bias_vsg = diode(pmos, sizes["bias"], sizes["ibias"])
+    side = quantity(pmos, sizes["tail"], "ID", bias_vsg, vin - ldo.VREF - 0.45) / 2
+    cm = diode(nmos, sizes["load"], side)
+    trial = {**sizes, "source": dict(sizes["pmirror"])}
+    stage = output_stage(tabs, vin, gate, trial, resistors, cm, 0.0)
+    width = sizes["pmirror"]["w"] * stage["sink"] / stage["source"]
+    width = round(width / WIDTH_GRID) * WIDTH_GRID
+    if width < tables.WIDTHS[0]:
+        raise SizingError(f"the pull-up would be {width:g} um wide, below the tables' least width")
+    return {"w": width, "l": sizes["pmirror"]["l"], "count": 1}
+
+
+def resistor_string(resistance, rsh):
+    """An rppd string of the given resistance: its drawn part, its value, and the capacitance that it puts on
+    the node at one end while its other end is held.
+
+    The string is a distributed RC line, whose input looks like its resistance in parallel with a third of its
+    whole capacitance below its own pole.
+    """
+    count, length = ldo.segments(resistance, RPPD_WIDTH, rsh)
+    value = count * ldo.rppd_resistance(RPPD_WIDTH, length, rsh)
+    whole = 2 * count * ldo.rppd_end_capacitance(RPPD_WIDTH, length)
+    return {"w": RPPD_WIDTH, "l": length, "segments": count}, value, whole / 3
+
+
+def least_margin(states, cc, rz):
+    return min(loop_figures(state["small_signal"], cc, rz, state["point"].cload)["phase_margin_deg"]
+               for state in states)
+
+
 def choose_compensation(states, density, rsh):
-    """C_c puts the unity-gain frequency at UGF_SHARE of the split pole at every point, and R_z puts the
-    left-half-plane zero on the lowest split pole. Both are then rounded to what the kit draws."""
-    cc = 1e-12
-    for _ in range(6):
-        cc = max(BETA * transconductance(state["small_signal"], 0).real
-                 / (UGF_SHARE * split_pole(state["small_signal"], cc, state["point"].cload)) for state in states)
-    side = ldo.mim_side(cc, density)
-    cc = ldo.mim_capacitance(side, density)
-    binding = min(states, key=lambda state: split_pole(state["small_signal"], cc, state["point"].cload))
-    small = binding["small_signal"]
-    rz = 1 / small["gm_pass"] + 1 / (cc * split_pole(small, cc, binding["point"].cload))
-    count, length = ldo.segments(rz, RPPD_WIDTH, rsh)
-    rz = count * ldo.rppd_resistance(RPPD_WIDTH, length, rsh)
-    return ({"cc": {"w": side, "l": side}, "rz": {"w": RPPD_WIDTH, "l": length, "segments": count}},
-            {"cc": cc, "rz": rz, "binding": binding["point"]})
+    """The smallest C_c on the drawing grid that holds PHASE_MARGIN_MIN at every point, with R_z putting the
+    left-half-plane zero on the lowest split pole of that C_c."""
+    for side in MIM_SIDES:
+        cc = ldo.mim_capacitance(side, density)
+        binding = min(states, key=lambda state: split_pole(state["small_signal"], cc, state["point"].cload))
+        small = binding["small_signal"]
+        rz = 1 / small["gm_pass"] + 1 / (cc * split_pole(small, cc, binding["point"].cload))
+        part, rz, _ = resistor_string(rz, rsh)
+        if least_margin(states, cc, rz) >= PHASE_MARGIN_MIN:
+            return ({"cc": {"w": side, "l": side}, "rz": part}, {"cc": cc, "rz": rz, "binding": binding["point"]})
+    raise SizingError(f"no C_c up to {MIM_SIDES[-1]:g} um square holds {PHASE_MARGIN_MIN:g} degrees at every point")
 
 
 def worst(values):
@@ -359,19 +431,26 @@ def size(limits=LIMITS, directory=None):
     selected = points(limits)
     tabs = load_tables(sorted({point.table for point in selected}), directory)
     rsh, density = ldo.sheet_resistance(), ldo.mim_density()
-    half = ldo.VOUT / ldo.DIVIDER_CURRENT / 2
-    divider_count, divider_length = ldo.segments(half, RPPD_WIDTH, rsh)
-    divider = 2 * divider_count * ldo.rppd_resistance(RPPD_WIDTH, divider_length, rsh)
+    half, half_value, _ = resistor_string(ldo.VOUT / ldo.DIVIDER_CURRENT / 2, rsh)
+    divider = 2 * half_value
+    lcmfb, lcmfb_value, lcmfb_cap = resistor_string(LCMFB_RESISTANCE, rsh)
+    degeneration, degeneration_value, degeneration_cap = resistor_string(DEGENERATION, rsh)
+    side = ldo.mim_side(FEED_FORWARD, density)
+    resistors = {"divider": divider, "lcmfb": lcmfb_value, "lcmfb_cap": lcmfb_cap,
+                 "degeneration": degeneration_value, "degeneration_cap": degeneration_cap,
+                 "cff": ldo.mim_capacitance(side, density)}
 
-    sizes = {**{name: dict(unit) for name, unit in UNITS.items()}, "ibias": ldo.IBIAS,
-             "divider": {"w": RPPD_WIDTH, "l": divider_length, "segments": divider_count}}
+    sizes = {**{name: dict(unit) for name, unit in UNITS.items()}, "ibias": ldo.IBIAS, "divider": half,
+             "lcmfb": lcmfb, "degeneration": degeneration, "cff": {"w": side, "l": side}}
     sizes["pass"] = choose_pass(tabs, selected, divider)
+    typical = next(point for point in selected if point.label == "tt" and point.iload == min(LOADS))
+    sizes["source"] = choose_source(tabs[typical.table], typical, sizes, resistors, divider)
     # the operating point does not depend on the rail capacitance
     biased = {}
     for point in selected:
         key = (point.label, point.iload)
         if key not in biased:
-            biased[key] = operating_point(tabs[point.table], point.corner, sizes, point.iload, divider)
+            biased[key] = operating_point(tabs[point.table], point.corner, sizes, point.iload, resistors)
     states = [{"point": point, **biased[(point.label, point.iload)]} for point in selected]
     drawn, values = choose_compensation(states, density, rsh)
     sizes.update(drawn)
@@ -381,14 +460,19 @@ def size(limits=LIMITS, directory=None):
     for state in states:
         loop = loop_figures(state["small_signal"], values["cc"], values["rz"], state["point"].cload)
         results.append({**state, "loop": loop})
+    quiet = biased[(typical.label, typical.iload)]["amp"]
     passives = {"cc_f": values["cc"], "rz_ohm": values["rz"], "divider_ohm": divider, "rsh_ohm": rsh,
-                "mim_f_um2": density, "binding": point_label(values["binding"])}
+                "mim_f_um2": density, "binding": point_label(values["binding"]), "lcmfb_ohm": lcmfb_value,
+                "degeneration_ohm": degeneration_value, "cff_f": resistors["cff"],
+                "gate_bias_a": round(quiet["source"], 10)}
     return sizes, passives, results
 
 
 # REPORT
-ROLES = {"pass": "pass device, PMOS", "pair": "input pair, PMOS, each side", "nmirror": "NMOS mirrors, each unit",
-         "pmirror": "PMOS mirror, each unit", "bias": "bias diode, PMOS", "tail": "tail, PMOS"}
+ROLES = {"pass": "pass device, PMOS", "pair": "input pair, PMOS, each side", "load": "pair loads, NMOS, each side",
+         "output": "sink and turn devices, NMOS, each", "pmirror": "pull-up diode, PMOS", "source": "pull-up, PMOS",
+         "bias": "bias diode, PMOS", "tail": "tail, PMOS", "clampbias": "limit bias, NMOS",
+         "clampdiode": "limit diode, PMOS", "clamp": "limit follower, NMOS"}
 
 
 def record(point, result):
@@ -406,23 +490,37 @@ def report_text(sizes, passives, results):
     lines = [STAMP, "", "# LDO sizing", "",
              "The capless LDO is sized by `python3 -m dapsim size-ldo` from the gm/ID tables. The pass device is "
              "read at its real bias, with VSD = VIN - VOUT and VSG solved for the load and divider current. The "
-             "current-mirror OTA is balanced with its output at that gate voltage, which gives the predicted VOUT, "
-             "and its transconductance, output conductance and mirror poles come from the same tables. The loop is "
-             "the small-signal model of the gate, the node between R_z and C_c, and VOUT, broken at FB.", "",
-             f"C_c puts the unity-gain frequency at {UGF_SHARE:g} of the split output pole at every point, and R_z "
-             f"puts the left-half-plane zero on the lowest split pole ({passives['binding']}). The target phase "
-             f"margin is {PHASE_MARGIN_MIN:g} degrees, against the row's 45.", "",
+             "amplifier's pair drives NMOS loads whose gates sit at the middle of two rppd strings between its "
+             "drains, and its output is class AB: the sink on the gate is driven from one drain and the pull-up "
+             "from the other, through a PMOS diode with an rppd string in its source. The amplifier is balanced "
+             "with its output at the gate voltage that the pass device needs, which gives the predicted VOUT, and "
+             "its transconductance, output conductance and inner poles come from the same tables. The loop is the "
+             "small-signal model of the gate, the node between R_z and C_c, VOUT and FB, broken at FB between the "
+             "divider (with its feed-forward cmim) and the core.", "",
+             f"C_c is the smallest that holds {PHASE_MARGIN_MIN:g} degrees of predicted margin at every point, "
+             f"against the row's 45, and R_z puts the left-half-plane zero on the lowest split pole "
+             f"({passives['binding']}). The pull-up is narrowed so that it carries the sink's current with the "
+             "pair balanced at tt and 5 uA.", "",
              "## Sizes", "", "| Unit | Role | W (um) | L (um) | Count |", "|---|---|---|---|---|"]
     lines += [f"| {name} | {role} | {sizes[name]['w']:g} | {sizes[name]['l']:g} | {sizes[name]['count']} |"
               for name, role in ROLES.items()]
+
+    def string(name):
+        part = sizes[name]
+        return f"{part['segments']} rppd of {part['w']:g} x {part['l']:g} um in series"
+
     lines += ["", "| Part | Value | Drawn as |", "|---|---|---|",
               f"| C_c | {passives['cc_f'] * 1e12:.3f} pF | cap_cmim {cc['w']:g} x {cc['l']:g} um |",
-              f"| R_z | {passives['rz_ohm'] / 1e3:.1f} kohm | {rz['segments']} rppd of {rz['w']:g} x {rz['l']:g} um "
-              "in series |",
-              f"| Divider | {passives['divider_ohm'] / 1e3:.1f} kohm | twice {sizes['divider']['segments']} rppd of "
-              f"{sizes['divider']['w']:g} x {sizes['divider']['l']:g} um in series |",
+              f"| R_z | {passives['rz_ohm'] / 1e3:.1f} kohm | {string('rz')} |",
+              f"| Divider | {passives['divider_ohm'] / 1e3:.1f} kohm | twice {string('divider')} |",
+              f"| C_ff | {passives['cff_f'] * 1e12:.3f} pF | cap_cmim {sizes['cff']['w']:g} x {sizes['cff']['l']:g} "
+              "um across the upper string |",
+              f"| Load strings | {passives['lcmfb_ohm'] / 1e3:.0f} kohm | twice {string('lcmfb')} |",
+              f"| R_s | {passives['degeneration_ohm'] / 1e3:.0f} kohm | {string('degeneration')} |",
               f"| IBIAS | {sizes['ibias'] * 1e9:g} nA | drawn out of IBIAS, the tail carries {sizes['tail']['count']} "
               "times it |", "",
+              f"The pull-up's quiescent current at tt and 5 uA is {passives['gate_bias_a'] * 1e9:.1f} nA. The loop "
+              "bench with the output stage biased draws this current out of the gate.", "",
               f"Resistances and the capacitance are at the typical passive corner (rppd {passives['rsh_ohm']:g} "
               f"ohm per square, cmim {passives['mim_f_um2'] * 1e15:g} fF/um2).", "",
               "## Operating point", "",
@@ -464,7 +562,7 @@ def write(sizes, passives, results, output=OUTPUT, netlist=NETLIST, commit=False
         report.write_text(text)
         paths.append(report)
         paths += ldo.write(sizes, cells_dir)
-        paths += ldo_benches.write(sizes["ibias"], benches_dir)
+        paths += ldo_benches.write({"ibias": sizes["ibias"], "gate": passives["gate_bias_a"]}, benches_dir)
     return paths
 
 

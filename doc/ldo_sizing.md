@@ -2,27 +2,37 @@
 
 # LDO sizing
 
-The capless LDO is sized by `python3 -m dapsim size-ldo` from the gm/ID tables. The pass device is read at its real bias, with VSD = VIN - VOUT and VSG solved for the load and divider current. The current-mirror OTA is balanced with its output at that gate voltage, which gives the predicted VOUT, and its transconductance, output conductance and mirror poles come from the same tables. The loop is the small-signal model of the gate, the node between R_z and C_c, and VOUT, broken at FB.
+The capless LDO is sized by `python3 -m dapsim size-ldo` from the gm/ID tables. The pass device is read at its real bias, with VSD = VIN - VOUT and VSG solved for the load and divider current. The amplifier's pair drives NMOS loads whose gates sit at the middle of two rppd strings between its drains, and its output is class AB: the sink on the gate is driven from one drain and the pull-up from the other, through a PMOS diode with an rppd string in its source. The amplifier is balanced with its output at the gate voltage that the pass device needs, which gives the predicted VOUT, and its transconductance, output conductance and inner poles come from the same tables. The loop is the small-signal model of the gate, the node between R_z and C_c, VOUT and FB, broken at FB between the divider (with its feed-forward cmim) and the core.
 
-C_c puts the unity-gain frequency at 0.5 of the split output pole at every point, and R_z puts the left-half-plane zero on the lowest split pole (hot_light 5 uA 50 pF). The target phase margin is 60 degrees, against the row's 45.
+C_c is the smallest that holds 60 degrees of predicted margin at every point, against the row's 45, and R_z puts the left-half-plane zero on the lowest split pole (hot_light 5 uA 50 pF). The pull-up is narrowed so that it carries the sink's current with the pair balanced at tt and 5 uA.
 
 ## Sizes
 
 | Unit | Role | W (um) | L (um) | Count |
 |---|---|---|---|---|
-| pass | pass device, PMOS | 4 | 0.13 | 2 |
+| pass | pass device, PMOS | 4 | 0.13 | 6 |
 | pair | input pair, PMOS, each side | 4 | 2 | 2 |
-| nmirror | NMOS mirrors, each unit | 2 | 4 | 1 |
-| pmirror | PMOS mirror, each unit | 2 | 4 | 1 |
+| load | pair loads, NMOS, each side | 2 | 4 | 2 |
+| output | sink and turn devices, NMOS, each | 0.5 | 8 | 1 |
+| pmirror | pull-up diode, PMOS | 2 | 1 | 1 |
+| source | pull-up, PMOS | 0.82 | 1 | 1 |
 | bias | bias diode, PMOS | 2 | 4 | 1 |
-| tail | tail, PMOS | 2 | 4 | 2 |
+| tail | tail, PMOS | 2 | 4 | 4 |
+| clampbias | limit bias, NMOS | 0.5 | 4 | 1 |
+| clampdiode | limit diode, PMOS | 0.5 | 8 | 1 |
+| clamp | limit follower, NMOS | 0.5 | 4 | 1 |
 
 | Part | Value | Drawn as |
 |---|---|---|
-| C_c | 3.561 pF | cap_cmim 48.67 x 48.67 um |
-| R_z | 137.0 kohm | 2 rppd of 0.5 x 134.65 um in series |
+| C_c | 3.683 pF | cap_cmim 49.5 x 49.5 um |
+| R_z | 118.8 kohm | 1 rppd of 0.5 x 233.7 um in series |
 | Divider | 1000.0 kohm | twice 4 rppd of 0.5 x 245.88 um in series |
-| IBIAS | 250 nA | drawn out of IBIAS, the tail carries 2 times it |
+| C_ff | 1.000 pF | cap_cmim 25.77 x 25.77 um across the upper string |
+| Load strings | 1500 kohm | twice 12 rppd of 0.5 x 245.88 um in series |
+| R_s | 660 kohm | 6 rppd of 0.5 x 216.34 um in series |
+| IBIAS | 250 nA | drawn out of IBIAS, the tail carries 4 times it |
+
+The pull-up's quiescent current at tt and 5 uA is 50.0 nA. The loop bench with the output stage biased draws this current out of the gate.
 
 Resistances and the capacitance are at the typical passive corner (rppd 260 ohm per square, cmim 1.5 fF/um2).
 
@@ -30,13 +40,13 @@ Resistances and the capacitance are at the typical passive corner (rppd 260 ohm 
 
 | Point | VIN (V) | Temp (C) | Load (uA) | Gate (V) | VOUT (V) | Pair gm/ID (1/V) | Least headroom (V) |
 |---|---|---|---|---|---|---|---|
-| tt | 1.2 | 27 | 5 | 0.778 | 1.0008 | 26.0 | 0.368 (tail) |
-| tt | 1.2 | 27 | 100 | 0.568 | 0.9935 | 25.8 | 0.370 (tail) |
-| ss | 1.2 | 85 | 5 | 0.751 | 1.0006 | 22.0 | 0.367 (tail) |
-| ss | 1.2 | 85 | 100 | 0.520 | 0.9914 | 21.9 | 0.369 (tail) |
-| ff | 1.3 | -40 | 5 | 0.900 | 1.0006 | 32.6 | 0.400 (source) |
-| ff | 1.3 | -40 | 100 | 0.722 | 0.9958 | 32.3 | 0.476 (tail) |
-| hot_light | 1.3 | 85 | 5 | 1.005 | 1.0025 | 22.3 | 0.295 (source) |
+| tt | 1.2 | 27 | 5 | 0.827 | 0.9995 | 22.6 | 0.340 (tail) |
+| tt | 1.2 | 27 | 100 | 0.675 | 0.9993 | 22.6 | 0.341 (tail) |
+| ss | 1.2 | 85 | 5 | 0.804 | 1.0009 | 19.4 | 0.333 (tail) |
+| ss | 1.2 | 85 | 100 | 0.637 | 1.0006 | 19.4 | 0.333 (tail) |
+| ff | 1.3 | -40 | 5 | 0.941 | 0.9982 | 27.7 | 0.359 (source) |
+| ff | 1.3 | -40 | 100 | 0.812 | 0.9981 | 27.7 | 0.453 (tail) |
+| hot_light | 1.3 | 85 | 5 | 1.061 | 0.9991 | 19.6 | 0.239 (source) |
 
 ## Loop
 
@@ -44,19 +54,19 @@ p1 and p2 are the two lowest poles of the model, and the zero is 1/(2 pi C_c (R_
 
 | Point | Load (uA) | C_L (pF) | DC gain (dB) | p1 (Hz) | p2 (kHz) | Zero (kHz) | UGF (kHz) | Phase margin (deg) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 5 | 1 | 53.2 | 360 | 21740 | 346 | 187 | 116.2 |
-| tt | 5 | 50 | 53.2 | 356 | 426 | 346 | 168 | 93.0 |
-| tt | 100 | 1 | 42.7 | 1039 | 223376 | 329 | 157 | 114.4 |
-| tt | 100 | 50 | 42.7 | 1037 | 3095 | 329 | 157 | 111.4 |
-| ss | 5 | 1 | 51.7 | 353 | 19747 | 348 | 147 | 111.1 |
-| ss | 5 | 50 | 51.7 | 349 | 389 | 348 | 136 | 90.8 |
-| ss | 100 | 1 | 40.1 | 1126 | 217113 | 329 | 122 | 109.5 |
-| ss | 100 | 50 | 40.1 | 1125 | 2855 | 329 | 121 | 107.0 |
-| ff | 5 | 1 | 56.8 | 320 | 25441 | 343 | 288 | 127.2 |
-| ff | 5 | 50 | 56.8 | 317 | 494 | 343 | 240 | 97.3 |
-| ff | 100 | 1 | 51.6 | 548 | 240344 | 329 | 270 | 127.3 |
-| ff | 100 | 50 | 51.6 | 547 | 3438 | 329 | 268 | 122.7 |
-| hot_light | 5 | 1 | 54.6 | 281 | 18786 | 349 | 168 | 113.5 |
-| hot_light | 5 | 50 | 54.6 | 277 | 370 | 349 | 151 | 89.7 |
+| tt | 5 | 1 | 79.2 | 34 | 587 | 386 | 1368 | 119.2 |
+| tt | 5 | 50 | 79.2 | 34 | 481 | 386 | 454 | 93.7 |
+| tt | 100 | 1 | 73.5 | 61 | 590 | 366 | 1351 | 123.5 |
+| tt | 100 | 50 | 73.5 | 61 | 590 | 366 | 1256 | 110.6 |
+| ss | 5 | 1 | 76.4 | 27 | 590 | 388 | 233 | 124.2 |
+| ss | 5 | 50 | 76.4 | 26 | 439 | 388 | 199 | 97.3 |
+| ss | 100 | 1 | 70.0 | 52 | 592 | 366 | 211 | 124.2 |
+| ss | 100 | 50 | 70.0 | 52 | 592 | 366 | 211 | 121.3 |
+| ff | 5 | 1 | 83.2 | 47 | 584 | 382 | 3596 | 84.1 |
+| ff | 5 | 50 | 83.2 | 47 | 544 | 382 | 1221 | 60.2 |
+| ff | 100 | 1 | 80.3 | 64 | 586 | 366 | 3682 | 90.6 |
+| ff | 100 | 50 | 80.3 | 64 | 586 | 366 | 3195 | 63.5 |
+| hot_light | 5 | 1 | 77.3 | 34 | 588 | 390 | 769 | 133.3 |
+| hot_light | 5 | 50 | 77.3 | 34 | 406 | 390 | 307 | 94.1 |
 
-The least predicted phase margin is 89.7 degrees, at hot_light 5 uA 50 pF.
+The least predicted phase margin is 60.2 degrees, at ff 5 uA 50 pF.
