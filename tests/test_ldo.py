@@ -121,7 +121,7 @@ def sample_sizes():
             "cc": {"w": 40.0, "l": 40.0}, "cff": {"w": 25.77, "l": 25.77},
             "rz": {"w": 0.5, "l": 120.0, "segments": 2}, "divider": {"w": 0.5, "l": 245.88, "segments": 4},
             "lcmfb": {"w": 0.5, "l": 245.88, "segments": 12}, "degeneration": {"w": 0.5, "l": 216.34, "segments": 6},
-            "ibias": 250e-9}
+            "minload": {"w": 0.5, "l": 245.3, "segments": 2}, "ibias": 250e-9}
 
 
 BIAS = {"ibias": 250e-9, "gate": 50e-9}

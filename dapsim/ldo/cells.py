@@ -108,7 +108,7 @@ def mim_side(capacitance, density):
 # SIZES
 UNITS = ("pass", "pair", "load", "output", "pmirror", "source", "bias", "tail", "clampbias", "clampdiode", "clamp")
 CAPACITORS = ("cc", "cff")
-RESISTORS = ("rz", "divider", "lcmfb", "degeneration")
+RESISTORS = ("rz", "divider", "lcmfb", "degeneration", "minload")
 
 
 def check_sizes(sizes):
@@ -154,7 +154,7 @@ def _chain(prefix, start, end, body, part):
 
 def core(sizes):
     """Bias diode and tail, PMOS pair into NMOS loads with local common-mode feedback, the class-AB output on
-    GATE, the pull-down limit, the pass device, and the Miller branch from GATE to VOUT.
+    GATE, the pull-down limit, the pass device with its standing load, and the Miller branch from GATE to VOUT.
 
     The loads' gates sit at cm, the middle of two equal rppd strings from da and db, so a difference current
     of the pair swings da and db apart by R times it while their common mode stays at the loads' VGS. The sink
@@ -187,6 +187,7 @@ def core(sizes):
     devices += _units("mclamp", "nmos", ("VIN", "cg", "GATE", "VSS"), sizes["clamp"])
 
     devices += _units("mpass", "pmos", ("VOUT", "GATE", "VIN", "VIN"), sizes["pass"])
+    devices += _chain("rmin", "VOUT", "VSS", "VSS", sizes["minload"])
     devices += _chain("rz", "GATE", "cx", "VSS", sizes["rz"])
     devices.append(netlist.cmim("cc", "cx", "VOUT", sizes["cc"]["w"], sizes["cc"]["l"]))
     return Cell(CORE, CORE_PORTS, devices)

@@ -53,7 +53,10 @@ UNITS = {
 RPPD_WIDTH = 0.5           # um
 LCMFB_RESISTANCE = 1.5e6   # ohm, each side of the loads' common-mode feedback
 DEGENERATION = 0.66e6      # ohm, in the source of the pull-up's PMOS diode
-FEED_FORWARD = 1e-12       # F, across the divider's upper string
+FEED_FORWARD = 2e-12       # F, across the divider's upper string
+# A standing load keeps the pass device out of deep weak inversion at the light end, which lifts the output
+# pole and speeds the response to a load step; it must stay inside the quiescent row with the amplifier.
+MIN_LOAD = 4e-6            # A at VOUT
 MIM_SIDES = np.arange(20.0, 120.01, 0.5)    # um, C_c candidates, least first
 WIDTH_GRID = 0.01          # um
 CLAMP_CURRENT = 1e-6       # A, the sink current at which the pull-down limit's floor is quoted
@@ -203,9 +206,9 @@ def operating_point(tabs, corner, sizes, iload, resistors):
     """Pass device, amplifier and VOUT at one load, VOUT found from the loop's own balance."""
     nmos, pmos = tabs[NMOS], tabs[PMOS]
     vin, vout = corner.vdd, ldo.VOUT
-    divider = resistors["divider"]
+    divider, standing = resistors["divider"], resistors["minload"]
     for _ in range(5):
-        current = iload + vout / divider
+        current = iload + vout / divider + vout / standing
         device = pass_device(pmos, sizes["pass"], current, vin, vout)
         amp = amplifier(tabs, vin, device["gate"], sizes, sizes["ibias"], resistors)
         vout = amp["fb"] / BETA
@@ -227,7 +230,7 @@ def operating_point(tabs, corner, sizes, iload, resistors):
     source = unit_values(pmos, sizes["source"], vin - amp["dc"], vin - device["gate"])
     lcmfb, degeneration = resistors["lcmfb"], resistors["degeneration"]
     return {
-        "vout": vout, "vin": vin, "current": iload + vout / divider, "pass": device, "amp": amp,
+        "vout": vout, "vin": vin, "current": current, "pass": device, "amp": amp,
         "headroom": {"sink": device["gate"], "source": vin - device["gate"], "tail": vin - amp["tail"],
                      "pair": min(fb_vds, ref_vds)},
         "pair_gm_id": fb_gm / amp["fb_current"],
@@ -244,7 +247,7 @@ def operating_point(tabs, corner, sizes, iload, resistors):
             "r_s": degeneration, "c_s": top["cgs"] + resistors["degeneration_cap"],
             "g_gate": sink["gds"] + source["gds"],
             "c_gate": device["cgg"] - device["cgd"] + sink["cgd"] + source["cgd"],
-            "c_bridge": device["cgd"], "gm_pass": device["gm"], "g_pass": device["gds"],
+            "c_bridge": device["cgd"], "gm_pass": device["gm"], "g_pass": device["gds"] + 1 / standing,
             "g_top": 2 / divider, "g_bottom": 2 / divider, "c_ff": resistors["cff"],
             "c_fb": fb_pair["cgg"],
         },
@@ -316,24 +319,29 @@ def loop_figures(small, cc, rz, cload):
 
 
 # CHOICES
-def choose_pass(tabs, selected, divider):
+def standing_current(resistors):
+    """What the divider and the standing load draw from VOUT, in A."""
+    return ldo.VOUT / resistors["divider"] + ldo.VOUT / resistors["minload"]
+
+
+def choose_pass(tabs, selected, resistors):
     """The fewest fingers that keep the gate at GATE_MIN or above at full load at every point."""
     for count in PASS_COUNTS:
         unit = {**PASS, "count": count}
-        gates = [pass_device(tabs[point.table][PMOS], unit, point.iload + ldo.VOUT / divider, point.corner.vdd,
-                             ldo.VOUT)["gate"] for point in selected if point.iload == max(LOADS)]
+        gates = [pass_device(tabs[point.table][PMOS], unit, point.iload + standing_current(resistors),
+                             point.corner.vdd, ldo.VOUT)["gate"] for point in selected if point.iload == max(LOADS)]
         if min(gates) >= GATE_MIN:
             return unit
     raise SizingError(f"no pass device of up to {PASS_COUNTS[-1]} fingers of {PASS['w']:g}/{PASS['l']:g} um "
                       f"holds its gate at {GATE_MIN:g} V at {max(LOADS) * 1e6:g} uA")
 
 
-def choose_source(tabs, point, sizes, resistors, divider):
+def choose_source(tabs, point, sizes, resistors):
     """The pull-up's width, so that it carries the sink's current with the pair balanced at the point: the
     degeneration lifts its VSG by the diode current times R_s, which a narrower device takes back."""
     nmos, pmos = tabs[NMOS], tabs[PMOS]
     vin = point.corner.vdd
-    gate = pass_device(pmos, sizes["pass"], point.iload + ldo.VOUT / divider, vin, ldo.VOUT)["gate"]
+    gate = pass_device(pmos, sizes["pass"], point.iload + standing_current(resistors), vin, ldo.VOUT)["gate"]
     bias_vsg = diode(pmos, sizes["bias"], sizes["ibias"])
     side = quantity(pmos, sizes["tail"], "ID", bias_vsg, vin - ldo.VREF - 0.45) / 2
     cm = diode(nmos, sizes["load"], side)
@@ -435,16 +443,17 @@ def size(limits=LIMITS, directory=None):
     divider = 2 * half_value
     lcmfb, lcmfb_value, lcmfb_cap = resistor_string(LCMFB_RESISTANCE, rsh)
     degeneration, degeneration_value, degeneration_cap = resistor_string(DEGENERATION, rsh)
+    minload, minload_value, _ = resistor_string(ldo.VOUT / MIN_LOAD, rsh)
     side = ldo.mim_side(FEED_FORWARD, density)
-    resistors = {"divider": divider, "lcmfb": lcmfb_value, "lcmfb_cap": lcmfb_cap,
+    resistors = {"divider": divider, "minload": minload_value, "lcmfb": lcmfb_value, "lcmfb_cap": lcmfb_cap,
                  "degeneration": degeneration_value, "degeneration_cap": degeneration_cap,
                  "cff": ldo.mim_capacitance(side, density)}
 
     sizes = {**{name: dict(unit) for name, unit in UNITS.items()}, "ibias": ldo.IBIAS, "divider": half,
-             "lcmfb": lcmfb, "degeneration": degeneration, "cff": {"w": side, "l": side}}
-    sizes["pass"] = choose_pass(tabs, selected, divider)
+             "lcmfb": lcmfb, "degeneration": degeneration, "minload": minload, "cff": {"w": side, "l": side}}
+    sizes["pass"] = choose_pass(tabs, selected, resistors)
     typical = next(point for point in selected if point.label == "tt" and point.iload == min(LOADS))
-    sizes["source"] = choose_source(tabs[typical.table], typical, sizes, resistors, divider)
+    sizes["source"] = choose_source(tabs[typical.table], typical, sizes, resistors)
     # the operating point does not depend on the rail capacitance
     biased = {}
     for point in selected:
@@ -463,7 +472,7 @@ def size(limits=LIMITS, directory=None):
     quiet = biased[(typical.label, typical.iload)]["amp"]
     passives = {"cc_f": values["cc"], "rz_ohm": values["rz"], "divider_ohm": divider, "rsh_ohm": rsh,
                 "mim_f_um2": density, "binding": point_label(values["binding"]), "lcmfb_ohm": lcmfb_value,
-                "degeneration_ohm": degeneration_value, "cff_f": resistors["cff"],
+                "degeneration_ohm": degeneration_value, "cff_f": resistors["cff"], "minload_ohm": minload_value,
                 "gate_bias_a": round(quiet["source"], 10)}
     return sizes, passives, results
 
@@ -517,6 +526,7 @@ def report_text(sizes, passives, results):
               "um across the upper string |",
               f"| Load strings | {passives['lcmfb_ohm'] / 1e3:.0f} kohm | twice {string('lcmfb')} |",
               f"| R_s | {passives['degeneration_ohm'] / 1e3:.0f} kohm | {string('degeneration')} |",
+              f"| Standing load | {passives['minload_ohm'] / 1e3:.0f} kohm | {string('minload')} from VOUT to VSS |",
               f"| IBIAS | {sizes['ibias'] * 1e9:g} nA | drawn out of IBIAS, the tail carries {sizes['tail']['count']} "
               "times it |", "",
               f"The pull-up's quiescent current at tt and 5 uA is {passives['gate_bias_a'] * 1e9:.1f} nA. The loop "

@@ -15,7 +15,7 @@ C_c is the smallest that holds 60 degrees of predicted margin at every point, ag
 | load | pair loads, NMOS, each side | 2 | 4 | 2 |
 | output | sink and turn devices, NMOS, each | 0.5 | 8 | 1 |
 | pmirror | pull-up diode, PMOS | 2 | 1 | 1 |
-| source | pull-up, PMOS | 0.82 | 1 | 1 |
+| source | pull-up, PMOS | 0.81 | 1 | 1 |
 | bias | bias diode, PMOS | 2 | 4 | 1 |
 | tail | tail, PMOS | 2 | 4 | 4 |
 | clampbias | limit bias, NMOS | 0.5 | 4 | 1 |
@@ -24,15 +24,16 @@ C_c is the smallest that holds 60 degrees of predicted margin at every point, ag
 
 | Part | Value | Drawn as |
 |---|---|---|
-| C_c | 3.683 pF | cap_cmim 49.5 x 49.5 um |
-| R_z | 118.8 kohm | 1 rppd of 0.5 x 233.7 um in series |
+| C_c | 3.910 pF | cap_cmim 51 x 51 um |
+| R_z | 70.2 kohm | 1 rppd of 0.5 x 138.06 um in series |
 | Divider | 1000.0 kohm | twice 4 rppd of 0.5 x 245.88 um in series |
-| C_ff | 1.000 pF | cap_cmim 25.77 x 25.77 um across the upper string |
+| C_ff | 2.001 pF | cap_cmim 36.47 x 36.47 um across the upper string |
 | Load strings | 1500 kohm | twice 12 rppd of 0.5 x 245.88 um in series |
 | R_s | 660 kohm | 6 rppd of 0.5 x 216.34 um in series |
+| Standing load | 250 kohm | 2 rppd of 0.5 x 245.88 um in series from VOUT to VSS |
 | IBIAS | 250 nA | drawn out of IBIAS, the tail carries 4 times it |
 
-The pull-up's quiescent current at tt and 5 uA is 50.0 nA. The loop bench with the output stage biased draws this current out of the gate.
+The pull-up's quiescent current at tt and 5 uA is 49.7 nA. The loop bench with the output stage biased draws this current out of the gate.
 
 Resistances and the capacitance are at the typical passive corner (rppd 260 ohm per square, cmim 1.5 fF/um2).
 
@@ -40,13 +41,13 @@ Resistances and the capacitance are at the typical passive corner (rppd 260 ohm 
 
 | Point | VIN (V) | Temp (C) | Load (uA) | Gate (V) | VOUT (V) | Pair gm/ID (1/V) | Least headroom (V) |
 |---|---|---|---|---|---|---|---|
-| tt | 1.2 | 27 | 5 | 0.827 | 0.9995 | 22.6 | 0.340 (tail) |
-| tt | 1.2 | 27 | 100 | 0.675 | 0.9993 | 22.6 | 0.341 (tail) |
-| ss | 1.2 | 85 | 5 | 0.804 | 1.0009 | 19.4 | 0.333 (tail) |
-| ss | 1.2 | 85 | 100 | 0.637 | 1.0006 | 19.4 | 0.333 (tail) |
-| ff | 1.3 | -40 | 5 | 0.941 | 0.9982 | 27.7 | 0.359 (source) |
-| ff | 1.3 | -40 | 100 | 0.812 | 0.9981 | 27.7 | 0.453 (tail) |
-| hot_light | 1.3 | 85 | 5 | 1.061 | 0.9991 | 19.6 | 0.239 (source) |
+| tt | 1.2 | 27 | 5 | 0.805 | 0.9995 | 22.6 | 0.340 (tail) |
+| tt | 1.2 | 27 | 100 | 0.672 | 0.9994 | 22.6 | 0.340 (tail) |
+| ss | 1.2 | 85 | 5 | 0.780 | 1.0010 | 19.4 | 0.333 (tail) |
+| ss | 1.2 | 85 | 100 | 0.634 | 1.0007 | 19.4 | 0.333 (tail) |
+| ff | 1.3 | -40 | 5 | 0.923 | 0.9982 | 27.7 | 0.377 (source) |
+| ff | 1.3 | -40 | 100 | 0.809 | 0.9981 | 27.7 | 0.453 (tail) |
+| hot_light | 1.3 | 85 | 5 | 1.036 | 0.9991 | 19.6 | 0.264 (source) |
 
 ## Loop
 
@@ -54,19 +55,19 @@ p1 and p2 are the two lowest poles of the model, and the zero is 1/(2 pi C_c (R_
 
 | Point | Load (uA) | C_L (pF) | DC gain (dB) | p1 (Hz) | p2 (kHz) | Zero (kHz) | UGF (kHz) | Phase margin (deg) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 5 | 1 | 79.2 | 34 | 587 | 386 | 1368 | 119.2 |
-| tt | 5 | 50 | 79.2 | 34 | 481 | 386 | 454 | 93.7 |
-| tt | 100 | 1 | 73.5 | 61 | 590 | 366 | 1351 | 123.5 |
-| tt | 100 | 50 | 73.5 | 61 | 590 | 366 | 1256 | 110.6 |
-| ss | 5 | 1 | 76.4 | 27 | 590 | 388 | 233 | 124.2 |
-| ss | 5 | 50 | 76.4 | 26 | 439 | 388 | 199 | 97.3 |
-| ss | 100 | 1 | 70.0 | 52 | 592 | 366 | 211 | 124.2 |
-| ss | 100 | 50 | 70.0 | 52 | 592 | 366 | 211 | 121.3 |
-| ff | 5 | 1 | 83.2 | 47 | 584 | 382 | 3596 | 84.1 |
-| ff | 5 | 50 | 83.2 | 47 | 544 | 382 | 1221 | 60.2 |
-| ff | 100 | 1 | 80.3 | 64 | 586 | 366 | 3682 | 90.6 |
-| ff | 100 | 50 | 80.3 | 64 | 586 | 366 | 3195 | 63.5 |
-| hot_light | 5 | 1 | 77.3 | 34 | 588 | 390 | 769 | 133.3 |
-| hot_light | 5 | 50 | 77.3 | 34 | 406 | 390 | 307 | 94.1 |
+| tt | 5 | 1 | 76.7 | 41 | 305 | 618 | 669 | 118.1 |
+| tt | 5 | 50 | 76.7 | 41 | 304 | 618 | 492 | 88.3 |
+| tt | 100 | 1 | 73.1 | 59 | 306 | 586 | 651 | 120.7 |
+| tt | 100 | 50 | 73.1 | 59 | 306 | 586 | 640 | 113.3 |
+| ss | 5 | 1 | 73.8 | 33 | 306 | 622 | 244 | 118.1 |
+| ss | 5 | 50 | 73.8 | 33 | 305 | 622 | 225 | 100.5 |
+| ss | 100 | 1 | 69.6 | 51 | 307 | 586 | 226 | 119.1 |
+| ss | 100 | 50 | 69.6 | 51 | 307 | 586 | 226 | 116.2 |
+| ff | 5 | 1 | 80.9 | 56 | 304 | 612 | 2241 | 94.7 |
+| ff | 5 | 50 | 80.9 | 56 | 304 | 612 | 1176 | 60.1 |
+| ff | 100 | 1 | 79.9 | 62 | 305 | 585 | 2311 | 97.1 |
+| ff | 100 | 50 | 79.9 | 62 | 305 | 585 | 2133 | 77.8 |
+| hot_light | 5 | 1 | 75.0 | 41 | 305 | 625 | 461 | 119.7 |
+| hot_light | 5 | 50 | 75.0 | 41 | 304 | 625 | 364 | 91.9 |
 
-The least predicted phase margin is 60.2 degrees, at ff 5 uA 50 pF.
+The least predicted phase margin is 60.1 degrees, at ff 5 uA 50 pF.
