@@ -496,16 +496,23 @@ def test_prediction_agrees_with_the_loop_bench(sized, views, tmp_path):
     assert sizing.disagreements(predicted, simulated) == []
 
 
-def test_step_response_agrees_with_the_probe(views, tmp_path):
+def test_step_response_agrees_with_the_probe(sized, views, tmp_path):
     label, iload, cload = CHECK_POINT
     parameters = {"iload": f"{iload:g}", "cload": f"{cload:g}"}
     probe = simulate(views, "loop", ldo_corner(label), parameters, tmp_path / "loop")
     step = simulate(views, "step", ldo_corner(label), parameters, tmp_path / "step")
     times, vout = ldo_benches.read_step(tmp_path / "step" / f"step_{label}" / "step.txt")
     frequencies = np.logspace(3, 7, 801)
-    _, margin = ldo_benches.step_margin(times, vout, step["step_start"], ldo_benches.REFERENCE_STEP,
-                                        sizing.BETA, frequencies)
+    beta = sizing.feedback(check_point(sized[2])["small_signal"], frequencies)
+    _, margin = ldo_benches.step_margin(times, vout, step["step_start"], ldo_benches.REFERENCE_STEP, beta,
+                                        frequencies)
     assert ldo_benches.step_disagreement(probe["phase_margin_deg"], margin) is None
+
+
+def test_feedback_is_a_half_below_the_feed_forward_zero_and_near_one_above():
+    small = {"g_top": 2e-6, "g_bottom": 2e-6, "c_ff": 2e-12, "c_fb": 0.1e-12}
+    low, high = sizing.feedback(small, [1.0, 1e9])
+    assert abs(low - 0.5) < 1e-5 and abs(high) == pytest.approx(2 / 2.1, rel=1e-4)
 
 
 # STEP ON THE COMMAND LINE

@@ -384,7 +384,12 @@ def margin(frequencies, loop_gain):
 
 
 def step_margin(times, vout, start, step, beta, frequencies):
-    """Unity-gain frequency and phase margin from the step response, with T = beta H / (1 - beta H)."""
+    """Unity-gain frequency and phase margin from the step response, with T = beta H / (1 - beta H).
+
+    beta is the divider's transfer from VOUT to FB, one value or one for each frequency. The feed-forward cmim
+    makes it rise from a half towards one near the unity-gain frequency, so a fixed half reads the margin high.
+    """
+    beta = np.broadcast_to(np.asarray(beta, dtype=complex), np.shape(frequencies))
     response = beta * closed_loop(times, vout, start, step, frequencies)
     return margin(frequencies, response / (1 - response))
 

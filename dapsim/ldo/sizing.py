@@ -291,6 +291,12 @@ def loop_gain(small, cc, rz, cload, frequencies=FREQUENCIES):
     return -np.linalg.solve(admittance, drive)[:, 3, 0]
 
 
+def feedback(small, frequencies):
+    """The divider's transfer from VOUT to FB with the core's input on FB."""
+    s = 2j * np.pi * np.asarray(frequencies, dtype=float)
+    return (small["g_top"] + s * small["c_ff"]) / (small["g_top"] + small["g_bottom"] + s * (small["c_ff"] + small["c_fb"]))
+
+
 def poles(small, cc, rz, cload):
     """Poles (Hz) of the gate, the compensation node, VOUT and FB, least first."""
     conductance, capacitance = matrices(small, cc, rz, cload)
