@@ -59,7 +59,6 @@ FEED_FORWARD = 2e-12       # F, across the divider's upper string
 MIN_LOAD = 4e-6            # A at VOUT
 MIM_SIDES = np.arange(20.0, 120.01, 0.5)    # um, C_c candidates, least first
 WIDTH_GRID = 0.01          # um
-CLAMP_CURRENT = 1e-6       # A, the sink current at which the pull-down limit's floor is quoted
 
 # PREDICTION AGAINST THE LOOP BENCH
 # Tight enough that a prediction off by a factor of 2 in unity-gain frequency or phase margin fails.
