@@ -29,6 +29,12 @@ The least phase margin at ff, 1.3 V, 85 C and 5 uA is 87.7 degrees. Each margin 
 with 49.7 nA drawn out of the pass gate, the pull-up's quiescent current at tt and 5 uA, so the pull-up stands
 where its extra current begins. The dropout is 26.4 mV at ss.
 
+The crossings run outside CI. `signoff sim signoff/crossings/ldo.toml dc loop loop_biased release --schematic`
+at ff with slow passives, ss with fast passives and ss at -40 C, on commit 01819ef, gave a least margin of
+55.4 degrees and a least biased margin of 46.7 degrees, both at ff with slow passives, 5 uA and 50 pF. The
+release peak reached 1.0403 V at ss with fast passives, and 1.0468 V over 20 mismatch samples there at 85 C.
+These are the thinnest margins of the design. The start-up bench was not run at the crossings.
+
 At tt, 5 uA and 50 pF the loop bench gives 83.4 degrees at 506 kHz. The closed-loop response to a 1 mV step on
 VREF gives 89.9 degrees at 482 kHz when read through the divider's transfer with its cmim, and the sizing model
 predicts 88.3 degrees at 492 kHz. Read through a fixed half, the step response gives 100.1 degrees, which is why
