@@ -39,6 +39,7 @@ class Case:
 
 
 PIXEL_BENCHES = ("gain", "threshold", "dark", "powerup")
+LDO_BENCHES = ("dc", "loop", "startup", "release")
 CASES = (
     Case("pixel", "ss, 0.95 V, -40 C", "signoff/crossings/pixel.toml", PIXEL_BENCHES, "ss", ("temp=-40",)),
     Case("pixel", "ff, 0.95 V, 85 C", "signoff/crossings/pixel.toml", PIXEL_BENCHES, "ff",
@@ -46,11 +47,15 @@ CASES = (
     Case("pixel", "sf, 1.0 V, 27 C", "signoff/crossings/pixel.toml", PIXEL_BENCHES, "sf"),
     Case("pixel", "fs, 1.0 V, 27 C", "signoff/crossings/pixel.toml", PIXEL_BENCHES, "fs"),
     # The LDO has no layout yet, so its crossings run on the schematic.
-    Case("ldo", "ff, 1.3 V, -40 C, slow passives", "signoff/crossings/ldo.toml", ("dc", "loop"), "ff_slow_passives",
-         schematic=True),
-    Case("ldo", "ss, 1.2 V, 85 C, fast passives", "signoff/crossings/ldo.toml", ("dc", "loop"), "ss_fast_passives",
-         schematic=True),
-    Case("ldo", "ss, 1.2 V, -40 C", "signoff/crossings/ldo.toml", ("dc", "loop"), "ss_cold", schematic=True),
+    *(Case("ldo", name, "signoff/crossings/ldo.toml", LDO_BENCHES, corner, schematic=True) for name, corner in (
+        ("ff, 1.3 V, -40 C, slow passives", "ff_slow_passives"), ("ff, 1.3 V, 85 C, slow passives", "ff_slow_passives_hot"),
+        ("ss, 1.2 V, 85 C, fast passives", "ss_fast_passives"), ("ss, 1.2 V, -40 C, fast passives", "ss_fast_passives_cold"),
+        ("ss, 1.2 V, -40 C", "ss_cold"))),
+    # No load but the divider and the LDO's own standing load, the loop on a rail of 50 pF and of 100 pF
+    *(Case("ldo", f"{corner}, no load", "signoff/crossings/ldo.toml", ("dc",), corner, ("iload=0",), schematic=True)
+      for corner in ("tt", "ss", "ff")),
+    *(Case("ldo", f"{corner}, no load, 50 pF and 100 pF", "signoff/crossings/ldo.toml", ("loop",), corner,
+           ("iload=0", "cload=50p,100p"), schematic=True) for corner in ("tt", "ss", "ff")),
 )
 
 
