@@ -82,7 +82,7 @@ def test_record_names_its_generator_first(tmp_path):
 
 @pytest.mark.parametrize("old, new, message", [
     ('abc1234,pixel,"ff, 0.95 V, 85 C",gain,', 'def5678,pixel,"ff, 0.95 V, 85 C",gain,', "2 builds"),
-    (",met\n", ",passed\n", "not one of met, missed, not measured"),
+    (",met\n", ",passed\n", "not one of met, missed, not measured, measured"),
     ("66.715", "sixty", "not a number"),
     ("commit,block", "build,block", "columns"),
 ])
@@ -148,3 +148,14 @@ def test_a_record_with_a_value_for_an_unmeasured_row_fails(tmp_path):
     path.write_text(path.read_text().replace(",met\n", ",not measured\n", 1))
     with pytest.raises(crossings.CrossingsError, match="not measured"):
         crossings.read_record(path)
+
+
+def test_a_printed_row_is_measured_and_no_miss(tmp_path):
+    stdout = STDOUT.replace("row gain_3n, missed", "row gain_3n, measured")
+    rows = crossings.read_run(CASE, stdout, VALUES)
+    assert rows["gain_3n"][3] == "measured"
+    with pytest.raises(crossings.CrossingsError, match="exited with 1"):
+        crossings.check_exit(CASE, 1, stdout, "")
+    found, _ = crossings.read_record(record(tmp_path, rows))
+    assert crossings.misses(found) == []
+    assert crossings.table(found, "pixel").endswith("| met |")

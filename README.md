@@ -2,9 +2,9 @@
 
 Dapsim (Detector Array Photoreceiver SIzing Model) sizes analog blocks on IHP SG13G2 from its own gm/ID tables,
 writes their SPICE netlists and testbenches, and draws their layouts with klayout.db. Its first block is the
-current-mode photoreceiver pixel: three cascaded 1:4 current mirrors, an active load and a comparator against
-VREF. The second is the capless LDO that feeds the pixel array's 1.0 V rail, held on its schematic until its
-layout exists. Only `sg13_lv_nmos` and `sg13_lv_pmos` are used.
+current-mode photoreceiver pixel: three cascaded 1:4 current mirrors (the second with a regulated output
+cascode), an active load and a comparator against VREF. The second is the capless LDO that feeds the pixel array's
+1.0 V rail, with a class-AB output stage on its error amplifier, held on its schematic until its layout exists. Only `sg13_lv_nmos` and `sg13_lv_pmos` are used.
 
 ## Commands
 
@@ -59,9 +59,9 @@ reaches. `--mismatch` switches to the mismatch models with a fixed `--seed`.
 
 | Benches | Corners from | The deck adds |
 |---|---|---|
-| `gain`, `threshold`, `bandwidth`, `supply`, `dark` | `signoff/pixel.limits.toml` | |
+| `gain`, `threshold`, `bandwidth`, `supply`, `dark`, `pixel_gain`, `powerup`, `m2_loop` | `signoff/pixel.limits.toml` | |
 | `model`, `model_supply`, `model_bandwidth` | `signoff/pixel.limits.toml` | a `pre_osdi` line that loads `build/va/dap_pixel.osdi` |
-| `ldo_dc`, `ldo_loop`, `ldo_psrr`, `ldo_dropout`, `ldo_load_step`, `ldo_line_step`, `ldo_quiescent`, `ldo_step`, `ldo_startup`, `ldo_release` | `signoff/ldo.limits.toml` | the kit's `cornerRES.lib` and `cornerCAP.lib` sections of the corner's `res` and `cap` (typ when it names none), and the load and rail capacitance |
+| `ldo_dc`, `ldo_loop`, `ldo_loop_biased`, `ldo_psrr`, `ldo_dropout`, `ldo_load_step`, `ldo_line_step`, `ldo_quiescent`, `ldo_step`, `ldo_startup`, `ldo_release` | `signoff/ldo.limits.toml` | the kit's `cornerRES.lib` and `cornerCAP.lib` sections of the corner's `res` and `cap` (typ when it names none), and the load and rail capacitance |
 
 The LDO benches take `iload` and `cload` as parameters, and the start-up bench also `ramp`. The deck sets each to
 the first value that the LDO limits give it (5 uA and 1 pF), or else that the own rows of `signoff/ldo.toml` give
@@ -80,8 +80,8 @@ PDK=ihp-sg13g2 ngspice -b deck.sp
 ## Crossings
 
 `python3 -m dapsim crossings` runs each block once at the crossings that the locked corners do not hold (ss cold,
-ff hot at low supply, sf and fs for the pixel, and the passives against the opposite transistor corner for the
-LDO), through `signoff sim` on `signoff/crossings/*.toml`. It writes one figure per case and row to
+ff hot at low supply, sf and fs for the pixel, and for the LDO the passives against the opposite transistor corner
+at -40 C and 85 C and no load at all), through `signoff sim` on `signoff/crossings/*.toml`. It writes one figure per case and row to
 `doc/crossings.csv`, naming the commit of the build and each command, and the tables of `doc/crossings.md` from
 it. CI does not run it, because it takes several minutes. The datasheet quotes the record.
 
