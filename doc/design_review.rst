@@ -281,10 +281,15 @@ crossings, and the bandwidth pole by pole.
    * - T5
      - The LDO's output peaks at 1.094 V at start-up and 1.108 V on load release, over the pixel rail's 1.05 V.
      - serious
-     - Class-AB output stage with start-up and release benches, issue 19.
-     - The startup and release benches with the startup_peak and release_peak rows, at every locked corner and
-       at ff, 1.3 V and 85 C. On the schematic they read 1.0887 V at start-up and 1.1086 V on release
-       (``signoff run signoff/ldo.toml``), and stand in ``signoff/pending`` until issue 19 meets them.
+     - The error amplifier's output stage is class AB. Its loads carry local common-mode feedback, so the sink
+       and the pull-up on the pass gate grow exponentially with the error and fall back to about 50 nA at
+       balance. A follower from VIN limits the pull-down, and a 2 pF cmim across the divider's upper string hands
+       FB a fast move of VOUT whole.
+     - The startup_peak, release_peak and their hot-light rows, and 20 mismatch samples at 85 C, in ``signoff run
+       signoff/ldo.toml`` on the schematic: start-up 1.0314 V at most (1.0887 V before), release 1.0349 V at most
+       (1.1086 V before), and over mismatch 1.0404 V and 1.0416 V. The crossing runs add the start-up and release
+       benches with the passives against the opposite transistor corner (``doc/crossings.md``). The rows stay in
+       ``signoff/pending`` only because the LDO has no layout yet.
    * - T6
      - The gain leaves its window below 10 nA at ff, 0.95 V and 85 C (71.2 at 3 nA), because mirror 2's stacked
        cascode diode leaves saturation.
@@ -301,8 +306,11 @@ crossings, and the bandwidth pole by pole.
    * - T7
      - 300 kHz needs a regulated input and low-impedance mirror gates together, not a regulated input alone.
      - minor
-     - The bandwidth study, issue 20.
-     - ``dapsim:stretch:bandwidth`` in ``signoff/pending`` with the figure of the bandwidth row.
+     - The bandwidth study records three families of attempts on the schematic (a regulated input, followers on
+       the mirror gates, smaller units). The best, a follower on mirror 1's gates, reached 158.6 kHz at ss and
+       keeps every row on the schematic. It is not adopted yet, so the pixel keeps its landed input.
+     - ``doc/bandwidth.md`` and ``dapsim:stretch:bandwidth`` in ``signoff/pending`` with the bandwidth row's
+       figure, 51.4 kHz at ss after extraction.
    * - T8
      - The layout check passed a mirror row drawn B B A B B, and metal covered matched gates unevenly.
      - minor
@@ -315,8 +323,11 @@ crossings, and the bandwidth pole by pole.
    * - T9
      - The LDO's PSRR at 10 kHz is its loop gain there, and 40 dB needs a unity-gain frequency near 1 MHz.
      - minor
-     - The PSRR study, issue 19.
-     - ``dapsim:stretch:psrr`` in ``signoff/pending`` with the figure of the psrr row.
+     - Three recorded attempts (a standing load, adaptive biasing and a pole-zero doublet) in the LDO undershoot
+       and supply rejection note. The best, a doublet in the load strings, reached 30.6 dB, and adaptive biasing
+       made the loop unstable at 100 uA. The row is out of reach after three attempts.
+     - ``dapsim:stretch:psrr`` in ``signoff/pending`` with the psrr row's figure, 24.8 dB at ss and 100 uA on the
+       schematic.
    * - T10
      - The gain rows hold dap_amp into dap_load, not the drawn pixel.
      - minor
@@ -328,9 +339,11 @@ crossings, and the bandwidth pole by pole.
    * - T11
      - The LDO's passives were typical in every signed-off run.
      - minor
-     - The locked ss corner sets res and cap at wcs, and ff at bcs.
-     - ``signoff run signoff/ldo.toml`` on the schematic: vout 0.9914 V to 1.0008 V, least phase margin 88.7
-       degrees (ff, 5 uA, 50 pF), and 83.9 degrees for the hot-light row.
+     - The locked ss corner sets res and cap at wcs, and ff at bcs. The crossings put the passives against the
+       opposite transistor corner at -40 C and 85 C.
+     - ``signoff run signoff/ldo.toml`` on the schematic of the class-AB design: vout 0.9968 V to 0.9995 V, least
+       phase margin 62.9 degrees (ff, 5 uA, 50 pF) and 87.7 degrees for the hot-light row. The crossing runs in
+       ``doc/crossings.md``.
    * - T12
      - The model cannot stand in for the pixel, and the LEF let a router cross the window.
      - minor
@@ -354,6 +367,20 @@ crossings, and the bandwidth pole by pole.
        ss). Its search moved mirror 1 to 2/8 um and mirror 3 to 4/3 um.
      - The bandwidth row after extraction: 59.1 kHz at tt, 51.4 kHz at ss and 70.6 kHz at ff, against 30 kHz
        (69.7, 60.9 and 82.7 kHz before). A regulated input that holds PD fixed is the bandwidth study's, issue 20.
+   * - P3
+     - A triggered pull-up on the LDO's gate comes too late or stands at several microamperes.
+     - serious
+     - No triggered device. The class-AB stage's pull-up grows with the error from the amplifier's own balance,
+       so the amplifier's offset moves its wake-up point, and the peak rows run over mismatch samples.
+     - The startup_peak_mismatch and release_peak_mismatch rows, 20 samples at ss and at ff, 1.3 V and 85 C:
+       1.0404 V and 1.0416 V at most against 1.05 V on the schematic.
+   * - P4
+     - A fast pull-up closes a fast loop that the phase-margin row cannot see.
+     - serious
+     - The loop is also probed with 49.7 nA drawn out of the pass gate, the pull-up's quiescent current at tt and
+       5 uA, so the pull-up stands where its extra current begins. The release bench prints its settling to 5 mV.
+     - The release_phase_margin row at 1 pF and 50 pF, 5 uA and 100 uA: 54.6 degrees at least (ff, 5 uA, 50 pF)
+       against 45, and release_settling printed at 1.42 us to 3.50 us (``signoff run signoff/ldo.toml``).
    * - P6
      - With the amplifier the pixel's slope is about 89 A/A, and 25 pixels reach the LDO's 100 uA near 41 nA.
      - minor
