@@ -101,7 +101,9 @@ module dap_pixel_va(VDD, VSS, PD, VREF, VBP, OUT, IOUT, A);
         // LOAD, EKV DIODE
         soft = softplus((V(A, VSS) - vt0) / (2 * n * ut));
         load = is * soft * soft;
-        I(A, VSS) <+ load + ca * ddt(V(A, VSS));
+        // 1 pS to VSS keeps node A defined at the start of an operating point, where the load has no
+        // conductance and ngspice found the matrix singular
+        I(A, VSS) <+ load + 1e-12 * V(A, VSS) + ca * ddt(V(A, VSS));
 
         // COMPARATOR
         threshold = V(VREF, VSS) + vos;

@@ -17,8 +17,9 @@ VREF_SWEEP = (0.2, 0.45, 1e-4)               # V, start, stop and step
 POWERUP = (10e-6, 490e-6)                    # s, VDD ramp and the wait after it
 POWERUP_CURRENTS = (("gain_1n", 1e-9), ("gain_10n", 10e-9))
 # The inner nodes of mirror 2's series stacks can stall the operating point at the default tolerance (a
-# mismatch sample at ss did), and the tighter one converges.
-TOLERANCE = "option reltol=1e-4"
+# mismatch sample of the threshold bench at ss did, and the model bench at ff at 1e-4), and the tighter one
+# converges.
+TOLERANCE = "option reltol=1e-5"
 LOOP_CURRENTS = (("1n", 1e-9), ("100n", 100e-9))
 LOOP_SWEEP = (1, 1e9)                        # Hz, start and stop at 100 points a decade
 

@@ -471,6 +471,7 @@ def bench_text(name, comment, circuit, parameters, corners, control):
 
 {circuit}{wrapper(parameters, corners)}
 .control
+{benches.TOLERANCE}
 {chr(10).join(control)}
 .endc
 .end
