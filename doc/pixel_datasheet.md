@@ -96,11 +96,11 @@ The worst errors against the extracted pixel over the locked corners come from `
 |---|---|---|
 | gain at 3, 10 and 30 nA | at most 0.1 | 0.44% |
 | threshold at 3, 10 and 30 nA | at most 0.1 | 1.64% |
-| supply current at 1, 10 and 30 nA | at most 0.1 | 5.57% |
+| supply current at 1, 10 and 30 nA | at most 0.1 | 5.58% |
 | bandwidth at 3, 10 and 30 nA | at most 0.2 | 7.85% |
 | gain at 1 nA | no limit | 1.27% |
 | gain at 100 nA | no limit | 2.52% |
-| threshold at 1 nA | no limit | 4.22% |
+| threshold at 1 nA | no limit | 5.22% |
 | threshold at 100 nA | no limit | 2.78% |
 
 ## Transfer curves
