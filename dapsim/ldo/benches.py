@@ -96,38 +96,35 @@ print dc_gain_db
 """
 
 
-def loop_bench(bias):
-    return f"""loop bench, {STAMP}
-* loop gain at FB by the Tian probe, so the figure does not hang on which side drives the break
-* dap_ldo's two parts are placed apart, with the probe between the divider's FB and the core's
+def loop_text(name, comment, bias, extra=""):
+    """A loop bench: dap_ldo's two parts placed apart, with the Tian probe between the divider's FB and the
+    core's, and any extra devices."""
+    return f"""{name} bench, {STAMP}
+{comment}
 
 {supplies(bias)}Xcore VIN VOUT VREF FBCORE IBIAS 0 {ldo.CORE}
 Xdivider VOUT FB 0 {ldo.DIVIDER}
-{probe_lines("FB", "FBCORE")}Iload VOUT 0 {{iload}}
+{probe_lines("FB", "FBCORE")}{extra}Iload VOUT 0 {{iload}}
 Cload VOUT 0 {{cload}}
 
 .control
 {loop_control("FB")}.endc
 .end
 """
+
+
+def loop_bench(bias):
+    return loop_text("loop", "* loop gain at FB by the Tian probe, so the figure does not hang on which side drives "
+                     "the break\n* dap_ldo's two parts are placed apart, with the probe between the divider's FB and "
+                     "the core's", bias)
 
 
 def loop_biased_bench(bias):
-    return f"""loop_biased bench, {STAMP}
-* the loop bench with {bias["gate"] * 1e9:.1f} nA drawn out of the pass gate, the pull-up's quiescent current at
-* tt and 5 uA, so the output stage stands where its extra current begins: the pull-up carries that current on
-* top of what it leaves the sink, and the loop through it is at its fastest short of a transient
-
-{supplies(bias)}Xcore VIN VOUT VREF FBCORE IBIAS 0 {ldo.CORE}
-Xdivider VOUT FB 0 {ldo.DIVIDER}
-{probe_lines("FB", "FBCORE")}Igate xcore.GATE 0 {bias["gate"]:g}
-Iload VOUT 0 {{iload}}
-Cload VOUT 0 {{cload}}
-
-.control
-{loop_control("FB")}.endc
-.end
-"""
+    comment = (f"* the loop bench with {bias['gate'] * 1e9:.1f} nA drawn out of the pass gate, the pull-up's "
+               "quiescent current at\n* tt and 5 uA, so the output stage stands where its extra current begins: "
+               "the pull-up carries that current on\n* top of what it leaves the sink, and the loop through it is "
+               "at its fastest short of a transient")
+    return loop_text("loop_biased", comment, bias, f"Igate xcore.GATE 0 {bias['gate']:g}\n")
 
 
 def psrr_bench(bias):
