@@ -18,8 +18,17 @@ POWERUP = (10e-6, 490e-6)                    # s, VDD ramp and the wait after it
 POWERUP_CURRENTS = (("gain_1n", 1e-9), ("gain_10n", 10e-9))
 # The inner nodes of mirror 2's series stacks can stall the operating point at the default tolerance (a
 # mismatch sample of the threshold bench at ss did, and the model bench at ff at 1e-4), and the tighter one
-# converges.
-TOLERANCE = "option reltol=1e-5"
+# converges. The defaults of 1 pA for abstol and 1 pS for gmin are 0.1% of the 1 nA input on every node. With
+# them, two extractions of one layout, which number the nets differently, took different paths to the
+# operating point and put the model bench's 1 nA crossing at ff 1.9% apart (0.9694 and 0.9876 nA) and two
+# threshold samples' crossings 0.15% and 0.16% apart. At 1 fA, 1 fS and a sweep vntol of 1 nV every figure of the pixel
+# benches, with all 40 samples of the gain and threshold benches at tt, ss and ff, agreed within 2e-4 of its
+# value between the two.
+TOLERANCE = "option reltol=1e-5 abstol=1e-15 gmin=1e-15"
+# DC sweeps of the pixel run at a vntol of 1 nV, so that a sweep does not drift from the operating point along
+# the way. Operating points stay at the default, where one of the prediction step's gain decks met a singular
+# matrix at 1 nV.
+SWEEP_TOLERANCE = "option vntol=1e-9\n"
 LOOP_CURRENTS = (("1n", 1e-9), ("100n", 100e-9))
 LOOP_SWEEP = (1, 1e9)                        # Hz, start and stop at 100 points a decade
 
@@ -91,10 +100,10 @@ def pixel_bench(name, comment, cdet, source, control, reference=None, extra=""):
 """
 
 
-def threshold_bench(cdet):
+def threshold_bench(cdet, sweep_tolerance=SWEEP_TOLERANCE):
     low, high, step = THRESHOLD_SWEEP
     comment = "detector current swept until OUT crosses half the supply, as a ratio to IREF / 256"
-    return pixel_bench("threshold", comment, cdet, f"{INPUT_CURRENT:g}", f"""dc Idet {low:g} {high:g} {step:g}
+    return pixel_bench("threshold", comment, cdet, f"{INPUT_CURRENT:g}", f"""{sweep_tolerance}dc Idet {low:g} {high:g} {step:g}
 let half = v(VDD)[0] / 2
 meas dc crossing when v(OUT)=$&half rise=1
 let ratio = crossing / {cell_defs.IREF / 256:g}
@@ -131,7 +140,7 @@ def pixel_gain_bench(cdet):
                "comparator's offset\n* a second dap_load on VREF reads the load current at that voltage through "
                "a 0 V sense source")
     extra = "Vcurve VREF CURVE 0\nXcurve CURVE 0 dap_load\n"
-    return pixel_bench("pixel_gain", comment, cdet, f"{INPUT_CURRENT:g}", f"""dc Vsweep {low:g} {high:g} {step:g}
+    return pixel_bench("pixel_gain", comment, cdet, f"{INPUT_CURRENT:g}", f"""{SWEEP_TOLERANCE}dc Vsweep {low:g} {high:g} {step:g}
 let half = v(VDD)[0] / 2
 meas dc node_a when v(OUT)=$&half fall=1
 meas dc load_current find i(Vcurve) when v(OUT)=$&half fall=1

@@ -46,6 +46,11 @@ BANDWIDTH_LIMIT = 0.20
 # IREF of 256 x I puts the threshold at I, because dap_vref holds four load units and the gain is 64.
 IREF_PER_CURRENT = 256
 SWEEP_SPAN = (0.4, 2.5, 1e-3)              # start and stop as multiples of I, and the step as a fraction of I
+# Only the extracted pixel's sweeps run at the pixel benches' sweep tolerance. The Verilog-A model's sweeps and
+# every operating point stay at the default vntol of 1 uV: at 1 nV the model's 1 nA crossing moved by 7.5e-4
+# of its value between two extractions of the pixel, and an operating point at ff fell back to a transient.
+PIXEL_SWEEP = benches.SWEEP_TOLERANCE.strip()
+MODEL_SWEEP = "option vntol=1e-6"
 BIAS_STEP = 1.5                            # IBIAS multiple for the comparator bias slope
 LIT_CURRENT = 30e-9                        # A, well above the 10 nA threshold, for the comparator's lit supply
 # The poles are fitted at the three locked corners together.
@@ -446,7 +451,7 @@ def comparison_lines(label, current):
     return [f"alter Iref dc = {iref:g}", f"alter Irefm dc = {iref:g}", f"alter Idet dc = {current:g}",
             f"alter Ichain dc = {current:g}", f"alter Imod dc = {current:g}", "op",
             f"let gain{label} = abs(i(v.xmod.vsense) - i(Vsense)) / i(Vsense)", f'set gain{label} = "$&gain{label}"',
-            f"dc Idet {sweep}", "let half = v(VDD)[0] / 2",
+            PIXEL_SWEEP, f"dc Idet {sweep}", MODEL_SWEEP, "let half = v(VDD)[0] / 2",
             f"meas dc pixel_cross{label} when v(OUT)=$&half rise=1",
             f'set pixel_cross{label} = "$&pixel_cross{label}"',
             f"dc Imod {sweep}", "let half = v(VDD)[0] / 2",

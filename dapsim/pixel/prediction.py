@@ -111,7 +111,10 @@ def free_of_mismatch(text, count):
     return "\n".join(lines) + "\n"
 
 
-BENCHES = {"gain": ("gain", benches.gain_bench), "threshold": ("ratio", benches.threshold_bench)}
+# The schematic's threshold decks sweep at the default vntol: at the extracted benches' 1 nV one of them met a
+# singular matrix on an inner node of a mirror 2 cascode stack (ff, seed 1013).
+BENCHES = {"gain": ("gain", benches.gain_bench),
+           "threshold": ("ratio", lambda cdet: benches.threshold_bench(cdet, sweep_tolerance=""))}
 
 
 def deck(corner, cells, cdet, seed=None, bench="gain"):

@@ -100,7 +100,7 @@ The worst errors against the extracted pixel over the locked corners come from `
 | bandwidth at 3, 10 and 30 nA | at most 0.2 | 7.85% |
 | gain at 1 nA | no limit | 1.27% |
 | gain at 100 nA | no limit | 2.52% |
-| threshold at 1 nA | no limit | 5.22% |
+| threshold at 1 nA | no limit | 4.22% |
 | threshold at 100 nA | no limit | 2.78% |
 
 ## Transfer curves
