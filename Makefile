@@ -32,7 +32,7 @@ NETLISTS := $(addprefix build/netlist/,$(filter-out cells/dap_ldo%.spice benches
 LDO := build/sizing/ldo.json build/sizing/ldo_sizing.md \
 	$(foreach cell,dap_ldo_core dap_ldo_divider dap_ldo,build/netlist/cells/$(cell).spice) \
 	$(foreach bench,dc loop loop_biased psrr dropout load_step line_step quiescent step startup release,build/netlist/benches/ldo_$(bench).sp)
-GDS := $(foreach cell,dap_mirror_p1 dap_mirror_n2 dap_m2_pair dap_mirror_p3 dap_load dap_amp dap_comp_bias dap_comp_pair \
+GDS := $(foreach cell,dap_mirror_p1 dap_m1_follower dap_mirror_n2 dap_m2_pair dap_mirror_p3 dap_load dap_amp dap_comp_bias dap_comp_pair \
 	dap_comp_load dap_comp dap_vref dap_bias dap_pixel,build/gds/$(cell).gds)
 RULES := build/rules/report.txt
 LAYOUT_CHECK := build/check/report.txt

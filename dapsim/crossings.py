@@ -39,7 +39,7 @@ class Case:
         return words + (["--schematic"] if self.schematic else [])
 
 
-PIXEL_BENCHES = ("gain", "threshold", "dark", "powerup")
+PIXEL_BENCHES = ("gain", "threshold", "dark", "powerup", "m1_loop", "m2_loop")
 LDO_BENCHES = ("dc", "loop", "startup", "release")
 CASES = (
     Case("pixel", "ss, 0.95 V, -40 C", "signoff/crossings/pixel.toml", PIXEL_BENCHES, "ss", ("temp=-40",)),

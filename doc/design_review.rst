@@ -307,10 +307,10 @@ crossings, and the bandwidth pole by pole.
      - 300 kHz needs a regulated input and low-impedance mirror gates together, not a regulated input alone.
      - minor
      - The bandwidth study records three families of attempts on the schematic (a regulated input, followers on
-       the mirror gates, smaller units). The best, a follower on mirror 1's gates, reached 158.6 kHz at ss and
-       keeps every row on the schematic. It is not adopted yet, so the pixel keeps its landed input.
-     - ``doc/bandwidth.md`` and ``dapsim:stretch:bandwidth`` in ``signoff/pending`` with the bandwidth row's
-       figure, 51.4 kHz at ss after extraction.
+       the mirror gates, smaller units). The best, a follower on mirror 1's gates, is adopted: the follower drives
+       the gate bus from PD, two mirror 1 units damp the bus, and the follower's bias comes from VREF.
+     - ``doc/bandwidth.md``, the m1_loop bench with its margin rows, and ``dapsim:stretch:bandwidth`` in
+       ``signoff/pending`` with the bandwidth row's figure after extraction, 104.3 kHz at ss (51.4 kHz before).
    * - T8
      - The layout check passed a mirror row drawn B B A B B, and metal covered matched gates unevenly.
      - minor
@@ -366,7 +366,8 @@ crossings, and the bandwidth pole by pole.
        mirror 1's five units and the four tail units in the PD pole and holds it at 45 kHz (49.6 kHz predicted at
        ss). Its search moved mirror 1 to 2/8 um and mirror 3 to 4/3 um.
      - The bandwidth row after extraction: 59.1 kHz at tt, 51.4 kHz at ss and 70.6 kHz at ff, against 30 kHz
-       (69.7, 60.9 and 82.7 kHz before). A regulated input that holds PD fixed is the bandwidth study's, issue 20.
+       (69.7, 60.9 and 82.7 kHz before). With the follower on mirror 1 the tail gates hang on the driven gate bus
+       and no longer load PD.
    * - P3
      - A triggered pull-up on the LDO's gate comes too late or stands at several microamperes.
      - serious
@@ -388,3 +389,12 @@ crossings, and the bandwidth pole by pole.
      - ``doc/pixel_datasheet.md``, from the supply runs of the pixel schematic at 10, 20 and 40 nA at tt, ss and
        ff. The supply_current row after extraction reads 1.13 uA to 1.16 uA at 10 nA, 40 nA more than before.
        The page-read and bias items of P6 belong to the array, issue 22.
+   * - P7
+     - A follower biased from VBP let the comparator's kick on VBP into mirror 1's gate bus.
+     - serious
+     - With the detector at the threshold, the comparator runs linear and its VBP units carry OUT's swing onto
+       VBP. Through a VBP source into the gate bus, the bandwidth bench peaked by 4.8 dB at tt and 5.5 dB at ss,
+       and by none with VBP held. The follower's sources now mirror a load unit on VREF, which dap_vref holds at a
+       far lower impedance.
+     - ``test_bandwidth_agrees_with_the_pd_pole`` in ``tests/test_benches.py``, which also requires less
+       than 0.1 dB of peaking at tt and failed with the sources fed from VBP (1.1 dB).

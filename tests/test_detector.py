@@ -3,9 +3,10 @@ import json
 import pytest
 
 import first_cut
-from dapsim import kit, spice
+from dapsim import kit, spice, tables
 from dapsim.pixel import benches as netlist
 from dapsim.pixel import detector
+from dapsim.pixel import sizing
 
 
 @pytest.fixture(scope="session")
@@ -47,7 +48,7 @@ def test_window_terms_are_read_from_the_kit(window):
 def test_hand_calculation_at_0v(window):
     hand = 70.13e-18 * 3600 + 471.3008e-18 * 240 + 389.8354e-18 * 14.4
     assert hand == pytest.approx(371e-15, abs=0.5e-15)
-    assert detector.capacitance(window, 0.0, 27.0) == pytest.approx(hand, rel=1e-6)
+    assert detector.capacitance(window, 0.0, 27.0) == pytest.approx(hand, rel=1e-6, abs=0)
 
 
 def test_capacitance_falls_with_reverse_voltage(window):
@@ -61,14 +62,55 @@ def test_ac_run_agrees_at_0v_and_at_pd(computed, name, tmp_path):
     corner = kit.corner(name)
     row = computed["corners"][name]
     at_zero, at_pd = ac_capacitance(corner, [0.0, row["pd"]], tmp_path)
-    assert row["cdet_0v"] == pytest.approx(at_zero, rel=0.02)
-    assert row["cdet"] == pytest.approx(at_pd, rel=0.02)
+    assert row["cdet_0v"] == pytest.approx(at_zero, rel=0.02, abs=0)
+    assert row["cdet"] == pytest.approx(at_pd, rel=0.02, abs=0)
 
 
-def test_pd_sits_a_diode_drop_below_vdd(computed):
+@pytest.fixture(scope="module")
+def gate_bus(tmp_path_factory):
+    """The detector's own PD decks with the gate bus printed as well."""
+    devices = detector.input_devices(first_cut.sizes())
+    jobs = []
+    for corner in kit.read_corners():
+        text = detector.pd_deck(corner, devices)
+        assert text.count("print vsg pd\n") == 1
+        text = text.replace("print vsg pd\n", "let bus = v(g)\nlet vbf = v(vbf)\nprint vsg pd bus vbf\n")
+        jobs.append(spice.Job(f"bus_{corner.name}", text, ("vsg", "pd", "bus", "vbf")))
+    return spice.run(jobs, root=tmp_path_factory.mktemp("bus"))
+
+
+def test_pd_deck_holds_the_devices_that_set_pd():
+    lines = [device.line() for device in detector.input_devices(first_cut.sizes())]
+    assert [line.split()[:5] for line in lines] == [
+        ["Xm1a", "pd", "g", "vdd", "vdd"], ["Xm1h1", "g", "g", "vdd", "vdd"], ["Xm1h2", "g", "g", "vdd", "vdd"],
+        ["Xm1s1", "g", "vbf", "vdd", "vdd"], ["Xm1s2", "g", "vbf", "vdd", "vdd"], ["Xm1sa", "vbf", "vbf", "vdd", "vdd"],
+        ["Xmf", "0", "pd", "g", "g"], ["Xmbn", "vbf", "vref", "0", "0"],
+        *[[f"Xm9a{index}", "vref", "vref", "0", "0"] for index in range(1, 5)]]
+    text = detector.pd_deck(kit.corner("tt"), detector.input_devices(first_cut.sizes())).splitlines()
+    assert "Iref vdd vref 2.56e-06" in text and "Idet pd 0 1e-08" in text
+    assert not [line for line in text if "vbp" in line.lower()]
+
+
+# At the first-cut sizes the run gives G at 0.305 to 0.309 V under VDD and PD at 0.297 to 0.315 V under G.
+def test_pd_sits_a_follower_vsg_below_the_gate_bus(computed, gate_bus):
     for name, row in computed["corners"].items():
-        assert row["pd"] == pytest.approx(kit.corner(name).vdd - row["vsg"], abs=1e-6)
-        assert 0.2 < row["vsg"] < 0.45
+        vdd = kit.corner(name).vdd
+        bus = gate_bus[f"bus_{name}"]
+        print(f"{name}: G {vdd - bus['bus']:.4f} V under VDD, PD {bus['bus'] - bus['pd']:.4f} V under G")
+        assert row["pd"] == pytest.approx(vdd - row["vsg"], abs=1e-6)
+        assert bus["pd"] == pytest.approx(row["pd"], abs=1e-6)
+        assert 0.29 < vdd - bus["bus"] < 0.33
+        assert 0.27 < bus["bus"] - bus["pd"] < 0.32
+
+
+# VBF sits where the sizing's follower bias puts it, for the first-cut units as well as the sized ones.
+def test_vbf_sits_the_sizing_bias_vsg_below_vdd(gate_bus):
+    sizes = first_cut.sizes()
+    unit = {key: (value["w"], value["l"]) for key, value in sizes.items()}
+    for corner in kit.read_corners():
+        _, vsg = sizing.follower_bias(tables.load(sizing.NMOS, corner.name), tables.load(sizing.PMOS, corner.name),
+                                      unit, corner.vdd)
+        assert corner.vdd - gate_bus[f"bus_{corner.name}"]["vbf"] == pytest.approx(vsg, abs=2e-3)
 
 
 def test_bench_takes_the_largest_corner(computed):
@@ -89,15 +131,17 @@ def test_written_results_are_read_back(computed, tmp_path):
     assert path.read_text().splitlines()[0].startswith('{"generated_by": "dapsim.pixel.detector')
     assert detector.read(path, first_cut.sizes()) == computed
     assert netlist.detector_cap(first_cut.sizes(), path) == computed["bench_capacitance"]
-    assert 0.2e-12 < computed["bench_capacitance"] < 0.3e-12
+    assert 0.25e-12 < computed["bench_capacitance"] < 0.35e-12
 
 
-def test_results_for_another_diode_unit_are_refused(computed, tmp_path):
+@pytest.mark.parametrize("unit, key", [("p1", "unit"), ("m1_follower", "follower"), ("bias", "bias"),
+                                       ("m2_load", "sink"), ("load", "reference")])
+def test_results_for_other_input_devices_are_refused(computed, tmp_path, unit, key):
     path = detector.write(computed, tmp_path / "detector.json")
     sizes = first_cut.sizes()
-    sizes["p1"]["w"] = 3.0
+    sizes[unit]["w"] = 3.0
     assert detector.read(path) == computed
-    with pytest.raises(detector.DetectorError, match=r"other inputs \(unit\).*python3 -m dapsim detector"):
+    with pytest.raises(detector.DetectorError, match=rf"other inputs \({key}\).*python3 -m dapsim detector"):
         netlist.detector_cap(sizes, path)
 
 

@@ -13,7 +13,7 @@ from dapsim.layout.router import RouteError
 
 SIZES = first_cut.sizes()
 DEFINITIONS = definitions.all_cells(SIZES)
-NEW = ["dap_comp_bias", "dap_comp_pair", "dap_comp_load", "dap_comp", "dap_vref", "dap_bias"]
+NEW = ["dap_m1_follower", "dap_comp_bias", "dap_comp_pair", "dap_comp_load", "dap_comp", "dap_vref", "dap_bias"]
 
 
 @pytest.fixture(scope="module")
@@ -61,8 +61,8 @@ def test_every_cell_with_a_builder_is_written(built):
     assert set(DEFINITIONS) == set(cells.BUILDERS) | cells.SCHEMATIC_ONLY
 
 
-@pytest.mark.parametrize("name", ["dap_mirror_p1", "dap_mirror_n2", "dap_mirror_p3", "dap_load", "dap_comp_bias",
-                                  "dap_comp_pair", "dap_comp_load", "dap_vref", "dap_bias"])
+@pytest.mark.parametrize("name", ["dap_mirror_p1", "dap_m1_follower", "dap_mirror_n2", "dap_mirror_p3", "dap_load",
+                                  "dap_comp_bias", "dap_comp_pair", "dap_comp_load", "dap_vref", "dap_bias"])
 def test_guard_ring_is_closed(built, name):
     layout = db.Layout()
     layout.read(str(built[name]))
@@ -117,16 +117,17 @@ def ring_ports(path, name):
     return found
 
 
-@pytest.mark.parametrize("name, rail", [("dap_comp_pair", "TAIL"), ("dap_comp_bias", "VDD"),
+@pytest.mark.parametrize("name, rail", [("dap_comp_pair", "TAIL"), ("dap_m1_follower", "G"), ("dap_comp_bias", "VDD"),
                                         ("dap_comp_load", "VSS"), ("dap_vref", "VSS"), ("dap_bias", "VDD")])
 def test_ring_is_on_the_rail_and_on_no_other_port(built, name, rail):
     assert ring_ports(built[name], name) == {rail}
 
 
-def test_pair_ring_is_an_ntap_ring_in_its_own_well(built):
+@pytest.mark.parametrize("name", ["dap_comp_pair", "dap_m1_follower"])
+def test_ring_off_the_supply_is_an_ntap_ring_in_its_own_well(built, name):
     layout = db.Layout()
-    layout.read(str(built["dap_comp_pair"]))
-    top = layout.cell("dap_comp_pair")
+    layout.read(str(built[name]))
+    top = layout.cell(name)
     ring = db.Region(top.shapes(layout.layer(*devices.LAYERS["Activ"])))
     well = db.Region(top.begin_shapes_rec(layout.layer(*devices.LAYERS["NWell"])))
     implant = db.Region(top.shapes(layout.layer(*devices.LAYERS["pSD"])))
@@ -213,9 +214,11 @@ def test_bad_unit_raises_with_its_value(kind, w, l, words):
 
 
 @pytest.mark.parametrize("name, row, roles", [
-    ("dap_mirror_p1", "main", "DBCBCACBCBD"),
+    ("dap_mirror_p1", "main", "DBCBCAAACBCBD"),
+    ("dap_mirror_p1", "source", "DBABD"),
     ("dap_mirror_n2", "main", "DBBABBD"),
     ("dap_mirror_n2", "load", "D" + "ABBA" * 4 + "D"),
+    ("dap_mirror_n2", "sink", "DAD"),
     ("dap_mirror_p3", "main", "DBBABBD"),
 ])
 def test_centroids_of_diode_and_outputs_coincide(name, row, roles):
@@ -231,6 +234,36 @@ def test_cascode_row_is_its_stacks_between_dummies():
     assert "".join(device.role for device in rows["cascode"]) == "D" + "B" * 16 + "D"
     layout = devices.new_layout()
     placement.place_rows(layout, layout.create_cell("x"), {"cascode": rows["cascode"]})
+
+
+def test_sink_goes_on_the_load_row_at_its_right_end():
+    rows = DEFINITIONS["dap_mirror_n2"].rows()
+    layout = devices.new_layout()
+    placed = placement.place_rows(layout, layout.create_cell("x"), rows, beside=cells.SIDE_ROWS["dap_mirror_n2"])
+    load = [item for item in placed if item.device.row == "load"]
+    sink = [item for item in placed if item.device.row == "sink"]
+    assert [item.device.name for item in sink] == ["mbd1", "mbn", "mbd2"]
+    assert {item.frame().bottom for item in sink} == {load[0].frame().bottom}
+    assert sink[0].frame().left == load[-1].frame().right
+    assert placement.extent(placed).top == load[0].frame().top
+
+
+def test_built_mirror_two_is_three_rows_tall():
+    layout = devices.new_layout()
+    cell = cells.BUILDERS["dap_mirror_n2"](SIZES, layout)
+    rows = DEFINITIONS["dap_mirror_n2"].rows()
+    frames = sum(devices.mos_unit(layout, "nmos", rows[name][0].w, rows[name][0].l).frame.height()
+                 for name in ("main", "cascode", "load"))
+    gates = cells.gate_boxes(cell)
+    assert max(box.top for box in gates) - min(box.bottom for box in gates) < frames
+
+
+def test_first_row_beside_nothing_raises():
+    rows = DEFINITIONS["dap_mirror_n2"].rows()
+    layout = devices.new_layout()
+    with pytest.raises(LayoutError, match="row sink is to go beside the row before it"):
+        placement.place_rows(layout, layout.create_cell("x"), {"sink": rows["sink"], "load": rows["load"]},
+                             beside=("sink",))
 
 
 def test_asymmetric_row_raises():
@@ -402,12 +435,11 @@ def test_gate_keepout_leaves_the_other_metals_free():
 CROWDED = pytest.mark.xfail(strict=True, reason="the router crosses gates where the rows are crowded")
 
 
-# Listed miss: in dap_mirror_n2 and dap_mirror_p1, whose rows alternate their output nets unit by unit, the
-# router finds no way to every drain with Metal1 to Metal3 kept off the gates and falls back to fewer metals.
-# The layout check reports the spread of metal over matched gates (6.3% on Metal2 in mirror 1's row at the
-# design's sizes).
-@pytest.mark.parametrize("name", [pytest.param("dap_mirror_n2", marks=CROWDED),
-                                  pytest.param("dap_mirror_p1", marks=CROWDED), "dap_load", "dap_vref"])
+# Listed miss: in dap_mirror_n2, whose rows alternate their output nets unit by unit, the router finds no way
+# to every drain with Metal1 to Metal3 kept off the gates and falls back to fewer metals. The layout check
+# reports the spread of metal over matched gates (5.0% on Metal2 in the load row at the design's sizes).
+@pytest.mark.parametrize("name", [pytest.param("dap_mirror_n2", marks=CROWDED), "dap_mirror_p1", "dap_m1_follower",
+                                  "dap_load", "dap_vref"])
 def test_routes_of_a_cell_keep_off_its_gates(name):
     layout = devices.new_layout()
     cell = cells.BUILDERS[name](SIZES, layout)

@@ -137,12 +137,23 @@ def test_drawn_mirror_passes(tmp_path, kind):
     assert found.line().startswith("mirror PASS 1 mirror, 0 pairs, 0 diode rows, 1 ring, 0 windows")
 
 
-@pytest.mark.parametrize("name", ["dap_mirror_n2", "dap_m2_pair", "dap_comp_pair", "dap_comp", "dap_vref", "dap_bias"])
+@pytest.mark.parametrize("name", ["dap_mirror_p1", "dap_m1_follower", "dap_mirror_n2", "dap_m2_pair", "dap_comp_pair",
+                                  "dap_comp", "dap_vref", "dap_bias"])
 def test_built_cell_passes(tmp_path, name):
     layout = devices.new_layout()
     cell = cells.BUILDERS[name](SIZES, layout)
     found = check.check(cells.write(cell, tmp_path / f"{name}.gds"))
     assert found.passed, found.line()
+
+
+def test_follower_bias_is_a_mirror_and_the_sink_a_plain_unit(tmp_path):
+    layout = devices.new_layout()
+    found = {name: check.check(cells.write(cells.BUILDERS[name](SIZES, layout), tmp_path / f"{name}.gds"))
+             for name in ("dap_mirror_p1", "dap_mirror_n2")}
+    assert found["dap_mirror_p1"].line().startswith("dap_mirror_p1 PASS 4 mirrors")
+    assert any(line.startswith("  pmos mirror on gate VBF, units B A B:") for line in found["dap_mirror_p1"].details)
+    assert found["dap_mirror_n2"].line().startswith("dap_mirror_n2 PASS 2 mirrors, 0 pairs, 0 diode rows")
+    assert not any("VREF" in line or "VBF" in line for line in found["dap_mirror_n2"].details)
 
 
 # CENTROIDS
@@ -458,6 +469,34 @@ def test_ring_on_the_wrong_implant_or_well_fails(tmp_path, kind, fault, words):
 def test_ring_on_the_wrong_net_fails(tmp_path, kind):
     found = result(tmp_path, *drawn(kind=kind, tied=False)[:2])
     assert f"is on VBIAS, not on {check.RAILS[kind]}" in found.line()
+
+
+def follower(body="G", drain="VSS"):
+    """The follower unit from IN to its source G between dummies, its body and ring on body and its drain on
+    drain, placed and routed by the pixel generator."""
+    size = SIZES["m1_follower"]
+    units = [definitions._dummy("mfd1", "pmos", body, size),
+             Device("mf", "pmos", drain, "IN", "G", body, size["w"], size["l"], "A"),
+             definitions._dummy("mfd2", "pmos", body, size)]
+    ports = tuple(dict.fromkeys((body, "G", "IN", drain, "VSS")))
+    layout = devices.new_layout()
+    return layout, cells._single_well(layout, Cell("follower", ports, units, kind="pmos", rail=body))
+
+
+def test_follower_ring_on_its_own_source_passes(tmp_path):
+    found = result(tmp_path, *follower(), Expected())
+    assert found.passed, found.line()
+    assert "1 ring" in found.line()
+
+
+@pytest.mark.parametrize("nets, words", [
+    (dict(body="WELL"), "is on WELL, not on VDD"),         # source on G, ring and body on WELL
+    (dict(drain="OUT"), "is on G, not on VDD"),            # a drain off the VSS rail makes no follower
+])
+def test_follower_ring_off_its_source_fails(tmp_path, nets, words):
+    found = result(tmp_path, *follower(**nets), Expected())
+    assert not found.passed
+    assert words in found.line()
 
 
 def test_nsd_on_an_nmos_ring_fails(tmp_path):

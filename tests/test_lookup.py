@@ -236,10 +236,11 @@ def uncascoded_mirror(sizes):
 
 
 def regulated_mirror(sizes):
-    """dap_mirror_n2 with its amplifier's pair, whose tail is fed as mirror 1's tail units feed it."""
+    """dap_mirror_n2 with its amplifier's pair, whose tail is fed as mirror 1's tail units feed it. The follower's
+    VREF sink has its gate and drain on VSS, so it is off and leaves no floating node."""
     known = cells.all_cells(sizes)
     tail = cells.TAIL_UNITS * MIRROR_INPUT / cells.RATIO
-    wrapper = (".subckt dap_mirror_n2_regulated VSS IN OUT\nXmirror VSS IN OUT d4 vcas y dap_mirror_n2\n"
+    wrapper = (".subckt dap_mirror_n2_regulated VSS IN OUT\nXmirror VSS IN OUT d4 vcas y VSS VSS dap_mirror_n2\n"
                f"Xpair tail IN d4 vcas y dap_m2_pair\nItail VSS tail {tail:g}\n.ends dap_mirror_n2_regulated\n")
     text = netlist.subckt(known["dap_mirror_n2"]) + netlist.subckt(known["dap_m2_pair"]) + wrapper
     return cells.Cell("dap_mirror_n2_regulated", ("VSS", "IN", "OUT")), text

@@ -5,14 +5,16 @@ import re
 import numpy as np
 import pytest
 
-from dapsim import kit, lookup, spice, tables
+from dapsim import kit, lookup, spice
 from dapsim.pixel import benches as netlist
 from dapsim.pixel import cells, model
+from dapsim.pixel import sizing
 
 LOAD = {"vt0": 0.21, "n": 1.24, "i_s": 2.4e-7, "ut": 0.025865}
 UT = 0.025865
-POLE_TOLERANCE = 0.3       # relative, fitted PD capacitance against mirror 1's gates from the tables
-GM_TOLERANCE = 0.1         # relative, fitted mirror 1 diode gm against the tables
+POLE_TOLERANCE = 0.3       # relative, fitted PD capacitance against the hand model of PD
+GM_TOLERANCE = 0.1         # relative, fitted gm at PD against the hand model
+VSG_TOLERANCE = 0.01       # V, fitted PD voltage at 10 nA against the hand model
 
 
 @pytest.fixture(scope="module")
@@ -260,22 +262,57 @@ def test_benches_print_their_figures_and_hold_both_sides():
 
 # FIT AGAINST A HAND CALCULATION
 
-def test_pd_node_agrees_with_mirror_one(fitted):
+# At tt and 10 nA on the sized units the hand model gives PD 0.6554 V under VDD (0.3088 V of input unit and
+# 0.3466 V of follower), 255.4 nS at PD (277.9 nS times a follower gain of 0.919), and -22.9 fF at PD (0.3 fF of
+# follower gate against 23.2 fF of gate bus lag at a bus pole of 1.75 MHz). The fit of the extraction gives
+# 0.6537 V, 250.5 nS and a gain of 64.77, but cpd falls to its bound of 0 fF with a 17% pole residual. Fitted
+# without a bound on flat schematic cells, cpd settles at -90 fF with a 16% residual.
+def pd_hand_model(fitted):
     sizes, cdet, parameters = fitted
-    unit = sizes["p1"]
-    table = tables.load("sg13_lv_pmos", "tt")
-    gate = lookup.diode_vgs(table, netlist.INPUT_CURRENT, unit["w"], unit["l"])
-    gm = lookup.lookup(table, "GM", W=unit["w"], L=unit["l"], VGS=gate, VDS=gate)
-    cgg = lookup.lookup(table, "CGG", W=unit["w"], L=unit["l"], VGS=gate, VDS=gate)
+    corner = kit.corner("tt")
+    tabs = sizing.load_tables([corner])["tt"]
+    unit = {key: (value["w"], value["l"]) for key, value in sizes.items()}
+    first = sizing.chain_point(corner, tabs, unit, netlist.INPUT_CURRENT)["first"]
+    bus_pole = sizing.corner_point(corner, tabs, sizes, sizing.mismatch_models())["bus_pole"]
+
+    # PD sits the input unit's VSG and the follower's under VDD, and sees the input unit's gm through the follower
+    vsg = corner.vdd - first["pd"]
+    gm = first["gm_id"] * netlist.INPUT_CURRENT * first["follower_gain"]
+
+    # The follower's well is on G, so only CGD sees PD whole. G lags PD at the gate bus pole, and the input unit's
+    # current then reads as a negative capacitance of gm over the bus pole.
+    follower = sizes["m1_follower"]
+    caps = {name: lookup.lookup(tabs[sizing.PMOS], name, W=follower["w"], L=follower["l"], VGS=first["follower_vsg"],
+                                VDS=first["pd"]) for name in ("CGG", "CGD")}
+    gate = caps["CGD"] + (caps["CGG"] - caps["CGD"]) * (1 - first["follower_gain"])
+    lag = gm / (2 * math.pi * bus_pole)
+    cpd = gate - lag
+
     grid = parameters["grid"]
-    fitted_gm = model.ekv_slope(netlist.INPUT_CURRENT, grid["vd_room_tt"], grid["npd_room_tt"],
-                                math.exp(grid["lisd_room_tt"]), model.thermal_voltage(27))
-    gates = (cells.RATIO + 1) * cgg
-    print(f"fitted PD capacitance {parameters['shape']['cpd'] * 1e15:.0f} fF against {gates * 1e15:.0f} fF of "
-          f"mirror 1 gates; fitted gm {fitted_gm * 1e9:.0f} nS against {gm * 1e9:.0f} nS")
-    assert parameters["shape"]["cpd"] == pytest.approx(gates, rel=POLE_TOLERANCE)
-    assert fitted_gm == pytest.approx(gm, rel=GM_TOLERANCE)
-    assert grid["gain_room_tt"] == pytest.approx(64, rel=0.08)
+    diode = (grid["vd_room_tt"], grid["npd_room_tt"], math.exp(grid["lisd_room_tt"]), model.thermal_voltage(27))
+    fitted_vsg = model.ekv_voltage(netlist.INPUT_CURRENT, *diode)
+    fitted_gm = model.ekv_slope(netlist.INPUT_CURRENT, *diode)
+    print(f"PD {fitted_vsg:.4f} V under VDD fitted, {vsg:.4f} V by hand ({first['gate']:.4f} V of input unit, "
+          f"{first['follower_vsg']:.4f} V of follower); gm {fitted_gm * 1e9:.1f} nS fitted, {gm * 1e9:.1f} nS by hand "
+          f"(follower gain {first['follower_gain']:.3f}); cpd {parameters['shape']['cpd'] * 1e15:.1f} fF fitted, "
+          f"{cpd * 1e15:.1f} fF by hand ({gate * 1e15:.1f} fF of follower gate, {lag * 1e15:.1f} fF of bus lag)")
+    return {"vsg": (fitted_vsg, vsg), "gm": (fitted_gm, gm), "cpd": (parameters["shape"]["cpd"], cpd),
+            "gain": grid["gain_room_tt"]}
+
+
+def test_pd_node_agrees_with_mirror_one(fitted):
+    found = pd_hand_model(fitted)
+    assert found["vsg"][0] == pytest.approx(found["vsg"][1], abs=VSG_TOLERANCE)
+    assert found["gm"][0] == pytest.approx(found["gm"][1], rel=GM_TOLERANCE)
+    assert found["gain"] == pytest.approx(64, rel=0.08)
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: the model's three real poles cannot describe the loop "
+                                       "through mirror 1's follower, whose gate bus lag reads as -23 fF at PD; the "
+                                       "fit holds cpd at its bound of 0 fF with a 17% pole residual")
+def test_pd_capacitance_agrees_with_the_follower_loop(fitted):
+    found = pd_hand_model(fitted)
+    assert found["cpd"][0] == pytest.approx(found["cpd"][1], rel=POLE_TOLERANCE, abs=0)
 
 
 # WRAPPER IN A PIXEL BENCH

@@ -147,9 +147,9 @@ def test_window_carries_every_nofill_layer(first):
         assert [polygon.bbox() for polygon in region(first.top, name).each()] == [first.plan.window], name
 
 
-# Listed miss: the rows of mirror 1 and mirror 2 alternate their output nets unit by unit, and the router
-# crosses some of their gates there.
-@pytest.mark.xfail(strict=True, reason="metal crosses gates of mirror 1 and mirror 2")
+# Listed miss: the rows of mirror 2 alternate their output nets unit by unit, and the router crosses some of
+# their gates there. The pixel's own routes also cross the long gates of mirror 2's amplifier pair.
+@pytest.mark.xfail(strict=True, reason="metal crosses gates of mirror 2 and of its amplifier pair")
 def test_no_metal_lies_over_a_gate_but_those_of_the_comparator_pair(first):
     layout = devices.new_layout()
     pair = cells.BUILDERS["dap_comp_pair"](SIZES, layout).bbox().moved(first.plan.shifts["dap_comp_pair"])
@@ -229,6 +229,19 @@ def test_every_port_traces_to_its_own_net(first):
     assert len(set(found.values())) == len(found)
 
 
+def test_sink_is_wired_to_the_vref_rail_and_to_mirror_one(first):
+    l2n, layers = connectivity(first.top)
+    layout = devices.new_layout()
+
+    def pad(name, port):
+        metal, shape = cells.port_shapes(cells.BUILDERS[name](SIZES, layout))[port]
+        return net_at(l2n, layers, metal, shape.moved(first.plan.shifts[name]))
+
+    rail = net_at(l2n, layers, "Metal3", first.ports["VREF"][1])
+    assert pad("dap_mirror_n2", "VREF") == rail
+    assert pad("dap_mirror_n2", "VBF") == pad("dap_mirror_p1", "VBF") != rail
+
+
 def tiled(top, trim=0):
     """Four copies of the pixel abutted, as in an array, flattened. trim (nm) pulls each copy's Metal3 in
     from both sides."""
@@ -306,7 +319,7 @@ def children_of(sizes):
     return found
 
 
-@pytest.mark.parametrize("sizes, widest", [(SIZES, "dap_mirror_n2"),
+@pytest.mark.parametrize("sizes, widest", [(SIZES, "dap_mirror_p1"),
                                            ({**SIZES, "p3": {"w": 8.0, "l": 3.0}}, "dap_mirror_p3")])
 def test_widest_lower_cell_takes_the_first_column(sizes, widest):
     children = children_of(sizes)
@@ -315,6 +328,15 @@ def test_widest_lower_cell_takes_the_first_column(sizes, widest):
     plan = pixel.floorplan(children)
     lefts = {name: children[name][0].moved(plan.shifts[name]).left for name in pixel.BELOW}
     assert min(lefts, key=lefts.get) == widest and lefts[widest] >= pixel.EDGE
+
+
+@pytest.mark.parametrize("sizes", [SIZES, MATCHED_SIZES])
+def test_follower_takes_the_lowest_row_beside_the_window(sizes):
+    children = children_of(sizes)
+    plan = pixel.floorplan(children)
+    boxes = {name: children[name][0].moved(plan.shifts[name]) for name in pixel.BESIDE}
+    follower = boxes.pop("dap_m1_follower")
+    assert all(box.top > follower.bottom for box in boxes.values())
 
 
 def test_floorplan_refuses_other_cells():
@@ -367,7 +389,10 @@ def test_leaves_carry_the_pixel_nets_into_the_single_well_cells():
     known = definitions.all_cells(SIZES)
     found = {path: (name, nets) for path, name, nets in cells.leaves(known["dap_pixel"], known)}
     assert sorted(name for name, _ in found.values()) == sorted(pixel.BESIDE + pixel.BELOW)
-    assert found["xamp/x1"] == ("dap_mirror_p1", {"VDD": "VDD", "IN": "PD", "OUT": "xamp/n1", "TAIL": "xamp/tail"})
+    assert found["xamp/x1"] == ("dap_mirror_p1", {"VDD": "VDD", "IN": "PD", "OUT": "xamp/n1", "TAIL": "xamp/tail",
+                                                  "G": "xamp/g1", "VBF": "xamp/vbf"})
+    assert found["xamp/xf"] == ("dap_m1_follower", {"G": "xamp/g1", "IN": "PD", "VSS": "VSS"})
+    assert found["xamp/x2"][1]["VREF"] == "VREF" and found["xamp/x2"][1]["VBF"] == "xamp/vbf"
     assert found["xamp/xpair"][1] == {"TAIL": "xamp/tail", "IN": "xamp/n1", "D4": "xamp/d4", "VCAS": "xamp/vcas",
                                       "Y": "xamp/y"}
     assert found["xamp/x3"][1]["OUT"] == found["xload"][1]["A"] == found["xcomp/xpair"][1]["INP"] == "A"

@@ -239,10 +239,6 @@ def test_free_run_matches_plain_models(tmp_path):
     assert results["free"]["gain"] == results["plain"]["gain"]
 
 
-# Listed miss: with the first-cut units (mirror 2 at 4/10 um) mirror 2's amplifier rails at 100 nA at ff in
-# some samples, its pair's sense side turns off, and ngspice finds the node between the sense side's two units
-# singular before its gmin stepping recovers. The run step takes the warning as a failed run.
-@pytest.mark.xfail(strict=True, reason="singular matrix at the pair's inner node at ff with the first-cut units")
 def test_forty_samples_end_to_end(tmp_path, capsys):
     corners = hand_prediction()
     corners["ss"] = predicted(0.02, 0.1)   # a sigma the chain cannot reach, so it must be listed as a miss

@@ -38,7 +38,7 @@ def write_sizes(root, sizes=None):
 def write_detector(root, sizes, cdet=2.6e-13):
     """A detector record with the inputs that the given sizes call for and a made-up capacitance, so that the
     steps after it can be run without the detector's ngspice runs."""
-    inputs = detector.inputs(kit.read_corners(), detector.diode_unit(sizes))
+    inputs = detector.inputs(kit.read_corners(), sizes)
     result = {"generated_by": "tests", "inputs": inputs, "corners": {}, "bench_corner": "tt",
               "bench_capacitance": cdet}
     return detector.write(result, root / "detector" / "detector.json")
@@ -147,12 +147,16 @@ def test_netlist_with_garbled_detector_refuses(build, capsys):
     assert not (build / "netlist").exists()
 
 
-def test_netlist_with_detector_of_other_sizes_refuses(build, capsys):
+@pytest.mark.parametrize("unit, size, key", [("p1", {"w": 3.0, "l": 8.0}, "unit"),
+                                             ("m1_follower", {"w": 8.0, "l": 0.5}, "follower"),
+                                             ("m2_load", {"w": 1.0, "l": 10.0}, "sink"),
+                                             ("load", {"w": 2.0, "l": 6.0}, "reference")])
+def test_netlist_with_detector_of_other_sizes_refuses(build, capsys, unit, size, key):
     sizes = first_cut.sizes()
     write_detector(build, sizes)
-    sizes["p1"] = {"w": 3.0, "l": 8.0}
+    sizes[unit] = size
     write_sizes(build, sizes)
-    refused("netlist", capsys, "other inputs (unit)", "python3 -m dapsim detector")
+    refused("netlist", capsys, f"other inputs ({key})", "python3 -m dapsim detector")
     assert not (build / "netlist").exists()
 
 
@@ -171,8 +175,9 @@ def test_netlist_writes_with_its_inputs(build, capsys):
     assert command.main(["netlist"]) == 0
     assert capsys.readouterr().err == ""
     assert "Cdet IN 0 2.61e-13" in (build / "netlist" / "benches" / "gain.sp").read_text()
-    expected = netlist.cell_file(cells.mirror_p1(first_cut.sizes()))
-    assert (build / "netlist" / "cells" / "dap_mirror_p1.spice").read_text() == expected
+    sizes = first_cut.sizes()
+    for cell in (cells.mirror_p1(sizes), cells.follower(sizes), cells.mirror_n2(sizes), cells.amp(sizes)):
+        assert (build / "netlist" / "cells" / f"{cell.name}.spice").read_text() == netlist.cell_file(cell)
 
 
 def test_prediction_without_its_input_refuses(build, capsys):

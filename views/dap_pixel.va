@@ -23,6 +23,7 @@ module dap_pixel_va(VDD, VSS, PD, VREF, VBP, OUT, IOUT, A);
     parameter real liq_cold = -15, liq_room = -15, liq_hot = -15;         // ln(A), dark supply current
     parameter real qhigh_cold = 1, qhigh_room = 1, qhigh_hot = 1;         // comparator current lit, to dark
     parameter real vbp_cold = 0.4, vbp_room = 0.4, vbp_hot = 0.4;         // V, VDD less VBP at that current
+    parameter real std_cold = 0, std_room = 0, std_hot = 0;               // A, follower bias once lit
 
     // SHAPE
     parameter real ga = 0;                       // gain slope per unit of ln(I / 10 nA)
@@ -42,8 +43,9 @@ module dap_pixel_va(VDD, VSS, PD, VREF, VBP, OUT, IOUT, A);
     localparam real ref = 1e-8;                  // A, stage reference
     localparam real leak = 1e-15;                // A, keeps the stage node finite in the dark
     localparam real xspan = 4.6;                 // gain shape held within 0.1 nA to 1 uA
+    localparam real knee = 5e-11;                // A, input at which the follower's sources reach half their bias
 
-    real ut, tc, vt0, n, is, vd, npd, isd, gain, vos, iq, qhigh, vbp;
+    real ut, tc, vt0, n, is, vd, npd, isd, gain, vos, iq, qhigh, vbp, standing;
     real detector, bias, chain, x, ratio, drive, soft, load, threshold, out;
 
     analog function real softplus;
@@ -81,12 +83,15 @@ module dap_pixel_va(VDD, VSS, PD, VREF, VBP, OUT, IOUT, A);
         iq = exp(parabola(liq_cold, liq_room, liq_hot, tc));
         qhigh = parabola(qhigh_cold, qhigh_room, qhigh_hot, tc);
         vbp = parabola(vbp_cold, vbp_room, vbp_hot, tc);
+        standing = parabola(std_cold, std_room, std_hot, tc);
 
         // MIRROR 1 DIODE, EKV
         soft = softplus((V(VDD, PD) - vd) / (2 * npd * ut));
         bias = softplus(-vd / (2 * npd * ut));
         detector = isd * (soft * soft - bias * bias);
-        I(VDD, PD) <+ detector + cpd * ddt(V(VDD, PD));
+        // 1 pS across the diode keeps PD defined at the start of an operating point, where the follower puts
+        // the diode's threshold near 0.65 V and the EKV law has almost no slope; it is 0.07% of 1 nA.
+        I(VDD, PD) <+ detector + 1e-12 * V(VDD, PD) + cpd * ddt(V(VDD, PD));
 
         // MIRROR CHAIN
         chain = ref * limexp(V(stage) / ut);
@@ -113,6 +118,9 @@ module dap_pixel_va(VDD, VSS, PD, VREF, VBP, OUT, IOUT, A);
         // SUPPLY
         // the comparator's current moves with its decision, as OUT does
         iq = iq * (1 + (qhigh - 1) * out / max(V(VDD, VSS), 1e-3));
-        I(VDD, VSS) <+ iq * limexp((V(VDD, VBP) - vbp) / (nbp * ut)) + mid * max(chain - leak, 0);
+        // In the dark mirror 1's gates sit near VDD and the follower's sources carry nothing. From a fraction
+        // of a nanoampere on they carry their full bias, which follows IREF and not the input.
+        I(VDD, VSS) <+ iq * limexp((V(VDD, VBP) - vbp) / (nbp * ut)) + mid * max(chain - leak, 0)
+                       + standing * max(chain - leak, 0) / (max(chain - leak, 0) + knee);
     end
 endmodule

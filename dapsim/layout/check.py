@@ -68,19 +68,21 @@ class Expected:
 
 
 EXPECTED = {
-    "dap_mirror_p1": Expected(mirrors=("1:4", "1:4")),
+    "dap_mirror_p1": Expected(mirrors=("2:4", "2:4", "2:1", "1:2")),
+    "dap_m1_follower": Expected(),
     "dap_mirror_n2": Expected(mirrors=("1:4", "1:1")),
     "dap_m2_pair": Expected(pairs=1),
     "dap_mirror_p3": Expected(mirrors=("1:4",)),
     "dap_load": Expected(rows=1),
-    "dap_amp": Expected(mirrors=("1:4",) * 4 + ("1:1",), pairs=1),
+    "dap_amp": Expected(mirrors=("2:4", "2:4", "2:1", "1:2", "1:4", "1:4", "1:1"), pairs=1),
     "dap_comp_bias": Expected(),
     "dap_comp_pair": Expected(pairs=1),
     "dap_comp_load": Expected(mirrors=("2:2",)),
     "dap_comp": Expected(mirrors=("2:2",), pairs=1),
     "dap_vref": Expected(rows=1),
     "dap_bias": Expected(rows=1),
-    "dap_pixel": Expected(mirrors=("1:4",) * 4 + ("1:1", "2:2"), pairs=2, rows=1, windows=1),
+    "dap_pixel": Expected(mirrors=("2:4", "2:4", "2:1", "1:2", "1:4", "1:4", "1:1", "2:2"), pairs=2, rows=1,
+                          windows=1),
 }
 
 
@@ -551,6 +553,17 @@ class Rings:
     def around(self, item):
         return next((ring for ring in self.rings if item in ring.devices), None)
 
+    def follows(self, item):
+        """True for a PMOS source follower: one end of its channel on its body, the other on the VSS rail.
+        The extractor names either end the source, so both are tried."""
+        if item.kind != "pmos" or item.is_dummy():
+            return False
+        ends = [item.s.cluster_id, item.d.cluster_id]
+        if item.b.cluster_id not in ends:
+            return False
+        ends.remove(item.b.cluster_id)
+        return ends[0] in self.extraction.labelled(RAILS["nmos"])
+
     def check(self, problems):
         extraction = self.extraction
         name = extraction.name
@@ -584,11 +597,14 @@ class Rings:
                 if not (area & regions["pSD"]).is_empty():
                     problems.append(f"{where} around PMOS devices carries pSD")
 
-            # net: the pair's tail, or the rail of the ring's kind
+            # net: the pair's tail, the follower's source, or the rail of the ring's kind
             net = extraction.net_at(ring.polygon)
             tails = [item.b for item in ring.devices if item.b.cluster_id in self.tails]
+            sources = [item.b for item in ring.devices if self.follows(item)]
             if tails:
                 wanted, wanted_name = {body.cluster_id for body in tails}, f"the pair's tail {name(tails[0])}"
+            elif sources:
+                wanted, wanted_name = {body.cluster_id for body in sources}, f"the follower's source {name(sources[0])}"
             else:
                 wanted, wanted_name = extraction.labelled(RAILS[kind]), RAILS[kind]
             if net is None:

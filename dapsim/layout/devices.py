@@ -254,8 +254,10 @@ def _draw(layout, cell, kind, plan):
         contact_row(layout, cell, plan[terminal])
         insert(layout, cell, "Metal1", plan[terminal])
 
-    # implant
+    # The implant covers the whole frame, so that the rows of a PMOS cell with two rows share one pSD
+    # instead of leaving a 40 nm gap between them (pSD.b).
     if kind == "pmos":
         activ, frame = plan["activ"], plan["frame"]
         reach = max(PSD_ENCLOSE_ACTIV, PSD_ENCLOSE_GATE - SOURCE_DRAIN)
-        insert(layout, cell, "pSD", db.Box(frame.left, -reach, frame.right, activ.top + reach))
+        insert(layout, cell, "pSD", db.Box(frame.left, min(frame.bottom, -reach), frame.right,
+                                           max(frame.top, activ.top + reach)))

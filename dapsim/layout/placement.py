@@ -42,24 +42,30 @@ def check_row(name, row):
                               f"d={device.d} g={device.g} s={device.s} b={device.b}")
 
 
-def place_rows(layout, cell, rows, offset=(0, 0)):
+def place_rows(layout, cell, rows, offset=(0, 0), beside=()):
     """Place rows ({name: [devices]}) bottom to top from offset (x, y in nm), each centred on the first,
-    frames abutting."""
-    placed, bottom, centre = [], offset[1], None
+    frames abutting. A row named in beside goes on the line of the row before it, right of its last frame."""
+    placed, bottom, centre, line = [], offset[1], None, None
     for name, row in rows.items():
         check_row(name, row)
         unit = devices.mos_unit(layout, row[0].kind, row[0].w, row[0].l)
         pitch = unit.frame.width()
         width = pitch * len(row)
-        if centre is None:
-            centre = offset[0] + width // 2
-        left = devices.snap(centre - width // 2)
-        y = bottom - unit.frame.bottom
+        if name in beside:
+            if line is None:
+                raise LayoutError(f"row {name} is to go beside the row before it, but it comes first")
+            left, base = line
+        else:
+            if centre is None:
+                centre = offset[0] + width // 2
+            left, base = devices.snap(centre - width // 2), bottom
+        y = base - unit.frame.bottom
         for index, device in enumerate(row):
             origin = db.Point(left + index * pitch - unit.frame.left, y)
             cell.insert(db.CellInstArray(unit.cell.cell_index(), db.Trans(db.Vector(origin.x, origin.y))))
             placed.append(Placed(device, unit, origin))
-        bottom += unit.frame.height()
+        line = (left + width, base)
+        bottom = max(bottom, base + unit.frame.height())
     return placed
 
 

@@ -1,3 +1,4 @@
+import math
 import sys
 
 from .. import kit, netlist
@@ -9,6 +10,7 @@ STAMP = netlist.stamp("dapsim.pixel.benches")
 CELLS = "dapsim.pixel.cells"
 INPUT_CURRENT = 10e-9
 RANGE_ENDS = (("gain_1n", 1e-9), ("gain_3n", 3e-9), ("gain_30n", 30e-9), ("gain_100n", 100e-9))
+GAIN_SWEEP = (100e-9, 1e-9, 1e-9)           # A, start, stop and step of the sweep down the range
 # A 10 pA step holds the interpolated crossing within 0.05% of 10 nA even where OUT switches inside one step.
 THRESHOLD_SWEEP = (4e-9, 25e-9, 10e-12)      # A, start, stop and step
 # OUT swings over about 0.4 mV of VREF, and a 0.1 mV step holds the gain within 0.1% of a 1 uV sweep.
@@ -30,6 +32,8 @@ TOLERANCE = "option reltol=1e-5 abstol=1e-15 gmin=1e-15"
 # matrix at 1 nV.
 SWEEP_TOLERANCE = "option vntol=1e-9\n"
 LOOP_CURRENTS = (("1n", 1e-9), ("100n", 100e-9))
+# Where dap_amp stands without the pixel, the shared reference cell gives the VREF that biases its follower.
+REFERENCE = f"Xvref 0 VREF dap_vref\nIref VDD VREF {cell_defs.IREF:g}"
 LOOP_SWEEP = (1, 1e9)                        # Hz, start and stop at 100 points a decade
 
 
@@ -49,7 +53,8 @@ def gain_bench(cdet, current=INPUT_CURRENT):
 * and again at 1, 3, 30 and 100 nA over the input range
 
 VDD VDD 0 {{vdd}}
-Xamp VDD 0 IN OUT dap_amp
+{REFERENCE}
+Xamp VDD 0 IN OUT VREF dap_amp
 Vsense OUT A 0
 Xload A 0 dap_load
 Idet IN 0 {current:g}
@@ -57,18 +62,24 @@ Cdet IN 0 {cdet:.4g}
 
 .control
 {TOLERANCE}
-op
-let gain = i(Vsense) / {current:g}
-print gain
-{range_ends()}.endc
+{gain_reads()}.endc
 .end
 """
 
 
-def range_ends():
-    lines = []
-    for name, current in RANGE_ENDS:
-        lines += [f"alter Idet dc = {current:g}", "op", f"let {name} = i(Vsense) / {current:g}", f"print {name}"]
+def gain_reads():
+    """The chain's gain at 10 nA and at the ends of the range, read from one DC sweep down from 100 nA.
+
+    An operating point from ngspice's own start at 10 nA, or at 1 nA, found none at three extracted mismatch
+    samples (tt, ss and ff), where the transient fallback left mirror 1 off. The sweep starts where the input
+    sits well inside its range and carries each point on to the next."""
+    start, stop, step = GAIN_SWEEP
+    lines = [f"{SWEEP_TOLERANCE}dc Idet {start:g} {stop:g} {-step:g}"]
+    for name, current in (("gain", INPUT_CURRENT), *RANGE_ENDS):
+        index = round((start - current) / step)
+        if not math.isclose(start - index * step, current, rel_tol=1e-9):
+            raise ValueError(f"{current:g} A is not a point of the gain sweep")
+        lines += [f"let {name} = i(Vsense)[{index}] / {current:g}", f"print {name}"]
     return "\n".join(lines) + "\n"
 
 
@@ -159,7 +170,8 @@ def powerup_bench(cdet):
 * {settle * 1e6:g} us later, at {" and ".join(f"{current * 1e9:g} nA" for _, current in POWERUP_CURRENTS)}
 
 VDD VDD 0 pwl(0 0 {ramp:g} {{vdd}})
-Xamp VDD 0 IN OUT dap_amp
+{REFERENCE}
+Xamp VDD 0 IN OUT VREF dap_amp
 Vsense OUT A 0
 Xload A 0 dap_load
 Idet IN 0 {POWERUP_CURRENTS[0][1]:g}
@@ -176,7 +188,7 @@ option method=gear
 """
 
 
-def loop_lines(suffix, current, first_plot):
+def loop_lines(suffix, current, first_plot, node="d4"):
     """Both runs of the Tian probe at one detector current, and the loop's figures printed with the suffix."""
     start, stop = LOOP_SWEEP
     driven, fed = f"ac{first_plot}", f"ac{first_plot + 1}"
@@ -187,9 +199,9 @@ ac dec 100 {start:g} {stop:g}
 alter Vprobe acmag=0
 alter Iprobe acmag=1
 ac dec 100 {start:g} {stop:g}
-let a = {driven}.v(d4)
+let a = {driven}.v({node})
 let b = {driven}.i(Vprobe)
-let c = {fed}.v(d4)
+let c = {fed}.v({node})
 let d = {fed}.i(Vprobe)
 let q = 2 * (b * c - a * d) + a + d
 let loop_gain = q / (1 - q)
@@ -224,8 +236,10 @@ def m2_loop_bench(cdet):
 * unity-gain frequency as 0, and any other missing crossing leaves the figures unmeasured.
 
 VDD VDD 0 {{vdd}}
-Xx1 VDD IN n1 tail dap_mirror_p1
-Xx2 0 n1 n2 d4 vcas y dap_mirror_n2
+{REFERENCE}
+Xx1 VDD IN n1 tail g1 vbf dap_mirror_p1
+Xxf g1 IN 0 dap_m1_follower
+Xx2 0 n1 n2 d4 vcas y VREF vbf dap_mirror_n2
 Xxpair tail n1 d4_gate vcas y dap_m2_pair
 Xx3 VDD n2 OUT dap_mirror_p3
 Vprobe d4 d4_gate dc 0 ac 1
@@ -242,9 +256,40 @@ Cdet IN 0 {cdet:.4g}
 """
 
 
+def m1_loop_bench(cdet):
+    runs = "".join(loop_lines(suffix, current, 2 * index + 1, "g1d")
+                   for index, (suffix, current) in enumerate(LOOP_CURRENTS))
+    currents = " and ".join(f"{current * 1e9:g} nA" for _, current in LOOP_CURRENTS)
+    return f"""m1_loop bench, {STAMP}
+* loop gain of mirror 1's input by the Tian probe at {currents}, the chain driven as in the gain bench
+* The cells of dap_amp are placed with its nets, except that the follower's source is on g1d, and the probe
+* sits between g1d and the gate bus g1, which holds mirror 1's gates, its helpers and the follower's sources.
+* A loop whose gain never reaches unity prints its margin as 180 degrees and its unity-gain frequency as 0.
+
+VDD VDD 0 {{vdd}}
+{REFERENCE}
+Xx1 VDD IN n1 tail g1 vbf dap_mirror_p1
+Xxf g1d IN 0 dap_m1_follower
+Xx2 0 n1 n2 d4 vcas y VREF vbf dap_mirror_n2
+Xxpair tail n1 d4 vcas y dap_m2_pair
+Xx3 VDD n2 OUT dap_mirror_p3
+Vprobe g1d g1 dc 0 ac 1
+Iprobe 0 g1d dc 0 ac 0
+Vsense OUT A 0
+Xload A 0 dap_load
+Idet IN 0 {LOOP_CURRENTS[0][1]:g}
+Cdet IN 0 {cdet:.4g}
+
+.control
+{TOLERANCE}
+{runs}.endc
+.end
+"""
+
+
 BENCHES = {"gain": gain_bench, "threshold": threshold_bench, "bandwidth": bandwidth_bench, "supply": supply_bench,
            "dark": dark_bench, "pixel_gain": pixel_gain_bench, "powerup": powerup_bench,
-           "m2_loop": m2_loop_bench}
+           "m2_loop": m2_loop_bench, "m1_loop": m1_loop_bench}
 
 
 def write(cells, cdet, cells_dir, benches_dir):

@@ -7,12 +7,14 @@ from ..netlist import Cell, Device, Instance
 
 SIZES_FILE = kit.ROOT / "build" / "sizing" / "sizes.json"
 
-UNITS = ("p1", "n2", "n2c", "p3", "load", "comp_in", "comp_load", "bias", "m2_pair", "m2_load")
+UNITS = ("p1", "n2", "n2c", "p3", "load", "comp_in", "comp_load", "bias", "m2_pair", "m2_load", "m1_follower")
 RATIO = 4
 TAIL_UNITS = 4        # mirror 1 units that feed the tail of mirror 2's amplifier
 CASCODE_STACK = 4     # units in series in each of mirror 2's four output cascodes
 PAIR_STACK = 2        # units in series on each side of the amplifier's PMOS pair
 LOAD_STACK = 8        # units in series on each side of the amplifier's NMOS load
+HELPERS = 2           # mirror 1 units as diodes on its gate bus
+SOURCES = 2           # bias units that feed the follower, each a copy of the VREF sink's current
 
 
 class SizesError(Exception):
@@ -60,16 +62,36 @@ def _mirror_row(prefix, kind, diode_nets, output_nets, rail, size, row="main", o
 
 
 def mirror_p1(sizes):
-    """D B C B C A C B C B D: the diode in the middle, its four outputs (B) and the four tail units of mirror
-    2's amplifier (C) taking turns around it, so the tail carries TAIL_UNITS times the detector current."""
+    """Mirror 1 with its gates on G, which the follower in dap_m1_follower drives from IN.
+
+    Row main, D B C B C H A H C B C B D: the input unit (A) has its drain on IN and its gate on G, its four
+    outputs (B) and the four tail units of mirror 2's amplifier (C) take turns around it, and the two helpers
+    (H, drawn with role A) are diodes on G on either side of it, so that G keeps a conductance of its own at
+    every input current. Row source, D B A B D: a bias unit as a diode on VBF, which mirror 2's VREF sink pulls
+    down, and the two follower sources on either side of it, from VDD into G."""
     size = sizes["p1"]
     unit = dict(kind="pmos", s="VDD", b="VDD", w=size["w"], l=size["l"])
-    out = [Device(f"m1b{index}", d="OUT", g="IN", role="B", **unit) for index in range(1, RATIO + 1)]
-    tail = [Device(f"m1t{index}", d="TAIL", g="IN", role="C", **unit) for index in range(1, TAIL_UNITS + 1)]
-    diode = Device("m1a", d="IN", g="IN", role="A", **unit)
-    devices = [_dummy("m1d1", "pmos", "VDD", size), out[0], tail[0], out[1], tail[1], diode, tail[2], out[2],
-               tail[3], out[3], _dummy("m1d2", "pmos", "VDD", size)]
-    return Cell("dap_mirror_p1", ("VDD", "IN", "OUT", "TAIL"), devices, kind="pmos")
+    out = [Device(f"m1b{index}", d="OUT", g="G", role="B", **unit) for index in range(1, RATIO + 1)]
+    tail = [Device(f"m1t{index}", d="TAIL", g="G", role="C", **unit) for index in range(1, TAIL_UNITS + 1)]
+    helpers = [Device(f"m1h{index}", d="G", g="G", role="A", **unit) for index in range(1, HELPERS + 1)]
+    bias = dict(kind="pmos", s="VDD", b="VDD", w=sizes["bias"]["w"], l=sizes["bias"]["l"], row="source")
+    sources = [Device(f"m1s{index}", d="G", g="VBF", role="B", **bias) for index in range(1, SOURCES + 1)]
+    devices = [_dummy("m1d1", "pmos", "VDD", size), out[0], tail[0], out[1], tail[1], helpers[0],
+               Device("m1a", d="IN", g="G", role="A", **unit), helpers[1], tail[2], out[2], tail[3], out[3],
+               _dummy("m1d2", "pmos", "VDD", size),
+               _dummy("m1sd1", "pmos", "VDD", sizes["bias"], "source"), sources[0],
+               Device("m1sa", d="VBF", g="VBF", role="A", **bias), sources[1],
+               _dummy("m1sd2", "pmos", "VDD", sizes["bias"], "source")]
+    return Cell("dap_mirror_p1", ("VDD", "IN", "OUT", "TAIL", "G", "VBF"), devices, kind="pmos")
+
+
+def follower(sizes):
+    """The PMOS source follower from IN to G, in a well of its own tied to its source so that its gain stays
+    near 1, between dummies on G. Its drain is on VSS."""
+    size = sizes["m1_follower"]
+    devices = [_dummy("mfd1", "pmos", "G", size), Device("mf", "pmos", "VSS", "IN", "G", "G", size["w"], size["l"], "A"),
+               _dummy("mfd2", "pmos", "G", size)]
+    return Cell("dap_m1_follower", ("G", "IN", "VSS"), devices, kind="pmos", rail="G")
 
 
 def _stack(prefix, kind, top, gate, bottom, body, size, role, row, count):
@@ -84,13 +106,16 @@ def _stack(prefix, kind, top, gate, bottom, body, size, role, row, count):
 
 
 def mirror_n2(sizes):
-    """Mirror 2 with a regulated output cascode, and the NMOS load of its amplifier.
+    """Mirror 2 with a regulated output cascode, the NMOS load of its amplifier, and the sink that biases mirror
+    1's follower.
 
     Row main, D B B A B B D: M3 is a plain diode on IN, and the four M4 units have their gates on IN and their
     drains on D4. Row cascode: four cascodes of CASCODE_STACK units in series carry D4 to OUT with their gates
     on VCAS, each stack in adjacent places, the second and fourth drawn top end first. Row load: the
     amplifier's mirror load, a stack of LOAD_STACK units a side, the diode side (A) on Y and the output side
-    (B) on VCAS, in the pattern A B B A repeated, so that each side's centroid is the row's centre."""
+    (B) on VCAS, in the pattern A B B A repeated, so that each side's centroid is the row's centre. Row sink:
+    one load unit with its gate on VREF pulls VBF down, so the follower's bias follows IREF and not VBP, whose
+    comparator units kick it when OUT moves."""
     main = _mirror_row("m3", "nmos", ("IN", "IN", "VSS", "VSS"), ("D4", "IN", "VSS", "VSS"), "VSS", sizes["n2"])
     size = sizes["n2c"]
     cascodes = []
@@ -103,7 +128,11 @@ def mirror_n2(sizes):
     output = iter(_stack("lv", "nmos", "VCAS", "Y", "VSS", "VSS", size, "B", "load", LOAD_STACK))
     load = [next(diode if role == "A" else output) for role in "ABBA" * (LOAD_STACK // 2)]
     load = [_dummy("mld1", "nmos", "VSS", size, "load"), *load, _dummy("mld2", "nmos", "VSS", size, "load")]
-    return Cell("dap_mirror_n2", ("VSS", "IN", "OUT", "D4", "VCAS", "Y"), main + cascodes + load, kind="nmos")
+    sink = [_dummy("mbd1", "nmos", "VSS", size, "sink"),
+            Device("mbn", "nmos", "VBF", "VREF", "VSS", "VSS", size["w"], size["l"], "A", "sink"),
+            _dummy("mbd2", "nmos", "VSS", size, "sink")]
+    return Cell("dap_mirror_n2", ("VSS", "IN", "OUT", "D4", "VCAS", "Y", "VREF", "VBF"), main + cascodes + load + sink,
+                kind="nmos")
 
 
 def mirror2_pair(sizes):
@@ -198,21 +227,22 @@ def bias(sizes):
 
 
 def pixel(sizes):
-    instances = [Instance("xamp", "dap_amp", ("VDD", "VSS", "PD", "A")),
+    instances = [Instance("xamp", "dap_amp", ("VDD", "VSS", "PD", "A", "VREF")),
                  Instance("xload", "dap_load", ("A", "VSS")),
                  Instance("xcomp", "dap_comp", ("VDD", "VSS", "A", "VREF", "VBP", "OUT"))]
     return Cell("dap_pixel", ("VDD", "VSS", "PD", "VREF", "VBP", "OUT"), instances=instances)
 
 
 def amp(sizes):
-    instances = [Instance("x1", "dap_mirror_p1", ("VDD", "IN", "n1", "tail")),
-                 Instance("x2", "dap_mirror_n2", ("VSS", "n1", "n2", "d4", "vcas", "y")),
+    instances = [Instance("x1", "dap_mirror_p1", ("VDD", "IN", "n1", "tail", "g1", "vbf")),
+                 Instance("xf", "dap_m1_follower", ("g1", "IN", "VSS")),
+                 Instance("x2", "dap_mirror_n2", ("VSS", "n1", "n2", "d4", "vcas", "y", "VREF", "vbf")),
                  Instance("xpair", "dap_m2_pair", ("tail", "n1", "d4", "vcas", "y")),
                  Instance("x3", "dap_mirror_p3", ("VDD", "n2", "OUT"))]
-    return Cell("dap_amp", ("VDD", "VSS", "IN", "OUT"), instances=instances)
+    return Cell("dap_amp", ("VDD", "VSS", "IN", "OUT", "VREF"), instances=instances)
 
 
-BUILDERS = (mirror_p1, mirror_n2, mirror2_pair, mirror_p3, load, amp, comparator_bias, comparator_pair, comparator_load,
+BUILDERS = (mirror_p1, follower, mirror_n2, mirror2_pair, mirror_p3, load, amp, comparator_bias, comparator_pair, comparator_load,
             comparator, reference, bias, pixel)
 
 # CURRENTS (A) of the comparator and its bias cell at the threshold

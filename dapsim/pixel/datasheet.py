@@ -324,7 +324,7 @@ def model_text(rows):
         "views/dap_pixel_model.spice is a subcircuit with the pixel's six ports in the pixel's order. It holds the "
         "Verilog-A model views/dap_pixel.va (make compiles it with OpenVAF into build/va/dap_pixel.osdi, which a "
         "deck loads with pre_osdi) and its parameter card, so a bench swaps the pixel for the model by changing "
-        "dap_pixel to dap_pixel_model. The model holds mirror 1's diode at PD, the mirror chain with a pole that "
+        "dap_pixel to dap_pixel_model. The model holds the input's voltage law at PD, the mirror chain with a pole that "
         "follows its current, the load at node A, the comparator against VREF and the current drawn from VDD, "
         "which follows the input and the comparator's decision. C_det stays in the bench.", "",
         "The parameters are fitted by `python3 -m dapsim model` to signoff's extraction of the cells at tt, ss and "
@@ -383,6 +383,9 @@ def text(rows, lines, detector_result, runs, crossing_record):
         STAMP, "", "# dap_pixel datasheet", "",
         "The pixel is a current-mode photoreceiver for IHP SG13G2. The detector current at PD is amplified by three "
         "cascaded 1:4 current mirrors (PMOS, NMOS, PMOS) and flows into an NMOS diode load, whose voltage is node A. "
+        "Mirror 1's input unit is not a diode. A PMOS source follower in a well of its own drives mirror 1's gates "
+        "from PD, biased by one VBP unit and damped by two mirror 1 units as diodes on the gates, so C_det no "
+        "longer meets the gates of mirror 1 and of the amplifier's tail. "
         "Mirror 2's outputs have a regulated cascode. A small PMOS-pair amplifier, whose tail runs on four times the "
         "detector current, holds their drains at the diode's voltage, so the ratio stays at 4 where the diode sits "
         "within a few UT of ground (at 1 nA and 85 C). A two-stage comparator with a PMOS input pair compares node A with VREF and drives OUT high "
@@ -397,7 +400,7 @@ def text(rows, lines, detector_result, runs, crossing_record):
         "| VSS | supply | ground and substrate |",
         "| PD | input | detector node, the cathode of the n-well window |",
         "| VREF | input | threshold reference from dap_vref |",
-        "| VBP | input | comparator bias gate voltage from dap_bias |",
+        "| VBP | input | bias gate voltage from dap_bias, for the comparator and mirror 1's follower |",
         "| OUT | output | high when the detector current exceeds the threshold |", "",
         "## Specification", "",
         f"The table is signoff's spec/table.md of `{RUN_COMMAND}`, on the netlists that Magic extracts with "

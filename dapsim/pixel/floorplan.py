@@ -23,7 +23,9 @@ EDGE_PIN = 1000          # an edge pin's reach into the cell, from the edge to i
 EDGE_PIN_WIDTH = 380     # Mn.d
 
 # FLOORPLAN
-BESIDE = ("dap_comp_pair", "dap_comp_load", "dap_load", "dap_comp_bias")   # rows right of the window, top down
+# Mirror 1's follower comes last, so that it takes the lowest row, next to the channel that carries its G
+# and IN nets to mirror 1 and to the PD tab.
+BESIDE = ("dap_comp_pair", "dap_comp_load", "dap_load", "dap_comp_bias", "dap_m1_follower")   # rows right of the window, top down
 BELOW = ("dap_mirror_p3", "dap_mirror_n2", "dap_mirror_p1", "dap_m2_pair")   # columns under the window
 # The pair sits over its mirror load with the X and Y pads of the two cells on one axis, so that the
 # router can run the matched nets x and y as two equal straight drops.

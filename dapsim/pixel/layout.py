@@ -24,6 +24,9 @@ GATE_KEEPOUTS = (("Metal1", "Metal2", "Metal3"), ("Metal2", "Metal3"), ("Metal3"
 # Signal pads go on the ring side that faces the other well in dap_amp, except for the cells that the pixel
 # stacks at the top of a column under the window, whose pads face the channel below the window.
 PADS_UP = ("dap_m2_pair",)
+# Mirror 2's sink goes at the right end of its load row, whose units are of its size, instead of on a fourth
+# row. A fourth row would make mirror 2 the tallest cell under the window and lift the window by as much.
+SIDE_ROWS = {"dap_mirror_n2": ("sink",)}
 OFFSETS = ((0, 0), (250, 0), (0, 250), (250, 250), (100, 0), (0, 100), (100, 100), (350, 150))   # rows to grid, nm
 
 
@@ -124,7 +127,7 @@ def _single_well(layout, definition):
 
 
 def _draw_single_well(layout, cell, definition, supply, rail, offset, metals=devices.METALS):
-    placed = placement.place_rows(layout, cell, definition.rows(), offset)
+    placed = placement.place_rows(layout, cell, definition.rows(), offset, SIDE_ROWS.get(definition.name, ()))
     ring = rings.guard_ring(layout, cell, definition.kind, placement.extent(placed))
 
     nets = placement.nets(placed)
@@ -132,7 +135,8 @@ def _draw_single_well(layout, cell, definition, supply, rail, offset, metals=dev
     ports = {rail: ("Metal1", ring.sides["top"])} if rail == supply else {}
 
     # Signal pads sit over the ring on the side that faces the other well in the parent. A rail that
-    # is not a supply (the pair's TAIL) is a signal of the parent, so it gets a pad of its own.
+    # is not a supply (the pair's TAIL, the follower's G) is a signal of the parent, so it gets a pad of
+    # its own.
     signals = [name for name in definition.ports if name not in ports]
     side = ring.sides["bottom" if definition.kind == "pmos" and definition.name not in PADS_UP else "top"]
     for name, centre in zip(signals, pad_positions(side, len(signals))):
@@ -334,6 +338,7 @@ def pixel(sizes, layout):
 
 BUILDERS = {
     "dap_mirror_p1": _drawn_alone(definitions.mirror_p1),
+    "dap_m1_follower": _drawn_alone(definitions.follower),
     "dap_mirror_n2": _drawn_alone(definitions.mirror_n2),
     "dap_m2_pair": _drawn_alone(definitions.mirror2_pair),
     "dap_mirror_p3": _drawn_alone(definitions.mirror_p3),

@@ -31,7 +31,7 @@ TEMPERATURES = (("cold", -40.0), ("room", 27.0), ("hot", 85.0))
 # diode, comparator pair and comparator bias take the PMOS one.
 CORNER_PARAMETERS = {"n": "sg13g2_lv_nmos_dphibo", "p": "sg13g2_lv_pmos_dphibo"}
 GRIDDED = {"vt0": "n", "n": "n", "lis": "n", "gain": "n", "vd": "p", "npd": "p", "lisd": "p", "vos": "p",
-           "liq": "p", "qhigh": "p", "vbp": "p"}
+           "liq": "p", "qhigh": "p", "vbp": "p", "std": "p"}
 SHAPE = ("ga", "gb", "vs", "nbp", "mid", "cpd", "cstage", "beta", "ca", "rout")
 
 FIT_RANGE = (1e-9, 100e-9)                 # A, detector current
@@ -141,6 +141,9 @@ def fit_gain(current, gain):
 
 
 # POLES
+CPD_UNIT = 1e-13                             # F, scale of the PD capacitance in the pole fit
+
+
 def model_response(frequency, current, parameters, cdet, ut):
     """Magnitude of node A against the detector current, normalised to DC: PD, chain and node A poles."""
     drive = parameters["gain"] * current
@@ -160,18 +163,21 @@ def fit_caps(responses, cdet):
     def residual(x):
         parts = []
         for current, frequency, magnitude, parameters, local in responses:
-            trial = dict(parameters, cpd=math.exp(x[0]), cstage=math.exp(x[1]), ca=math.exp(x[2]), beta=x[3])
+            trial = dict(parameters, cpd=x[0] * CPD_UNIT, cstage=math.exp(x[1]), ca=math.exp(x[2]), beta=x[3])
             relative = magnitude / magnitude[0]
             inband = relative > 0.05
             model = model_response(frequency[inband], current, trial, cdet, local)
             parts.append(np.log(model) - np.log(relative[inband]))
         return np.concatenate(parts)
 
-    start = (math.log(2e-13), math.log(1e-8 / (0.0257 * 2 * math.pi * 2.5e5)), math.log(5e-13), 0.8)
-    result = least_squares(residual, start, bounds=([-np.inf] * 3 + [0], [np.inf] * 3 + [0.95]))
+    # cpd is fitted on a linear scale down to zero: with mirror 1's gates behind the follower, PD carries little
+    # beyond C_det, and on a log scale the fit chased cpd towards zero until it ran out of evaluations.
+    start = (2e-13 / CPD_UNIT, math.log(1e-8 / (0.0257 * 2 * math.pi * 2.5e5)), math.log(5e-13), 0.8)
+    result = least_squares(residual, start, bounds=([0.0, -np.inf, -np.inf, 0], [np.inf, np.inf, np.inf, 0.95]))
     if not result.success:
         raise ModelError(f"the pole fit did not converge: {result.message}")
-    cpd, cstage, ca = np.exp(result.x[:3])
+    cpd = result.x[0] * CPD_UNIT
+    cstage, ca = np.exp(result.x[1:3])
     return {"cpd": float(cpd), "cstage": float(cstage), "ca": float(ca), "beta": float(result.x[3]),
             "pole_residual": float(np.max(np.abs(result.fun)))}
 
@@ -263,15 +269,18 @@ def grid_jobs(process, tag, corner, cells, cdet):
                                            f"dc Iload {low:g} {high:g} {step:g}\nwrdata load.txt v(A)"))]
     low, high, step = CHAIN_SWEEP
     jobs.append(spice.Job(f"{name}_chain", deck(
-        "chain sweep for the model fit", corner, cells["dap_amp"] + cells["dap_load"],
-        "VDD VDD 0 {vdd}\nXamp VDD 0 IN OUT dap_amp\nVsense OUT A 0\nXload A 0 dap_load\nIdet IN 0 1e-8\n",
+        "chain sweep for the model fit", corner, cells["dap_amp"] + cells["dap_load"] + cells["dap_vref"],
+        "VDD VDD 0 {vdd}\nVshared SHARED 0 {vdd}\nXvref 0 VREF dap_vref\n"
+        f"Iref SHARED VREF {cell_defs.IREF:g}\nXamp VDD 0 IN OUT VREF dap_amp\nVsense OUT A 0\nXload A 0 dap_load\n"
+        "Idet IN 0 1e-8\n",
         f"dc Idet {low:g} {high:g} {step:g}\nlet vsg = v(VDD) - v(IN)\nlet supply = -i(VDD)\n"
         "wrdata chain.txt i(Vsense) vsg supply")))
     pixel_cells = cells["dap_pixel"] + cells["dap_vref"] + cells["dap_bias"]
     start, stop, step = SWEEP_SPAN
     lines = ["op", "let idd_dark = -i(VDD)", "let vbp = v(VDD) - v(VBP)", "print idd_dark vbp",
+             f"alter Idet dc = {FIT_RANGE[0]:g}", "op", "let idd_low = -i(VDD)", "print idd_low",
              f"alter Idet dc = {LIT_CURRENT:g}", "op", "let idd_lit = -i(VDD)", "print idd_lit"]
-    expect = ["idd_dark", "vbp", "idd_lit"]
+    expect = ["idd_dark", "vbp", "idd_low", "idd_lit"]
     for index, current in enumerate(BENCH_CURRENTS):
         lines += [f"alter Iref dc = {IREF_PER_CURRENT * current:g}",
                   f"dc Idet {start * current:g} {stop * current:g} {step * current:g}",
@@ -348,15 +357,22 @@ def fit_point(results, runs, process, tag, temp):
               for index in range(len(BENCH_CURRENTS))]
     if min(slopes) <= 0:
         raise ModelError(f"{name}: OUT does not rise through a quarter, a half and three quarters of VDD in order")
-    if run["idd_dark"] <= 0 or run["idd_lit"] <= lit_supply:
+    # The chain's supply beyond its input and output is a standing part, the follower's bias branch, and a part
+    # that follows the input (mirror 2's amplifier). The bias diode and its VREF sink draw in the dark as well,
+    # but the follower's sources turn on only with the first fraction of a nanoampere, when mirror 1's gates
+    # leave VDD. What they add is read from the pixel between the dark and the bottom of the fit range.
+    middle = (current >= BENCH_CURRENTS[0] * 0.999) & (current <= BENCH_CURRENTS[-1] * 1.001)
+    mid, standing = np.polyfit(current[middle], supply[middle] - current[middle] - drive[middle], 1)
+    low_chain = float(np.interp(low, current, supply)) - standing
+    lit_chain = lit_supply - standing
+    standing = run["idd_low"] - run["idd_dark"] - low_chain
+    if run["idd_dark"] <= 0 or run["idd_lit"] - standing <= lit_chain:
         raise ModelError(f"{name}: the comparator draws no supply current, dark or lit")
     point = {"vt0": ekv["vt0"], "n": ekv["n"], "lis": ekv["lis"], "gain": gain["gain"], "vd": diode["vd"],
              "npd": diode["npd"], "lisd": diode["lisd"], "vos": float(np.mean(offsets)),
-             "liq": math.log(run["idd_dark"]), "qhigh": (run["idd_lit"] - lit_supply) / run["idd_dark"],
-             "vbp": run["vbp"]}
-    middle = (current >= BENCH_CURRENTS[0] * 0.999) & (current <= BENCH_CURRENTS[-1] * 1.001)
-    extra = {"ga": gain["ga"], "gb": gain["gb"], "vs": float(np.mean(slopes)),
-             "mid": float(np.mean((supply[middle] - current[middle] - drive[middle]) / current[middle])),
+             "liq": math.log(run["idd_dark"]), "qhigh": (run["idd_lit"] - standing - lit_chain) / run["idd_dark"],
+             "vbp": run["vbp"], "std": float(standing)}
+    extra = {"ga": gain["ga"], "gb": gain["gb"], "vs": float(np.mean(slopes)), "mid": float(mid),
              "ekv_residual_mv": ekv["ekv_residual_mv"], "diode_residual_mv": diode["diode_residual_mv"],
              "pixel_thresholds": [run[f"crossing{index}"] for index in range(len(BENCH_CURRENTS))]}
     return point, extra
@@ -502,7 +518,7 @@ def model_bench(parameters, corners, cdet):
     comment = (f"* extracted pixel beside {WRAPPER} at {currents} nA with IREF = {IREF_PER_CURRENT} x I, worst "
                f"relative errors,\n* and the same at {printed}; the gain of each is its output current through a "
                "0 V sense source,\n* the extracted dap_amp into dap_load for the pixel, as in the gain bench")
-    circuit = (benches.pixel_circuit(cdet, "1e-08") + "Xamp VDD 0 IN CHAIN dap_amp\nVsense CHAIN LOAD 0\n"
+    circuit = (benches.pixel_circuit(cdet, "1e-08") + "Xamp VDD 0 IN CHAIN VREF dap_amp\nVsense CHAIN LOAD 0\n"
                "Xload LOAD 0 dap_load\nIchain IN 0 1e-08\n" + model_side(cdet))
     return bench_text("model", comment, circuit, parameters, corners, control)
 

@@ -7,7 +7,7 @@ from pathlib import Path
 from scipy.optimize import brentq
 
 from .. import kit, lookup, pelgrom, records, tables
-from .cells import CASCODE_STACK, LOAD_STACK, PAIR_STACK, RATIO, TAIL_UNITS
+from .cells import CASCODE_STACK, HELPERS, IREF, LOAD_STACK, PAIR_STACK, RATIO, SOURCES, TAIL_UNITS
 
 OUTPUT = kit.ROOT / "build" / "sizing"
 NMOS, PMOS = "sg13_lv_nmos", "sg13_lv_pmos"
@@ -29,10 +29,13 @@ THRESHOLD_SIGMA_MAX = 0.051
 OUTPUT_HEADROOM = 0.2         # V across every mirror output
 # Gain error allowed at the ends of the input range and at the amplifier's checks, within the rows' 8%
 RANGE_ERROR_MAX = 0.05
-# The PD pole, mirror 1's gm at 10 nA against C_det and the gates of mirror 1 and of the amplifier's tail. It
-# is one of the chain's three poles, so it is held at 1.5 times the bandwidth row's 30 kHz.
+# The PD pole, where the loop through the follower and mirror 1's input unit crosses: the input unit's gm at
+# 10 nA, times the follower's gain, against C_det. It is one of the chain's three poles, so it is held at 1.5
+# times the bandwidth row's 30 kHz. The gate bus pole, the follower's gm and the helpers' against the gates
+# on G, is the loop's second pole and is held at twice the PD pole, for the loop's phase margin.
 PD_POLE_MIN = 45e3            # Hz
-DETECTOR_CAP = 0.27e-12       # F, the detector step's C_det at ss, about the same at every corner
+BUS_POLE_RATIO = 2.0
+DETECTOR_CAP = 0.31e-12       # F, the detector step's C_det at ss, where PD sits lowest
 
 # CHECKS of mirror 2's amplifier: 1 nA and 100 nA at ff, 0.95 V and 85 C (the ff_hot tables), where its output
 # sits lowest and where its range is least, and 100 nA at ff and -40 C, where it sits highest
@@ -52,6 +55,7 @@ START = {
     "bias": {"w": 2.0, "l": 10.0},
     "m2_pair": {"w": 0.5, "l": 10.0},
     "m2_load": {"w": 0.5, "l": 10.0},
+    "m1_follower": {"w": 4.0, "l": 0.5},
 }
 
 # CANDIDATES (W, L in um)
@@ -65,6 +69,7 @@ CHOICES = {
     "load": [(w, l) for w in (2.0, 4.0, 6.0, 8.0) for l in (4.0, 6.0, 8.0, 10.0)],
     "comp_in": [(w, 10.0) for w in (2.0, 4.0, 6.0, 8.0)],
     "comp_load": [(w, 10.0) for w in (2.0, 4.0, 8.0)],
+    "m1_follower": [(w, l) for w in (2.0, 4.0, 8.0) for l in (0.5, 1.0)],
 }
 
 
@@ -144,6 +149,47 @@ def simple_mirror(table, unit, current_in, output_drain):
     gate = lookup.diode_vgs(table, current_in, w, l)
     ratio = 4 * current(table, w, l, gate, output_drain) / current(table, w, l, gate, gate)
     return {"gate": gate, "ratio": ratio, "gm_id": gm_id(table, w, l, gate, gate), "drain": output_drain}
+
+
+def buffered_mirror(table, unit, follower, current_in, output_drain, vdd, bias_current):
+    """Mirror 1 with its gates on G, driven from IN by the PMOS follower, whose well is on its source.
+
+    The follower carries its sources' bias_current and the helpers' current, so IN sits one follower VSG under G,
+    and the input unit works at VDS = VDD - IN against the outputs at output_drain. The follower's gain is its
+    gm against its own and the helpers' gm on G."""
+    w, l = unit
+    gate = lookup.diode_vgs(table, current_in, w, l)
+
+    def error(vsg):
+        return math.log(current(table, w, l, vsg, vsg + follower_vsg) / current_in)
+
+    # The input unit's VDS depends on the follower's VSG, which depends on the helpers' current at G.
+    follower_vsg = 0.0
+    for _ in range(4):
+        helper = current(table, w, l, gate, gate)
+        follower_current = bias_current + HELPERS * helper
+        follower_vsg = lookup.diode_vgs(table, follower_current, *follower)
+        gate = brentq(error, 0.05, min(vdd, float(table.vgs[-1]), float(table.vds[-1]) - follower_vsg), xtol=1e-7)
+    input_vds = gate + follower_vsg
+    ratio = 4 * current(table, w, l, gate, output_drain) / current(table, w, l, gate, input_vds)
+    unit_gm_id = gm_id(table, w, l, gate, input_vds)
+    follower_gm = gm_id(table, *follower, follower_vsg, follower_vsg) * follower_current
+    helper_gm = HELPERS * gm_id(table, w, l, gate, gate) * helper
+    return {"gate": gate, "ratio": ratio, "gm_id": unit_gm_id, "drain": output_drain, "input_vds": input_vds,
+            "follower_vsg": follower_vsg, "follower_current": follower_current, "follower_gm": follower_gm,
+            "follower_gm_id": follower_gm / follower_current, "helper_gm": helper_gm,
+            "follower_gain": follower_gm / (follower_gm + helper_gm), "pd": vdd - input_vds}
+
+
+def follower_bias(nmos, pmos, unit, vdd):
+    """The current of one load unit with its gate on VREF (IREF into dap_vref's four load units), which the
+    bias diode on VBF copies into each follower source, and that diode's VSG."""
+    vref = lookup.diode_vgs(nmos, IREF / 4, *unit["load"])
+    vsg = lookup.diode_vgs(pmos, IREF / 40, *unit["bias"])
+    for _ in range(3):
+        sink = current(nmos, *unit["m2_load"], vref, vdd - vsg)
+        vsg = lookup.diode_vgs(pmos, sink, *unit["bias"])
+    return sink, vsg
 
 
 def stack_vgs(table, current, unit, count, vsb=0.0):
@@ -249,7 +295,7 @@ def amplifier_offset(models, unit, second):
     return math.sqrt(2) * side
 
 
-CHAIN_UNITS = ("p1", "n2", "n2c", "p3", "load", "m2_pair", "m2_load")
+CHAIN_UNITS = ("p1", "n2", "n2c", "p3", "load", "m2_pair", "m2_load", "m1_follower", "bias")   # bias: the sources
 # Chain points by corner, tables, chain units and current. The search revisits the same chain for every
 # comparator candidate and in every pass. Each entry holds its tables, so that their ids stay unique.
 _chains = {}
@@ -280,16 +326,20 @@ def _chain_point(corner, tabs, unit, current):
     mirror1_gate = vdd - lookup.diode_vgs(pmos, stage[0], *unit["p1"])
     second = regulated_mirror(nmos, pmos, unit, corner, stage[1], node_n2, mirror1_gate)
     node_n1 = second["gate"]
-    first = simple_mirror(pmos, unit["p1"], stage[0], vdd - node_n1)
+    sink, source_vsg = follower_bias(nmos, pmos, unit, vdd)
+    first = buffered_mirror(pmos, unit["p1"], unit["m1_follower"], stage[0], vdd - node_n1, vdd, SOURCES * sink)
     third = simple_mirror(pmos, unit["p3"], stage[2], vdd - node_a)
     least = min(second["margins"], key=second["margins"].get)
     return {
         "current": current, "first": first, "second": second, "third": third,
         "gain": first["ratio"] * second["ratio"] * third["ratio"],
-        "nodes": {"IN": mirror1_gate, "n1": node_n1, "d4": second["drain"], "vcas": second["vcas"],
+        "nodes": {"IN": first["pd"], "g1": mirror1_gate, "n1": node_n1, "d4": second["drain"], "vcas": second["vcas"],
                   "tail": second["tail"], "n2": node_n2, "A": node_a},
         "margins": second["margins"], "margin": second["margins"][least], "least": least,
         "headroom": {"p1": vdd - node_n1, "n2": node_n2 - second["drain"], "p3": vdd - node_a},
+        # The follower's sources work across mirror 1's VSG, which is least at 1 nA hot.
+        "source_margin": (vdd - mirror1_gate) - 2.0 / gm_id(pmos, *unit["bias"], source_vsg, source_vsg),
+        "follower_bias": SOURCES * sink,
     }
 
 
@@ -332,7 +382,14 @@ def corner_point(corner, tabs, sizes, models):
         w, l = unit[key]
         stages[key] = math.sqrt(1.25) * models[device].unit(w, l, stage["gm_id"])[0]
     gate_cap = lookup.lookup(pmos, "CGG", W=unit["p1"][0], L=unit["p1"][1], VGS=first["gate"], VDS=first["gate"])
-    pd_pole = first["gm_id"] * INPUT / (2 * math.pi * (DETECTOR_CAP + (RATIO + 1 + TAIL_UNITS) * gate_cap))
+    follower_vsg, follower_vds = first["follower_vsg"], chain["nodes"]["IN"]
+    follower_caps = {name: lookup.lookup(pmos, name, W=unit["m1_follower"][0], L=unit["m1_follower"][1],
+                                         VGS=follower_vsg, VDS=max(follower_vds, float(pmos.vds[0])))
+                     for name in ("CGS", "CGD")}
+    pd_pole = (first["gm_id"] * INPUT * first["follower_gain"]
+               / (2 * math.pi * (DETECTOR_CAP + follower_caps["CGD"])))
+    bus_cap = (RATIO + 1 + TAIL_UNITS + HELPERS) * gate_cap + follower_caps["CGS"]
+    bus_pole = (first["follower_gm"] + first["helper_gm"]) / (2 * math.pi * bus_cap)
 
     # The amplifier's offset moves D4 against the diode, and M4's current with it.
     stages["m2_amp"] = second["gds_id"] * amplifier_offset(models, unit, second)
@@ -355,10 +412,12 @@ def corner_point(corner, tabs, sizes, models):
             ends[f"{current * 1e9:g}n"] = {"failure": str(error)}
             continue
         ends[f"{current * 1e9:g}n"] = {"gain": point["gain"], "margin": point["margin"], "least": point["least"],
-                                       "headroom": point["headroom"]}
+                                       "headroom": point["headroom"], "source_margin": point["source_margin"]}
 
     return {
         "corner": corner.name, "gain": chain["gain"], "e": systematic, "sigma": gain_sigma, "pd_pole": pd_pole,
+        "bus_pole": bus_pole, "follower_gain": first["follower_gain"], "source_margin": chain["source_margin"],
+        "follower_bias": chain["follower_bias"],
         "rms": math.hypot(systematic, gain_sigma), "stage_sigma": stages,
         "ratios": {"p1": first["ratio"], "n2": second["ratio"], "p3": third["ratio"]},
         "nodes": chain["nodes"], "margins": chain["margins"], "margin": chain["margin"], "least": chain["least"],
@@ -392,8 +451,11 @@ def amplifier_checks(tabs, sizes):
                                                 ("100 nA hot", HOT, HOT_TABLES, RANGE[-1], ()),
                                                 ("100 nA cold", cold, COLD, RANGE[-1], HELD)):
         point = chain_point(corner, tabs[table], unit, current)
+        # At 1 nA hot mirror 1's VSG leaves the follower's sources short of saturation, where they still
+        # carry most of their current and the helpers bias the follower as well, so it is reported there.
         found[label] = {"corner": corner.name, "vdd": corner.vdd, "temp": corner.temp, "gain": point["gain"],
-                        "margins": point["margins"], "nodes": point["nodes"], "held": held}
+                        "margins": point["margins"], "nodes": point["nodes"], "held": held,
+                        "source_margin": point["source_margin"], "source_held": label != "1 nA hot"}
     return found
 
 
@@ -410,6 +472,11 @@ def feasible(points, checks):
             reasons.append(f"{name}: threshold sigma {point['threshold_sigma']:.2%}")
         if point["pd_pole"] < PD_POLE_MIN:
             reasons.append(f"{name}: PD pole {point['pd_pole'] / 1e3:.1f} kHz")
+        if point["source_margin"] < 0:
+            reasons.append(f"{name}: the follower's source is {-point['source_margin'] * 1e3:.0f} mV out of saturation")
+        if point["bus_pole"] < BUS_POLE_RATIO * point["pd_pole"]:
+            reasons.append(f"{name}: gate bus pole {point['bus_pole'] / 1e3:.1f} kHz, under {BUS_POLE_RATIO:g} times "
+                           f"the PD pole")
         for key in HELD:
             if point["margins"][key] < 0:
                 reasons.append(f"{name}: mirror 2's {key} is {-point['margins'][key] * 1e3:.0f} mV out of saturation")
@@ -425,9 +492,14 @@ def feasible(points, checks):
                     reasons.append(f"{name} at {label}A: {key} output headroom {value:.3f} V")
             if abs(end["gain"] / 64 - 1) > RANGE_ERROR_MAX:
                 reasons.append(f"{name} at {label}A: gain {end['gain']:.2f}")
+            if end["source_margin"] < 0:
+                reasons.append(f"{name} at {label}A: the follower's source is {-end['source_margin'] * 1e3:.0f} mV out of "
+                               "saturation")
     for label, check in checks.items():
         if abs(check["gain"] / 64 - 1) > RANGE_ERROR_MAX:
             reasons.append(f"{label}: gain {check['gain']:.2f}")
+        if check["source_held"] and check["source_margin"] < 0:
+            reasons.append(f"{label}: the follower's source is {-check['source_margin'] * 1e3:.0f} mV out of saturation")
         for key in check["held"]:
             if check["margins"][key] < 0:
                 reasons.append(f"{label}: mirror 2's {key} is {-check['margins'][key] * 1e3:.0f} mV out of saturation")
@@ -435,7 +507,7 @@ def feasible(points, checks):
 
 
 def gate_area(sizes):
-    counts = {"p1": 5 + TAIL_UNITS, "n2": 5, "n2c": 4 * CASCODE_STACK, "p3": 5, "load": 1, "comp_in": 2,
+    counts = {"p1": 5 + TAIL_UNITS + HELPERS, "m1_follower": 1, "n2": 5, "n2c": 4 * CASCODE_STACK, "p3": 5, "load": 1, "comp_in": 2,
               "comp_load": 2, "m2_pair": 2 * PAIR_STACK, "m2_load": 2 * LOAD_STACK}
     return sum(count * sizes[key]["w"] * sizes[key]["l"] for key, count in counts.items())
 
@@ -462,7 +534,7 @@ def choose(corners, tabs, models, start):
     log = []
     for number in range(1, PASSES + 1):
         before = {key: dict(value) for key, value in sizes.items()}
-        for key in ("n2c", "m2_pair", "m2_load", "n2", "p1", "p3", "load", "comp_load", "comp_in"):
+        for key in ("n2c", "m2_pair", "m2_load", "n2", "p1", "m1_follower", "p3", "load", "comp_load", "comp_in"):
             best = None
             for w, l in CHOICES[key]:
                 trial = dict(sizes)
@@ -484,7 +556,8 @@ def choose(corners, tabs, models, start):
 
 
 # REPORT
-ROLES = {"p1": f"mirror 1 and the {TAIL_UNITS} tail units of mirror 2's amplifier, PMOS", "n2": "mirror 2, NMOS",
+ROLES = {"p1": f"mirror 1, its {HELPERS} helpers and the {TAIL_UNITS} tail units of mirror 2's amplifier, PMOS",
+         "m1_follower": "follower from PD to mirror 1's gates, PMOS in its own well", "n2": "mirror 2, NMOS",
          "n2c": f"mirror 2 output cascode, {CASCODE_STACK} in series, NMOS",
          "m2_pair": f"mirror 2 amplifier pair, {PAIR_STACK} in series a side, PMOS",
          "m2_load": f"mirror 2 amplifier load, {LOAD_STACK} in series a side, NMOS", "p3": "mirror 3, PMOS",
@@ -515,6 +588,21 @@ def report_text(sizes, points, checks, models):
         lines.append(f"| {name} | {point['gain']:.2f} | {point['e']:+.2%} | {point['sigma']:.2%} | "
                      f"{point['rms']:.2%} | {ratios} | {point['stage_sigma']['m2_amp']:.2%} | "
                      f"{point['pd_pole'] / 1e3:.1f} |")
+    lines += ["", "## Mirror 1's follower", "",
+              "The follower's gain is its gm against its own and the helpers' gm on the gate bus. The PD pole is the "
+              "input unit's gm times that gain against C_det, and the gate bus pole is both gm against every gate "
+              f"on the bus, held at {BUS_POLE_RATIO:g} times the PD pole. The follower's bias is {SOURCES} copies of "
+              "the VREF sink's current, and the sources' margin is mirror 1's VSG beyond 2 / (gm/ID), in mV, held "
+              "everywhere but at 1 nA hot.", "",
+              "| Point | PD (V) | Follower bias (nA) | Follower gain | PD pole (kHz) | Gate bus pole (kHz) | "
+              "Source margin (mV) |", "|---|---|---|---|---|---|---|"]
+    for name, point in points.items():
+        lines.append(f"| {name}, 10 nA | {point['nodes']['IN']:.3f} | {point['follower_bias'] * 1e9:.0f} | "
+                     f"{point['follower_gain']:.3f} | "
+                     f"{point['pd_pole'] / 1e3:.1f} | {point['bus_pole'] / 1e3:.1f} | "
+                     f"{point['source_margin'] * 1e3:.0f} |")
+    for label, check in checks.items():
+        lines.append(f"| {label} | {check['nodes']['IN']:.3f} | | | | | {check['source_margin'] * 1e3:.0f} |")
     lines += ["", "## Mirror 2's amplifier", "",
               "Each margin is a device's VDS beyond 2 / (gm/ID), in mV, with its amplifier holding D4 at the "
               "diode's voltage. A stack of units in series is read as one unit at that many times the current. "

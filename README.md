@@ -2,8 +2,8 @@
 
 Dapsim (Detector Array Photoreceiver SIzing Model) sizes analog blocks on IHP SG13G2 from its own gm/ID tables,
 writes their SPICE netlists and testbenches, and draws their layouts with klayout.db. Its first block is the
-current-mode photoreceiver pixel: three cascaded 1:4 current mirrors (the second with a regulated output
-cascode), an active load and a comparator against VREF. The second is the capless LDO that feeds the pixel array's
+current-mode photoreceiver pixel: three cascaded 1:4 current mirrors (the first with its gates driven by a source
+follower from PD, the second with a regulated output cascode), an active load and a comparator against VREF. The second is the capless LDO that feeds the pixel array's
 1.0 V rail, with a class-AB output stage on its error amplifier, held on its schematic until its layout exists. Only `sg13_lv_nmos` and `sg13_lv_pmos` are used.
 
 ## Commands
@@ -59,7 +59,7 @@ reaches. `--mismatch` switches to the mismatch models with a fixed `--seed`.
 
 | Benches | Corners from | The deck adds |
 |---|---|---|
-| `gain`, `threshold`, `bandwidth`, `supply`, `dark`, `pixel_gain`, `powerup`, `m2_loop` | `signoff/pixel.limits.toml` | |
+| `gain`, `threshold`, `bandwidth`, `supply`, `dark`, `pixel_gain`, `powerup`, `m1_loop`, `m2_loop` | `signoff/pixel.limits.toml` | |
 | `model`, `model_supply`, `model_bandwidth` | `signoff/pixel.limits.toml` | a `pre_osdi` line that loads `build/va/dap_pixel.osdi` |
 | `ldo_dc`, `ldo_loop`, `ldo_loop_biased`, `ldo_psrr`, `ldo_dropout`, `ldo_load_step`, `ldo_line_step`, `ldo_quiescent`, `ldo_step`, `ldo_startup`, `ldo_release` | `signoff/ldo.limits.toml` | the kit's `cornerRES.lib` and `cornerCAP.lib` sections of the corner's `res` and `cap` (typ when it names none), and the load and rail capacitance |
 

@@ -1,6 +1,6 @@
 # Bandwidth study
 
-The pixel's bandwidth at 10 nA is 59.1 kHz at tt, 51.4 kHz at ss and 70.6 kHz at ff after extraction
+Before this study the pixel's bandwidth at 10 nA was 59.1 kHz at tt, 51.4 kHz at ss and 70.6 kHz at ff after extraction
 (`signoff run signoff/pixel.toml` on commit 6c194d4), against the 30 kHz row and the 300 kHz stretch row. On
 the schematic the same benches read 59.8, 52.3 and 71.1 kHz. The first pole is PD, where mirror 1's diode gm
 meets C_det (262.5 fF in the benches) and the gates of mirror 1's nine units (470 fF to 540 fF). The next poles
@@ -50,15 +50,41 @@ corners. The hot point is 1 nA at ff, 0.95 V and 85 C, and the cold point 100 nA
 In every attempt the noise density at 1 kHz stays at 123 fA/sqrt(Hz) to 135 fA/sqrt(Hz), within 9% of the
 landed pixel's, and the mirror 2 regulation loop keeps 65 degrees or more at 1 nA.
 
+## Adopted design
+
+The pixel now carries the follower on mirror 1, with two changes against the study's attempt.
+
+- Mirror 1's input unit has its drain on PD and its gate on the bus g1. The follower (2/0.5 um, chosen by the
+  sizing step from its tables) has its gate on PD, its source and well on g1 and its drain on VSS.
+- Two mirror 1 units are diodes on g1, one either side of the input unit, so the row stays symmetric. They
+  damp the loop at 100 nA and keep a margin of about 67 degrees there, against 53 degrees with one.
+- The follower's bias no longer comes from VBP. With a VBP unit as its source, the bandwidth bench peaked by
+  4.8 dB at tt and 5.5 dB at ss near 100 kHz, and by none with VBP held by a 1 nF capacitor. The bench holds
+  the detector at the threshold, where the comparator runs linear, and its VBP units carry OUT's swing onto VBP
+  and from there into g1. A load unit with its gate on VREF now pulls a bias diode, and two copies of that
+  diode feed g1, about 110 nA each. VREF is driven by dap_vref's four diodes at IREF, so it is a far stiffer
+  node than VBP, and the response no longer peaks at any locked corner.
+
+PD now sits one follower VSG below g1, at 0.30 V to 0.40 V at 10 nA, so the detector step's C_det grows from
+262.5 fF to 312.8 fF (ss). The sizing step books the input unit's gm times the follower's gain against C_det as
+the PD pole (110 kHz at ss), and holds the gate bus pole at twice that (1.47 MHz at ss).
+
+| Figure at 10 nA | Landed pixel, extracted | Adopted, schematic | Adopted, extracted |
+|---|---|---|---|
+| Bandwidth, tt / ss / ff (kHz) | 59.1 / 51.4 / 70.6 | 134.2 / 108.2 / 170.3 | 129.4 / 104.3 / 163.8 |
+| Supply current, tt / ss / ff (uA) | 1.13 to 1.16 | 1.52 / 1.51 / 1.55 | 1.51 / 1.50 / 1.54 |
+| Mirror 1 loop margin at 1 nA / 100 nA (degrees, least) | | 89.2 / 67.4 | 89.0 / 67.1 |
+
+The schematic figures come from `signoff sim signoff/pixel.toml ... --schematic` and the extracted ones from
+`signoff run signoff/pixel.toml`. The supply grows by about 0.4 uA, the follower's bias branch and its two
+sources.
+
 ## Where 300 kHz stands
 
-The best attempt, the follower on mirror 1, reaches 158.6 kHz at ss on the schematic. Its dominant pole is now
-PD itself, the input unit's gm against C_det alone (154 kHz at tt), which no unit size moves. The next step
-would combine it with a regulated input on a bias that the comparator cannot disturb, for example a second
-diode in the shared bias cell, so that PD is held as well. Both loops then need their margins at 1 nA and
-100 nA again.
-
-The follower on mirror 1 is not yet adopted. Adopting it means a follower cell in a well of its own, a VBP port
-on dap_amp and in every bench that places it, the sizing of the follower and its bias in the sizing step, the
-layout, the rows after extraction and the crossings. None of that is built, so the pixel keeps its landed input
-and signoff/pending keeps dapsim:stretch:bandwidth with the study's best figure.
+The 300 kHz stretch row is out of reach after three recorded attempts. The dominant pole is now PD itself, the
+input unit's gm against C_det alone. At ss and 10 nA the input unit runs near gm/ID = 23, so its gm is about
+230 nS, and C_det at PD is 313 fF. Even a follower of unity gain leaves that pole at about 120 kHz, which no
+unit size moves. Beyond it, only holding PD fixed would help, and the study's regulated input reached 80 kHz on
+its own because mirror 1's gate node then set the bandwidth. A regulated input combined with the follower,
+each on a bias that the comparator cannot disturb, is the remaining direction. Both loops would then need their
+margins at 1 nA and 100 nA again.

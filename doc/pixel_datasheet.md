@@ -2,7 +2,7 @@
 
 # dap_pixel datasheet
 
-The pixel is a current-mode photoreceiver for IHP SG13G2. The detector current at PD is amplified by three cascaded 1:4 current mirrors (PMOS, NMOS, PMOS) and flows into an NMOS diode load, whose voltage is node A. Mirror 2's outputs have a regulated cascode. A small PMOS-pair amplifier, whose tail runs on four times the detector current, holds their drains at the diode's voltage, so the ratio stays at 4 where the diode sits within a few UT of ground (at 1 nA and 85 C). A two-stage comparator with a PMOS input pair compares node A with VREF and drives OUT high when the detector current exceeds the threshold. VREF comes from the shared reference cell dap_vref, four copies of the load unit fed by IREF, so the threshold is IREF / 256 (10 nA at the nominal 2.56 uA) at every corner. The layout is 105.5 um wide and 106.5 um high, with a 60 um by 60 um detector window kept free of metal.
+The pixel is a current-mode photoreceiver for IHP SG13G2. The detector current at PD is amplified by three cascaded 1:4 current mirrors (PMOS, NMOS, PMOS) and flows into an NMOS diode load, whose voltage is node A. Mirror 1's input unit is not a diode. A PMOS source follower in a well of its own drives mirror 1's gates from PD, biased by one VBP unit and damped by two mirror 1 units as diodes on the gates, so C_det no longer meets the gates of mirror 1 and of the amplifier's tail. Mirror 2's outputs have a regulated cascode. A small PMOS-pair amplifier, whose tail runs on four times the detector current, holds their drains at the diode's voltage, so the ratio stays at 4 where the diode sits within a few UT of ground (at 1 nA and 85 C). A two-stage comparator with a PMOS input pair compares node A with VREF and drives OUT high when the detector current exceeds the threshold. VREF comes from the shared reference cell dap_vref, four copies of the load unit fed by IREF, so the threshold is IREF / 256 (10 nA at the nominal 2.56 uA) at every corner. The layout is 110 um wide and 107.5 um high, with a 60 um by 60 um detector window kept free of metal.
 
 ## Ports
 
@@ -12,7 +12,7 @@ The pixel is a current-mode photoreceiver for IHP SG13G2. The detector current a
 | VSS | supply | ground and substrate |
 | PD | input | detector node, the cathode of the n-well window |
 | VREF | input | threshold reference from dap_vref |
-| VBP | input | comparator bias gate voltage from dap_bias |
+| VBP | input | bias gate voltage from dap_bias, for the comparator and mirror 1's follower |
 | OUT | output | high when the detector current exceeds the threshold |
 
 ## Specification
@@ -21,28 +21,32 @@ The table is signoff's spec/table.md of `signoff run signoff/pixel.toml`, on the
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Current gain at 10 nA input, 64 within 8% | at least 58.88, at most 69.12 | 65.6 | A/A | ff | 64.8 | 65.6 | met |
-| Gain mismatch, 3 sigma at most 15% of the mean (40 samples) | at most 0.05 | 0.0439 |  | ff, sigma/mean of 40 samples | 0.0292 | 0.0439 | met |
-| Input-referred threshold error at 10 nA, 3 sigma at most 20% (40 samples) | at most 0.06666 | 0.0494 |  | ff, sigma/mean of 40 samples | 0.0319 | 0.0494 | met |
-| Small-signal bandwidth at 10 nA, detector current to comparator input | at least 30 | 51.4 | kHz | ss | 51.4 | 70.6 | met |
-| Small-signal bandwidth at 10 nA, stretch goal | at least 300 | 51.4 | kHz | ss | 51.4 | 70.6 | missed (stretch) |
-| Pixel supply current at 10 nA input and 1.0 V | at most 2 | 1.16 | uA | ss vdd=1.0 | 1.13 | 1.16 | met |
-| Pixel width including the 60 x 60 um detector window | at most 128 | 105.5 | um | the bounding box of dap_pixel | 105.5 | 105.5 | met |
-| Pixel height including the 60 x 60 um detector window | at most 113 | 106.5 | um | the bounding box of dap_pixel | 106.5 | 106.5 | met |
+| Current gain at 10 nA input, 64 within 8% | at least 58.88, at most 69.12 | 65.2 | A/A | ff | 64.5 | 65.2 | met |
+| Gain mismatch, 3 sigma at most 15% of the mean (40 samples) | at most 0.05 | 0.0381 |  | ff, sigma/mean of 40 samples | 0.0253 | 0.0381 | met |
+| Input-referred threshold error at 10 nA, 3 sigma at most 20% (40 samples) | at most 0.06666 | 0.0575 |  | ff, sigma/mean of 40 samples | 0.0372 | 0.0575 | met |
+| Small-signal bandwidth at 10 nA, detector current to comparator input | at least 30 | 104 | kHz | ss | 104 | 164 | met |
+| Small-signal bandwidth at 10 nA, stretch goal | at least 300 | 104 | kHz | ss | 104 | 164 | missed (stretch) |
+| Pixel supply current at 10 nA input and 1.0 V | at most 2 | 1.54 | uA | ff vdd=1.0 | 1.5 | 1.54 | met |
+| Pixel width including the 60 x 60 um detector window | at most 128 | 110 | um | the bounding box of dap_pixel | 110 | 110 | met |
+| Pixel height including the 60 x 60 um detector window | at most 113 | 107.5 | um | the bounding box of dap_pixel | 107.5 | 107.5 | met |
 | OUT with no detector current, at 85 C and 0.95 V, where leakage is greatest | at most 0.1 | 0.00253 | V | ff temp=85 vdd=0.95 | 0.00204 | 0.00253 | met |
-| Current gain at 1 nA input, the bottom of the input range, in the same window as at 10 nA | at least 58.88, at most 69.12 | 65.1 | A/A | ss | 64.7 | 65.1 | met |
-| Current gain at 3 nA input, the low end of the input range, in the same window as at 10 nA | at least 58.88, at most 69.12 | 65.3 | A/A | ff | 64.8 | 65.3 | met |
-| Current gain at 30 nA input, the high end of the input range, in the same window as at 10 nA | at least 58.88, at most 69.12 | 65.3 | A/A | ff | 64.3 | 65.3 | met |
-| Current gain at 100 nA input, the top of the input range, in the same window as at 10 nA | at least 58.88, at most 69.12 | 61.7 | A/A | ss | 61.7 | 64.1 | met |
-| Current gain at 10 nA input on the whole pixel, read at its ports through a second load's current-voltage curve | at least 58.88, at most 69.12 | 65.6 | A/A | ff | 64.7 | 65.6 | met |
-| Current gain at 1 nA, 490 us after VDD has ramped from 0 V in 10 us | at least 58.88, at most 69.12 | 65.1 | A/A | ss | 64.7 | 65.1 | met |
-| Current gain at 10 nA, 490 us after VDD has ramped from 0 V in 10 us | at least 58.88, at most 69.12 | 65.6 | A/A | ff | 64.8 | 65.6 | met |
-| Current gain at 1 nA after a 10 us VDD ramp, at ff, 0.95 V and 85 C | at least 58.88, at most 69.12 | 68.1 | A/A | ff temp=85 vdd=0.95 | 68.1 | 68.1 | met |
-| Current gain at 10 nA after a 10 us VDD ramp, at ff, 0.95 V and 85 C | at least 58.88, at most 69.12 | 64.7 | A/A | ff temp=85 vdd=0.95 | 64.7 | 64.7 | met |
-| Phase margin of mirror 2's regulation loop at 1 nA | at least 45 | 65.6 | deg | ff | 65.6 | 72.5 | met |
+| Current gain at 1 nA input, the bottom of the input range, in the same window as at 10 nA | at least 58.88, at most 69.12 | 64.7 | A/A | ss | 64.5 | 64.7 | met |
+| Current gain at 3 nA input, the low end of the input range, in the same window as at 10 nA | at least 58.88, at most 69.12 | 64.9 | A/A | ff | 64.5 | 64.9 | met |
+| Current gain at 30 nA input, the high end of the input range, in the same window as at 10 nA | at least 58.88, at most 69.12 | 64.9 | A/A | ff | 64 | 64.9 | met |
+| Current gain at 100 nA input, the top of the input range, in the same window as at 10 nA | at least 58.88, at most 69.12 | 61.6 | A/A | ss | 61.6 | 63.6 | met |
+| Current gain at 10 nA input on the whole pixel, read at its ports through a second load's current-voltage curve | at least 58.88, at most 69.12 | 65.2 | A/A | ff | 64.4 | 65.2 | met |
+| Current gain at 1 nA, 490 us after VDD has ramped from 0 V in 10 us | at least 58.88, at most 69.12 | 64.7 | A/A | ss | 64.5 | 64.7 | met |
+| Current gain at 10 nA, 490 us after VDD has ramped from 0 V in 10 us | at least 58.88, at most 69.12 | 65.2 | A/A | ff | 64.5 | 65.2 | met |
+| Current gain at 1 nA after a 10 us VDD ramp, at ff, 0.95 V and 85 C | at least 58.88, at most 69.12 | 66.5 | A/A | ff temp=85 vdd=0.95 | 66.5 | 66.5 | met |
+| Current gain at 10 nA after a 10 us VDD ramp, at ff, 0.95 V and 85 C | at least 58.88, at most 69.12 | 64.4 | A/A | ff temp=85 vdd=0.95 | 64.4 | 64.4 | met |
+| Phase margin of mirror 2's regulation loop at 1 nA | at least 45 | 65.8 | deg | ff | 65.8 | 72.6 | met |
 | Phase margin of mirror 2's regulation loop at 100 nA | at least 45 | 108 | deg | ff | 108 | 180 | met |
-| DC loop gain of mirror 2's regulation at 1 nA, printed only | no limit | 40.5 | dB | tt | 38 | 40.5 | measured (stretch) |
-| DC loop gain of mirror 2's regulation at 100 nA, printed only | no limit | -1.12 | dB | tt | -9.27 | 1.99 | measured (stretch) |
+| DC loop gain of mirror 2's regulation at 1 nA, printed only | no limit | 40.6 | dB | tt | 38 | 40.6 | measured (stretch) |
+| DC loop gain of mirror 2's regulation at 100 nA, printed only | no limit | -0.493 | dB | tt | -7.4 | 2.06 | measured (stretch) |
+| Phase margin of the loop through mirror 1's follower at 1 nA | at least 45 | 89 | deg | ff | 89 | 89.1 | met |
+| Phase margin of the loop through mirror 1's follower at 100 nA | at least 45 | 67.1 | deg | ff | 67.1 | 67.2 | met |
+| DC gain of the loop through mirror 1's follower at 1 nA, printed only | no limit | 74.2 | dB | tt | 64.8 | 74.3 | measured (stretch) |
+| DC gain of the loop through mirror 1's follower at 100 nA, printed only | no limit | 58.7 | dB | tt | 58.1 | 59 | measured (stretch) |
 
 ## Detector capacitance
 
@@ -50,11 +54,11 @@ The kit has no photodiode model, so every bench drives PD with an ideal current 
 
 | Corner | VDD (V) | Temp (C) | PD (V) | C_det at 0 V (fF) | C_det at PD (fF) |
 |---|---|---|---|---|---|
-| tt | 1 | 27 | 0.691 | 371 | 260 |
-| ss | 0.95 | 85 | 0.642 | 435 | 262 |
-| ff | 1.05 | -40 | 0.745 | 300 | 227 |
+| tt | 1 | 27 | 0.346 | 371 | 297 |
+| ss | 0.95 | 85 | 0.299 | 435 | 313 |
+| ff | 1.05 | -40 | 0.402 | 300 | 251 |
 
-The benches use the largest value, 262.5 fF (at ss).
+The benches use the largest value, 312.8 fF (at ss).
 
 ## Input range of the gain
 
@@ -62,11 +66,11 @@ The gain stays inside its 58.88 to 69.12 window from 1 nA to 100 nA at every loc
 
 | Input | Gain, least | Gain, greatest | Source |
 |---|---|---|---|
-| 1 nA | 64.75 | 65.07 | extracted gain bench, signoff spec table |
-| 3 nA | 64.83 | 65.28 | extracted gain bench, signoff spec table |
-| 10 nA | 64.80 | 65.65 | extracted gain bench, signoff spec table |
-| 30 nA | 64.31 | 65.34 | extracted gain bench, signoff spec table |
-| 100 nA | 61.70 | 64.06 | extracted gain bench, signoff spec table |
+| 1 nA | 64.49 | 64.66 | extracted gain bench, signoff spec table |
+| 3 nA | 64.54 | 64.91 | extracted gain bench, signoff spec table |
+| 10 nA | 64.52 | 65.20 | extracted gain bench, signoff spec table |
+| 30 nA | 64.03 | 64.89 | extracted gain bench, signoff spec table |
+| 100 nA | 61.63 | 63.65 | extracted gain bench, signoff spec table |
 
 Outside the locked corners, the extracted runs of doc/crossings.csv (commit 4f65c46) miss these rows, which signoff/pending lists under dapsim:crossings:
 
@@ -76,17 +80,17 @@ doc/crossings.md describes each case.
 
 ## Array input range under uniform light
 
-A lit pixel draws a fixed share from VDD plus about 89 times its input current, because the input branch and the outputs of mirrors 1, 2 and 3 carry 1, 4, 16 and 64 times the input, and the tail of mirror 2's amplifier four times. The supply current was simulated on the pixel's schematic at 10, 20, 40 nA (flat decks of dapsim.pixel.datasheet, runs datasheet_supply_CORNER, each at its corner's supply) and fitted with a line, whose intercept is the dark share. The 25 pixels of the array keep the LDO within its rated 100 uA up to 42 nA per pixel under uniform light (at ff).
+A lit pixel draws a fixed share from VDD plus about 89 times its input current, because the input branch and the outputs of mirrors 1, 2 and 3 carry 1, 4, 16 and 64 times the input, and the tail of mirror 2's amplifier four times. The supply current was simulated on the pixel's schematic at 10, 20, 40 nA (flat decks of dapsim.pixel.datasheet, runs datasheet_supply_CORNER, each at its corner's supply) and fitted with a line, whose intercept is the dark share. The 25 pixels of the array keep the LDO within its rated 100 uA up to 37 nA per pixel under uniform light (at ff).
 
 | Corner | 10 nA (uA) | 20 nA (uA) | 40 nA (uA) | Dark share (uA) | Slope (A/A) | Input at 100 uA for 25 pixels (nA) |
 |---|---|---|---|---|---|---|
-| tt | 1.147 | 2.001 | 3.780 | 0.257 | 87.9 | 42.6 |
-| ss | 1.167 | 1.994 | 3.755 | 0.287 | 86.5 | 42.9 |
-| ff | 1.126 | 2.014 | 3.808 | 0.229 | 89.4 | 42.2 |
+| tt | 1.520 | 2.371 | 4.180 | 0.615 | 88.9 | 38.1 |
+| ss | 1.506 | 2.333 | 4.126 | 0.610 | 87.7 | 38.7 |
+| ff | 1.546 | 2.433 | 4.254 | 0.636 | 90.4 | 37.2 |
 
 ## Hand-over model
 
-views/dap_pixel_model.spice is a subcircuit with the pixel's six ports in the pixel's order. It holds the Verilog-A model views/dap_pixel.va (make compiles it with OpenVAF into build/va/dap_pixel.osdi, which a deck loads with pre_osdi) and its parameter card, so a bench swaps the pixel for the model by changing dap_pixel to dap_pixel_model. The model holds mirror 1's diode at PD, the mirror chain with a pole that follows its current, the load at node A, the comparator against VREF and the current drawn from VDD, which follows the input and the comparator's decision. C_det stays in the bench.
+views/dap_pixel_model.spice is a subcircuit with the pixel's six ports in the pixel's order. It holds the Verilog-A model views/dap_pixel.va (make compiles it with OpenVAF into build/va/dap_pixel.osdi, which a deck loads with pre_osdi) and its parameter card, so a bench swaps the pixel for the model by changing dap_pixel to dap_pixel_model. The model holds the input's voltage law at PD, the mirror chain with a pole that follows its current, the load at node A, the comparator against VREF and the current drawn from VDD, which follows the input and the comparator's decision. C_det stays in the bench.
 
 The parameters are fitted by `python3 -m dapsim model` to signoff's extraction of the cells at tt, ss and ff, each at its locked supply and at -40 C, 27 C and 85 C. The card interpolates between the process fits at the kit's own corner parameters, so the kit's MOS corner library must be loaded, and through the three temperatures by a parabola. The model covers detector currents from 1 nA to 100 nA, the tt, ss and ff corners and -40 C to 85 C. The sf and fs corners are interpolated and not fitted. The gain and the load do not follow the supply voltage, which was fitted at each corner's locked value.
 
@@ -94,20 +98,20 @@ The worst errors against the extracted pixel over the locked corners come from `
 
 | Figure | Limit | Worst error |
 |---|---|---|
-| gain at 3, 10 and 30 nA | at most 0.1 | 0.44% |
-| threshold at 3, 10 and 30 nA | at most 0.1 | 1.64% |
-| supply current at 1, 10 and 30 nA | at most 0.1 | 5.58% |
-| bandwidth at 3, 10 and 30 nA | at most 0.2 | 7.85% |
-| gain at 1 nA | no limit | 1.27% |
-| gain at 100 nA | no limit | 2.52% |
-| threshold at 1 nA | no limit | 4.22% |
-| threshold at 100 nA | no limit | 2.78% |
+| gain at 3, 10 and 30 nA | at most 0.1 | 0.35% |
+| threshold at 3, 10 and 30 nA | at most 0.1 | 1.54% |
+| supply current at 1, 10 and 30 nA | at most 0.1 | 5.32% |
+| bandwidth at 3, 10 and 30 nA | at most 0.2 | 19.16% |
+| gain at 1 nA | no limit | 1.15% |
+| gain at 100 nA | no limit | 2.25% |
+| threshold at 1 nA | no limit | 4.08% |
+| threshold at 100 nA | no limit | 2.44% |
 
 ## Transfer curves
 
 ![node A and OUT against detector current](pixel_datasheet/transfer.png)
 
-Node A and OUT against the detector current at tt, ss and ff with IREF at 2.56 uA. The curves are DC sweeps of the pixel's schematic through flat decks of dapsim.pixel.datasheet (runs datasheet_transfer_tt, _ss and _ff), not of the extracted netlist. At 10 nA node A is 298.8 mV at tt, 308.6 mV at ss, 291.5 mV at ff.
+Node A and OUT against the detector current at tt, ss and ff with IREF at 2.56 uA. The curves are DC sweeps of the pixel's schematic through flat decks of dapsim.pixel.datasheet (runs datasheet_transfer_tt, _ss and _ff), not of the extracted netlist. At 10 nA node A is 298.5 mV at tt, 308.3 mV at ss, 291.1 mV at ff.
 
 ![threshold against IREF](pixel_datasheet/threshold.png)
 
@@ -115,7 +119,7 @@ Threshold against IREF at tt. Each point is the detector current at which OUT cr
 
 | IREF (uA) | IREF / 256 (nA) | Threshold (nA) | Ratio |
 |---|---|---|---|
-| 1.28 | 5.00 | 4.94 | 0.9874 |
-| 2.56 | 10.00 | 9.86 | 0.9857 |
-| 5.12 | 20.00 | 19.74 | 0.9872 |
-| 7.68 | 30.00 | 29.71 | 0.9903 |
+| 1.28 | 5.00 | 4.96 | 0.9917 |
+| 2.56 | 10.00 | 9.91 | 0.9905 |
+| 5.12 | 20.00 | 19.85 | 0.9924 |
+| 7.68 | 30.00 | 29.88 | 0.9959 |

@@ -10,12 +10,13 @@ The gm/ID tables hold single fingers of W = 0.5, 1, 2, 4, 8 um and 14 lengths fr
 
 | Unit | Role | W (um) | L (um) |
 |---|---|---|---|
-| p1 | mirror 1 and the 4 tail units of mirror 2's amplifier, PMOS | 2 | 8 |
+| p1 | mirror 1, its 2 helpers and the 4 tail units of mirror 2's amplifier, PMOS | 2 | 8 |
+| m1_follower | follower from PD to mirror 1's gates, PMOS in its own well | 2 | 0.5 |
 | n2 | mirror 2, NMOS | 3 | 10 |
 | n2c | mirror 2 output cascode, 4 in series, NMOS | 1 | 10 |
 | m2_pair | mirror 2 amplifier pair, 2 in series a side, PMOS | 0.5 | 10 |
 | m2_load | mirror 2 amplifier load, 8 in series a side, NMOS | 0.5 | 10 |
-| p3 | mirror 3, PMOS | 4 | 3 |
+| p3 | mirror 3, PMOS | 6 | 3 |
 | load | load M7, NMOS | 2 | 6 |
 | comp_in | comparator input pair, PMOS | 4 | 10 |
 | comp_load | comparator mirror load, NMOS | 2 | 10 |
@@ -26,9 +27,22 @@ The systematic error e is the predicted gain over 64, less one, with every devic
 
 | Corner | Gain | e | Sigma | RMS | Stage ratios | Amplifier share of sigma | PD pole (kHz) |
 |---|---|---|---|---|---|---|---|
-| tt | 65.06 | +1.65% | 3.18% | 3.58% | 4.026, 3.990, 4.050 | 0.08% | 56.8 |
-| ss | 64.71 | +1.11% | 2.68% | 2.90% | 4.021, 3.989, 4.035 | 0.10% | 49.6 |
-| ff | 65.64 | +2.57% | 4.00% | 4.75% | 4.037, 3.988, 4.078 | 0.08% | 67.4 |
+| tt | 64.70 | +1.09% | 3.10% | 3.28% | 4.006, 3.990, 4.047 | 0.08% | 131.1 |
+| ss | 64.43 | +0.67% | 2.60% | 2.69% | 4.004, 3.989, 4.033 | 0.10% | 109.8 |
+| ff | 65.14 | +1.78% | 3.91% | 4.29% | 4.010, 3.988, 4.073 | 0.08% | 166.7 |
+
+## Mirror 1's follower
+
+The follower's gain is its gm against its own and the helpers' gm on the gate bus. The PD pole is the input unit's gm times that gain against C_det, and the gate bus pole is both gm against every gate on the bus, held at 2 times the PD pole. The follower's bias is 2 copies of the VREF sink's current, and the sources' margin is mirror 1's VSG beyond 2 / (gm/ID), in mV, held everywhere but at 1 nA hot.
+
+| Point | PD (V) | Follower bias (nA) | Follower gain | PD pole (kHz) | Gate bus pole (kHz) | Source margin (mV) |
+|---|---|---|---|---|---|---|
+| tt, 10 nA | 0.345 | 227 | 0.919 | 131.1 | 1754.3 | 170 |
+| ss, 10 nA | 0.298 | 205 | 0.914 | 109.8 | 1471.8 | 155 |
+| ff, 10 nA | 0.400 | 262 | 0.926 | 166.7 | 2185.3 | 180 |
+| 1 nA hot | 0.580 | | | | | -43 |
+| 100 nA hot | 0.341 | | | | | 168 |
+| 100 nA cold | 0.297 | | | | | 266 |
 
 ## Mirror 2's amplifier
 
@@ -36,12 +50,12 @@ Each margin is a device's VDS beyond 2 / (gm/ID), in mV, with its amplifier hold
 
 | Point | Gain | n1 (V) | VCAS (V) | Tail (V) | tail | drive | sense | load | cascode |
 |---|---|---|---|---|---|---|---|---|---|
-| tt, 10 nA | 65.06 | 0.160 | 0.458 | 0.610 | 318 | 1 | 133 | 297 | 360 |
-| ss, 10 nA | 64.71 | 0.141 | 0.446 | 0.619 | 246 | 1 | 97 | 252 | 297 |
-| ff, 10 nA | 65.64 | 0.183 | 0.475 | 0.595 | 398 | -7 | 162 | 346 | 427 |
-| 1 nA hot (ff, 0.95 V, 85 C) | 64.30 | 0.019 | 0.113 | 0.245 | 629 | 40 | 42 | 14 | 676 |
-| 100 nA hot (ff, 0.95 V, 85 C) | 62.39 | 0.200 | 0.651 | 0.888 | -76 | -225 | -195 | 136 | 8 |
-| 100 nA cold (ff, 1.05 V, -40 C) | 64.07 | 0.262 | 0.718 | 0.927 | 20 | -157 | 10 | 371 | 101 |
+| tt, 10 nA | 64.70 | 0.160 | 0.458 | 0.610 | 318 | 1 | 133 | 297 | 376 |
+| ss, 10 nA | 64.43 | 0.141 | 0.446 | 0.619 | 246 | 1 | 97 | 252 | 316 |
+| ff, 10 nA | 65.14 | 0.183 | 0.475 | 0.595 | 398 | -7 | 162 | 346 | 439 |
+| 1 nA hot (ff, 0.95 V, 85 C) | 63.54 | 0.019 | 0.113 | 0.245 | 629 | 40 | 42 | 14 | 691 |
+| 100 nA hot (ff, 0.95 V, 85 C) | 62.13 | 0.200 | 0.651 | 0.888 | -76 | -225 | -195 | 136 | 45 |
+| 100 nA cold (ff, 1.05 V, -40 C) | 63.60 | 0.262 | 0.718 | 0.927 | 20 | -157 | 10 | 371 | 130 |
 
 ## Threshold
 
@@ -49,9 +63,9 @@ The threshold sigma adds four shares: the chain's sigma, the load's own mismatch
 
 | Corner | Node A (V) | Slope (mV per e-fold) | Offset sigma (mV) | Chain | Load | Reference | Comparator | Threshold sigma |
 |---|---|---|---|---|---|---|---|---|
-| tt | 0.298 | 67.2 | 1.03 | 3.18% | 1.66% | 0.83% | 1.54% | 3.99% |
-| ss | 0.308 | 81.2 | 1.01 | 2.68% | 1.38% | 0.69% | 1.24% | 3.34% |
-| ff | 0.290 | 53.3 | 1.07 | 4.00% | 2.09% | 1.04% | 2.00% | 5.05% |
+| tt | 0.298 | 67.2 | 1.03 | 3.10% | 1.66% | 0.83% | 1.54% | 3.93% |
+| ss | 0.308 | 81.2 | 1.01 | 2.60% | 1.38% | 0.69% | 1.24% | 3.27% |
+| ff | 0.290 | 53.3 | 1.07 | 3.91% | 2.09% | 1.04% | 2.00% | 4.97% |
 
 ## Ends of the input range
 
@@ -59,14 +73,14 @@ Headroom is a target at the ends of the input range as at 10 nA (at least 0.2 V 
 
 | Corner | Input | Gain | Least amplifier margin (mV) | Least headroom (V) |
 |---|---|---|---|---|
-| tt | 1nA | 64.52 | 64 (drive) | 0.643 (n2) |
-| tt | 100nA | 63.39 | -180 (drive) | 0.271 (n2) |
-| ss | 1nA | 64.30 | 75 (drive) | 0.630 (n2) |
-| ss | 100nA | 62.69 | -263 (tail) | 0.201 (n2) |
-| ff | 1nA | 64.85 | 44 (drive) | 0.651 (n2) |
-| ff | 100nA | 64.07 | -157 (drive) | 0.351 (n2) |
+| tt | 1nA | 64.30 | 64 (drive) | 0.655 (n2) |
+| tt | 100nA | 63.02 | -180 (drive) | 0.305 (n2) |
+| ss | 1nA | 64.10 | 75 (drive) | 0.645 (n2) |
+| ss | 100nA | 62.41 | -263 (tail) | 0.239 (n2) |
+| ff | 1nA | 64.57 | 44 (drive) | 0.660 (n2) |
+| ff | 100nA | 63.60 | -157 (drive) | 0.379 (n2) |
 
-Worst corners: e +2.57% at ff, sigma +4.00% at ff, threshold_sigma +5.05% at ff.
+Worst corners: e +1.78% at ff, sigma +3.91% at ff, threshold_sigma +4.97% at ff.
 
 Threshold mismatch of one device from the Pelgrom fit: sg13_lv_nmos 3.83 mV um, sg13_lv_pmos 2.16 mV um.
 
@@ -74,20 +88,20 @@ Threshold mismatch of one device from the Pelgrom fit: sg13_lv_nmos 3.83 mV um, 
 
 | Corner | Figure | Predicted | Measured | Verdict |
 |---|---|---|---|---|
-| tt | sigma/mean | 3.18% | 3.71% | pass |
-| tt | RMS error about 64 | 3.58% | 4.26% | pass |
-| tt | threshold sigma/mean | 3.99% | 4.07% | pass |
-| tt | systematic error, mismatch-free | +1.65% | +1.68% | pass |
-| tt | error of the sample mean | +1.10% to +2.48% | +2.05% ± 0.60% | pass |
-| ss | sigma/mean | 2.68% | 3.17% | pass |
-| ss | RMS error about 64 | 2.90% | 3.54% | pass |
-| ss | threshold sigma/mean | 3.34% | 3.44% | pass |
-| ss | systematic error, mismatch-free | +1.11% | +1.24% | pass |
-| ss | error of the sample mean | +0.74% to +1.66% | +1.54% ± 0.51% | pass |
-| ff | sigma/mean | 4.00% | 4.59% | pass |
-| ff | RMS error about 64 | 4.75% | 5.58% | pass |
-| ff | threshold sigma/mean | 5.05% | 5.09% | pass |
-| ff | systematic error, mismatch-free | +2.57% | +2.57% | pass |
-| ff | error of the sample mean | +1.71% to +3.85% | +3.04% ± 0.75% | pass |
+| tt | sigma/mean | 3.10% | 2.36% | pass |
+| tt | RMS error about 64 | 3.28% | 2.60% | pass |
+| tt | threshold sigma/mean | 3.93% | 3.71% | pass |
+| tt | systematic error, mismatch-free | +1.09% | +1.19% | pass |
+| tt | error of the sample mean | +0.73% to +1.64% | +1.10% ± 0.38% | pass |
+| ss | sigma/mean | 2.60% | 2.00% | pass |
+| ss | RMS error about 64 | 2.69% | 2.11% | pass |
+| ss | threshold sigma/mean | 3.27% | 3.09% | pass |
+| ss | systematic error, mismatch-free | +0.67% | +0.81% | pass |
+| ss | error of the sample mean | +0.45% to +1.01% | +0.73% ± 0.32% | pass |
+| ff | sigma/mean | 3.91% | 2.97% | pass |
+| ff | RMS error about 64 | 4.29% | 3.47% | pass |
+| ff | threshold sigma/mean | 4.97% | 4.69% | pass |
+| ff | systematic error, mismatch-free | +1.78% | +1.88% | pass |
+| ff | error of the sample mean | +1.19% to +2.67% | +1.77% ± 0.48% | pass |
 
 Every comparison passed.
