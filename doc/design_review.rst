@@ -301,8 +301,8 @@ crossings, and the bandwidth pole by pole.
      - The crossing runs of ``python3 -m dapsim crossings`` in ``doc/crossings.md``: at ff, 0.95 V and 85 C the
        extracted pixel reads 68.14 at 1 nA (87.08 before) and 65.09 at 3 nA (71.22 before), 68.15 after
        power-up, and a 40-sample gain sigma of 4.87% of the mean at 1 nA. The powerup_1n_hot row holds that point
-       in CI. The crossing runs also hold the 1 nA sigma at the other cases, and at ss, 0.95 V and -40 C it is
-       5.25%, a listed miss (``dapsim:crossings``).
+       in CI. The crossing runs also hold the 1 nA sigma at the other cases. At ss, 0.95 V and -40 C it was 5.25%,
+       a listed miss, and it reads 4.55% with the follower on mirror 1 (crossing runs of b6e4955).
    * - T7
      - 300 kHz needs a regulated input and low-impedance mirror gates together, not a regulated input alone.
      - minor

@@ -26,7 +26,7 @@ SOURCES = {
              "let gain_30n = i(Vsense)[70] / 3e-08"],
     "powerup": ["VDD VDD 0 pwl(0 0 1e-05 {vdd})", *REFERENCE, "Xamp VDD 0 IN OUT VREF dap_amp", "Idet IN 0 1e-09",
                 "alter Idet dc = 1e-08"],
-    "threshold": PIXEL + ["Idet PD 0 1e-08", "dc Idet 4e-09 2.5e-08 1e-11"],
+    "threshold": PIXEL + ["Idet PD 0 1e-08", "dc Idet 2.5e-08 4e-09 -1e-11"],
     "bandwidth": PIXEL + ["Idet PD 0 dc 1e-08 ac 1", "ac dec 100 1 100meg"],
     "supply": PIXEL + ["Idet PD 0 1e-08", "op"],
     "pixel_gain": ["VDD VDD 0 {vdd}", "Vshared SHARED 0 {vdd}", "Xpix VDD 0 PD VREF VBP OUT dap_pixel",
@@ -84,11 +84,13 @@ def run(built, bench, corner, expect, edit=None):
 
 
 def sweep(low, high, step):
-    line = "dc Idet {:g} {:g} {:g}".format(*netlist.THRESHOLD_SWEEP)
+    """The threshold sweep replaced by one from high down to low."""
+    start, stop, pitch = netlist.THRESHOLD_SWEEP
+    line = f"dc Idet {stop:g} {start:g} {-pitch:g}"
 
     def edit(text):
         assert text.count(line) == 1
-        return text.replace(line, f"dc Idet {low:g} {high:g} {step:g}")
+        return text.replace(line, f"dc Idet {high:g} {low:g} {-step:g}")
     return edit
 
 

@@ -112,11 +112,13 @@ def pixel_bench(name, comment, cdet, source, control, reference=None, extra=""):
 
 
 def threshold_bench(cdet, sweep_tolerance=SWEEP_TOLERANCE):
+    # The sweep runs down from the top, because at 4 nA one extracted mismatch sample at fs found no operating
+    # point from ngspice's own start. Down from 25 nA it did, and another sample crossed at the same current.
     low, high, step = THRESHOLD_SWEEP
-    comment = "detector current swept until OUT crosses half the supply, as a ratio to IREF / 256"
-    return pixel_bench("threshold", comment, cdet, f"{INPUT_CURRENT:g}", f"""{sweep_tolerance}dc Idet {low:g} {high:g} {step:g}
+    comment = "detector current swept down until OUT crosses half the supply, as a ratio to IREF / 256"
+    return pixel_bench("threshold", comment, cdet, f"{INPUT_CURRENT:g}", f"""{sweep_tolerance}dc Idet {high:g} {low:g} {-step:g}
 let half = v(VDD)[0] / 2
-meas dc crossing when v(OUT)=$&half rise=1
+meas dc crossing when v(OUT)=$&half fall=1
 let ratio = crossing / {cell_defs.IREF / 256:g}
 print ratio""")
 

@@ -72,9 +72,9 @@ The gain stays inside its 58.88 to 69.12 window from 1 nA to 100 nA at every loc
 | 30 nA | 64.03 | 64.89 | extracted gain bench, signoff spec table |
 | 100 nA | 61.63 | 63.65 | extracted gain bench, signoff spec table |
 
-Outside the locked corners, the extracted runs of doc/crossings.csv (commit 4f65c46) miss these rows, which signoff/pending lists under dapsim:crossings:
+Outside the locked corners, the extracted runs of doc/crossings.csv (commit b6e4955) miss these rows, which signoff/pending lists under dapsim:crossings:
 
-- the gain sigma/mean at 1 nA is 0.05252 (ss, 0.95 V, -40 C)
+- the threshold sigma/mean is not measured (fs, 1.0 V, 27 C)
 
 doc/crossings.md describes each case.
 
