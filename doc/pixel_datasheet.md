@@ -2,7 +2,7 @@
 
 # dap_pixel datasheet
 
-The pixel is a current-mode photoreceiver for IHP SG13G2. The detector current at PD is amplified by three cascaded 1:4 current mirrors (PMOS, NMOS, PMOS) and flows into an NMOS diode load, whose voltage is node A. Mirror 1's input unit is not a diode. A PMOS source follower in a well of its own drives mirror 1's gates from PD, biased by one VBP unit and damped by two mirror 1 units as diodes on the gates, so C_det no longer meets the gates of mirror 1 and of the amplifier's tail. Mirror 2's outputs have a regulated cascode. A small PMOS-pair amplifier, whose tail runs on four times the detector current, holds their drains at the diode's voltage, so the ratio stays at 4 where the diode sits within a few UT of ground (at 1 nA and 85 C). A two-stage comparator with a PMOS input pair compares node A with VREF and drives OUT high when the detector current exceeds the threshold. VREF comes from the shared reference cell dap_vref, four copies of the load unit fed by IREF, so the threshold is IREF / 256 (10 nA at the nominal 2.56 uA) at every corner. The layout is 110 um wide and 107.5 um high, with a 60 um by 60 um detector window kept free of metal.
+The pixel is a current-mode photoreceiver for IHP SG13G2. The detector current at PD is amplified by three cascaded 1:4 current mirrors (PMOS, NMOS, PMOS) and flows into an NMOS diode load, whose voltage is node A. Mirror 1's input unit is not a diode. A PMOS source follower in a well of its own drives mirror 1's gates from PD, biased by two copies of a load unit's current on VREF and damped by two mirror 1 units as diodes on the gates, so C_det no longer meets the gates of mirror 1 and of the amplifier's tail. Mirror 2's outputs have a regulated cascode. A small PMOS-pair amplifier, whose tail runs on four times the detector current, holds their drains at the diode's voltage, so the ratio stays at 4 where the diode sits within a few UT of ground (at 1 nA and 85 C). A two-stage comparator with a PMOS input pair compares node A with VREF and drives OUT high when the detector current exceeds the threshold. VREF comes from the shared reference cell dap_vref, four copies of the load unit fed by IREF, so the threshold is IREF / 256 (10 nA at the nominal 2.56 uA) at every corner. The layout is 110 um wide and 107.5 um high, with a 60 um by 60 um detector window kept free of metal.
 
 ## Ports
 
@@ -12,7 +12,7 @@ The pixel is a current-mode photoreceiver for IHP SG13G2. The detector current a
 | VSS | supply | ground and substrate |
 | PD | input | detector node, the cathode of the n-well window |
 | VREF | input | threshold reference from dap_vref |
-| VBP | input | bias gate voltage from dap_bias, for the comparator and mirror 1's follower |
+| VBP | input | comparator bias gate voltage from dap_bias |
 | OUT | output | high when the detector current exceeds the threshold |
 
 ## Specification
