@@ -225,68 +225,52 @@ print phase_margin_{suffix}
 """
 
 
-def m2_loop_bench(cdet):
-    runs = "".join(loop_lines(suffix, current, 2 * index + 1)
+def loop_bench(name, cdet, probed, comment, follower_source, pair_drive, probe):
+    """A Tian probe bench on the cells of dap_amp placed with its nets, with the loop broken where probe says."""
+    runs = "".join(loop_lines(suffix, current, 2 * index + 1, probed)
                    for index, (suffix, current) in enumerate(LOOP_CURRENTS))
     currents = " and ".join(f"{current * 1e9:g} nA" for _, current in LOOP_CURRENTS)
-    return f"""m2_loop bench, {STAMP}
-* loop gain of the regulation in mirror 2 by the Tian probe at {currents}, the chain driven as in the gain bench
+    return f"""{name} bench, {STAMP}
+{comment.format(currents=currents)}
+
+VDD VDD 0 {{vdd}}
+{REFERENCE}
+Xx1 VDD IN n1 tail g1 vbf dap_mirror_p1
+Xxf {follower_source} IN 0 dap_m1_follower
+Xx2 0 n1 n2 d4 vcas y VREF vbf dap_mirror_n2
+Xxpair tail n1 {pair_drive} vcas y dap_m2_pair
+Xx3 VDD n2 OUT dap_mirror_p3
+{probe}
+Vsense OUT A 0
+Xload A 0 dap_load
+Idet IN 0 {LOOP_CURRENTS[0][1]:g}
+Cdet IN 0 {cdet:.4g}
+
+.control
+{TOLERANCE}
+{runs}.endc
+.end
+"""
+
+
+def m2_loop_bench(cdet):
+    comment = """* loop gain of the regulation in mirror 2 by the Tian probe at {currents}, the chain driven as in the gain bench
 * The four cells of dap_amp are placed with its nets, except that the pair's gates on D4 are on d4_gate, and the
 * probe sits between d4 and d4_gate. The loop is not broken at VCAS, because the VCAS port of dap_mirror_n2
 * joins the output side of the amplifier load to the cascode gates, and the loop through Y would stay closed.
 * A loop whose gain never reaches unity cannot oscillate. Its margin is then printed as 180 degrees and its
-* unity-gain frequency as 0, and any other missing crossing leaves the figures unmeasured.
-
-VDD VDD 0 {{vdd}}
-{REFERENCE}
-Xx1 VDD IN n1 tail g1 vbf dap_mirror_p1
-Xxf g1 IN 0 dap_m1_follower
-Xx2 0 n1 n2 d4 vcas y VREF vbf dap_mirror_n2
-Xxpair tail n1 d4_gate vcas y dap_m2_pair
-Xx3 VDD n2 OUT dap_mirror_p3
-Vprobe d4 d4_gate dc 0 ac 1
-Iprobe 0 d4 dc 0 ac 0
-Vsense OUT A 0
-Xload A 0 dap_load
-Idet IN 0 {LOOP_CURRENTS[0][1]:g}
-Cdet IN 0 {cdet:.4g}
-
-.control
-{TOLERANCE}
-{runs}.endc
-.end
-"""
+* unity-gain frequency as 0, and any other missing crossing leaves the figures unmeasured."""
+    return loop_bench("m2_loop", cdet, "d4", comment, "g1", "d4_gate",
+                      "Vprobe d4 d4_gate dc 0 ac 1\nIprobe 0 d4 dc 0 ac 0")
 
 
 def m1_loop_bench(cdet):
-    runs = "".join(loop_lines(suffix, current, 2 * index + 1, "g1d")
-                   for index, (suffix, current) in enumerate(LOOP_CURRENTS))
-    currents = " and ".join(f"{current * 1e9:g} nA" for _, current in LOOP_CURRENTS)
-    return f"""m1_loop bench, {STAMP}
-* loop gain of mirror 1's input by the Tian probe at {currents}, the chain driven as in the gain bench
+    comment = """* loop gain of mirror 1's input by the Tian probe at {currents}, the chain driven as in the gain bench
 * The cells of dap_amp are placed with its nets, except that the follower's source is on g1d, and the probe
 * sits between g1d and the gate bus g1, which holds mirror 1's gates, its helpers and the follower's sources.
-* A loop whose gain never reaches unity prints its margin as 180 degrees and its unity-gain frequency as 0.
-
-VDD VDD 0 {{vdd}}
-{REFERENCE}
-Xx1 VDD IN n1 tail g1 vbf dap_mirror_p1
-Xxf g1d IN 0 dap_m1_follower
-Xx2 0 n1 n2 d4 vcas y VREF vbf dap_mirror_n2
-Xxpair tail n1 d4 vcas y dap_m2_pair
-Xx3 VDD n2 OUT dap_mirror_p3
-Vprobe g1d g1 dc 0 ac 1
-Iprobe 0 g1d dc 0 ac 0
-Vsense OUT A 0
-Xload A 0 dap_load
-Idet IN 0 {LOOP_CURRENTS[0][1]:g}
-Cdet IN 0 {cdet:.4g}
-
-.control
-{TOLERANCE}
-{runs}.endc
-.end
-"""
+* A loop whose gain never reaches unity prints its margin as 180 degrees and its unity-gain frequency as 0."""
+    return loop_bench("m1_loop", cdet, "g1d", comment, "g1d", "d4",
+                      "Vprobe g1d g1 dc 0 ac 1\nIprobe 0 g1d dc 0 ac 0")
 
 
 BENCHES = {"gain": gain_bench, "threshold": threshold_bench, "bandwidth": bandwidth_bench, "supply": supply_bench,
