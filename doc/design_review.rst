@@ -398,3 +398,8 @@ crossings, and the bandwidth pole by pole.
        far lower impedance.
      - ``test_bandwidth_agrees_with_the_pd_pole`` in ``tests/test_benches.py``, which also requires less
        than 0.1 dB of peaking at tt and failed with the sources fed from VBP (1.1 dB).
+   * - P8
+     - The datasheet gave no IBIAS, although the supply current rises with it.
+     - minor
+     - The VBP port row states the benches' 100 nA.
+     - ``doc/pixel_datasheet.md``, rebuilt and compared by ``make test``.

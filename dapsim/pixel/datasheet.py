@@ -400,7 +400,8 @@ def text(rows, lines, detector_result, runs, crossing_record):
         "| VSS | supply | ground and substrate |",
         "| PD | input | detector node, the cathode of the n-well window |",
         "| VREF | input | threshold reference from dap_vref |",
-        "| VBP | input | comparator bias gate voltage from dap_bias |",
+        f"| VBP | input | comparator bias from dap_bias, which carries IBIAS = {cell_defs.IBIAS * 1e9:g} nA drawn "
+        "out of VBP. Every bench that holds the comparator draws this IBIAS, and the supply current rises with it |",
         "| OUT | output | high when the detector current exceeds the threshold |", "",
         "## Specification", "",
         f"The table is signoff's spec/table.md of `{RUN_COMMAND}`, on the netlists that Magic extracts with "

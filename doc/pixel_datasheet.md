@@ -12,7 +12,7 @@ The pixel is a current-mode photoreceiver for IHP SG13G2. The detector current a
 | VSS | supply | ground and substrate |
 | PD | input | detector node, the cathode of the n-well window |
 | VREF | input | threshold reference from dap_vref |
-| VBP | input | comparator bias gate voltage from dap_bias |
+| VBP | input | comparator bias from dap_bias, which carries IBIAS = 100 nA drawn out of VBP. Every bench that holds the comparator draws this IBIAS, and the supply current rises with it |
 | OUT | output | high when the detector current exceeds the threshold |
 
 ## Specification
